@@ -1,0 +1,87 @@
+//! LEF 5.8 abstract of a tiled cell, through lef21: a block whose pins are the Metal3 straps of its ports.
+//! The leaves' Metal1 and Metal2 stay inside the cell outline, so one OBS rectangle a layer covers them;
+//! straps of inner nets are OBS on Metal3.
+
+use lef21::{
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
+    LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+use super::{Rect, Wiring};
+use crate::kit;
+use crate::sizing::CellPlan;
+
+fn dec(dbu: i32) -> LefDecimal {
+    LefDecimal::new(dbu as i64, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+}
+
+fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.into(),
+        geometries: rects.iter().map(rect).collect(),
+        vias: vec![],
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+/// Supply ports by name: vdd is power, vss ground, everything else a signal.
+fn pin_use(net: &str) -> Option<LefPinUse> {
+    match net {
+        "vdd" => Some(LefPinUse::Power),
+        "vss" => Some(LefPinUse::Ground),
+        _ => Some(LefPinUse::Signal),
+    }
+}
+
+pub fn cell_lef(cell: &str, plan: &CellPlan, w: &Wiring) -> Result<String, String> {
+    let outline = Rect { x0: 0, y0: 0, x1: w.size.0, y1: w.size.1 };
+    let mut m = LefMacro::new(cell);
+    m.class = Some(LefMacroClass::Block { tp: None });
+    m.foreign = Some(LefForeign { cell_name: cell.into(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: None });
+    m.origin = Some(LefPoint::new(dec(0), dec(0)));
+    m.size = Some((dec(outline.x1), dec(outline.y1)));
+    for port in &plan.ports {
+        let straps = w.straps.get(port).ok_or(format!("lef {cell}: port {port} has no strap"))?;
+        let pin = LefPin {
+            name: port.clone(),
+            ports: vec![LefPort { class: None, layers: vec![layer(kit::METAL3.name, straps)] }],
+            direction: Some(LefPinDirection::Inout),
+            use_: pin_use(port),
+            shape: None,
+            antenna_model: None,
+            antenna_attrs: vec![],
+            taper_rule: None,
+            net_expr: None,
+            supply_sensitivity: None,
+            ground_sensitivity: None,
+            must_join: None,
+            properties: None,
+        };
+        m.pins.push(pin);
+    }
+    let mut obs = vec![layer(kit::METAL1.name, &[outline]), layer(kit::METAL2.name, &[outline])];
+    let inner: Vec<Rect> = w
+        .straps
+        .iter()
+        .filter(|(net, _)| !plan.ports.contains(net))
+        .flat_map(|(_, s)| s.iter().copied())
+        .collect();
+    if !inner.is_empty() {
+        obs.push(layer(kit::METAL3.name, &inner));
+    }
+    m.obs = obs;
+    let mut lib = LefLibrary::new();
+    lib.version = Some(LefDecimal::new(58, 1));
+    lib.units = Some(lef21::LefUnits {
+        database_microns: Some(lef21::LefDbuPerMicron(1000)),
+        ..Default::default()
+    });
+    lib.macros.push(m);
+    lib.to_string().map_err(|e| format!("lef {cell}: {e:?}"))
+}
