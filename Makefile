@@ -28,8 +28,10 @@ netlist: size
 tile: leaves
 	$(MAKO) tile --out $(BUILD)
 
-# Own checks that need no sign-off run: their unit tests, then the kit's KLayout LVS of every drawn cell.
+# Own checks that need no sign-off run: the tests of the leaves and of the checks, then the kit's KLayout LVS
+# of every drawn cell.
 check-tests:
+	$(PYTHON) -m unittest discover -s leaf -p 'test_*.py' -v
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py' -v
 
 lvs: all

@@ -90,7 +90,7 @@ fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
 pub fn first_cut(spec: &DesignSpec) -> Sizing {
     let fc = &spec.first_cut;
     let sw_width = 9.6;
-    let gm_width = 6.0;
+    let gm_width = 7.2;
     let mut leaves = BTreeMap::new();
     leaves.insert("sw_n".into(), mos_leaf("nmos", &fc["mixer_nmos"], sw_width));
     leaves.insert("sw_p".into(), mos_leaf("pmos", &fc["mixer_pmos"], sw_width));

@@ -1,0 +1,147 @@
+"""Tests of the leaf generator: good sizings give every leaf in the agreed form, bad ones write nothing,
+and leaves abutted in every pair of kinds are clean in the kit's DRC deck.
+
+Run: python3 -m unittest discover -s leaf -p 'test_*.py'
+Needs klayout on PATH, PDK_ROOT and PYTHON_EXE (a Python with the klayout module, for the kit's run_drc.py).
+"""
+
+import glob
+import json
+import os
+import subprocess
+import tempfile
+import unittest
+import xml.etree.ElementTree as ElementTree
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(ROOT, "tests", "cases", "leaf")
+GOOD = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes"]
+BAD = ["bad_garbled", "bad_missing_key", "bad_unknown_kind"]
+
+
+def kit_env():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")
+    return env
+
+
+def klayout(script, **defines):
+    args = ["klayout", "-zz", "-r", os.path.join(HERE, script)]
+    for key, value in defines.items():
+        args += ["-rd", "%s=%s" % (key, value)]
+    return subprocess.run(args, env=kit_env(), capture_output=True, text=True, timeout=600)
+
+
+def drc_items(gds, topcell, run_dir):
+    """Markers the kit's DRC deck writes for GDS, counted from its report database."""
+    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise RuntimeError("PYTHON_EXE is not set")
+    run = subprocess.run([python, deck, "--path=" + gds, "--topcell=" + topcell, "--run_dir=" + run_dir,
+                          "--no_density", "--mp=1"], capture_output=True, text=True, timeout=900)
+    # run_drc.py exits 1 when it finds violations; anything else but 0 is a crash.
+    if run.returncode not in (0, 1):
+        raise RuntimeError("run_drc.py failed (%d): %s" % (run.returncode, run.stderr[-500:]))
+    reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
+    if not reports:
+        raise RuntimeError("run_drc.py wrote no report in " + run_dir)
+    count = 0
+    rules = set()
+    for report in reports:
+        root = ElementTree.parse(report).getroot()
+        items = root.find("items")
+        if items is None:
+            raise RuntimeError("report %s has no items section" % report)
+        for item in items.findall("item"):
+            count += 1
+            rules.add(item.findtext("category", "").strip("'"))
+    if (count == 0) != (run.returncode == 0):
+        raise RuntimeError("run_drc.py exit %d disagrees with its %d markers" % (run.returncode, count))
+    return count, sorted(rules)
+
+
+class GoodSizings(unittest.TestCase):
+    def test_each_leaf_has_its_ports_inside_its_box(self):
+        for case in GOOD:
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as out:
+                sizing = os.path.join(CASES, case + ".json")
+                run = klayout("leaves.py", sizing=sizing, out=out)
+                self.assertEqual(run.returncode, 0, run.stderr)
+                with open(sizing) as handle:
+                    leaves = json.load(handle)["leaves"]
+                for name, entry in leaves.items():
+                    self.assertTrue(os.path.isfile(os.path.join(out, name + ".gds")), name)
+                    with open(os.path.join(out, name + ".ports.json")) as handle:
+                        ports = json.load(handle)
+                    want = ["b"] if entry["kind"].endswith("tap") else ["d", "g", "s"]
+                    self.assertEqual(sorted(p["name"] for p in ports["ports"]), want, name)
+                    x0, y0, x1, y1 = ports["box"]
+                    self.assertEqual((x0, y0), (0, 0), name)
+                    self.assertGreaterEqual(x1 + 1e-9, entry["width_um"], name)
+                    for p in ports["ports"]:
+                        bx0, by0, bx1, by1 = p["box"]
+                        self.assertEqual(p["gds"], [10, 0], name)
+                        self.assertTrue(0 <= bx0 < bx1 <= x1 and 0 <= by0 < by1 <= y1, (name, p))
+                        self.assertAlmostEqual(by1 - by0, 0.30, places=6)
+                    if not entry["kind"].endswith("tap"):
+                        device = ports["device"]
+                        self.assertAlmostEqual(device["w_um"], entry["w_finger_um"] * entry["ng"], places=6)
+                        self.assertEqual(device["ng"], entry["ng"])
+
+
+class BadSizings(unittest.TestCase):
+    def test_each_bad_sizing_fails_and_writes_nothing(self):
+        for case in BAD + ["no_such_sizing"]:
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as out:
+                run = klayout("leaves.py", sizing=os.path.join(CASES, case + ".json"), out=out)
+                self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+                self.assertIn("leaves.py: error:", run.stderr)
+                self.assertEqual(os.listdir(out), [])
+
+
+class Abutment(unittest.TestCase):
+    """Every ordered pair of leaf kinds, abutted, side by side, with the tie the latch-up rules want."""
+
+    def build_stack(self, out, case):
+        leaves = os.path.join(out, "leaf")
+        run = klayout("leaves.py", sizing=os.path.join(CASES, case + ".json"), out=leaves)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        gds = os.path.join(out, "stack_test.gds")
+        run = klayout("stack_test.py", leaves=leaves, out=gds)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        return gds
+
+    def test_stacks_are_drc_clean(self):
+        with tempfile.TemporaryDirectory() as out:
+            gds = self.build_stack(out, "sizing_extremes")
+            count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))
+            self.assertEqual(count, 0, rules)
+
+    def test_a_planted_violation_is_seen(self):
+        # A Metal2 sliver 0.10 um wide (M2.a asks 0.20 um) beside the stacks: the reading must not be blind.
+        with tempfile.TemporaryDirectory() as out:
+            gds = self.build_stack(out, "sizing_example")
+            script = os.path.join(out, "plant.py")
+            with open(script, "w") as handle:
+                handle.write(
+                    "import pya\n"
+                    "ly = pya.Layout()\n"
+                    "ly.read(%r)\n"
+                    "top = ly.cell('stack_test')\n"
+                    "box = top.bbox()\n"
+                    "top.shapes(ly.layer(10, 0)).insert(pya.Box(box.right + 5000, 0, box.right + 5100, 2000))\n"
+                    "ly.write(%r)\n" % (gds, gds))
+            run = subprocess.run(["klayout", "-zz", "-r", script], capture_output=True, text=True, timeout=300)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))
+            self.assertGreaterEqual(count, 1)
+            self.assertIn("M2.a", rules)
+
+
+if __name__ == "__main__":
+    unittest.main()
