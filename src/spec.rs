@@ -289,3 +289,73 @@ mod tests {
         assert!(parse_quantity("k", "1 xHz", "Hz").is_err());
     }
 }
+
+#[cfg(test)]
+mod limit_tests {
+    use super::*;
+
+    const DEFAULT: &str = include_str!("../specs/rx_i.toml");
+
+    fn with(from: &str, to: &str) -> Result<DesignSpec, SpecError> {
+        assert!(DEFAULT.contains(from), "the default spec has no '{from}'");
+        DesignSpec::from_toml(&DEFAULT.replacen(from, to, 1))
+    }
+
+    fn fails_on(r: Result<DesignSpec, SpecError>, key: &str) {
+        match r {
+            Ok(_) => panic!("{key}: accepted"),
+            Err(e) => assert_eq!(e.key, key, "{e}"),
+        }
+    }
+
+    #[test]
+    fn the_default_spec_reads() {
+        let s = DesignSpec::from_toml(DEFAULT).unwrap();
+        assert_eq!((s.lo_min_hz, s.lo_max_hz, s.vdd_v), (100e6, 500e6, 1.2));
+        assert_eq!(s.first_cut["mixer_nmos"].ng, 16);
+    }
+
+    #[test]
+    fn supply_just_inside_and_just_past_its_range() {
+        assert!(with("vdd = \"1.2 V\"", "vdd = \"1.08 V\"").is_ok());
+        assert!(with("vdd = \"1.2 V\"", "vdd = \"1.32 V\"").is_ok());
+        fails_on(with("vdd = \"1.2 V\"", "vdd = \"1.07 V\""), "supply.vdd");
+        fails_on(with("vdd = \"1.2 V\"", "vdd = \"1.33 V\""), "supply.vdd");
+        fails_on(with("vdd = \"1.2 V\"", "vdd = \"1200 mA\""), "supply.vdd");
+    }
+
+    #[test]
+    fn lo_band_equal_ends_fail_in_either_order() {
+        fails_on(with("lo_max = \"500 MHz\"", "lo_max = \"100 MHz\""), "band.lo_max");
+        assert!(with("lo_max = \"500 MHz\"", "lo_max = \"100.001 MHz\"").is_ok());
+        fails_on(with("lo_min = \"100 MHz\"", "lo_min = \"500 MHz\""), "band.lo_max");
+    }
+
+    #[test]
+    fn unit_ratio_within_two_percent_of_sqrt2() {
+        // 17 : 12 is 0.17 % from sqrt(2); 16 : 12 is 5.7 % off, 18 : 12 is 6.1 % off.
+        fails_on(with("units_centre = 17", "units_centre = 16"), "array.units_centre");
+        fails_on(with("units_centre = 17", "units_centre = 18"), "array.units_centre");
+        assert!(with("units_outer = 12\nunits_centre = 17", "units_outer = 24\nunits_centre = 34").is_ok());
+    }
+
+    #[test]
+    fn finger_width_length_and_count_just_past_their_limits() {
+        let base = "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 4 }";
+        assert!(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.13 um\", ng = 32 }").is_ok());
+        fails_on(with(base, "gm_input = { w_finger = \"1.99 um\", l = \"0.5 um\", ng = 4 }"), "first_cut.gm_input.w_finger");
+        fails_on(with(base, "gm_input = { w_finger = \"10.01 um\", l = \"0.5 um\", ng = 4 }"), "first_cut.gm_input.w_finger");
+        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.125 um\", ng = 4 }"), "first_cut.gm_input.l");
+        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 33 }"), "first_cut.gm_input.ng");
+        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 0 }"), "first_cut.gm_input.ng");
+        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\" }"), "first_cut.gm_input.ng");
+        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 4, m = 2 }"), "first_cut.gm_input.m");
+    }
+
+    #[test]
+    fn unknown_keys_and_rows_fail() {
+        fails_on(with("[rp]", "[rp_bank]"), "rp_bank");
+        fails_on(with("\"supply_current\"]", "\"supply\"]"), "targets.rows");
+        fails_on(with("code_bits = 4", "code_bits = 9"), "rp.code_bits");
+    }
+}

@@ -227,3 +227,94 @@ pub fn tile_all(sizing: &Sizing, leaf_dir: &Path, out: &Path) -> Result<Vec<Stri
     }
     Ok(made)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sizing::Placement;
+
+    fn leaf(name: &str, w: f64, h: f64, ports: &[(&str, f64)]) -> Leaf {
+        Leaf {
+            ports: LeafPorts {
+                leaf: name.into(),
+                bbox: [0.0, 0.0, w, h],
+                ports: ports
+                    .iter()
+                    .map(|(n, y)| LeafPort { name: n.to_string(), gds: [10, 0], bbox: [0.15, *y, w - 0.15, y + 0.3] })
+                    .collect(),
+            },
+            gds: gds21::GdsLibrary::new(name),
+        }
+    }
+
+    fn leaves(w_mos: f64, w_tap: f64) -> BTreeMap<String, Leaf> {
+        let mut m = BTreeMap::new();
+        m.insert("mos".into(), leaf("mos", w_mos, 3.0, &[("g", 0.15), ("s", 1.0), ("d", 2.0)]));
+        m.insert("tap".into(), leaf("tap", w_tap, 1.8, &[("b", 0.75)]));
+        m
+    }
+
+    fn plan(tracks: &[(&str, &[u32])]) -> CellPlan {
+        let nets = |l: &[(&str, &str)]| l.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
+        CellPlan {
+            about: "test".into(),
+            ports: vec!["a".into(), "b".into(), "vss".into()],
+            stack: vec![
+                Placement { leaf: "tap".into(), instance: "T".into(), nets: nets(&[("b", "vss")]), body: None },
+                Placement {
+                    leaf: "mos".into(),
+                    instance: "M".into(),
+                    nets: nets(&[("g", "a"), ("s", "vss"), ("d", "b")]),
+                    body: Some("vss".into()),
+                },
+            ],
+            tracks: tracks.iter().map(|(n, t)| (n.to_string(), t.to_vec())).collect(),
+        }
+    }
+
+    #[test]
+    fn straps_vias_and_pins_of_a_small_stack() {
+        let w = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2, 3])]), &leaves(3.0, 3.0)).unwrap();
+        assert_eq!(w.size, (3000, 4800));
+        // vss meets the tap bar and the source bar; a meets the gate bar; b meets the drain bar twice.
+        assert_eq!(w.vias.len(), 2 + 1 + 2);
+        assert_eq!(w.straps["b"][1], Rect { x0: 2100, y0: 0, x1: 2400, y1: 4800 });
+        let names: Vec<&str> = w.pins.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, ["a", "b", "vss"]);
+    }
+
+    #[test]
+    fn the_last_track_fits_and_one_more_does_not() {
+        // 3.0 um wide: track 3 ends at 2.4 um, 0.6 um inside; track 4 would end at 3.0 um, past 2.7 um.
+        assert!(wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[3])]), &leaves(3.0, 3.0)).is_ok());
+        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[4])]), &leaves(3.0, 3.0)).unwrap_err();
+        assert!(e.contains("track 4 of b does not fit"), "{e}");
+    }
+
+    #[test]
+    fn a_track_owned_twice_fails() {
+        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[1])]), &leaves(3.0, 3.0)).unwrap_err();
+        assert!(e.contains("track 1 is given to both"), "{e}");
+    }
+
+    #[test]
+    fn unequal_leaf_widths_fail_in_either_order() {
+        let p = plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]);
+        assert!(wire("t", &p, &leaves(3.0, 3.6)).unwrap_err().contains("leaf mos is 3000 nm wide where the stack is 3600 nm"));
+        assert!(wire("t", &p, &leaves(3.6, 3.0)).unwrap_err().contains("leaf mos is 3600 nm wide where the stack is 3000 nm"));
+    }
+
+    #[test]
+    fn a_net_without_a_track_fails() {
+        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1])]), &leaves(3.0, 3.0)).unwrap_err();
+        assert!(e.contains("net b has a port bar but no track"), "{e}");
+    }
+
+    #[test]
+    fn a_bar_too_short_for_its_via_fails() {
+        let mut l = leaves(3.0, 3.0);
+        l.get_mut("mos").unwrap().ports.ports[2].bbox = [0.15, 2.0, 0.8, 2.3];
+        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]), &l).unwrap_err();
+        assert!(e.contains("cannot enclose a Via2 on track 2"), "{e}");
+    }
+}
