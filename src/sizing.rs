@@ -89,6 +89,8 @@ fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
 /// The sizer of the next step replaces it (architecture, Section 5).
 pub fn first_cut(spec: &DesignSpec) -> Sizing {
     let fc = &spec.first_cut;
+    // Each stack takes the width of its widest leaf, rounded up to the 0.6 um track pitch: the 16-finger
+    // switch nmos needs 9.6 um; the gm tail (4 fingers at L = 1 um) needs 6.44 um, and 8 tracks need 5.4 um.
     let sw_width = 9.6;
     let gm_width = 7.2;
     let mut leaves = BTreeMap::new();
