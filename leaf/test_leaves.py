@@ -37,13 +37,16 @@ def klayout(script, **defines):
 
 
 def drc_items(gds, topcell, run_dir):
-    """Markers the kit's DRC deck writes for GDS, counted from its report database."""
+    """Markers the kit's DRC deck writes for GDS, counted from its report database.
+    One part and one thread: --density_thr sets the deck's thread count for every rule, and a run at the
+    default of one thread a core once stalled for over 13 minutes in the maximal rule set."""
     deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise RuntimeError("PYTHON_EXE is not set")
     run = subprocess.run([python, deck, "--path=" + gds, "--topcell=" + topcell, "--run_dir=" + run_dir,
-                          "--no_density", "--mp=1"], capture_output=True, text=True, timeout=900)
+                          "--no_density", "--mp=1", "--density_thr=1"],
+                         capture_output=True, text=True, timeout=900)
     # run_drc.py exits 1 when it finds violations; anything else but 0 is a crash.
     if run.returncode not in (0, 1):
         raise RuntimeError("run_drc.py failed (%d): %s" % (run.returncode, run.stderr[-500:]))
