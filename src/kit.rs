@@ -1,25 +1,33 @@
-//! The one table of IHP SG13G2 facts that the tool uses: layers and rule values.
-//! Rule values cite the kit's "SG13G2 Layout Rules" by section; layer numbers are the kit's layer map.
+// ==================================================================================================
+// kit.rs
+// IHP SG13G2 layers and rule values
+// ==================================================================================================
+
+// Rule names and sections are those of the kit's "SG13G2 Layout Rules".
 
 pub const KIT_NAME: &str = "ihp-sg13g2";
 
-/// Database unit of every GDS the tool reads or writes: 1 nm.
-pub const DBU_UM: f64 = 0.001;
-/// Drawing grid ("SG13G2 Layout Rules", Section 3, grid 0.005 um).
-pub const DRAW_GRID_UM: f64 = 0.005;
-/// Finger widths on the 10 nm grid: the SG13_dev PCell draws no contacts otherwise.
-pub const FINGER_GRID_UM: f64 = 0.01;
+// --------------------------------------------------------------------------------------------------
+// Grids and device limits
+// --------------------------------------------------------------------------------------------------
 
-/// Thin-oxide device limits that the leaf form supports.
-pub const LV_MIN_L_UM: f64 = 0.13; // Section 5.8, Gat.a
-pub const LEAF_MAX_L_UM: f64 = 2.0;
-/// The leaf puts its source and drain Metal2 bars over the active area, so a finger is 2 um or more.
+pub const DBU_UM:             f64 = 0.001;  // database unit of every GDS read or written
+pub const DRAW_GRID_UM:       f64 = 0.005;  // Section 3
+pub const FINGER_GRID_UM:     f64 = 0.01;   // the SG13_dev PCell draws no contacts off this grid
+
+pub const LV_MIN_L_UM:        f64 = 0.13;   // Section 5.8, Gat.a
+pub const LEAF_MAX_L_UM:      f64 = 2.0;
+// The leaf lays its source and drain Metal2 bars across the active area, so both must fit on a finger.
 pub const LEAF_MIN_FINGER_UM: f64 = 2.0;
 pub const LEAF_MAX_FINGER_UM: f64 = 10.0;
-pub const MAX_FINGERS: u32 = 32;
-/// Supply range of the 1.2 V devices that a design spec may ask for.
-pub const LV_VDD_MIN_V: f64 = 1.08;
-pub const LV_VDD_MAX_V: f64 = 1.32;
+pub const MAX_FINGERS:        u32 = 32;
+
+pub const LV_VDD_MIN_V:       f64 = 1.08;
+pub const LV_VDD_MAX_V:       f64 = 1.32;
+
+// --------------------------------------------------------------------------------------------------
+// Layers
+// --------------------------------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Layer {
@@ -28,32 +36,30 @@ pub struct Layer {
     pub datatype: i16,
 }
 
-pub const METAL2: Layer = Layer { name: "Metal2", layer: 10, datatype: 0 };
-pub const VIA2: Layer = Layer { name: "Via2", layer: 29, datatype: 0 };
-pub const METAL3: Layer = Layer { name: "Metal3", layer: 30, datatype: 0 };
-pub const METAL3_PIN: Layer = Layer { name: "Metal3.pin", layer: 30, datatype: 2 };
+pub const METAL1:      Layer = Layer { name: "Metal1",      layer: 8,  datatype: 0 };
+pub const METAL2:      Layer = Layer { name: "Metal2",      layer: 10, datatype: 0 };
+pub const VIA2:        Layer = Layer { name: "Via2",        layer: 29, datatype: 0 };
+pub const METAL3:      Layer = Layer { name: "Metal3",      layer: 30, datatype: 0 };
+pub const METAL3_PIN:  Layer = Layer { name: "Metal3.pin",  layer: 30, datatype: 2 };
 pub const METAL3_TEXT: Layer = Layer { name: "Metal3.text", layer: 30, datatype: 25 };
-pub const METAL1: Layer = Layer { name: "Metal1", layer: 8, datatype: 0 };
 
+// --------------------------------------------------------------------------------------------------
+// Straps and vias
+// --------------------------------------------------------------------------------------------------
 
-/// Metal3 strap width and the track pitch of the straps.
-pub const STRAP_W_UM: f64 = 0.30; // Section 5.17, Mn.a: 0.20 um minimum
-pub const TRACK_PITCH_UM: f64 = 0.60; // strap gap 0.30 um against Mn.b: 0.21 um
-/// Left edge of track 0 from the leaf's left side.
-pub const TRACK0_UM: f64 = 0.30;
-/// Via2 edge ("SG13G2 Layout Rules", Section 5.20, Vn.a).
-pub const VIA2_UM: f64 = 0.19;
-/// Metal enclosure of Via2 on the line ends (Section 5.20, Vn.c1: 0.05 um on two opposite sides).
-pub const VIA2_END_ENCL_UM: f64 = 0.05;
-/// Metal enclosure of Via2 on all sides (Section 5.20, Vn.c: 0.005 um).
-pub const VIA2_ENCL_UM: f64 = 0.005;
+pub const STRAP_W_UM:         f64 = 0.30;   // Section 5.17, Mn.a 0.20 um
+pub const TRACK_PITCH_UM:     f64 = 0.60;   // strap gap 0.30 um, Mn.b 0.21 um
+pub const TRACK0_UM:          f64 = 0.30;   // left edge of track 0 from the leaf's left side
+pub const VIA2_UM:            f64 = 0.19;   // Section 5.20, Vn.a
+pub const VIA2_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, Vn.c1, on two opposite sides
+pub const VIA2_ENCL_UM:       f64 = 0.005;  // Section 5.20, Vn.c, on all sides
 
 pub fn on_grid(value_um: f64, grid_um: f64) -> bool {
-    let n = value_um / grid_um;
-    (n - n.round()).abs() < 1e-6
+    let steps = value_um / grid_um;
+    (steps - steps.round()).abs() < 1e-6
 }
 
-/// um to database units, on the drawing grid.
+/// um to database units
 pub fn dbu(value_um: f64) -> i32 {
     (value_um / DBU_UM).round() as i32
 }
@@ -64,7 +70,6 @@ mod tests {
 
     #[test]
     fn strap_and_via_fit_the_track() {
-        // The Via2 sits inside the strap with the all-sides enclosure, and straps keep Mn.b apart.
         assert!(STRAP_W_UM - VIA2_UM >= 2.0 * VIA2_ENCL_UM);
         assert!(TRACK_PITCH_UM - STRAP_W_UM >= 0.21);
         assert!(on_grid(0.13, DRAW_GRID_UM));

@@ -1,11 +1,9 @@
-//! mako: sizing tool and array compiler for matched receiver baseband arrays on IHP SG13G2.
-//!
-//!     mako size    [--spec specs/rx_i.toml] [--out build]   build/size/sizing.json
-//!     mako netlist [--out build]                            build/netlist/CELL.spice
-//!     mako tile    [--out build]                            build/gds/CELL.gds, build/lef/CELL.lef
-//!
-//! Every input is read and checked before anything is written; an error names its key and exits 2.
+// ==================================================================================================
+// main.rs
+// mako command line
+// ==================================================================================================
 
+mod files;
 mod kit;
 mod netlist;
 mod sizing;
@@ -15,80 +13,100 @@ mod tiler;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-struct Args {
+const USAGE: &str = "\
+usage: mako COMMAND [--spec FILE] [--out FOLDER]
+
+commands:
+  size      read the design spec and write FOLDER/size/sizing.json
+  netlist   write FOLDER/netlist/CELL.spice from sizing.json
+  tile      write FOLDER/gds/CELL.gds and FOLDER/lef/CELL.lef from sizing.json and FOLDER/leaf
+
+options:
+  --spec FILE     design spec (default specs/rx_i.toml)
+  --out FOLDER    build folder (default build)
+
+Every input is read and checked before anything is written.";
+
+struct Arguments {
     command: String,
     spec: PathBuf,
     out: PathBuf,
 }
 
-const USAGE: &str = "usage: mako size|netlist|tile [--spec FILE] [--out DIR]";
+const COMMANDS: [&str; 3] = ["size", "netlist", "tile"];
 
-fn parse_args() -> Result<Args, String> {
-    let mut it = std::env::args().skip(1);
-    let command = it.next().ok_or(USAGE)?;
-    let mut a = Args { command, spec: "specs/rx_i.toml".into(), out: "build".into() };
-    while let Some(flag) = it.next() {
-        let val = it.next().ok_or(format!("{flag} needs a value; {USAGE}"))?;
-        match flag.as_str() {
-            "--spec" => a.spec = val.into(),
-            "--out" => a.out = val.into(),
-            _ => return Err(format!("unknown option {flag}; {USAGE}")),
+fn parse_arguments() -> Result<Arguments, String> {
+    let mut words = std::env::args().skip(1);
+    let command = words.next().ok_or("no command given")?;
+    if !COMMANDS.contains(&command.as_str()) {
+        return Err(format!("unknown command {command}"));
+    }
+    let mut arguments = Arguments { command, spec: "specs/rx_i.toml".into(), out: "build".into() };
+    while let Some(option) = words.next() {
+        if option != "--spec" && option != "--out" {
+            return Err(format!("unknown option {option}"));
+        }
+        let value = words.next().ok_or(format!("{option} needs a value"))?;
+        if option == "--spec" {
+            arguments.spec = value.into();
+        } else {
+            arguments.out = value.into();
         }
     }
-    Ok(a)
-}
-
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d).map_err(|e| format!("cannot make {}: {e}", d.display()))?;
-    }
-    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+    Ok(arguments)
 }
 
 fn sizing_path(out: &Path) -> PathBuf {
     out.join("size").join("sizing.json")
 }
 
-fn run(a: &Args) -> Result<(), String> {
-    match a.command.as_str() {
+fn run(arguments: &Arguments) -> Result<(), String> {
+    match arguments.command.as_str() {
         "size" => {
-            let spec = spec::DesignSpec::load(&a.spec).map_err(|e| format!("{}: {e}", a.spec.display()))?;
-            let s = sizing::first_cut(&spec);
-            s.check()?;
-            let text = serde_json::to_string_pretty(&s).map_err(|e| e.to_string())?;
-            write(&sizing_path(&a.out), &(text + "\n"))
+            let design = spec::DesignSpec::load(&arguments.spec)?;
+            let sizing = sizing::first_cut(&design);
+            sizing.check()?;
+            let text = serde_json::to_string_pretty(&sizing).map_err(|error| error.to_string())? + "\n";
+            files::write(&sizing_path(&arguments.out), text.as_bytes())
         }
         "netlist" => {
-            let s = sizing::Sizing::load(&sizing_path(&a.out))?;
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+
+            // All cells first, so that an error writes nothing
             let mut texts = Vec::new();
-            for (cell, plan) in &s.cells {
-                texts.push((cell.clone(), netlist::cell_netlist(cell, plan, &s)?));
+            for (cell, plan) in &sizing.cells {
+                texts.push((cell.clone(), netlist::cell_netlist(cell, plan, &sizing)?));
             }
+
             for (cell, text) in texts {
-                write(&a.out.join("netlist").join(format!("{cell}.spice")), &text)?;
+                files::write(&arguments.out.join("netlist").join(format!("{cell}.spice")), text.as_bytes())?;
             }
             Ok(())
         }
         "tile" => {
-            let s = sizing::Sizing::load(&sizing_path(&a.out))?;
-            tiler::tile_all(&s, &a.out.join("leaf"), &a.out).map(|_| ())
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            tiler::tile_all(&sizing, &arguments.out.join("leaf"), &arguments.out).map(|_| ())
         }
-        _ => Err(USAGE.into()),
+        other => Err(format!("unknown command {other}")),
     }
 }
 
 fn main() -> ExitCode {
-    let args = match parse_args() {
-        Ok(a) => a,
-        Err(e) => {
-            eprintln!("mako: error: {e}");
+    if std::env::args().nth(1).is_some_and(|word| word == "--help" || word == "-h") {
+        println!("{USAGE}");
+        return ExitCode::SUCCESS;
+    }
+    let arguments = match parse_arguments() {
+        Ok(arguments) => arguments,
+        Err(error) => {
+            eprintln!("mako: error: {error}\n{USAGE}");
             return ExitCode::from(2);
         }
     };
-    match run(&args) {
+    match run(&arguments) {
         Ok(()) => ExitCode::SUCCESS,
-        Err(e) => {
-            eprintln!("mako: error: {e}");
+        Err(error) => {
+            eprintln!("mako: error: {error}");
             ExitCode::from(2)
         }
     }

@@ -1,48 +1,56 @@
-//! The schematics that LVS and the benches read: one .subckt per cell, MOS devices in the kit's
-//! subcircuit form (X name d g s b model w= l= ng= m=), written from the same cell plan as the layout.
+// ==================================================================================================
+// netlist.rs
+// Cell schematics for LVS and the benches
+// ==================================================================================================
 
 use std::fmt::Write;
 
 use crate::sizing::{CellPlan, Sizing};
 
-/// A length in um as SPICE text: "64u", "0.13u".
+/// Length in um as SPICE text (64u, 0.13u)
 pub fn um(value: f64) -> String {
-    let mut s = format!("{:.4}", value);
-    while s.ends_with('0') {
-        s.pop();
+    let mut text = format!("{value:.4}");
+    while text.ends_with('0') {
+        text.pop();
     }
-    if s.ends_with('.') {
-        s.pop();
+    if text.ends_with('.') {
+        text.pop();
     }
-    format!("{s}u")
+    format!("{text}u")
 }
 
 pub fn cell_netlist(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<String, String> {
+    let rule = format!("* {}", "=".repeat(98));
     let mut out = String::new();
-    writeln!(out, "* {name}: {}", plan.about).unwrap();
-    writeln!(out, "* Written by mako netlist from sizing.json ({}).", sizing.generator).unwrap();
+    writeln!(out, "{rule}\n* {name}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
+    writeln!(out, "* {}", plan.about).unwrap();
+    writeln!(out, "* Sizes from sizing.json ({})", sizing.generator).unwrap();
     writeln!(out, ".subckt {name} {}", plan.ports.join(" ")).unwrap();
-    for p in &plan.stack {
-        let leaf = &sizing.leaves[&p.leaf];
+    for placement in &plan.stack {
+        let leaf = &sizing.leaves[&placement.leaf];
+
+        // Substrate and well ties are wires in the schematic
         if leaf.kind.ends_with("tap") {
-            // Substrate and well ties are wires in the schematic.
             continue;
         }
-        let (Some(model), Some(wf), Some(l), Some(ng)) = (&leaf.model, leaf.w_finger_um, leaf.l_um, leaf.ng) else {
-            return Err(format!("netlist: {name}: leaf {} lacks its size", p.leaf));
+
+        let (Some(model), Some(w_finger), Some(l), Some(ng)) = (&leaf.model, leaf.w_finger_um, leaf.l_um, leaf.ng) else {
+            return Err(format!("netlist: {name}: leaf {} lacks its size", placement.leaf));
         };
-        let net = |port: &str| p.nets.get(port).cloned().ok_or(format!("netlist: {name}: {} has no {port}", p.instance));
-        let body = p.body.clone().ok_or(format!("netlist: {name}: {} has no body", p.instance))?;
+        let net = |port: &str| {
+            placement.nets.get(port).cloned().ok_or(format!("netlist: {name}: {} has no {port}", placement.instance))
+        };
+        let body = placement.body.clone().ok_or(format!("netlist: {name}: {} has no body", placement.instance))?;
         writeln!(
             out,
             "X{} {} {} {} {} {} w={} l={} ng={} m=1",
-            p.instance,
+            placement.instance,
             net("d")?,
             net("g")?,
             net("s")?,
             body,
             model,
-            um(wf * ng as f64),
+            um(w_finger * ng as f64),
             um(l),
             ng
         )

@@ -1,17 +1,23 @@
-//! sizing.json: the device sizes and the cell plans that the leaves, the netlister and the tiler all read.
-//! One plan per cell: its ports, its leaves stacked bottom to top with the net on each leaf port, and the
-//! Metal3 tracks of each net. The netlist and the layout come from the same plan, so they cannot disagree.
+// ==================================================================================================
+// sizing.rs
+// Device sizes and cell plans in sizing.json
+// ==================================================================================================
 
 use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
+use crate::files;
 use crate::kit;
 use crate::spec::{DesignSpec, MosSize};
 
+// --------------------------------------------------------------------------------------------------
+// sizing.json
+// --------------------------------------------------------------------------------------------------
+
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct LeafSpec {
-    /// nmos, pmos, ptap or ntap.
+    /// nmos, pmos, ptap or ntap
     pub kind: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub model: Option<String>,
@@ -21,18 +27,18 @@ pub struct LeafSpec {
     pub l_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub ng: Option<u32>,
-    /// The leaf's least width; the leaf may be wider if its device needs it.
+    /// Least width of the leaf, wider where its device needs it
     pub width_um: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Placement {
     pub leaf: String,
-    /// Instance name: the device name in the netlist (XMN), or the tie's name.
+    /// Netlist device name (MN becomes XMN) or tie name
     pub instance: String,
-    /// Leaf port (g, s, d, b) to cell net.
+    /// Leaf port (g, s, d, b) to cell net
     pub nets: BTreeMap<String, String>,
-    /// Bulk net of a MOS device: the substrate net for nmos, the well net for pmos.
+    /// Substrate net of an nmos, well net of a pmos
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub body: Option<String>,
 }
@@ -41,9 +47,9 @@ pub struct Placement {
 pub struct CellPlan {
     pub about: String,
     pub ports: Vec<String>,
-    /// Bottom to top; every leaf of a stack has the same width.
+    /// Bottom to top, all leaves of one width
     pub stack: Vec<Placement>,
-    /// Net to the Metal3 tracks it owns (track k: x from 0.3 + 0.6 k um, 0.3 um wide).
+    /// Metal3 tracks of each net (track k from x = 0.3 + 0.6 k um, 0.3 um wide)
     pub tracks: BTreeMap<String, Vec<u32>>,
 }
 
@@ -76,30 +82,35 @@ fn place(leaf: &str, instance: &str, nets: &[(&str, &str)], body: Option<&str>) 
     Placement {
         leaf: leaf.into(),
         instance: instance.into(),
-        nets: nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect(),
+        nets: nets.iter().map(|(port, net)| (port.to_string(), net.to_string())).collect(),
         body: body.map(str::to_string),
     }
 }
 
 fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
-    list.iter().map(|(n, t)| (n.to_string(), t.to_vec())).collect()
+    list.iter().map(|(net, numbers)| (net.to_string(), numbers.to_vec())).collect()
 }
 
-/// The first cut: sizes straight from the design spec's [first_cut] table, marked as such.
-/// The sizer of the next step replaces it (architecture, Section 5).
+// --------------------------------------------------------------------------------------------------
+// First cut
+// --------------------------------------------------------------------------------------------------
+
+/// Sizes from the design spec's [first_cut] table
 pub fn first_cut(spec: &DesignSpec) -> Sizing {
-    let fc = &spec.first_cut;
-    // Each stack takes the width of its widest leaf, rounded up to the 0.6 um track pitch: the 16-finger
-    // switch nmos needs 9.6 um; the gm tail (4 fingers at L = 1 um) needs 6.44 um, and 8 tracks need 5.4 um.
-    let sw_width = 9.6;
+    let sizes = &spec.first_cut;
+
+    // Stack widths are fixed here, not derived: the 16-finger switch nmos needs 9.6 um, and the gm tail
+    // (4 fingers at L = 1 um) needs 6.44 um where 8 tracks need 5.4 um, so 7.2 um on the 0.6 um pitch.
+    let switch_width = 9.6;
     let gm_width = 7.2;
+
     let mut leaves = BTreeMap::new();
-    leaves.insert("sw_n".into(), mos_leaf("nmos", &fc["mixer_nmos"], sw_width));
-    leaves.insert("sw_p".into(), mos_leaf("pmos", &fc["mixer_pmos"], sw_width));
-    leaves.insert("sw_tap_p".into(), tap_leaf("ptap", sw_width));
-    leaves.insert("sw_tap_n".into(), tap_leaf("ntap", sw_width));
-    leaves.insert("gm_in".into(), mos_leaf("pmos", &fc["gm_input"], gm_width));
-    leaves.insert("gm_tail".into(), mos_leaf("pmos", &fc["gm_tail"], gm_width));
+    leaves.insert("sw_n".into(), mos_leaf("nmos", &sizes["mixer_nmos"], switch_width));
+    leaves.insert("sw_p".into(), mos_leaf("pmos", &sizes["mixer_pmos"], switch_width));
+    leaves.insert("sw_tap_p".into(), tap_leaf("ptap", switch_width));
+    leaves.insert("sw_tap_n".into(), tap_leaf("ntap", switch_width));
+    leaves.insert("gm_in".into(), mos_leaf("pmos", &sizes["gm_input"], gm_width));
+    leaves.insert("gm_tail".into(), mos_leaf("pmos", &sizes["gm_tail"], gm_width));
     leaves.insert("gm_tap_n".into(), tap_leaf("ntap", gm_width));
 
     let mut cells = BTreeMap::new();
@@ -132,7 +143,7 @@ pub fn first_cut(spec: &DesignSpec) -> Sizing {
             stack: vec![
                 place("gm_tap_n", "TAPWELL", &[("b", "vdd")], None),
                 place("gm_tail", "MT", &[("g", "vb"), ("s", "vdd"), ("d", "tail")], Some("vdd")),
-                // Rising inp lowers the current of MINP, so outp rises against outn: a non-inverting pair.
+                // Rising inp lowers the current of MINP, which drives outn, so the pair does not invert.
                 place("gm_in", "MINP", &[("g", "inp"), ("s", "tail"), ("d", "outn")], Some("vdd")),
                 place("gm_in", "MINN", &[("g", "inn"), ("s", "tail"), ("d", "outp")], Some("vdd")),
             ],
@@ -148,7 +159,7 @@ pub fn first_cut(spec: &DesignSpec) -> Sizing {
         },
     );
     Sizing {
-        generator: "mako size: first cut, copied from the design spec's [first_cut] table; the sizer replaces it".into(),
+        generator: "mako size, first cut copied from the design spec's [first_cut] table".into(),
         kit: spec.kit.clone(),
         vdd_v: spec.vdd_v,
         track_pitch_um: kit::TRACK_PITCH_UM,
@@ -157,15 +168,26 @@ pub fn first_cut(spec: &DesignSpec) -> Sizing {
     }
 }
 
+// --------------------------------------------------------------------------------------------------
+// Reading and checking
+// --------------------------------------------------------------------------------------------------
+
 impl Sizing {
     pub fn load(path: &std::path::Path) -> Result<Sizing, String> {
-        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
-        let s: Sizing = serde_json::from_str(&text).map_err(|e| format!("{}: not a sizing file: {e}", path.display()))?;
-        s.check()?;
-        Ok(s)
+        let text = files::read_text(path).map_err(|error| {
+            if path.exists() {
+                error
+            } else {
+                format!("{error} (mako size writes it)")
+            }
+        })?;
+        let sizing: Sizing =
+            serde_json::from_str(&text).map_err(|error| format!("{}: not a sizing file ({error})", path.display()))?;
+        sizing.check()?;
+        Ok(sizing)
     }
 
-    /// What every reader relies on: known leaves, nets on every port, MOS leaves with sizes.
+    /// Leaves, ports and sizes that every reader relies on
     pub fn check(&self) -> Result<(), String> {
         if self.kit != kit::KIT_NAME {
             return Err(format!("sizing: kit '{}' is not {}", self.kit, kit::KIT_NAME));
@@ -182,15 +204,23 @@ impl Sizing {
             }
         }
         for (cell, plan) in &self.cells {
-            for p in &plan.stack {
-                let leaf = self.leaves.get(&p.leaf).ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", p.leaf))?;
+            for placement in &plan.stack {
+                let leaf = self
+                    .leaves
+                    .get(&placement.leaf)
+                    .ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", placement.leaf))?;
                 let want: &[&str] = if leaf.kind.ends_with("tap") { &["b"] } else { &["d", "g", "s"] };
-                let have: Vec<&str> = p.nets.keys().map(String::as_str).collect();
+                let have: Vec<&str> = placement.nets.keys().map(String::as_str).collect();
                 if have != want {
-                    return Err(format!("sizing: cell {cell}: {} has ports {have:?}, not {want:?}", p.instance));
+                    return Err(format!(
+                        "sizing: cell {cell}: {} has ports {}, not {}",
+                        placement.instance,
+                        have.join(" "),
+                        want.join(" ")
+                    ));
                 }
-                if !leaf.kind.ends_with("tap") && p.body.is_none() {
-                    return Err(format!("sizing: cell {cell}: {} has no body net", p.instance));
+                if !leaf.kind.ends_with("tap") && placement.body.is_none() {
+                    return Err(format!("sizing: cell {cell}: {} has no body net", placement.instance));
                 }
             }
             for port in &plan.ports {

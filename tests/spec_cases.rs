@@ -1,4 +1,7 @@
-//! The design spec's error cases: each must fail, name its key, and write nothing.
+// ==================================================================================================
+// spec_cases.rs
+// mako size on the design-spec error cases
+// ==================================================================================================
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -8,52 +11,55 @@ fn root() -> PathBuf {
 }
 
 fn fresh_out(name: &str) -> PathBuf {
-    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec_cases").join(name);
-    let _ = std::fs::remove_dir_all(&d);
-    std::fs::create_dir_all(&d).unwrap();
-    d
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec_cases").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
 }
 
 fn size(spec: &Path, out: &Path) -> (bool, String) {
-    let o = Command::new(env!("CARGO_BIN_EXE_mako"))
+    let run = Command::new(env!("CARGO_BIN_EXE_mako"))
         .args(["size", "--spec"])
         .arg(spec)
         .arg("--out")
         .arg(out)
         .output()
         .unwrap();
-    (o.status.success(), String::from_utf8_lossy(&o.stderr).into_owned())
+    (run.status.success(), String::from_utf8_lossy(&run.stderr).into_owned())
 }
 
-fn files_under(d: &Path) -> usize {
-    std::fs::read_dir(d).unwrap().count()
+fn files_under(folder: &Path) -> usize {
+    std::fs::read_dir(folder).unwrap().count()
 }
 
 #[test]
 fn default_spec_sizes() {
     let out = fresh_out("default");
-    let (ok, err) = size(&root().join("specs/rx_i.toml"), &out);
-    assert!(ok, "{err}");
+    let (ok, said) = size(&root().join("specs/rx_i.toml"), &out);
+    assert!(ok, "{said}");
     assert!(out.join("size/sizing.json").is_file());
 }
 
 #[test]
 fn each_bad_spec_fails_naming_its_key_and_writes_nothing() {
     let cases = [
-        ("missing_key", "source.impedance: missing key"),
-        ("garbled", "(file): not valid TOML"),
-        ("wrong_unit", "supply.vdd: unit 'mA' is wrong here"),
-        ("reversed_band", "band.lo_max: the LO band is reversed"),
-        ("nokit", "kit: 'nokit' is not a kit"),
-        ("finger_off_grid", "first_cut.mixer_nmos.w_finger:"),
-        ("vdd_out_of_range", "supply.vdd:"),
+        ("missing_key",      "missing_key.toml: source.impedance: missing key"),
+        ("garbled",          "garbled.toml: not valid TOML at line 8"),
+        ("wrong_unit",       "wrong_unit.toml: supply.vdd: unit 'mA' is wrong here (this key takes V)"),
+        ("reversed_band",    "band.lo_max: the LO band is reversed or empty: lo_max 100 MHz is not above lo_min 500 MHz"),
+        ("nokit",            "kit: 'nokit' is not a kit"),
+        ("finger_off_grid",  "first_cut.mixer_nmos.w_finger: 4.005 um is not a multiple of 0.01 um"),
+        ("vdd_out_of_range", "supply.vdd: 3.3 V is out of range 1.08 to 1.32 V"),
+        ("misspelt_key",     "channel.bandwith: unknown key (did you mean channel.bandwidth?)"),
+        ("unknown_key",      "channel.bogus: unknown key (known here: bandwidth)"),
+        ("negative_source",  "source.impedance: -50 ohm is out of range 1 to 1000 ohm"),
     ];
     let mut misses = Vec::new();
     for (case, want) in cases {
         let out = fresh_out(case);
-        let (ok, err) = size(&root().join(format!("tests/cases/spec/{case}.toml")), &out);
-        if ok || !err.contains(want) || files_under(&out) != 0 {
-            misses.push(format!("{case}: ok={ok}, wrote {} entries, said: {err}", files_under(&out)));
+        let (ok, said) = size(&root().join(format!("tests/cases/spec/{case}.toml")), &out);
+        if ok || !said.contains(want) || files_under(&out) != 0 {
+            misses.push(format!("{case}: ok={ok}, wrote {} entries, said: {said}", files_under(&out)));
         }
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
@@ -62,7 +68,7 @@ fn each_bad_spec_fails_naming_its_key_and_writes_nothing() {
 #[test]
 fn a_missing_spec_file_fails() {
     let out = fresh_out("missing_file");
-    let (ok, err) = size(&root().join("tests/cases/spec/no_such_spec.toml"), &out);
-    assert!(!ok && err.contains("cannot read"), "{err}");
+    let (ok, said) = size(&root().join("tests/cases/spec/no_such_spec.toml"), &out);
+    assert!(!ok && said.contains("no_such_spec.toml: no such file"), "{said}");
     assert_eq!(files_under(&out), 0);
 }

@@ -1,5 +1,7 @@
-//! GDS of a tiled cell, through gds21. Leaf structures come in by reference, renamed with their leaf's name
-//! (KLayout names PCell variants after the PCell, so two leaves can each hold an "nmos" of another size).
+// ==================================================================================================
+// gds.rs
+// GDS of a tiled cell through gds21
+// ==================================================================================================
 
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -10,10 +12,10 @@ use gds21::{
 use super::{Leaf, Rect, Wiring};
 use crate::kit::{self, Layer};
 
-/// KLayout's PCell bookkeeping structure: metadata, no geometry.
+/// KLayout's PCell bookkeeping, no geometry
 const CONTEXT_INFO: &str = "$$$CONTEXT_INFO$$$";
 
-/// A fixed date, so that the same inputs give the same bytes.
+/// A fixed date keeps the output the same byte for byte for the same inputs.
 fn fixed_date() -> GdsDateTime {
     GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 }
 }
@@ -22,8 +24,8 @@ fn clean(name: &str) -> String {
     name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect()
 }
 
-/// The structures of one leaf, renamed: the leaf's top keeps the leaf's name, every other structure
-/// becomes LEAF__NAME. References inside follow the renaming.
+/// Structures of one leaf, all but its top renamed LEAF__NAME
+// KLayout names every PCell variant after its PCell, so two leaves can each hold an "nmos" of another size.
 pub fn import_leaf(leaf_name: &str, lib: &GdsLibrary) -> Result<Vec<GdsStruct>, String> {
     let dbu_m = kit::DBU_UM * 1e-6;
     if (lib.units.db_unit() / dbu_m - 1.0).abs() > 1e-9 {
@@ -41,52 +43,47 @@ pub fn import_leaf(leaf_name: &str, lib: &GdsLibrary) -> Result<Vec<GdsStruct>, 
         }
     };
     let mut out = Vec::new();
-    for s in &lib.structs {
-        if s.name == CONTEXT_INFO {
+    for source in &lib.structs {
+        if source.name == CONTEXT_INFO {
             continue;
         }
-        let mut t = s.clone();
-        t.name = rename(&s.name);
-        for e in t.elems.iter_mut() {
-            match e {
-                GdsElement::GdsStructRef(r) => {
-                    if !names.contains(r.name.as_str()) {
-                        return Err(format!("leaf {leaf_name}: {} refers to missing structure {}", s.name, r.name));
-                    }
-                    r.name = rename(&r.name);
-                }
-                GdsElement::GdsArrayRef(r) => {
-                    if !names.contains(r.name.as_str()) {
-                        return Err(format!("leaf {leaf_name}: {} refers to missing structure {}", s.name, r.name));
-                    }
-                    r.name = rename(&r.name);
-                }
-                _ => {}
+        let mut renamed = source.clone();
+        renamed.name = rename(&source.name);
+        for element in renamed.elems.iter_mut() {
+            let target = match element {
+                GdsElement::GdsStructRef(reference) => &mut reference.name,
+                GdsElement::GdsArrayRef(reference) => &mut reference.name,
+                _ => continue,
+            };
+            if !names.contains(target.as_str()) {
+                return Err(format!("leaf {leaf_name}: {} refers to missing structure {target}", source.name));
             }
+            *target = rename(target);
         }
-        out.push(t);
+        out.push(renamed);
     }
     Ok(out)
 }
 
-/// Joins imported structures into one library; a name that two leaves would both bring is an error.
+/// Imported structures joined, a name brought twice refused
 pub fn merge(into: &mut GdsLibrary, structs: Vec<GdsStruct>) -> Result<(), String> {
-    let have: BTreeSet<String> = into.structs.iter().map(|s| s.name.clone()).collect();
+    let have: BTreeSet<String> = into.structs.iter().map(|existing| existing.name.clone()).collect();
     let mut seen = BTreeSet::new();
-    for s in &structs {
-        if have.contains(&s.name) || !seen.insert(s.name.clone()) {
-            return Err(format!("duplicate structure name {} in the tiled GDS", s.name));
+    for incoming in &structs {
+        if have.contains(&incoming.name) || !seen.insert(incoming.name.clone()) {
+            return Err(format!("duplicate structure name {} in the tiled GDS", incoming.name));
         }
     }
     into.structs.extend(structs);
     Ok(())
 }
 
-fn boundary(layer: Layer, r: &Rect) -> GdsElement {
+fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+    let Rect { x0, y0, x1, y1 } = *rect;
     GdsBoundary {
         layer: layer.layer,
         datatype: layer.datatype,
-        xy: GdsPoint::vec(&[(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]),
+        xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
         ..Default::default()
     }
     .into()
@@ -98,28 +95,31 @@ pub fn new_library(name: &str) -> GdsLibrary {
     lib
 }
 
-pub fn cell_library(cell: &str, w: &Wiring, leaves: &BTreeMap<String, Leaf>) -> Result<GdsLibrary, String> {
+pub fn cell_library(cell: &str, wiring: &Wiring, leaves: &BTreeMap<String, Leaf>) -> Result<GdsLibrary, String> {
     let mut lib = new_library(cell);
-    let used: BTreeSet<&str> = w.refs.iter().map(|(l, _)| l.as_str()).collect();
+
+    // Leaf structures
+    let used: BTreeSet<&str> = wiring.refs.iter().map(|(leaf, _)| leaf.as_str()).collect();
     for name in &used {
-        let leaf = &leaves[*name];
-        merge(&mut lib, import_leaf(name, &leaf.gds)?)?;
+        merge(&mut lib, import_leaf(name, &leaves[*name].gds)?)?;
     }
+
+    // Top cell
     let mut top = GdsStruct::new(cell);
-    for (leaf, y) in &w.refs {
+    for (leaf, y) in &wiring.refs {
         top.elems.push(
             GdsStructRef { name: leaf.clone(), xy: GdsPoint::new(0, *y), strans: None::<GdsStrans>, ..Default::default() }.into(),
         );
     }
-    for straps in w.straps.values() {
-        for s in straps {
-            top.elems.push(boundary(kit::METAL3, s));
+    for straps in wiring.straps.values() {
+        for strap in straps {
+            top.elems.push(boundary(kit::METAL3, strap));
         }
     }
-    for v in &w.vias {
-        top.elems.push(boundary(kit::VIA2, v));
+    for via in &wiring.vias {
+        top.elems.push(boundary(kit::VIA2, via));
     }
-    for (net, strap) in &w.pins {
+    for (net, strap) in &wiring.pins {
         top.elems.push(boundary(kit::METAL3_PIN, strap));
         top.elems.push(
             GdsTextElem {
@@ -141,14 +141,14 @@ pub fn cell_library(cell: &str, w: &Wiring, leaves: &BTreeMap<String, Leaf>) -> 
 mod tests {
     use super::*;
 
-    /// A leaf library holding a top structure and one PCell variant called "nmos", as KLayout writes it.
+    /// Leaf library with a top and one PCell variant "nmos", as KLayout writes it
     fn leaf_lib(leaf: &str, width: i32) -> GdsLibrary {
         let mut lib = new_library(leaf);
-        let mut dev = GdsStruct::new("nmos");
-        dev.elems.push(boundary(kit::METAL1, &Rect { x0: 0, y0: 0, x1: width, y1: 160 }));
+        let mut device = GdsStruct::new("nmos");
+        device.elems.push(boundary(kit::METAL1, &Rect { x0: 0, y0: 0, x1: width, y1: 160 }));
         let mut top = GdsStruct::new(leaf);
         top.elems.push(GdsStructRef { name: "nmos".into(), xy: GdsPoint::new(0, 0), ..Default::default() }.into());
-        lib.structs.push(dev);
+        lib.structs.push(device);
         lib.structs.push(top);
         lib.structs.push(GdsStruct::new(CONTEXT_INFO));
         lib
@@ -156,17 +156,20 @@ mod tests {
 
     #[test]
     fn two_leaves_that_each_hold_nmos_keep_both() {
-        // Finding R5: each leaf's "nmos" is another device; both must survive, under distinct names.
+        // Each leaf's "nmos" is another device, so both must survive under their own names
         let mut lib = new_library("t");
         merge(&mut lib, import_leaf("sw_n", &leaf_lib("sw_n", 4000)).unwrap()).unwrap();
         merge(&mut lib, import_leaf("gm_in", &leaf_lib("gm_in", 2000)).unwrap()).unwrap();
-        let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
+        let names: Vec<&str> = lib.structs.iter().map(|structure| structure.name.as_str()).collect();
         assert_eq!(names, ["sw_n__nmos", "sw_n", "gm_in__nmos", "gm_in"]);
         let refs: Vec<String> = lib
             .structs
             .iter()
-            .flat_map(|s| s.elems.iter())
-            .filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r.name.clone()) } else { None })
+            .flat_map(|structure| structure.elems.iter())
+            .filter_map(|element| match element {
+                GdsElement::GdsStructRef(reference) => Some(reference.name.clone()),
+                _ => None,
+            })
             .collect();
         assert_eq!(refs, ["sw_n__nmos", "gm_in__nmos"]);
     }
@@ -183,7 +186,7 @@ mod tests {
     fn a_leaf_without_its_top_or_with_a_dangling_reference_fails() {
         assert!(import_leaf("gm_tail", &leaf_lib("sw_n", 4000)).is_err());
         let mut lib = leaf_lib("sw_n", 4000);
-        lib.structs.retain(|s| s.name != "nmos");
+        lib.structs.retain(|structure| structure.name != "nmos");
         assert!(import_leaf("sw_n", &lib).unwrap_err().contains("missing structure nmos"));
     }
 }

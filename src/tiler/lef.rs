@@ -1,6 +1,7 @@
-//! LEF 5.8 abstract of a tiled cell, through lef21: a block whose pins are the Metal3 straps of its ports.
-//! The leaves' Metal1 and Metal2 stay inside the cell outline, so one OBS rectangle a layer covers them;
-//! straps of inner nets are OBS on Metal3.
+// ==================================================================================================
+// lef.rs
+// LEF 5.8 abstract of a tiled cell through lef21
+// ==================================================================================================
 
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
@@ -15,8 +16,9 @@ fn dec(dbu: i32) -> LefDecimal {
     LefDecimal::new(dbu as i64, 3).normalize()
 }
 
-fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+fn rect(corners: &Rect) -> LefGeometry {
+    let Rect { x0, y0, x1, y1 } = *corners;
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(x0), dec(y0)), LefPoint::new(dec(x1), dec(y1))))
 }
 
 fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
@@ -30,7 +32,6 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// Supply ports by name: vdd is power, vss ground, everything else a signal.
 fn pin_use(net: &str) -> Option<LefPinUse> {
     match net {
         "vdd" => Some(LefPinUse::Power),
@@ -39,15 +40,16 @@ fn pin_use(net: &str) -> Option<LefPinUse> {
     }
 }
 
-pub fn cell_lef(cell: &str, plan: &CellPlan, w: &Wiring) -> Result<String, String> {
-    let outline = Rect { x0: 0, y0: 0, x1: w.size.0, y1: w.size.1 };
+/// Pins on the Metal3 straps of the ports, OBS over the outline on Metal1 and Metal2 and on inner straps.
+pub fn cell_lef(cell: &str, plan: &CellPlan, wiring: &Wiring) -> Result<String, String> {
+    let outline = Rect { x0: 0, y0: 0, x1: wiring.size.0, y1: wiring.size.1 };
     let mut m = LefMacro::new(cell);
     m.class = Some(LefMacroClass::Block { tp: None });
     m.foreign = Some(LefForeign { cell_name: cell.into(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: None });
     m.origin = Some(LefPoint::new(dec(0), dec(0)));
     m.size = Some((dec(outline.x1), dec(outline.y1)));
     for port in &plan.ports {
-        let straps = w.straps.get(port).ok_or(format!("lef {cell}: port {port} has no strap"))?;
+        let straps = wiring.straps.get(port).ok_or(format!("lef {cell}: port {port} has no strap"))?;
         let pin = LefPin {
             name: port.clone(),
             ports: vec![LefPort { class: None, layers: vec![layer(kit::METAL3.name, straps)] }],
@@ -66,7 +68,7 @@ pub fn cell_lef(cell: &str, plan: &CellPlan, w: &Wiring) -> Result<String, Strin
         m.pins.push(pin);
     }
     let mut obs = vec![layer(kit::METAL1.name, &[outline]), layer(kit::METAL2.name, &[outline])];
-    let inner: Vec<Rect> = w
+    let inner: Vec<Rect> = wiring
         .straps
         .iter()
         .filter(|(net, _)| !plan.ports.contains(net))
@@ -83,5 +85,5 @@ pub fn cell_lef(cell: &str, plan: &CellPlan, w: &Wiring) -> Result<String, Strin
         ..Default::default()
     });
     lib.macros.push(m);
-    lib.to_string().map_err(|e| format!("lef {cell}: {e:?}"))
+    lib.to_string().map_err(|_| format!("lef {cell}: the LEF writer refused the macro"))
 }

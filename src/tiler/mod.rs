@@ -1,5 +1,7 @@
-//! The tiler: places leaf tiles by reference, bottom to top, and wires them with vertical Metal3 straps
-//! that drop a Via2 onto each Metal2 port bar of their own net. It never redraws a device.
+// ==================================================================================================
+// mod.rs
+// Tiler placing leaves and wiring them on Metal3
+// ==================================================================================================
 
 pub mod gds;
 pub mod lef;
@@ -9,10 +11,15 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::files;
 use crate::kit::{self, dbu};
 use crate::sizing::{CellPlan, Sizing};
 
-/// A rectangle in database units (1 nm).
+// --------------------------------------------------------------------------------------------------
+// Leaves
+// --------------------------------------------------------------------------------------------------
+
+/// Rectangle in database units (1 nm)
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
     pub x0: i32,
@@ -22,21 +29,21 @@ pub struct Rect {
 }
 
 impl Rect {
-    pub fn from_um(b: [f64; 4]) -> Rect {
-        Rect { x0: dbu(b[0]), y0: dbu(b[1]), x1: dbu(b[2]), y1: dbu(b[3]) }
+    pub fn from_um(corners: [f64; 4]) -> Rect {
+        Rect { x0: dbu(corners[0]), y0: dbu(corners[1]), x1: dbu(corners[2]), y1: dbu(corners[3]) }
     }
     pub fn shift(&self, dx: i32, dy: i32) -> Rect {
         Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
-    pub fn contains(&self, o: &Rect) -> bool {
-        self.x0 <= o.x0 && self.y0 <= o.y0 && self.x1 >= o.x1 && self.y1 >= o.y1
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
     }
     pub fn grow(&self, dx: i32, dy: i32) -> Rect {
         Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 }
 
-/// One port of a leaf, as leaves.py writes it in NAME.ports.json.
+/// Port of a leaf from LEAF.ports.json
 #[derive(Debug, Clone, Deserialize)]
 pub struct LeafPort {
     pub name: String,
@@ -53,22 +60,25 @@ pub struct LeafPorts {
     pub ports: Vec<LeafPort>,
 }
 
-/// A leaf as the tiler sees it: its GDS and its ports.
 pub struct Leaf {
     pub ports: LeafPorts,
     pub gds: gds21::GdsLibrary,
 }
 
 impl Leaf {
-    pub fn load(dir: &Path, name: &str) -> Result<Leaf, String> {
-        let pj = dir.join(format!("{name}.ports.json"));
-        let text = std::fs::read_to_string(&pj).map_err(|e| format!("cannot read {}: {e}", pj.display()))?;
-        let ports: LeafPorts = serde_json::from_str(&text).map_err(|e| format!("{}: not a ports file: {e}", pj.display()))?;
+    pub fn load(folder: &Path, name: &str) -> Result<Leaf, String> {
+        let ports_path = folder.join(format!("{name}.ports.json"));
+        let text = files::read_text(&ports_path)?;
+        let ports: LeafPorts = serde_json::from_str(&text)
+            .map_err(|error| format!("{}: not a ports file ({error})", ports_path.display()))?;
         if ports.leaf != name {
-            return Err(format!("{}: names leaf '{}', not '{name}'", pj.display(), ports.leaf));
+            return Err(format!("{}: names leaf '{}', not '{name}'", ports_path.display(), ports.leaf));
         }
-        let gp = dir.join(format!("{name}.gds"));
-        let gds = gds21::GdsLibrary::open(&gp).map_err(|e| format!("cannot read {}: {e:?}", gp.display()))?;
+
+        let gds_path = folder.join(format!("{name}.gds"));
+        let bytes = files::read_bytes(&gds_path)?;
+        let gds = gds21::GdsLibrary::from_bytes(&bytes)
+            .map_err(|_| format!("cannot read {}: not a complete GDS file", gds_path.display()))?;
         Ok(Leaf { ports, gds })
     }
 
@@ -77,23 +87,27 @@ impl Leaf {
     }
 }
 
-/// A placed Metal2 port bar of a net.
+// --------------------------------------------------------------------------------------------------
+// Wiring
+// --------------------------------------------------------------------------------------------------
+
+/// Placed Metal2 port bar of a net
 #[derive(Debug, Clone)]
 struct Bar {
     net: String,
     rect: Rect,
 }
 
-/// What a tiled cell holds besides its leaf references: straps, vias and pins, in dbu.
+/// Leaf references, straps, vias and pins of a tiled cell, in dbu
 #[derive(Debug, Clone, Default)]
 pub struct Wiring {
     pub size: (i32, i32),
-    /// (leaf name, y offset) bottom to top.
+    /// Leaf name and y offset, bottom to top
     pub refs: Vec<(String, i32)>,
-    /// net -> Metal3 straps.
+    /// Metal3 straps of each net
     pub straps: BTreeMap<String, Vec<Rect>>,
     pub vias: Vec<Rect>,
-    /// Cell ports, each with the strap that carries its pin and label.
+    /// Cell ports, each with the strap of its pin and label
     pub pins: Vec<(String, Rect)>,
 }
 
@@ -101,42 +115,45 @@ fn track_x(k: u32) -> i32 {
     dbu(kit::TRACK0_UM + k as f64 * kit::TRACK_PITCH_UM)
 }
 
-/// Stacks the plan's leaves and draws the straps. Fails on a leaf of the wrong width, a track that does not
-/// fit, a track owned twice, a net with a bar but no track, or a via that its bar cannot enclose.
+/// Leaf stack and net straps of one cell
 pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Result<Wiring, String> {
-    let mut w = Wiring::default();
+    let mut wiring = Wiring::default();
     let mut bars: Vec<Bar> = Vec::new();
+
+    // Leaf stack
     let mut y = 0;
     let mut width: Option<i32> = None;
-    for p in &plan.stack {
-        let leaf = leaves.get(&p.leaf).ok_or(format!("tile {cell}: leaf {} not loaded", p.leaf))?;
-        let b = Rect::from_um(leaf.ports.bbox);
-        if b.x0 != 0 || b.y0 != 0 {
-            return Err(format!("tile {cell}: leaf {} box does not start at the origin", p.leaf));
+    for placement in &plan.stack {
+        let name = &placement.leaf;
+        let leaf = leaves.get(name).ok_or(format!("tile {cell}: leaf {name} not loaded"))?;
+        let outline = Rect::from_um(leaf.ports.bbox);
+        if outline.x0 != 0 || outline.y0 != 0 {
+            return Err(format!("tile {cell}: leaf {name} box does not start at the origin"));
         }
         match width {
-            None => width = Some(b.x1),
-            Some(wd) if wd != b.x1 => {
-                return Err(format!("tile {cell}: leaf {} is {} nm wide where the stack is {} nm", p.leaf, b.x1, wd))
+            None => width = Some(outline.x1),
+            Some(stack_width) if stack_width != outline.x1 => {
+                return Err(format!("tile {cell}: leaf {name} is {} nm wide where the stack is {stack_width} nm", outline.x1))
             }
             _ => {}
         }
-        for (port, net) in &p.nets {
-            let lp = leaf.port(port)?;
-            if lp.gds != [kit::METAL2.layer, kit::METAL2.datatype] {
-                return Err(format!("tile {cell}: leaf {} port {port} is not on Metal2", p.leaf));
+        for (port, net) in &placement.nets {
+            let leaf_port = leaf.port(port)?;
+            if leaf_port.gds != [kit::METAL2.layer, kit::METAL2.datatype] {
+                return Err(format!("tile {cell}: leaf {name} port {port} is not on Metal2"));
             }
-            bars.push(Bar { net: net.clone(), rect: Rect::from_um(lp.bbox).shift(0, y) });
+            bars.push(Bar { net: net.clone(), rect: Rect::from_um(leaf_port.bbox).shift(0, y) });
         }
-        w.refs.push((p.leaf.clone(), y));
-        y += b.y1;
+        wiring.refs.push((name.clone(), y));
+        y += outline.y1;
     }
     let width = width.ok_or(format!("tile {cell}: empty stack"))?;
-    w.size = (width, y);
+    wiring.size = (width, y);
 
+    // Track owners
     let mut owner: BTreeMap<u32, &str> = BTreeMap::new();
-    for (net, ks) in &plan.tracks {
-        for k in ks {
+    for (net, numbers) in &plan.tracks {
+        for k in numbers {
             if let Some(other) = owner.insert(*k, net) {
                 return Err(format!("tile {cell}: track {k} is given to both {other} and {net}"));
             }
@@ -152,9 +169,10 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
         }
     }
 
+    // Straps and vias
     let half_via = dbu(kit::VIA2_UM) / 2;
-    for (net, ks) in &plan.tracks {
-        let own: Vec<&Bar> = bars.iter().filter(|b| &b.net == net).collect();
+    for (net, numbers) in &plan.tracks {
+        let own: Vec<&Bar> = bars.iter().filter(|bar| &bar.net == net).collect();
         if own.is_empty() {
             return Err(format!("tile {cell}: net {net} has a track but no port bar"));
         }
@@ -163,10 +181,10 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
             // Cell ports run the full height, so the level above can reach them from either side.
             (0, y)
         } else {
-            (own.iter().map(|b| b.rect.y0).min().unwrap(), own.iter().map(|b| b.rect.y1).max().unwrap())
+            (own.iter().map(|bar| bar.rect.y0).min().unwrap(), own.iter().map(|bar| bar.rect.y1).max().unwrap())
         };
         let mut straps = Vec::new();
-        for k in ks {
+        for k in numbers {
             let x0 = track_x(*k);
             let strap = Rect { x0, y0, x1: x0 + dbu(kit::STRAP_W_UM), y1 };
             let cx = (strap.x0 + strap.x1) / 2;
@@ -181,48 +199,52 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
                 if !strap.contains(&via.grow(side, end)) {
                     return Err(format!("tile {cell}: the {net} strap on track {k} cannot enclose its Via2"));
                 }
-                w.vias.push(via);
+                wiring.vias.push(via);
             }
             straps.push(strap);
         }
         if is_port {
-            w.pins.push((net.clone(), straps[0]));
+            wiring.pins.push((net.clone(), straps[0]));
         }
-        w.straps.insert(net.clone(), straps);
+        wiring.straps.insert(net.clone(), straps);
     }
+
+    // Pins in port order
     for port in &plan.ports {
-        if !w.pins.iter().any(|(n, _)| n == port) {
+        if !wiring.pins.iter().any(|(net, _)| net == port) {
             return Err(format!("tile {cell}: port {port} has no strap"));
         }
     }
-    w.pins.sort_by_key(|(n, _)| plan.ports.iter().position(|p| p == n));
-    Ok(w)
+    wiring.pins.sort_by_key(|(net, _)| plan.ports.iter().position(|port| port == net));
+    Ok(wiring)
 }
 
-/// Tiles every cell of the sizing: build/gds/CELL.gds and build/lef/CELL.lef.
-pub fn tile_all(sizing: &Sizing, leaf_dir: &Path, out: &Path) -> Result<Vec<String>, String> {
+// --------------------------------------------------------------------------------------------------
+// Every cell
+// --------------------------------------------------------------------------------------------------
+
+/// Every cell of the sizing into OUT/gds/CELL.gds and OUT/lef/CELL.lef
+pub fn tile_all(sizing: &Sizing, leaf_folder: &Path, out: &Path) -> Result<Vec<String>, String> {
     let mut leaves = BTreeMap::new();
     for name in sizing.leaves.keys() {
-        leaves.insert(name.clone(), Leaf::load(leaf_dir, name)?);
+        leaves.insert(name.clone(), Leaf::load(leaf_folder, name)?);
     }
-    let mut made = Vec::new();
-    let mut libs = Vec::new();
+
+    // Every cell in memory first, so that an error writes nothing
+    let mut views = Vec::new();
     for (cell, plan) in &sizing.cells {
         let wiring = wire(cell, plan, &leaves)?;
-        let lib = gds::cell_library(cell, &wiring, &leaves)?;
-        let lef = lef::cell_lef(cell, plan, &wiring)?;
-        libs.push((cell.clone(), lib, lef));
+        let library = gds::cell_library(cell, &wiring, &leaves)?;
+        let mut gds_bytes = Vec::new();
+        library.write(&mut gds_bytes).map_err(|_| format!("tile {cell}: the GDS writer refused the cell"))?;
+        let lef_text = lef::cell_lef(cell, plan, &wiring)?;
+        views.push((cell.clone(), gds_bytes, lef_text));
     }
-    // Nothing is written until every cell has tiled.
-    let gdir = out.join("gds");
-    let ldir = out.join("lef");
-    std::fs::create_dir_all(&gdir).map_err(|e| e.to_string())?;
-    std::fs::create_dir_all(&ldir).map_err(|e| e.to_string())?;
-    for (cell, lib, lef) in libs {
-        let gp = gdir.join(format!("{cell}.gds"));
-        lib.save(&gp).map_err(|e| format!("cannot write {}: {e:?}", gp.display()))?;
-        let lp = ldir.join(format!("{cell}.lef"));
-        std::fs::write(&lp, lef).map_err(|e| format!("cannot write {}: {e}", lp.display()))?;
+
+    let mut made = Vec::new();
+    for (cell, gds_bytes, lef_text) in views {
+        files::write(&out.join("gds").join(format!("{cell}.gds")), &gds_bytes)?;
+        files::write(&out.join("lef").join(format!("{cell}.lef")), lef_text.as_bytes())?;
         made.push(cell);
     }
     Ok(made)
@@ -233,29 +255,33 @@ mod tests {
     use super::*;
     use crate::sizing::Placement;
 
-    fn leaf(name: &str, w: f64, h: f64, ports: &[(&str, f64)]) -> Leaf {
+    fn leaf(name: &str, width: f64, height: f64, ports: &[(&str, f64)]) -> Leaf {
         Leaf {
             ports: LeafPorts {
                 leaf: name.into(),
-                bbox: [0.0, 0.0, w, h],
+                bbox: [0.0, 0.0, width, height],
                 ports: ports
                     .iter()
-                    .map(|(n, y)| LeafPort { name: n.to_string(), gds: [10, 0], bbox: [0.15, *y, w - 0.15, y + 0.3] })
+                    .map(|(port, y)| LeafPort {
+                        name: port.to_string(),
+                        gds: [10, 0],
+                        bbox: [0.15, *y, width - 0.15, y + 0.3],
+                    })
                     .collect(),
             },
             gds: gds21::GdsLibrary::new(name),
         }
     }
 
-    fn leaves(w_mos: f64, w_tap: f64) -> BTreeMap<String, Leaf> {
-        let mut m = BTreeMap::new();
-        m.insert("mos".into(), leaf("mos", w_mos, 3.0, &[("g", 0.15), ("s", 1.0), ("d", 2.0)]));
-        m.insert("tap".into(), leaf("tap", w_tap, 1.8, &[("b", 0.75)]));
-        m
+    fn leaves(mos_width: f64, tap_width: f64) -> BTreeMap<String, Leaf> {
+        let mut loaded = BTreeMap::new();
+        loaded.insert("mos".into(), leaf("mos", mos_width, 3.0, &[("g", 0.15), ("s", 1.0), ("d", 2.0)]));
+        loaded.insert("tap".into(), leaf("tap", tap_width, 1.8, &[("b", 0.75)]));
+        loaded
     }
 
     fn plan(tracks: &[(&str, &[u32])]) -> CellPlan {
-        let nets = |l: &[(&str, &str)]| l.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
+        let nets = |pairs: &[(&str, &str)]| pairs.iter().map(|(port, net)| (port.to_string(), net.to_string())).collect();
         CellPlan {
             about: "test".into(),
             ports: vec!["a".into(), "b".into(), "vss".into()],
@@ -268,24 +294,24 @@ mod tests {
                     body: Some("vss".into()),
                 },
             ],
-            tracks: tracks.iter().map(|(n, t)| (n.to_string(), t.to_vec())).collect(),
+            tracks: tracks.iter().map(|(net, numbers)| (net.to_string(), numbers.to_vec())).collect(),
         }
     }
 
     #[test]
     fn straps_vias_and_pins_of_a_small_stack() {
-        let w = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2, 3])]), &leaves(3.0, 3.0)).unwrap();
-        assert_eq!(w.size, (3000, 4800));
-        // vss meets the tap bar and the source bar; a meets the gate bar; b meets the drain bar twice.
-        assert_eq!(w.vias.len(), 2 + 1 + 2);
-        assert_eq!(w.straps["b"][1], Rect { x0: 2100, y0: 0, x1: 2400, y1: 4800 });
-        let names: Vec<&str> = w.pins.iter().map(|(n, _)| n.as_str()).collect();
+        let wiring = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2, 3])]), &leaves(3.0, 3.0)).unwrap();
+        assert_eq!(wiring.size, (3000, 4800));
+        // Two vias on vss (tap and source), one on a (gate), two on b (its drain bar, from two tracks)
+        assert_eq!(wiring.vias.len(), 2 + 1 + 2);
+        assert_eq!(wiring.straps["b"][1], Rect { x0: 2100, y0: 0, x1: 2400, y1: 4800 });
+        let names: Vec<&str> = wiring.pins.iter().map(|(net, _)| net.as_str()).collect();
         assert_eq!(names, ["a", "b", "vss"]);
     }
 
     #[test]
     fn the_last_track_fits_and_one_more_does_not() {
-        // 3.0 um wide: track 3 ends at 2.4 um, 0.6 um inside; track 4 would end at 3.0 um, past 2.7 um.
+        // On 3.0 um track 3 ends at 2.4 um and track 4 would end at 3.0 um, past the 2.7 um margin
         assert!(wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[3])]), &leaves(3.0, 3.0)).is_ok());
         let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[4])]), &leaves(3.0, 3.0)).unwrap_err();
         assert!(e.contains("track 4 of b does not fit"), "{e}");
@@ -299,9 +325,9 @@ mod tests {
 
     #[test]
     fn unequal_leaf_widths_fail_in_either_order() {
-        let p = plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]);
-        assert!(wire("t", &p, &leaves(3.0, 3.6)).unwrap_err().contains("leaf mos is 3000 nm wide where the stack is 3600 nm"));
-        assert!(wire("t", &p, &leaves(3.6, 3.0)).unwrap_err().contains("leaf mos is 3600 nm wide where the stack is 3000 nm"));
+        let stack = plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]);
+        assert!(wire("t", &stack, &leaves(3.0, 3.6)).unwrap_err().contains("leaf mos is 3000 nm wide where the stack is 3600 nm"));
+        assert!(wire("t", &stack, &leaves(3.6, 3.0)).unwrap_err().contains("leaf mos is 3600 nm wide where the stack is 3000 nm"));
     }
 
     #[test]
@@ -312,9 +338,9 @@ mod tests {
 
     #[test]
     fn a_bar_too_short_for_its_via_fails() {
-        let mut l = leaves(3.0, 3.0);
-        l.get_mut("mos").unwrap().ports.ports[2].bbox = [0.15, 2.0, 0.8, 2.3];
-        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]), &l).unwrap_err();
+        let mut short = leaves(3.0, 3.0);
+        short.get_mut("mos").unwrap().ports.ports[2].bbox = [0.15, 2.0, 0.8, 2.3];
+        let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2])]), &short).unwrap_err();
         assert!(e.contains("cannot enclose a Via2 on track 2"), "{e}");
     }
 }

@@ -1,0 +1,35 @@
+// ==================================================================================================
+// usage_cases.rs
+// mako command line refusals
+// ==================================================================================================
+
+use std::process::Command;
+
+fn mako(words: &[&str]) -> (Option<i32>, String, String) {
+    let run = Command::new(env!("CARGO_BIN_EXE_mako")).args(words).output().unwrap();
+    let stdout = String::from_utf8_lossy(&run.stdout).into_owned();
+    let stderr = String::from_utf8_lossy(&run.stderr).into_owned();
+    (run.status.code(), stdout, stderr)
+}
+
+#[test]
+fn help_prints_the_usage() {
+    let (code, stdout, _) = mako(&["--help"]);
+    assert_eq!(code, Some(0));
+    assert!(stdout.starts_with("usage: mako COMMAND"), "{stdout}");
+}
+
+#[test]
+fn refusals_name_the_word_and_print_the_usage() {
+    let cases: [(&[&str], &str); 4] = [
+        (&[], "mako: error: no command given\n"),
+        (&["sizes"], "mako: error: unknown command sizes\n"),
+        (&["size", "--bogus", "x"], "mako: error: unknown option --bogus\n"),
+        (&["size", "--out"], "mako: error: --out needs a value\n"),
+    ];
+    for (words, first_line) in cases {
+        let (code, _, stderr) = mako(words);
+        assert_eq!(code, Some(2), "{words:?}");
+        assert!(stderr.starts_with(first_line) && stderr.contains("usage: mako COMMAND"), "{words:?}: {stderr}");
+    }
+}
