@@ -1,16 +1,22 @@
-# mako-tiles: one `make` turns the design spec into every view under build/; nothing built is committed.
-# `make test` is the project's test: cargo test, make, make check, signoff run, then the open items.
+# ==================================================================================================
+# Makefile
+# Views, own checks and sign-off of mako-tiles
+# ==================================================================================================
 
-SPEC    ?= specs/rx_i.toml
-BUILD   ?= build
-PYTHON  ?= python3
-CELLS   := gm_unit mixer_switch
-MAKO    := target/release/mako
+SPEC        ?= specs/rx_i.toml
+BUILD       ?= build
+PYTHON      ?= python3
+CELLS       := gm_unit mixer_switch
+MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all size leaves netlist tile check check-tests lvs signoff test clean
 
 all: tile netlist
+
+# --------------------------------------------------------------------------------------------------
+# Views
+# --------------------------------------------------------------------------------------------------
 
 $(MAKO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
@@ -18,7 +24,6 @@ $(MAKO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 size: $(MAKO)
 	$(MAKO) size --spec $(SPEC) --out $(BUILD)
 
-# Leaf tiles are SG13_dev PCells drawn by KLayout with the kit's library on its path.
 leaves: size
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r leaf/leaves.py -rd sizing=$(BUILD)/size/sizing.json -rd out=$(BUILD)/leaf
 
@@ -28,8 +33,10 @@ netlist: size
 tile: leaves
 	$(MAKO) tile --out $(BUILD)
 
-# Own checks that need no sign-off run: the tests of the leaves and of the checks, then the kit's KLayout LVS
-# of every drawn cell.
+# --------------------------------------------------------------------------------------------------
+# Own checks
+# --------------------------------------------------------------------------------------------------
+
 check-tests:
 	$(PYTHON) -m unittest discover -s leaf -p 'test_*.py' -v
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py' -v
@@ -38,6 +45,10 @@ lvs: all
 	$(PYTHON) checks/klayout_lvs.py --gds $(BUILD)/gds --netlist $(BUILD)/netlist --run-dir $(BUILD)/check/lvs $(CELLS)
 
 check: check-tests lvs
+
+# --------------------------------------------------------------------------------------------------
+# Sign-off and the project test
+# --------------------------------------------------------------------------------------------------
 
 signoff: all
 	signoff run signoff/baseband.toml

@@ -1,0 +1,138 @@
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), and once
+more by reading the plan and the specification (C1 and C2). Each finding is a case that fails in the plan as it
+stood. The table below gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Where the cover is "not built yet", the step of the order of work that builds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first table implied 119 extracted rx_i runs, 45 min on 8 cores for the rows alone at 3 min a run,
+       and a 312-device probe took 1.0 s an LO cycle, so 3 min a run was optimistic.
+     - high
+     - Monte Carlo at 500 MHz only, a ledger in LO cycles, about 165 devices, ``.save`` of measured nodes only.
+     - Not built yet (step 5 measures the cost a cycle and fills the ledger).
+   * - R2
+     - ``make check`` ran before ``signoff run``, so S5 found no Monte Carlo values and no report.json.
+     - high
+     - ``make after`` runs after ``signoff run`` and reads its report, never re-simulating.
+     - ``make check`` reads only build/ views made by ``make``. ``make after`` and its garbled-report case are not
+       built yet (step 7).
+   * - R3
+     - Fault runs measure binding rows only, so a shrunk comparator input never fails comp_offset.
+     - high
+     - The patch changes the sizing, and the fault's command holds the comp sim's values to the limit.
+     - Not built yet (step 9, fault comp_input_shrunk and row-checker cases).
+   * - R4
+     - The tiler drew 77 sites where the netlister wrote 41 units, so LVS fails and dummies on the tail bus
+       draw 7.5 mA against the 5 mA limit.
+     - high
+     - The sizer writes one site map, read by netlister, tiler and centroid check, with dummies tied to vdd.
+     - One cell plan in sizing.json feeds netlister and tiler today. The site map and its equal-count cargo
+       test are not built yet (step 2).
+   * - R5
+     - Two leaves each hold a KLayout variant cell "nmos" of another width, and a merged GDS keeps only one.
+     - high
+     - The tiler prefixes every imported structure with its leaf name and fails on a duplicate.
+     - cargo tests two_leaves_that_each_hold_nmos_keep_both and a_duplicate_structure_name_fails.
+   * - R6
+     - About 2 pF on rf at 500 MHz gives Zin = 45.5 - j14.3 ohm where the model says 50 ohm, 31 % off.
+     - medium
+     - S3 carries the shunt capacitance Csh from S2 and predicts the ripple too.
+     - Not built yet (step 3, S3 against the match bench).
+   * - R7
+     - HRR in dB has a spread near 5.6 dB whatever the mismatch, so doubled A_VT stays within 1.5 in sigma.
+     - medium
+     - Compare the mean of 10^(-HRR/10) within a factor of 1.5.
+     - Not built yet (step 7, a case with the coefficients doubled).
+   * - R8
+     - 57 against 53 ohm read -23.7 against -30.7 dB, while 40 and 62.5 ohm both read -19.1 dB.
+     - medium
+     - Bound the reflection coefficient, \|Gamma_model - Gamma_rx_i\| at most 0.05.
+     - Not built yet (step 8, both cases).
+   * - R9
+     - A stretch row that stays unmet blocks every release.
+     - low
+     - Such a row stays printed with its best figure after analysis and three recorded attempts.
+     - signoff/pending lists every stretch row. No attempt is recorded yet.
+   * - R10
+     - ``signoff sim --schematic`` over every row repeats all runs inside CI.
+     - medium
+     - ``make datasheet-full`` runs the schematic pass at a release, outside CI.
+     - ``make test`` runs no schematic pass. ``make datasheet-full`` is not built yet (step 8).
+   * - R11
+     - A ripple run that saves every vector holds about 1.9 GB and a trnoise run 8.8 GB.
+     - medium
+     - Each bench saves only what it measures, under 2.5 GiB a run.
+     - Not built yet (step 3, the first bench).
+   * - R12
+     - The rx_i step took about an hour of simulation a pass before any layout.
+     - low
+     - The order of work is split into eleven steps of about three hours.
+     - The issues follow those steps.
+   * - R13
+     - The bench's coupling capacitor was an external part, and about 80 pF on chip had no area line.
+     - high
+     - The source drives rf directly, a DC block is drawn in rx_i if vcm is above 0 V, and MIM has a
+       0.25 mm2 budget.
+     - Not built yet (step 2 chooses vcm, step 3 builds the match bench).
+   * - R14
+     - The match margin was shown 1 MHz from the LO, about 7 dB better than at the 4 MHz channel edge.
+     - high
+     - S3 evaluates the bench's own tone at tt, ss and ff and picks each code by the worst \|Gamma\|.
+     - Not built yet (step 3).
+   * - R15
+     - A deck that printed the better of two tones passed every method check, whose loads are flat.
+     - medium
+     - One tone at the channel edge, and a series RC method load that catches a swapped sign of Im(Zin).
+     - Not built yet (step 3, the match method check).
+   * - R16
+     - With 196 devices the cost is about 0.56 s a cycle, 41 of the 42 min on 8 cores, and the LO edges alone
+       hold it near 0.46 s.
+     - medium
+     - Shorter match runs and ordered levers, with a target of 0.35 s a cycle extracted.
+     - Not built yet (step 5).
+   * - R17
+     - On 2 cores the Monte Carlo alone fits 60 min only below 0.40 s a cycle.
+     - high
+     - The 60 min hold on 8 cores, and .ci/run prints its core count first and its elapsed minutes last.
+     - .ci/run prints both lines. Row release:budget:ci_time stays open until a whole 8-core run ends
+       within 60 min, and the 2-core case stays unmet there.
+   * - R18
+     - Rp 12 ohm, Rdis 10 ohm and Cp 40 pF at 100 MHz give Rbb = 331 ohm, against 178 ohm from the limit
+       form.
+     - low
+     - The sizer keeps the exponential form of alpha.
+     - Not built yet (step 3, a test at 100 MHz where the forms differ 1.9 times).
+   * - C1
+     - Tones at flo + 4 MHz and flo - 4 MHz land in one output bin, so gains of -1.4 and -0.2 dB read
+       -0.78 dB and a true ripple of 1.4 dB passes the 1.0 dB row.
+     - high
+     - No ripple run carries tones at +f and -f, and the method check has unequal sidebands.
+     - Not built yet (step 7). The rule stands in the reason of row baseband:spec:ripple.
+   * - C2
+     - Comparator and ladder each pass at their own reference, while the lowest tap of a 0 to 1.2 V ladder
+       is 75 mV, far below the nmos pair's threshold.
+     - high
+     - refn and refp are set once for both cells, and the comp bench runs at the lowest and highest tap.
+     - Not built yet (steps 9 and 10). The rule stands in the reasons of the flash rows.
+
+2. Hand figures
+===============
+
+The figures of C1 and C2 come from hand calculations, and no circuit was simulated for them. In C1 the two
+sidebands add in phase as (0.851 + 0.977) / 2 = 0.914, which is -0.78 dB. In C2 the lowest of 16 equal taps
+between 0 and 1.2 V lies at 1.2 V / 16 = 75 mV.

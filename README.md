@@ -1,33 +1,61 @@
 # mako-tiles
 
-A sizing tool and array compiler for matched receiver baseband arrays on IHP SG13G2 (1.2 V: sg13_lv_nmos,
-sg13_lv_pmos, rppd, cap_cmim), written in Rust. Its first proof is the I channel of a passive mixer-first
-receiver (cell rx_i) and, beside it, the comparator and ladder of a 4-bit flash ADC. The plan is the project's
-architecture document; the specification is the locked table signoff/baseband.limits.toml; what is not built or
-not met yet is signoff/pending.
+mako-tiles is a sizing tool and array compiler for matched receiver baseband arrays on IHP SG13G2, written in
+Rust. It draws with the 1.2 V devices of the kit (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). Its first proof
+is the I channel of a passive mixer-first receiver (cell rx_i), with the comparator and the reference ladder of a
+4-bit flash ADC beside it. The specification is the locked table signoff/baseband.limits.toml, and what is not
+built or not met yet stands in signoff/pending.
 
 ## Commands
 
-    make          every view of the default design spec (specs/rx_i.toml) under build/
-    make test     cargo test, make, make check (own checks and the kit's KLayout LVS), signoff run, open items
+Two commands cover the daily work.
 
-`make` runs, in order: `mako size` (build/size/sizing.json), leaf/leaves.py in KLayout (build/leaf/, SG13_dev
-PCell tiles), `mako netlist` (build/netlist/CELL.spice) and `mako tile` (build/gds/CELL.gds, build/lef/CELL.lef).
+| command | what it does |
+|---|---|
+| `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
+| `make test` | runs cargo test, `make`, `make check` (own checks and the kit's KLayout LVS), `signoff run` and prints the open items |
+
+`make` runs the steps below in order. Nothing that it builds is committed.
+
+| step | writes |
+|---|---|
+| `mako size` | build/size/sizing.json |
+| leaf/leaves.py in KLayout | build/leaf/LEAF.gds and LEAF.ports.json, tiles of SG13_dev PCells |
+| `mako netlist` | build/netlist/CELL.spice |
+| `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
+
+`mako --help` lists the commands of the tool and their options.
+
+## Sign-off
+
+`signoff` is the sign-off command of this workplace, and the project needs it. `make test` runs
+`signoff run signoff/baseband.toml` whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending.
 
 ## What it needs
 
-- `signoff`, the sign-off command of this workplace. `make test` runs `signoff run signoff/baseband.toml`
-  whole. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
-  failed stands in signoff/pending.
-- Rust (cargo), KLayout with Python, ngspice, Magic and Netgen, the IHP SG13G2 kit under $PDK_ROOT, and
-  $PYTHON_EXE, a Python with the klayout module, for the kit's run_lvs.py.
+The tests call the tools below. .ci/run installs what Debian has of them and runs `make test` with an empty
+HOME.
 
-.ci/run installs what Debian has of these and runs `make test` with an empty HOME.
+| tool | used for |
+|---|---|
+| Rust (cargo) | the mako tool and its tests |
+| KLayout with Python | leaf tiles and the kit's KLayout LVS and DRC decks |
+| ngspice, Magic, Netgen | the benches and `signoff` |
+| the IHP SG13G2 kit under $PDK_ROOT | PCells, rules and models |
+| $PYTHON_EXE | a Python with the klayout module, for the kit's run_lvs.py and run_drc.py |
 
 ## Folders
 
-    src/          the Rust tool: spec, kit, sizing, netlist, tiler (GDS through gds21, LEF through lef21)
-    leaf/         KLayout leaf tiles        checks/   own checks (KLayout LVS) with their tests
-    specs/        design specs              signoff/  sign-off configuration, the locked limits copy, pending
-    tests/cases/  inputs the project writes    tests/fixtures/  files taken from elsewhere
-    docs/         studies and reports, each naming its run
+The repository is laid out as follows.
+
+| folder | holds |
+|---|---|
+| src/ | the Rust tool (spec, kit, sizing, netlist, and the tiler with its GDS and LEF writers) |
+| leaf/ | KLayout leaf tiles and their tests |
+| checks/ | own checks (KLayout LVS) and their tests |
+| specs/ | design specs |
+| signoff/ | sign-off configuration, the locked limits copy and the open items |
+| tests/cases/ | inputs the project writes |
+| tests/fixtures/ | files taken from elsewhere |
+| doc/ | the design review, the layout datasheet, and studies that each name their run |
