@@ -1,32 +1,7 @@
-"""KLayout LVS gate for IHP SG13G2 cells.
-
-Usage:
-    python3 checks/klayout_lvs.py --gds build/gds --netlist build/netlist \
-        --run-dir build/check/lvs CELL [CELL ...]
-
-Each cell runs the kit's deck in its own process:
-    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
-        --run_mode=deep --layout=GDS/CELL.gds --netlist=NETLIST/CELL.spice
-        --topcell=CELL --run_dir=RUNDIR/CELL
-The deck runs the `klayout` found on PATH.
-
-One line per cell: `lvs CELL = match` or `lvs CELL = MISMATCH (reason)`.
-Exit status 1 if any cell does not match, 2 on a usage error.
-
-The verdict is the deck's log statement. The deck logs "Netlists match" only
-when both `compare` and `flag_missing_ports` succeed; the .lvsdb holds the
-compare status alone, and a netlist with two pins swapped has a matching
-circuit status there while the deck reports a mismatch. A match also needs
-the .lvsdb to agree: top circuit matched and no error entry.
-
-Netlist form: the deck reads MOS devices only with the M prefix (the kit's
-xschem lvs_format). An X call to sg13_lv_nmos is read as a call to an
-undefined, empty subcircuit; simplify purges it and then the emptied cell,
-so the deck finds no schematic for the cell. X calls to the kit's MOS models, when the netlist does not define them as a
-subcircuit, are rewritten to M calls in RUNDIR/CELL/CELL.lvs.spice; that
-copy goes to the deck in place of the netlist. The deck takes W as w*m and
-L as l; it ignores ng. Parallel fingers in the layout combine into one device.
-"""
+# ==================================================================================================
+# klayout_lvs.py
+# LVS gate running the kit's KLayout deck
+# ==================================================================================================
 
 import argparse
 import concurrent.futures
@@ -39,22 +14,30 @@ import subprocess
 import sys
 import threading
 
-DECK_IN_PDK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
-MATCH_STATEMENT = "INFO : Congratulations! Netlists match."
+DECK_IN_PDK        = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+MATCH_STATEMENT    = "INFO : Congratulations! Netlists match."
 MISMATCH_STATEMENT = "ERROR : Netlists don't match"
-KIT_MOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"})
-# The deck names its log and database after the layout file up to its first
-# dot, and the cell name becomes a folder name: keep names plain.
+KIT_MOS_MODELS     = frozenset({"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"})
+
+# Keep cell names plain. The deck names its log and database after the layout file up to its first
+# dot, and the cell name becomes a folder name.
 CELL_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_-]*\Z")
-REASON_NAMES_SHOWN = 4
+
+# Reason text
+REASON_NAMES_SHOWN    = 4
 REASON_MESSAGES_SHOWN = 3
-REASON_MAX_CHARS = 400
-# KLayout prefixes a script error with the script's path: "ERROR: In PATH: ".
+REASON_MAX_CHARS      = 400
+
+# KLayout prefixes a script error with the script's path ("ERROR: In PATH: ").
 DECK_PATH_PREFIX = re.compile(r"^ERROR:\s*(In \S+: )?")
 
 
-# Deck processes still running, so that an interrupted gate can end them:
-# each runs in a session of its own and does not see the terminal's signals.
+# --------------------------------------------------------------------------------------------------
+# Running decks
+# --------------------------------------------------------------------------------------------------
+
+# Keep the running decks so that an interrupted gate can end them. Each deck runs in a session of
+# its own and does not see the terminal's signals.
 running_decks = set()
 running_decks_lock = threading.Lock()
 gate_interrupted = threading.Event()
@@ -69,10 +52,12 @@ def end_deck(process):
 
 
 class CheckFailure(Exception):
-    """A cell that cannot be checked, or that does not match; the text is the reason."""
+    """A cell that cannot be checked or does not match, with the reason as its text."""
 
 
-# ---------------------------------------------------------------- netlist form
+# --------------------------------------------------------------------------------------------------
+# Netlist form
+# --------------------------------------------------------------------------------------------------
 
 def logical_lines(text):
     """SPICE lines with their '+' continuations: (first physical index, joined text)."""
@@ -88,11 +73,10 @@ def logical_lines(text):
 
 
 def deck_form(text, cell):
-    """The netlist in the form the deck reads, and the count of rewritten lines.
-
-    Raises CheckFailure if the netlist defines no subcircuit for the cell.
-    """
+    """The netlist in the form the deck reads, and the count of rewritten lines."""
     lines, statements = logical_lines(text)
+
+    # Subcircuits
     defined = set()
     for _, statement in statements:
         words = statement.split()
@@ -100,6 +84,9 @@ def deck_form(text, cell):
             defined.add(words[1].lower())
     if cell.lower() not in defined:
         raise CheckFailure(f"netlist defines no .subckt {cell}")
+
+    # Rewrite X calls to kit MOS models as M devices. The deck reads an X call as a call to an
+    # undefined, empty subcircuit, and simplify purges it together with the emptied cell.
     rewritten = 0
     for first, statement in statements:
         words = statement.split()
@@ -110,14 +97,16 @@ def deck_form(text, cell):
             continue
         model = positional[-1].lower()
         if model in KIT_MOS_MODELS and model not in defined:
-            # The M prefix goes before the instance name, as in the kit's
-            # xschem lvs_format, so XMN stays XMN in the deck's reports.
+            # Prefix M to the instance name, as the kit's xschem lvs_format does, so that XMN
+            # keeps its name in the deck's reports.
             lines[first] = "M" + lines[first]
             rewritten += 1
     return "\n".join(lines) + "\n", rewritten
 
 
-# ------------------------------------------------------------------ lvsdb reader
+# --------------------------------------------------------------------------------------------------
+# Lvsdb reader
+# --------------------------------------------------------------------------------------------------
 
 LVSDB_TOKEN = re.compile(
     r"""\s+|,|\#[^\n]*|(?P<open>\()|(?P<close>\))"""
@@ -138,7 +127,7 @@ MATCHED = ("match", "warning")
 
 
 class Group:
-    """A keyed bracket of the lvsdb text: KEY(child ...); the key is '' for ()."""
+    """A bracket KEY(child ...) of the lvsdb text, with the key '' for a bare bracket."""
 
     def __init__(self, key):
         self.key = key
@@ -208,10 +197,10 @@ def _named_objects(circuit):
     names = {"net": {}, "device": {}}
     for kind, keys in (("net", ("N", "net")), ("device", ("D", "device"))):
         for item in circuit.groups(*keys):
-            ident = item.words()[:1]
+            identifier = item.words()[:1]
             label = item.group("I", "name")
-            if ident and label is not None and label.words():
-                names[kind][ident[0]] = label.words()[0]
+            if identifier and label is not None and label.words():
+                names[kind][identifier[0]] = label.words()[0]
     return names
 
 
@@ -225,11 +214,7 @@ def _circuits_by_name(section):
 
 
 def lvsdb_summary(text, cell):
-    """What the lvsdb says about the cell.
-
-    Returns a dict: top_status (str or None when the cell is absent),
-    errors (log messages of error level), unmatched (list of descriptions).
-    """
+    """Top circuit status (None when absent), error messages and unmatched objects of the lvsdb."""
     root = parse_lvsdb(text)
     xref = root.group("Z", "xref")
     if xref is None:
@@ -237,7 +222,9 @@ def lvsdb_summary(text, cell):
     layout_names = _circuits_by_name(root.group("J", "layout"))
     schematic_names = _circuits_by_name(root.group("H", "reference"))
     summary = {"top_status": None, "errors": [], "unmatched": []}
+
     for pair in xref.groups("X", "circuit"):
+        # Status and error log
         if len(pair.children) < 2:
             raise ValueError("circuit pair without two sides")
         layout_circuit = _pair_side(pair.children[0])
@@ -252,6 +239,8 @@ def lvsdb_summary(text, cell):
             description = entry.group("B", "description")
             if level and level[0] in ("E", "error") and description is not None:
                 summary["errors"].append(" ".join(description.words()))
+
+        # Unmatched circuit
         if status in MATCHED:
             continue
         if layout_circuit is None:
@@ -260,6 +249,8 @@ def lvsdb_summary(text, cell):
         if schematic_circuit is None:
             summary["unmatched"].append(f"circuit {layout_circuit} has no schematic")
             continue
+
+        # Unmatched devices, nets and pins
         layout_side = layout_names.get(layout_circuit, {"net": {}, "device": {}})
         schematic_side = schematic_names.get(schematic_circuit, {"net": {}, "device": {}})
         details = []
@@ -271,10 +262,10 @@ def lvsdb_summary(text, cell):
             for item in inner.groups(*keys) if inner is not None else []:
                 if len(item.children) < 2 or _pair_status(item) in MATCHED:
                     continue
-                for side, ident, names in (("layout", _pair_side(item.children[0]), layout_side),
-                                           ("schematic", _pair_side(item.children[1]), schematic_side)):
-                    if ident is not None:
-                        sides[side].append(names.get(kind, {}).get(ident))
+                for side, identifier, names in (("layout", _pair_side(item.children[0]), layout_side),
+                                                ("schematic", _pair_side(item.children[1]), schematic_side)):
+                    if identifier is not None:
+                        sides[side].append(names.get(kind, {}).get(identifier))
             if sides["layout"] or sides["schematic"]:
                 counts = []
                 for side in ("layout", "schematic"):
@@ -298,7 +289,9 @@ def mismatch_reason(summary):
     return "; ".join(parts) if parts else "the lvsdb names no cause"
 
 
-# ----------------------------------------------------------------- one cell
+# --------------------------------------------------------------------------------------------------
+# One cell
+# --------------------------------------------------------------------------------------------------
 
 def single_line(text):
     text = " ".join(str(text).split())
@@ -340,6 +333,7 @@ def environment_problem():
 
 def check_cell(cell, options):
     """'match', or raises CheckFailure with the reason."""
+    # Inputs
     if not CELL_NAME.match(cell):
         raise CheckFailure("cell name must be letters, digits, '_' or '-'")
     gds = os.path.join(options.gds, cell + ".gds")
@@ -352,10 +346,10 @@ def check_cell(cell, options):
     if problem:
         raise CheckFailure(problem)
 
+    # Remove the results of an earlier run so that they cannot stand in for this one. Only the
+    # deck's and the gate's files go, because the folder belongs to the caller.
     run_dir = os.path.join(options.run_dir, cell)
     os.makedirs(run_dir, exist_ok=True)
-    # A result left by an earlier run must never stand in for this one. Only
-    # the deck's and the gate's own files go: the folder is the caller's.
     earlier = [cell + ".log", cell + ".lvsdb", cell + "_extracted.cir", cell + ".lvs.spice", "run_lvs.out"]
     earlier += glob.glob(os.path.join(glob.escape(run_dir), "lvs_run_*.log"))
     for name in earlier:
@@ -364,6 +358,7 @@ def check_cell(cell, options):
         except FileNotFoundError:
             pass
 
+    # Netlist in the deck's form
     with open(netlist, encoding="utf-8", errors="surrogateescape") as handle:
         text = handle.read()
     form, rewritten = deck_form(text, cell)
@@ -373,6 +368,7 @@ def check_cell(cell, options):
         with open(deck_netlist, "w", encoding="utf-8", errors="surrogateescape") as handle:
             handle.write(form)
 
+    # Deck run
     command = [python_exe, deck, "--run_mode=deep",
                f"--layout={os.path.abspath(gds)}",
                f"--netlist={os.path.abspath(deck_netlist)}",
@@ -380,7 +376,8 @@ def check_cell(cell, options):
                f"--run_dir={os.path.abspath(run_dir)}"]
     output_path = os.path.join(run_dir, "run_lvs.out")
     with open(output_path, "w") as output:
-        # A session of its own lets a timeout end the deck and the klayout it started.
+        # Start the deck in a session of its own so that a timeout can end it and the klayout
+        # it started.
         with running_decks_lock:
             if gate_interrupted.is_set():
                 raise CheckFailure("interrupted")
@@ -401,6 +398,9 @@ def check_cell(cell, options):
         detail = f": {errors[0]}" if errors else ""
         raise CheckFailure(f"deck failed with exit status {exit_code}{detail}")
 
+    # Take the verdict from the deck's log statement, which covers compare and flag_missing_ports.
+    # The lvsdb holds the compare status alone and can only confirm a match, since a netlist with
+    # two pins swapped still matches there.
     log_path = os.path.join(run_dir, cell + ".log")
     lvsdb_path = os.path.join(run_dir, cell + ".lvsdb")
     try:
@@ -421,6 +421,7 @@ def check_cell(cell, options):
     except ValueError as error:
         raise CheckFailure(f"cannot read {cell}.lvsdb: {error}")
 
+    # Verdict
     if said_mismatch:
         raise CheckFailure(mismatch_reason(summary))
     if summary["top_status"] not in MATCHED or summary["errors"]:
@@ -437,6 +438,10 @@ def verdict_line(cell, options):
         return False, f"lvs {cell} = MISMATCH (checker error: {single_line(repr(error))})"
 
 
+# --------------------------------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------------------------------
+
 def positive_number(text):
     value = float(text)
     if not value > 0:
@@ -452,18 +457,26 @@ def positive_count(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="KLayout LVS gate for IHP SG13G2 cells.")
+    parser = argparse.ArgumentParser(
+        description="KLayout LVS gate for IHP SG13G2 cells.",
+        epilog="Each cell runs the kit's deck (run_lvs.py under $PDK_ROOT) in a process of its own, "
+               "with $PYTHON_EXE, a Python with the klayout module, and the klayout found on PATH. "
+               "The gate prints one line per cell, 'lvs CELL = match' or 'lvs CELL = MISMATCH (reason)'. "
+               "It exits with 1 when any cell does not match and with 2 on a usage error.")
     parser.add_argument("--gds", required=True, help="folder holding CELL.gds")
     parser.add_argument("--netlist", required=True, help="folder holding CELL.spice")
     parser.add_argument("--run-dir", required=True, help="folder for the deck's runs, one subfolder per cell")
     parser.add_argument("--jobs", type=positive_count, default=2, help="deck runs at once (default 2)")
     parser.add_argument("--timeout", type=positive_number, default=600.0,
-                        help="seconds one cell may take; past it the cell fails (default 600)")
-    parser.add_argument("cells", nargs="+", metavar="CELL")
+                        help="seconds one cell may take before it fails (default 600)")
+    parser.add_argument("cells", nargs="+", metavar="CELL",
+                        help="cell to check, read from GDS/CELL.gds and NETLIST/CELL.spice")
     options = parser.parse_args(argv)
+
     # A terminated gate ends its decks too, as an interrupted one does.
     signal.signal(signal.SIGTERM, lambda signum, frame: sys.exit(128 + signum))
 
+    # Cells in parallel, lines in order
     all_match = True
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs)
     futures = []

@@ -1,10 +1,7 @@
-"""Tests of checks/klayout_lvs.py.
-
-KitDeckTest runs the kit's deck on cells drawn by tests/cases/lvs/make_case.py;
-it needs PDK_ROOT, PYTHON_EXE and klayout on PATH, and fails without them.
-The other classes need no kit: they use missing inputs, a stub deck, or the
-checker's functions directly.
-"""
+# ==================================================================================================
+# test_klayout_lvs.py
+# Tests of the KLayout LVS gate
+# ==================================================================================================
 
 import os
 import shutil
@@ -17,9 +14,9 @@ import unittest
 
 import klayout_lvs
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CHECKER = os.path.join(REPO, "checks", "klayout_lvs.py")
-CASES = os.path.join(REPO, "tests", "cases", "lvs")
+REPO            = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHECKER         = os.path.join(REPO, "checks", "klayout_lvs.py")
+CASES           = os.path.join(REPO, "tests", "cases", "lvs")
 CHECKER_LIMIT_S = 120
 
 
@@ -30,6 +27,10 @@ def run_checker(gds, netlist, run_dir, cells, *options, env=None):
                           timeout=CHECKER_LIMIT_S, stdin=subprocess.DEVNULL)
 
 
+# --------------------------------------------------------------------------------------------------
+# Kit deck
+# --------------------------------------------------------------------------------------------------
+
 class KitDeckTest(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -38,6 +39,8 @@ class KitDeckTest(unittest.TestCase):
             missing.append("klayout on PATH")
         if missing:
             raise RuntimeError("the kit deck tests need " + ", ".join(missing))
+
+        # Test cells
         cls.work = tempfile.mkdtemp(prefix="lvs_test_")
         cls.gds = os.path.join(cls.work, "gds")
         os.makedirs(cls.gds)
@@ -78,8 +81,8 @@ class KitDeckTest(unittest.TestCase):
         self.assertMismatch(result, "lvs_nmos", "XMN")
 
     def test_swapped_pins_fail(self):
-        # The lvsdb holds a matching circuit here; only the deck's log statement,
-        # which includes flag_missing_ports, reports the mismatch.
+        # The lvsdb holds a matching circuit here, and only the deck's log statement reports the
+        # mismatch because it includes flag_missing_ports.
         result, _ = self.check("pins_swapped")
         self.assertMismatch(result, "lvs_nmos", "Port mismatch")
 
@@ -92,6 +95,10 @@ class KitDeckTest(unittest.TestCase):
         self.assertMismatch(result, "lvs_nmos", "deck failed with exit status 1")
 
 
+# --------------------------------------------------------------------------------------------------
+# Missing inputs
+# --------------------------------------------------------------------------------------------------
+
 class MissingInputTest(unittest.TestCase):
     def setUp(self):
         self.work = tempfile.mkdtemp(prefix="lvs_test_")
@@ -100,7 +107,7 @@ class MissingInputTest(unittest.TestCase):
         self.gds = os.path.join(self.work, "gds")
         os.makedirs(self.empty)
         os.makedirs(self.gds)
-        # The inputs are checked before the deck runs: any file stands in for a GDS.
+        # Any file stands in for a GDS, since the inputs are checked before the deck runs.
         open(os.path.join(self.gds, "lvs_nmos.gds"), "wb").close()
 
     def test_missing_netlist_fails(self):
@@ -121,6 +128,10 @@ class MissingInputTest(unittest.TestCase):
         self.assertEqual([line.split(" = ")[0] for line in result.stdout.splitlines()],
                          ["lvs lvs_nmos", "lvs other_cell"])
 
+
+# --------------------------------------------------------------------------------------------------
+# Stub deck
+# --------------------------------------------------------------------------------------------------
 
 STUB_DECK = textwrap.dedent('''\
     import argparse, os, subprocess, sys
@@ -161,19 +172,25 @@ class StubDeckTest(unittest.TestCase):
     def setUp(self):
         self.work = tempfile.mkdtemp(prefix="lvs_test_")
         self.addCleanup(shutil.rmtree, self.work, True)
+
+        # Stub deck in a stub kit
         pdk_root = os.path.join(self.work, "pdk")
         deck = os.path.join(pdk_root, klayout_lvs.DECK_IN_PDK)
         os.makedirs(os.path.dirname(deck))
         with open(deck, "w") as handle:
             handle.write(STUB_DECK)
+
+        # Stub klayout on PATH
         bin_dir = os.path.join(self.work, "bin")
         os.makedirs(bin_dir)
         stub_klayout = os.path.join(bin_dir, "klayout")
         with open(stub_klayout, "w") as handle:
             handle.write("#!/bin/sh\nexit 0\n")
         os.chmod(stub_klayout, 0o755)
+
         self.env = dict(os.environ, PDK_ROOT=pdk_root, PYTHON_EXE=sys.executable,
                         PATH=bin_dir + os.pathsep + os.environ.get("PATH", ""))
+
         self.gds = os.path.join(self.work, "gds")
         os.makedirs(self.gds)
         open(os.path.join(self.gds, "lvs_nmos.gds"), "wb").close()
@@ -225,6 +242,8 @@ class StubDeckTest(unittest.TestCase):
         result = self.check("sleep", "--timeout", "1")
         self.assertLess(time.monotonic() - started, 30)
         self.assertFails(result, "timeout: no result after 1 s")
+
+        # Deck's child process ended
         with open(os.path.join(self.run_dir, "lvs_nmos", "child.pid")) as handle:
             child = int(handle.read())
         deadline = time.monotonic() + 5
@@ -248,6 +267,10 @@ class StubDeckTest(unittest.TestCase):
         env = {key: value for key, value in self.env.items() if key != "PYTHON_EXE"}
         self.assertFails(self.check("match", env=env), "PYTHON_EXE is not set")
 
+
+# --------------------------------------------------------------------------------------------------
+# Netlist form and lvsdb reader
+# --------------------------------------------------------------------------------------------------
 
 class DeckFormTest(unittest.TestCase):
     def test_x_calls_to_kit_mos_become_m(self):

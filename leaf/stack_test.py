@@ -1,20 +1,7 @@
-# Abutment test GDS for the leaves written by leaf/leaves.py.
-#
-# Run:
-#   klayout -zz -r leaf/stack_test.py -rd leaves=build/leaf -rd out=build/leaf_test/stack_test.gds
-#
-# Reads every NAME.ports.json and NAME.gds in the leaves folder. Leaves of the
-# same width form a group; in each group one leaf stands for each kind (the
-# first by name). For every ordered pair of kinds (bottom, top) the group
-# offers, a column stacks the two leaves with abutting boxes. A column that
-# holds a MOS leaf without its tie (ptap for nmos, ntap for pmos) gets that
-# tie leaf abutted below its bottom MOS leaf, above its top MOS leaf, or both
-# for two MOS leaves of one kind, so the latch-up rules LU.a and LU.b see a
-# tie (from the nearest width when its group has none). Every column
-# is placed twice, side by side with abutting boxes, except one with a
-# borrowed tie, which could not abut its copy.
-# Columns stand 5 um apart, groups 10 um apart, so only the abutments meet.
-# The top cell is "stack_test"; a summary of the columns is printed.
+# ==================================================================================================
+# stack_test.py
+# Abutment test layout of the written leaves
+# ==================================================================================================
 
 import glob
 import json
@@ -23,13 +10,16 @@ import sys
 
 import pya
 
-KINDS = ["ptap", "nmos", "pmos", "ntap"]
+KINDS  = ["ptap", "nmos", "pmos", "ntap"]
 TIE_OF = {"nmos": "ptap", "pmos": "ntap"}
-# The abutments the tiler relies on (bottom, top); the other pairs are tried too.
+
+# Abutments the tiler relies on (bottom, top)
 REQUIRED_PAIRS = [("ptap", "nmos"), ("nmos", "pmos"), ("pmos", "nmos"), ("pmos", "pmos"),
                   ("pmos", "ntap"), ("ntap", "pmos"), ("nmos", "nmos")]
+
+# Columns and groups stand this far apart so that only the abutments meet.
 COLUMN_GAP_NM = 5000
-GROUP_GAP_NM = 10000
+GROUP_GAP_NM  = 10000
 
 
 def fail(message):
@@ -43,6 +33,7 @@ def load_leaves(folder, layout):
         with open(path, "r", encoding="utf-8") as handle:
             ports = json.load(handle)
         name = ports["leaf"]
+
         source = pya.Layout()
         source.read(os.path.join(folder, name + ".gds"))
         source_cell = source.cell(name)
@@ -50,6 +41,7 @@ def load_leaves(folder, layout):
             fail("%s.gds has no cell %s" % (name, name))
         cell = layout.create_cell(name)
         cell.copy_tree(source_cell)
+
         box = ports["box"]
         leaves[name] = {"kind": ports["kind"], "cell": cell,
                         "width": int(round(box[2] * 1000)), "height": int(round(box[3] * 1000))}
@@ -68,12 +60,11 @@ def columns_for(by_kind, ties):
             column = [by_kind[bottom], by_kind[top]]
             tie_below = TIE_OF.get(bottom)
             tie_above = TIE_OF.get(top)
-            # Two MOS leaves of one kind get a tie at both ends: with 10 um
-            # fingers the far Activ of two stacked leaves is beyond the 20 um
-            # of LU.a / LU.b from a single tie.
+
+            # Two MOS leaves of one kind get a tie at both ends, because with 10 um fingers the far
+            # Activ lies beyond the 20 um of LU.a and LU.b from a single tie. A group without a tie
+            # leaf borrows the one of the nearest width, which abuts left-aligned.
             if tie_below is not None and tie_below != top:
-                # A group without its own tie leaf borrows one of the nearest
-                # width; it abuts left-aligned, so the box edges step.
                 name = by_kind.get(tie_below) or ties.get(tie_below)
                 if name is not None:
                     column.insert(0, name)
@@ -88,14 +79,14 @@ def columns_for(by_kind, ties):
 def nearest_ties(leaves, width):
     ties = {}
     for tie in TIE_OF.values():
-        names = [n for n in sorted(leaves) if leaves[n]["kind"] == tie]
+        names = [name for name in sorted(leaves) if leaves[name]["kind"] == tie]
         if names:
-            ties[tie] = min(names, key=lambda n: abs(leaves[n]["width"] - width))
+            ties[tie] = min(names, key=lambda name: abs(leaves[name]["width"] - width))
     return ties
 
 
 def place_column(top, leaves, names, x, y, copies, width):
-    """Stacks names bottom first at (x, y), copies times side by side; returns the height."""
+    """Stacks names bottom first at (x, y), copies times side by side, and returns the height."""
     for copy in range(copies):
         y_leaf = y
         for name in names:
@@ -109,18 +100,21 @@ def main():
     folder = globals().get("leaves")
     out_path = globals().get("out")
     if not folder or not out_path:
-        fail("use -rd leaves=DIR -rd out=FILE.gds")
+        fail("usage: klayout -zz -r leaf/stack_test.py -rd leaves=DIR -rd out=FILE.gds")
+
     layout = pya.Layout()
     layout.dbu = 0.001
     leaves = load_leaves(folder, layout)
     top = layout.create_cell("stack_test")
 
+    # Groups of one width
     groups = {}
     for name in sorted(leaves):
         groups.setdefault(leaves[name]["width"], []).append(name)
 
     y_group = 0
     for width in sorted(groups):
+        # One leaf of each kind, the first by name
         by_kind = {}
         for name in groups[width]:
             by_kind.setdefault(leaves[name]["kind"], name)
@@ -128,8 +122,8 @@ def main():
         columns = [("%s over %s (%s)" % (pair[1], pair[0],
                                          "required" if pair in REQUIRED_PAIRS else "extra"), names)
                    for pair, names in columns_for(by_kind, ties)]
-        # Every other MOS leaf of the group abuts its tie, so that each leaf
-        # is checked once with the tie that makes the latch-up rules hold.
+
+        # Other MOS leaves with their ties
         for name in groups[width]:
             kind = leaves[name]["kind"]
             tie = TIE_OF.get(kind)
@@ -140,10 +134,11 @@ def main():
                 names = [tie_name, name] if kind == "nmos" else [name, tie_name]
                 columns.append(("%s with its tie" % name, names))
 
+        # Place each column twice side by side, or once when it holds a tie of another width,
+        # which cannot abut its copy.
         x = 0
         group_height = 0
         for title, names in columns:
-            # A borrowed tie of another width cannot abut its own copy.
             borrowed = any(leaves[name]["width"] != width for name in names)
             copies = 1 if borrowed else 2
             height = place_column(top, leaves, names, x, y_group, copies, width)

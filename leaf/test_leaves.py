@@ -1,9 +1,7 @@
-"""Tests of the leaf generator: good sizings give every leaf in the agreed form, bad ones write nothing,
-and leaves abutted in every pair of kinds are clean in the kit's DRC deck.
-
-Run: python3 -m unittest discover -s leaf -p 'test_*.py'
-Needs klayout on PATH, PDK_ROOT and PYTHON_EXE (a Python with the klayout module, for the kit's run_drc.py).
-"""
+# ==================================================================================================
+# test_leaves.py
+# Tests of the leaf generator and its abutments
+# ==================================================================================================
 
 import glob
 import json
@@ -13,12 +11,16 @@ import tempfile
 import unittest
 import xml.etree.ElementTree as ElementTree
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
+HERE  = os.path.dirname(os.path.abspath(__file__))
+ROOT  = os.path.dirname(HERE)
 CASES = os.path.join(ROOT, "tests", "cases", "leaf")
-GOOD = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes"]
-BAD = ["bad_garbled", "bad_missing_key", "bad_unknown_kind"]
+GOOD  = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes"]
+BAD   = ["bad_garbled", "bad_missing_key", "bad_unknown_kind"]
 
+
+# --------------------------------------------------------------------------------------------------
+# Kit tools
+# --------------------------------------------------------------------------------------------------
 
 def kit_env():
     pdk = os.environ.get("PDK_ROOT")
@@ -37,22 +39,25 @@ def klayout(script, **defines):
 
 
 def drc_items(gds, topcell, run_dir):
-    """Markers the kit's DRC deck writes for GDS, counted from its report database.
-    One part and one thread: --density_thr sets the deck's thread count for every rule, and a run at the
-    default of one thread a core once stalled for over 13 minutes in the maximal rule set."""
+    """Marker count and rule names from the kit's DRC report for one GDS."""
     deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise RuntimeError("PYTHON_EXE is not set")
+
+    # Run the deck as one part on one thread. --density_thr sets the thread count of every rule, and
+    # the default of one thread a core once stalled for over 13 minutes in the maximal rule set.
     run = subprocess.run([python, deck, "--path=" + gds, "--topcell=" + topcell, "--run_dir=" + run_dir,
                           "--no_density", "--mp=1", "--density_thr=1"],
                          capture_output=True, text=True, timeout=900)
-    # run_drc.py exits 1 when it finds violations; anything else but 0 is a crash.
+    # run_drc.py exits with 1 when it finds violations, and any other status but 0 is a crash.
     if run.returncode not in (0, 1):
         raise RuntimeError("run_drc.py failed (%d): %s" % (run.returncode, run.stderr[-500:]))
     reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
     if not reports:
         raise RuntimeError("run_drc.py wrote no report in " + run_dir)
+
+    # Markers of every report
     count = 0
     rules = set()
     for report in reports:
@@ -63,10 +68,15 @@ def drc_items(gds, topcell, run_dir):
         for item in items.findall("item"):
             count += 1
             rules.add(item.findtext("category", "").strip("'"))
+
     if (count == 0) != (run.returncode == 0):
         raise RuntimeError("run_drc.py exit %d disagrees with its %d markers" % (run.returncode, count))
     return count, sorted(rules)
 
+
+# --------------------------------------------------------------------------------------------------
+# Tests
+# --------------------------------------------------------------------------------------------------
 
 class GoodSizings(unittest.TestCase):
     def test_each_leaf_has_its_ports_inside_its_box(self):
@@ -82,14 +92,14 @@ class GoodSizings(unittest.TestCase):
                     with open(os.path.join(out, name + ".ports.json")) as handle:
                         ports = json.load(handle)
                     want = ["b"] if entry["kind"].endswith("tap") else ["d", "g", "s"]
-                    self.assertEqual(sorted(p["name"] for p in ports["ports"]), want, name)
+                    self.assertEqual(sorted(port["name"] for port in ports["ports"]), want, name)
                     x0, y0, x1, y1 = ports["box"]
                     self.assertEqual((x0, y0), (0, 0), name)
                     self.assertGreaterEqual(x1 + 1e-9, entry["width_um"], name)
-                    for p in ports["ports"]:
-                        bx0, by0, bx1, by1 = p["box"]
-                        self.assertEqual(p["gds"], [10, 0], name)
-                        self.assertTrue(0 <= bx0 < bx1 <= x1 and 0 <= by0 < by1 <= y1, (name, p))
+                    for port in ports["ports"]:
+                        bx0, by0, bx1, by1 = port["box"]
+                        self.assertEqual(port["gds"], [10, 0], name)
+                        self.assertTrue(0 <= bx0 < bx1 <= x1 and 0 <= by0 < by1 <= y1, (name, port))
                         self.assertAlmostEqual(by1 - by0, 0.30, places=6)
                     if not entry["kind"].endswith("tap"):
                         device = ports["device"]
@@ -108,7 +118,7 @@ class BadSizings(unittest.TestCase):
 
 
 class Abutment(unittest.TestCase):
-    """Every ordered pair of leaf kinds, abutted, side by side, with the tie the latch-up rules want."""
+    """Every ordered pair of leaf kinds, abutted and side by side, with its ties."""
 
     def build_stack(self, out, case):
         leaves = os.path.join(out, "leaf")
@@ -126,19 +136,19 @@ class Abutment(unittest.TestCase):
             self.assertEqual(count, 0, rules)
 
     def test_a_planted_violation_is_seen(self):
-        # A Metal2 sliver 0.10 um wide (M2.a asks 0.20 um) beside the stacks: the reading must not be blind.
+        # Plant a Metal2 sliver 0.10 um wide (M2.a asks 0.20 um) to show that the report is read.
         with tempfile.TemporaryDirectory() as out:
             gds = self.build_stack(out, "sizing_example")
             script = os.path.join(out, "plant.py")
             with open(script, "w") as handle:
                 handle.write(
                     "import pya\n"
-                    "ly = pya.Layout()\n"
-                    "ly.read(%r)\n"
-                    "top = ly.cell('stack_test')\n"
+                    "layout = pya.Layout()\n"
+                    "layout.read(%r)\n"
+                    "top = layout.cell('stack_test')\n"
                     "box = top.bbox()\n"
-                    "top.shapes(ly.layer(10, 0)).insert(pya.Box(box.right + 5000, 0, box.right + 5100, 2000))\n"
-                    "ly.write(%r)\n" % (gds, gds))
+                    "top.shapes(layout.layer(10, 0)).insert(pya.Box(box.right + 5000, 0, box.right + 5100, 2000))\n"
+                    "layout.write(%r)\n" % (gds, gds))
             run = subprocess.run(["klayout", "-zz", "-r", script], capture_output=True, text=True, timeout=300)
             self.assertEqual(run.returncode, 0, run.stderr)
             count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))

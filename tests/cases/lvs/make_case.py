@@ -1,32 +1,40 @@
-# Draws the LVS test cells: one sg13_lv_nmos PCell (w=2u l=0.13u ng=1) with a
-# substrate tap beside it, wired on Metal1 to the pins d, g and s. The tap ties to s.
-#   lvs_nmos.gds           tap is the ptap1 PCell; the deck extracts it as a ptap1 device.
-#   lvs_nmos_plaintap.gds  tap is drawn without the ptap1 marker; the deck treats it as a wire.
-#
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#      klayout -zz -r tests/cases/lvs/make_case.py -rd out=FOLDER
+# ==================================================================================================
+# make_case.py
+# LVS test cells around one nmos PCell
+# ==================================================================================================
+
 import os
+import sys
 
 import pya
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
+# GDS layer and datatype
+ACTIV        = (1, 0)
+GATPOLY      = (5, 0)
+CONT         = (6, 0)
+METAL1       = (8, 0)
+METAL1_PIN   = (8, 2)
 METAL1_LABEL = (8, 25)
-PSD = (14, 0)
+PSD          = (14, 0)
+
+
+
+def fail(message):
+    # KLayout ends with status 0 and no message on a SystemExit that carries text, so write and exit here.
+    sys.stderr.write("make_case.py: error: %s\n" % message)
+    sys.exit(2)
+
 
 out_folder = globals().get("out")
 if not out_folder:
-    raise SystemExit("make_case.py: pass -rd out=FOLDER")
+    fail("usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout "
+         "klayout -zz -r tests/cases/lvs/make_case.py -rd out=FOLDER")
 
-# ptap1 PCell geometry, in um from its origin: Activ 0.78 square, four
-# contacts, Metal1 x 0.14..0.64 y 0.09..0.69, pSD 0.03 beyond Activ.
-TAP_SIDE = 0.78
+# ptap1 PCell geometry in um from its origin
+TAP_SIDE     = 0.78
 TAP_CONTACTS = ((0.14, 0.14), (0.48, 0.14), (0.14, 0.48), (0.48, 0.48))
 CONTACT_SIDE = 0.16
-TAP_ORIGIN = pya.DVector(-1.5, 0.6)
+TAP_ORIGIN   = pya.DVector(-1.5, 0.6)
 
 
 def draw_cell(cell_name, tap_is_pcell):
@@ -43,15 +51,16 @@ def draw_cell(cell_name, tap_is_pcell):
         label = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
         top.shapes(layout.layer(*METAL1_LABEL)).insert(label)
 
+    # Device
     nmos = layout.create_cell("nmos", "SG13_dev",
                               {"model": "sg13_lv_nmos", "w": 2e-6, "l": 0.13e-6, "ng": 1})
     if nmos is None:
-        raise SystemExit("make_case.py: SG13_dev library not loaded; set KLAYOUT_PATH")
-    # The nmos PCell spans Activ x 0..0.81 um, y 0..2 um, with Metal1 strips
-    # on its two diffusions at x 0.07..0.23 um and x 0.58..0.74 um and
-    # GatPoly at x 0.34..0.47 um reaching y 2.18 um.
+        fail("SG13_dev library not loaded, set KLAYOUT_PATH")
+    # The PCell spans Activ x 0..0.81 um and y 0..2 um. Its Metal1 strips lie at x 0.07..0.23 um and
+    # x 0.58..0.74 um, and its GatPoly at x 0.34..0.47 um reaches y 2.18 um.
     top.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(0, 0)))
 
+    # Substrate tap
     x0, y0 = TAP_ORIGIN.x, TAP_ORIGIN.y
     if tap_is_pcell:
         ptap = layout.create_cell("ptap1", "SG13_dev", {"w": 0.78e-6, "l": 0.78e-6})
@@ -59,23 +68,22 @@ def draw_cell(cell_name, tap_is_pcell):
     else:
         box(ACTIV, x0, y0, x0 + TAP_SIDE, y0 + TAP_SIDE)
         box(PSD, x0 - 0.03, y0 - 0.03, x0 + TAP_SIDE + 0.03, y0 + TAP_SIDE + 0.03)
-        for cx, cy in TAP_CONTACTS:
-            box(CONT, x0 + cx, y0 + cy, x0 + cx + CONTACT_SIDE, y0 + cy + CONTACT_SIDE)
+        for x, y in TAP_CONTACTS:
+            box(CONT, x0 + x, y0 + y, x0 + x + CONTACT_SIDE, y0 + y + CONTACT_SIDE)
         box(METAL1, x0 + 0.14, y0 + 0.09, x0 + 0.64, y0 + 0.69)
 
-    # The PCell draws no gate contact: a poly pad above Activ carries one.
-    # Pad and contact keep 0.18 um to Activ, and the gate Metal1 keeps
-    # 0.21 um from the diffusion strips.
+    # The PCell draws no gate contact, so a poly pad above Activ carries one. Pad and contact keep
+    # 0.18 um to Activ, and the gate Metal1 keeps 0.21 um from the diffusion strips.
     box(GATPOLY, 0.245, 2.18, 0.565, 2.50)
     box(CONT, 0.325, 2.26, 0.485, 2.42)
     box(METAL1, 0.275, 2.21, 0.535, 3.40)
     pin("g", 0.275, 3.00, 0.535, 3.40)
 
-    # Drain: the right strip runs out to a pin on the right.
+    # Drain pin on the right strip
     box(METAL1, 0.58, 0.80, 2.00, 1.20)
     pin("d", 1.60, 0.80, 2.00, 1.20)
 
-    # Source: the left strip runs to the tap Metal1, which carries on down to pin s.
+    # Source pin through the tap Metal1
     box(METAL1, x0 + 0.14, 0.80, 0.23, 1.20)
     box(METAL1, x0 + 0.14, -0.60, x0 + 0.64, y0 + 0.69)
     pin("s", x0 + 0.14, -0.60, x0 + 0.64, -0.20)
@@ -83,5 +91,7 @@ def draw_cell(cell_name, tap_is_pcell):
     layout.write(os.path.join(out_folder, cell_name + ".gds"))
 
 
+# The deck extracts the ptap1 PCell as a device. It treats the plain tap, which lacks the
+# Substrate marker and its sub! text, as a wire.
 draw_cell("lvs_nmos", tap_is_pcell=True)
 draw_cell("lvs_nmos_plaintap", tap_is_pcell=False)

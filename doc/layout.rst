@@ -1,0 +1,427 @@
+=========================
+Layout of the array tiles
+=========================
+
+1. Leaf tiles
+=============
+
+An array cell is a column of leaf tiles. Each leaf holds one SG13_dev PCell device (nmos, pmos, ptap1 or
+ntap1) and the local wiring that brings its terminals up to Metal2 port bars. The leaf generator in
+leaf/leaves.py runs inside KLayout, with KLAYOUT_PATH set to the klayout folder of the kit, as
+``klayout -zz -r leaf/leaves.py -rd sizing=FILE -rd out=DIR``. For each entry of ``leaves`` in the sizing it
+writes NAME.gds, which holds one flat top cell NAME, and NAME.ports.json. The whole input is checked and every
+leaf is built in memory before the first file is written, so a bad input writes nothing.
+
+1.1 Leaf box
+------------
+
+Lengths are in um on a 5 nm grid, with the origin at the lower-left corner of the leaf box. The box width is
+the larger of ``width_um`` and the width the device needs, rounded up to ``track_pitch_um``. A MOS leaf needs
+its Activ width plus 0.31 um on each side, where the Activ is 0.30 + ng (0.38 + L) um wide. A tap leaf needs
+1.62 um. The Activ of a MOS leaf is centered across the box.
+
+The generator removes the texts and pin shapes of the PCells because the tiler labels the top cell. The
+Substrate layer of the MOS PCells is removed as well. All layers are merged, so no two shapes overlap, and the
+generator stops if the drawing leaves the box. A leaf draws nothing on Metal3 or Via2.
+
+1.2 MOS leaf
+------------
+
+A MOS leaf is built up from the bottom as the table below shows. The values are read from leaf/leaves.py, and
+W is the box width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 44 24
+
+   * - Element
+     - Layer
+     - Extent (um)
+     - Rules
+   * - Gate bar
+     - GatPoly
+     - y 0.15 to 0.45 across the Activ width, joining the finger ends
+     -
+   * - Gate contacts
+     - Cont
+     - 0.16 squares at a 0.34 pitch, at least 0.07 inside the gate bar ends
+     - Cnt.a, Cnt.b, Cnt.d
+   * - Gate Metal1 bar
+     - Metal1
+     - y 0.17 to 0.43, 0.05 beyond the outer contacts
+     - M1.c1
+   * - Gate vias
+     - Via1
+     - 0.19 squares at a 0.48 pitch, at least 0.05 inside the Metal1 bar ends
+     - V1.a, V1.b, V1.c1
+   * - Port bar g
+     - Metal2
+     - y 0.15 to 0.45, x 0.15 to W minus 0.15
+     -
+   * - Device Activ
+     - Activ
+     - From y 0.61 for one finger width, at least 0.31 from the box edges
+     - M1.b, NW.c, NW.d
+   * - Port bars s and d
+     - Metal2
+     - 0.30 tall, centered at 1/4 and 3/4 of the finger width
+     -
+   * - Source and drain vias
+     - Via1
+     - One 0.19 square on each source or drain Metal1 strip at the height of its bar
+     - V1.c, V1.c1
+
+The leaf height is 0.61 + ``w_finger_um`` + 0.31 um. The fingers are vertical. The source and drain Metal1
+strips of the PCell start at the Activ bottom edge, which is why the Activ sits one M1.b above the gate Metal1
+bar. Each via on a strip gets a Metal1 pad 0.01 um wider than the via on either side and 0.05 um longer at
+each end. The regions alternate S D S from the left, so both ends are sources when ng is even. The ports file
+lists them under ``regions``.
+
+A pmos leaf covers its whole box with NWell and pSD. Abutting leaves then merge these layers instead of
+leaving a notch or a narrow gap. The Activ of a MOS leaf keeps 0.31 um (NW.c, NW.d) from the box edge, so the
+NWell of a neighbour that reaches its box edge is far enough away. The finger width must be at least 2.0 um
+because the s and d bars both lie over the active area.
+
+1.3 Tap leaf
+------------
+
+A tap leaf holds one ptap1 or ntap1 strip 1.0 um tall (NBL.a) along x, from 0.31 um to W minus 0.31 um. A row
+of Via1 squares at a 0.48 pitch joins the PCell Metal1 to the Metal2 bar ``b`` over the middle of the strip.
+The two tap leaves differ as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 34 24
+
+   * - Leaf
+     - Height (um)
+     - Activ (um)
+     - Layers over the box
+     - Rules
+   * - ptap
+     - 1.80
+     - y 0.40 to 1.40
+     - pSD over the whole box
+     - NW.b1
+   * - ntap
+     - 3.00
+     - y 1.00 to 2.00
+     - NWell over the whole box, nBuLay across the full width
+     - NBL.b, NBL.e, NBL.f
+
+A ptap leaf is NW.b1 (1.8 um) tall because it may part the NWells of two leaves. The ntap1 PCell draws nBuLay
+0.24 um beyond its Activ, so the nBuLay stays 0.76 um inside the box. This keeps NBL.b (1.5 um) to the nBuLay
+of an ntap leaf above or below, NBL.e (1.0 um) to nmos Activ 0.31 um inside its box, and NBL.f (0.5 um) to
+ptap Activ. The nBuLay runs across the full width so that ntap leaves side by side merge it.
+
+A leaf holds no tie of its own. The latch-up rules LU.a and LU.b (20 um to a tie) hold only once the tiler
+abuts tap leaves. The generator removes the ``sub!`` and ``well`` texts of the tap PCells, so the LVS deck
+reads a tap leaf as a plain tap (Section 3.3).
+
+1.4 Ports file
+--------------
+
+The ports file of a leaf holds the keys below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Key
+     - Content
+   * - leaf
+     - Leaf name, which is also the name of its GDS top cell
+   * - kind
+     - nmos, pmos, ptap or ntap
+   * - box
+     - Leaf box [0, 0, W, H] in um
+   * - device
+     - Model, ``w_um`` (finger width times ng), ``l_um``, ng and the regions of a MOS leaf, or null for a tap
+   * - ports
+     - One entry a port bar, with its name, the layer Metal2, the GDS layer [10, 0] and its box in um
+
+All port bars are 0.30 um tall and span x from 0.15 um to W minus 0.15 um. The ports of each kind are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Kind
+     - Port
+     - Bar position
+   * - nmos, pmos
+     - g
+     - y 0.15 to 0.45 um
+   * - nmos, pmos
+     - s
+     - Centered at 0.61 um + 1/4 of the finger width
+   * - nmos, pmos
+     - d
+     - Centered at 0.61 um + 3/4 of the finger width
+   * - ptap, ntap
+     - b
+     - Centered on the tap strip
+
+1.5 Input checks
+----------------
+
+The generator refuses a sizing that breaks any of the limits below. It prints the reason, writes nothing and
+exits with status 2. It also stops when a PCell does not draw the shapes the leaf wires up, which are one
+Activ box, ng + 1 Metal1 strips and ng gates for a MOS leaf, and one Activ box and one Metal1 shape for a tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Field
+     - Requirement
+   * - kit
+     - ihp-sg13g2
+   * - track_pitch_um
+     - Positive, a multiple of 5 nm
+   * - leaves
+     - A non-empty object
+   * - Leaf name
+     - Letters, digits and underscores, not starting with a digit
+   * - kind
+     - nmos, pmos, ptap or ntap
+   * - width_um
+     - Positive
+   * - model
+     - sg13_lv_nmos for nmos, sg13_lv_pmos for pmos
+   * - w_finger_um
+     - At least 2.0 um, a multiple of 10 nm
+   * - l_um
+     - At least 0.13 um, a multiple of 5 nm
+   * - ng
+     - An integer of 1 or more
+
+1.6 Abutment test
+-----------------
+
+The leaf tests stack the written leaves with leaf/stack_test.py and run the kit's DRC deck, without its
+density rules, on the result. Leaves of one width form a group, in which the first leaf of each kind by name
+stands for that kind. Each ordered pair of kinds in the group is stacked with abutting boxes. A column with a
+MOS leaf but without its tie (ptap for nmos, ntap for pmos) gets the tie leaf abutted below its bottom MOS
+leaf, above its top MOS leaf, or at both ends for two MOS leaves of one kind. A group without a tie leaf
+borrows the one of the nearest width. The other MOS leaves of the group are each stacked with their tie. Each
+column is placed twice side by side, except one with a borrowed tie, which could not abut its copy. Columns
+stand 5 um apart and groups 10 um apart, so only the abutments meet.
+
+The pairs below are the abutments the tiler relies on. The other pairs are stacked as extras.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Bottom leaf
+     - Top leaf
+   * - ptap
+     - nmos
+   * - nmos
+     - pmos
+   * - pmos
+     - nmos
+   * - pmos
+     - pmos
+   * - pmos
+     - ntap
+   * - ntap
+     - pmos
+   * - nmos
+     - nmos
+
+The test requires no DRC marker on the stack of the sizing in tests/cases/leaf/sizing_extremes.json. A second
+test plants a Metal2 sliver 0.10 um wide beside the stacks and requires an M2.a marker, which shows that the
+report is read.
+
+2. The tiler
+============
+
+The tiler in src/tiler builds each array cell from its plan in the sizing. It places the leaves of the plan
+bottom to top by reference, each at x = 0 on top of the one below, and all leaves of a stack must have the
+same width. The nets are wired by vertical Metal3 straps on tracks, and a net may own several tracks. A strap
+carries a Via2 at its center line on each Metal2 port bar of its own net. The strap of an inner net runs from
+its lowest to its highest bar. The strap of a cell port runs the full height of the cell so that the level
+above can reach it from either side, and the first strap of each port carries the Metal3 pin and label. The
+tiler writes CELL.gds and CELL.lef only after every cell of the sizing is built.
+
+The wiring values below are set in src/kit.rs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Rule
+   * - Strap width
+     - 0.30 um
+     - Mn.a (0.20 um)
+   * - Track pitch
+     - 0.60 um
+     - Mn.b (0.21 um) to the next strap
+   * - Left edge of track k
+     - 0.3 + 0.6 k um
+     -
+   * - Via2 square
+     - 0.19 um
+     - Vn.a
+   * - Via2 enclosure along the bar and the strap
+     - 0.05 um
+     - Vn.c1
+   * - Via2 enclosure on the other sides
+     - 0.005 um
+     - Vn.c
+
+The last strap must end at least 0.30 um inside the right edge of the stack. The tiler fails a plan in which a
+track is given to two nets, a net has port bars but no track or a track but no port bar, or a bar or strap
+cannot enclose its Via2.
+
+The tiler draws the shapes below in the top cell of each tiled cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Shape
+     - GDS layer
+     - Placement
+   * - Strap
+     - Metal3 (30/0)
+     - Each track of each net
+   * - Via
+     - Via2 (29/0)
+     - Each port bar under a strap of its net
+   * - Pin
+     - Metal3.pin (30/2)
+     - First strap of each cell port
+   * - Label
+     - Metal3.text (30/25)
+     - Center of that strap, holding the net name
+
+The leaf structures are imported into the GDS of the tiled cell. Each structure of a leaf other than its top
+is renamed LEAF__NAME, because KLayout names every PCell variant after its PCell and two leaves may each hold
+an ``nmos`` of another size. A structure name that arrives twice fails the run. The GDS carries a fixed date,
+so the same inputs give the same bytes.
+
+The LEF (version 5.8) holds one macro of class BLOCK whose size is the stack outline. Each cell port is an
+INOUT pin on its Metal3 straps, with the use given in the table below. The obstruction covers the outline on
+Metal1 and Metal2 and the straps of the inner nets on Metal3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Port
+     - LEF pin use
+   * - vdd
+     - POWER
+   * - vss
+     - GROUND
+   * - Any other
+     - SIGNAL
+
+3. KLayout LVS gate
+===================
+
+The gate in checks/klayout_lvs.py compares the GDS of each cell with its SPICE netlist through the kit's
+KLayout LVS deck. Each cell runs the deck (run_lvs.py in deep mode) in a separate process, with its results in
+the folder RUN_DIR/CELL. Up to ``--jobs`` cells run at once (default 2), and a cell fails after ``--timeout``
+seconds (default 600). The gate needs PDK_ROOT, PYTHON_EXE (a Python with the klayout module) and klayout on
+PATH. Cell names are letters, digits, underscores and hyphens, not starting with a hyphen, because the deck
+names its log and database after the layout file up to its first dot and the cell name becomes a folder name.
+
+3.1 Results
+-----------
+
+The gate prints one line per cell and sets its exit status as the tables below show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Line
+     - Meaning
+   * - ``lvs CELL = match``
+     - The deck logged a match and the lvsdb agrees
+   * - ``lvs CELL = MISMATCH (reason)``
+     - Any other outcome, including a missing input, a deck failure and a timeout
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - All cells match
+   * - 1
+     - At least one cell does not match
+   * - 2
+     - Usage error
+
+3.2 Verdict
+-----------
+
+The verdict is the log statement of the deck. The deck logs "Netlists match" only when both ``compare`` and
+``flag_missing_ports`` succeed, while the lvsdb holds the compare status alone. A netlist with two pins
+swapped therefore has a matching circuit in the lvsdb, and only the log reports the mismatch. A match also
+needs the lvsdb to agree, with the top circuit matched and no error entry. A cell fails when the deck exits
+with a status other than 0, when its log holds both statements or neither, and when the lvsdb is missing or
+unreadable. Before each run the gate removes the results of an earlier run from RUN_DIR/CELL, so a stale
+result cannot stand in for a new one.
+
+3.3 Netlist form
+----------------
+
+The deck reads MOS devices only with the M prefix, as in the kit's xschem ``lvs_format``. It reads an X call
+to sg13_lv_nmos as a call to an undefined, empty subcircuit, which simplify purges together with the emptied
+cell, and then finds no schematic for the cell. The gate therefore rewrites X calls to the kit's MOS models
+(sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos) into M calls when the netlist does not define them
+as subcircuits. The M goes before the instance name, so XMN keeps its name in the deck's reports. The
+rewritten copy RUN_DIR/CELL/CELL.lvs.spice goes to the deck in place of the netlist.
+
+The deck takes W as w times m and L as l, and it ignores ng. Parallel fingers in the layout are combined into
+one device by simplify.
+
+The deck extracts a ptap1 or ntap1 device only where the PCell text marks it. A ptap1 needs the Substrate
+layer over p-well touching a ``sub!`` text, and an ntap1 needs NWell touching a ``well`` text. Such a device
+must appear in the netlist in the kit's xschem form as an R element (``RTAP s sub ptap1 A=0.6084p P=3.12u``).
+A tap without its text, such as a tap leaf, is a plain tap that joins its net as a wire and has no element in
+the netlist.
+
+3.4 Test cases
+--------------
+
+The tests of the gate run the deck on two cells drawn around one sg13_lv_nmos PCell (w = 2 um, l = 0.13 um,
+ng = 1) with a substrate tap beside it, wired on Metal1 to the pins d, g and s. The tap of lvs_nmos is the
+ptap1 PCell, and the tap of lvs_nmos_plaintap is drawn without the Substrate marker and its text. The netlists
+in tests/cases/lvs give the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Netlist
+     - Cell
+     - Required result
+   * - match
+     - lvs_nmos
+     - match, with the X call rewritten to ``MXMN``
+   * - match
+     - lvs_nmos_plaintap
+     - match
+   * - wrong_width
+     - lvs_nmos
+     - MISMATCH naming XMN (w = 3 um against 2 um in the layout)
+   * - pins_swapped
+     - lvs_nmos
+     - MISMATCH with "Port mismatch"
+   * - tap_as_wire
+     - lvs_nmos
+     - MISMATCH with 2 unmatched layout devices and 1 unmatched schematic device
+   * - garbled
+     - lvs_nmos
+     - MISMATCH because the deck fails with exit status 1
