@@ -69,26 +69,28 @@ fn good_leaves_tile() {
     assert!(std::fs::read_to_string(out.join("lef/probe.lef")).unwrap().contains("MACRO probe"));
 }
 
-#[test]
-fn a_missing_leaf_gds_fails_and_writes_nothing() {
-    let out = build_folder("missing_gds");
+/// Tiles with the given mos.gds (none when absent) and requires the one-line error on it.
+fn mos_gds_fails(case: &str, mos_gds: Option<&[u8]>, reason: &str) {
+    let out = build_folder(case);
+    if let Some(bytes) = mos_gds {
+        std::fs::write(out.join("leaf/mos.gds"), bytes).unwrap();
+    }
     std::fs::write(out.join("leaf/tap.gds"), leaf_gds("tap")).unwrap();
     let (ok, said) = tile(&out);
-    let want = format!("mako: error: cannot read {}: no such file\n", out.join("leaf/mos.gds").display());
+    let want = format!("mako: error: cannot read {}: {reason}\n", out.join("leaf/mos.gds").display());
     assert!(!ok && said == want, "{said}");
     assert!(wrote_nothing(&out));
 }
 
 #[test]
+fn a_missing_leaf_gds_fails_and_writes_nothing() {
+    mos_gds_fails("missing_gds", None, "no such file");
+}
+
+#[test]
 fn a_truncated_leaf_gds_fails_and_writes_nothing() {
-    let out = build_folder("truncated_gds");
     let whole = leaf_gds("mos");
-    std::fs::write(out.join("leaf/mos.gds"), &whole[..whole.len() / 2]).unwrap();
-    std::fs::write(out.join("leaf/tap.gds"), leaf_gds("tap")).unwrap();
-    let (ok, said) = tile(&out);
-    let want = format!("mako: error: cannot read {}: not a complete GDS file\n", out.join("leaf/mos.gds").display());
-    assert!(!ok && said == want, "{said}");
-    assert!(wrote_nothing(&out));
+    mos_gds_fails("truncated_gds", Some(&whole[..whole.len() / 2]), "not a complete GDS file");
 }
 
 #[test]
