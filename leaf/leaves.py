@@ -260,6 +260,21 @@ def row_positions(start, end, size, pitch):
     return [first + i * pitch for i in range(count)]
 
 
+def pcell_leaf(spec, pcell_name, params, trans, drop_layers, activ):
+    """Leaf layout of one flattened PCell, checked for its Activ box"""
+    layout = new_layout()
+    cell = layout.create_cell(spec["name"])
+    place_pcell(layout, cell, pcell_name, params, trans)
+    strip_annotations(layout, cell, drop_layers)
+    merge_layers(layout, cell)
+
+    drawn = boxes_of(layout, cell, ACTIV)
+    if len(drawn) != 1 or drawn[0] != activ:
+        raise SizingError("leaf '%s': PCell Activ %s, expected %s"
+                          % (spec["name"], [str(box) for box in drawn], activ))
+    return layout, cell
+
+
 def leaf_width(spec, need_nm):
     return round_up(max(spec["min_width"], need_nm), spec["pitch"])
 
@@ -287,21 +302,13 @@ def build_mos(spec):
     activ_left = ((width - activ_width) // 2) // GRID_NM * GRID_NM
 
     # Device
-    layout = new_layout()
-    cell = layout.create_cell(spec["name"])
     params = {"model": spec["model"], "w": um_string(finger_width * ng),
               "ws": um_string(finger_width), "l": um_string(length), "ng": str(ng), "m": "1"}
-    place_pcell(layout, cell, spec["kind"], params, pya.Trans(activ_left, activ_bottom))
-    strip_annotations(layout, cell, {SUBSTRATE})
-    merge_layers(layout, cell)
+    activ = pya.Box(activ_left, activ_bottom, activ_left + activ_width, activ_bottom + finger_width)
+    layout, cell = pcell_leaf(spec, spec["kind"], params, pya.Trans(activ_left, activ_bottom),
+                              {SUBSTRATE}, activ)
 
     # Expected PCell shapes
-    activ = boxes_of(layout, cell, ACTIV)
-    expected = pya.Box(activ_left, activ_bottom, activ_left + activ_width,
-                       activ_bottom + finger_width)
-    if len(activ) != 1 or activ[0] != expected:
-        raise SizingError("leaf '%s': PCell Activ %s, expected %s"
-                          % (spec["name"], [str(box) for box in activ], expected))
     strips = boxes_of(layout, cell, METAL1)
     fingers = boxes_of(layout, cell, GATPOLY)
     if len(strips) != ng + 1 or len(fingers) != ng:
@@ -383,28 +390,19 @@ def build_tap(spec):
 
     # The PCell draws its strip along y. R90 turns it along x into x < 0, and the shift puts the
     # lower-left Activ corner at (TAP_ACTIV_EDGE_X, edge_y).
-    layout = new_layout()
-    cell = layout.create_cell(spec["name"])
     params = {"w": um_string(TAP_ACROSS), "l": um_string(strip_length)}
     trans = pya.Trans(pya.Trans.R90, TAP_ACTIV_EDGE_X + strip_length, edge_y)
-    place_pcell(layout, cell, TAP_CELLS[spec["kind"]], params, trans)
-    strip_annotations(layout, cell, set())
-    merge_layers(layout, cell)
+    activ = pya.Box(TAP_ACTIV_EDGE_X, edge_y, TAP_ACTIV_EDGE_X + strip_length, edge_y + TAP_ACROSS)
+    layout, cell = pcell_leaf(spec, TAP_CELLS[spec["kind"]], params, trans, set(), activ)
 
     # Expected PCell shapes
-    activ = boxes_of(layout, cell, ACTIV)
-    expected = pya.Box(TAP_ACTIV_EDGE_X, edge_y, TAP_ACTIV_EDGE_X + strip_length,
-                       edge_y + TAP_ACROSS)
-    if len(activ) != 1 or activ[0] != expected:
-        raise SizingError("leaf '%s': PCell Activ %s, expected %s"
-                          % (spec["name"], [str(box) for box in activ], expected))
     metal = boxes_of(layout, cell, METAL1)
     if len(metal) != 1:
         raise SizingError("leaf '%s': PCell drew %d Metal1 shapes, expected 1" % (spec["name"], len(metal)))
     metal = metal[0]
 
     # Port bar and Via1 row
-    center_y = activ[0].center().y
+    center_y = activ.center().y
     bar_bottom = (center_y - BAR_HEIGHT // 2) // GRID_NM * GRID_NM
     bar = pya.Box(BAR_INSET, bar_bottom, width - BAR_INSET, bar_bottom + BAR_HEIGHT)
     via_bottom = (center_y - VIA1_SIZE // 2) // GRID_NM * GRID_NM
