@@ -146,19 +146,15 @@ pub fn plain(value: f64) -> String {
 /// SI prefix that puts the magnitude between 1 and 1000
 fn prefix_for(value: f64) -> (&'static str, f64) {
     let magnitude = value.abs();
-    let mut chosen = ("", 1.0);
     if magnitude == 0.0 {
-        return chosen;
+        return ("", 1.0);
     }
-    for (name, scale) in PREFIXES {
-        if magnitude >= scale * (1.0 - 1e-12) {
-            chosen = (name, scale);
-        }
-    }
-    if magnitude < PREFIXES[0].1 {
-        chosen = PREFIXES[0];
-    }
-    chosen
+    PREFIXES
+        .iter()
+        .rev()
+        .find(|(_, scale)| magnitude >= scale * (1.0 - 1e-12))
+        .copied()
+        .unwrap_or(PREFIXES[0])
 }
 
 /// Value with its prefixed unit (20 GHz, -50 ohm, 1.07 V)
@@ -453,6 +449,8 @@ mod tests {
         assert_eq!(quantity(-50.0, "ohm"), "-50 ohm");
         assert_eq!(quantity(1e-3, "V"), "1 mV");
         assert_eq!(quantity(999.9999999, "Hz"), "1000 Hz");
+        assert_eq!(quantity(2e-18, "F"), "0.002 fF");
+        assert_eq!(quantity(0.0, "V"), "0 V");
         assert_eq!(range(1.0, 1e3, "ohm"), "1 to 1000 ohm");
         assert_eq!(range(1e6, 10e9, "Hz"), "1 MHz to 10 GHz");
         assert_eq!(range(1.08, 1.32, "V"), "1.08 to 1.32 V");
