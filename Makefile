@@ -4,13 +4,14 @@
 # ==================================================================================================
 
 SPEC        ?= specs/rx_i.toml
+LIMITS      ?= signoff/baseband.limits.toml
 BUILD       ?= build
 PYTHON      ?= python3
 CELLS       := gm_unit mixer_switch
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile check check-tests lvs signoff test clean
+.PHONY: all size leaves netlist tile check check-tests lvs predictions study signoff test clean
 
 all: tile netlist
 
@@ -22,7 +23,7 @@ $(MAKO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
 
 size: $(MAKO)
-	$(MAKO) size --spec $(SPEC) --out $(BUILD)
+	$(MAKO) size --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
 
 leaves: size
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r leaf/leaves.py -rd sizing=$(BUILD)/size/sizing.json -rd out=$(BUILD)/leaf
@@ -44,7 +45,17 @@ check-tests:
 lvs: all
 	$(PYTHON) checks/klayout_lvs.py --gds $(BUILD)/gds --netlist $(BUILD)/netlist --run-dir $(BUILD)/check/lvs $(CELLS)
 
-check: check-tests lvs
+predictions: netlist
+	$(MAKO) check --limits $(LIMITS) --out $(BUILD)
+
+RUN_DIR      := $(BUILD)/study
+MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
+include study/study.mk
+
+study: netlist
+	$(MAKE) charge_study
+
+check: check-tests lvs predictions study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off and the project test

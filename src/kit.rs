@@ -22,6 +22,16 @@ pub const LEAF_MIN_FINGER_UM: f64 = 2.0;
 pub const LEAF_MAX_FINGER_UM: f64 = 10.0;
 pub const MAX_FINGERS:        u32 = 32;
 
+// MOS leaf width: contact enclosure each side, a contact, ng finger pitches (contact, Cnt.f, gate,
+// Cnt.f), and the well margin each side (NW.c, NW.d), as the leaf generator draws it.
+pub const ACTIV_ENCL_CONT_UM: f64 = 0.07;   // Cnt.c
+pub const CONT_UM:            f64 = 0.16;   // Cnt.a
+pub const CONT_GATE_SPACE_UM: f64 = 0.11;   // Cnt.f
+pub const MOS_ACTIV_EDGE_UM:  f64 = 0.31;   // NW.c, NW.d
+
+pub const CMIM_F_PER_UM2:     f64 = 1.5e-15; // cap_cmim area capacitance, typical
+pub const CMIM_WCS_FACTOR:    f64 = 0.9;     // cap_cmim at the kit's wcs corner
+
 pub const LV_VDD_MIN_V:       f64 = 1.08;
 pub const LV_VDD_MAX_V:       f64 = 1.32;
 
@@ -54,6 +64,22 @@ pub const VIA2_UM:            f64 = 0.19;   // Section 5.20, Vn.a
 pub const VIA2_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, Vn.c1, on two opposite sides
 pub const VIA2_ENCL_UM:       f64 = 0.005;  // Section 5.20, Vn.c, on all sides
 
+/// Least width of a MOS leaf with NG fingers of length L
+pub fn mos_leaf_width_um(ng: u32, l_um: f64) -> f64 {
+    let finger_pitch = CONT_UM + 2.0 * CONT_GATE_SPACE_UM + l_um;
+    2.0 * ACTIV_ENCL_CONT_UM + CONT_UM + ng as f64 * finger_pitch + 2.0 * MOS_ACTIV_EDGE_UM
+}
+
+/// Least width of a leaf that carries TRACKS Metal3 tracks
+pub fn track_width_um(tracks: u32) -> f64 {
+    TRACK0_UM + TRACK_PITCH_UM * tracks as f64
+}
+
+/// Up to the next multiple of the track pitch
+pub fn to_pitch(width_um: f64) -> f64 {
+    (width_um / TRACK_PITCH_UM - 1e-9).ceil() * TRACK_PITCH_UM
+}
+
 pub fn on_grid(value_um: f64, grid_um: f64) -> bool {
     let steps = value_um / grid_um;
     (steps - steps.round()).abs() < 1e-6
@@ -75,5 +101,15 @@ mod tests {
         assert!(on_grid(0.13, DRAW_GRID_UM));
         assert!(!on_grid(2.005, FINGER_GRID_UM));
         assert_eq!(dbu(0.6), 600);
+    }
+
+    #[test]
+    fn leaf_widths_of_the_first_cut() {
+        // 16 fingers at 0.13 um need 9.08 um; 4 fingers at 1 um need 6.44 um, over the 5.1 um of 8 tracks
+        assert!((mos_leaf_width_um(16, 0.13) - 9.08).abs() < 1e-9);
+        assert!((mos_leaf_width_um(4, 1.0) - 6.44).abs() < 1e-9);
+        assert!((to_pitch(9.08) - 9.6).abs() < 1e-9);
+        assert!((to_pitch(7.2) - 7.2).abs() < 1e-9);
+        assert!((to_pitch(track_width_um(8)) - 5.4).abs() < 1e-9);
     }
 }

@@ -4,12 +4,19 @@
 // ==================================================================================================
 
 use std::collections::BTreeMap;
+use std::fmt::Write;
 
 use serde::{Deserialize, Serialize};
 
 use crate::files;
+use crate::gmid;
 use crate::kit;
-use crate::spec::{DesignSpec, MosSize};
+use crate::limits::Limits;
+use crate::ngspice::Corner;
+use crate::predict::Prediction;
+use crate::sitemap::SiteMap;
+use crate::spec::{plain, DesignSpec};
+use crate::switch;
 
 // --------------------------------------------------------------------------------------------------
 // sizing.json
@@ -58,9 +65,31 @@ pub struct Sizing {
     pub generator: String,
     pub kit: String,
     pub vdd_v: f64,
+    /// Baseband and rf common mode
+    pub vcm_v: f64,
+    /// Tail current of one gm unit
+    pub unit_current_a: f64,
+    /// Supply left at the slow corner over vcm, the input's |Vgs| and the tail's saturation
+    pub gm_headroom_v: f64,
     pub track_pitch_um: f64,
     pub leaves: BTreeMap<String, LeafSpec>,
     pub cells: BTreeMap<String, CellPlan>,
+    /// Sites of the gm array, dummies included
+    pub gm_array: SiteMap,
+}
+
+/// Device of a MOS leaf
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MosSize {
+    pub w_finger_um: f64,
+    pub l_um: f64,
+    pub ng: u32,
+}
+
+impl MosSize {
+    pub fn w_um(&self) -> f64 {
+        self.w_finger_um * self.ng as f64
+    }
 }
 
 fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
@@ -92,27 +121,272 @@ fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
 }
 
 // --------------------------------------------------------------------------------------------------
-// First cut
+// Sizer
 // --------------------------------------------------------------------------------------------------
 
-/// Sizes from the design spec's [first_cut] table
-pub fn first_cut(spec: &DesignSpec) -> Sizing {
-    let sizes = &spec.first_cut;
+/// Metal3 tracks of the two cells
+const SWITCH_TRACKS: u32 = 12;
+const GM_TRACKS:     u32 = 8;
+/// The bias reference draws one unit's current
+const BIAS_UNITS:    u32 = 1;
+/// Paths whose switches meet at rf
+pub const PATHS:     u32 = 8;
 
-    // Stack widths are fixed here, not derived: the 16-finger switch nmos needs 9.6 um, and the gm tail
-    // (4 fingers at L = 1 um) needs 6.44 um where 8 tracks need 5.4 um, so 7.2 um on the 0.6 um pitch.
-    let switch_width = 9.6;
-    let gm_width = 7.2;
+/// Input gm/ID values the gm study compares
+const GM_PER_ID_STUDY: [f64; 6] = [8.0, 10.0, 12.0, 15.0, 18.0, 20.0];
+const BOLTZMANN:       f64 = 1.380649e-23;
+/// Channel thermal-noise factor of a long-channel device in saturation
+const THERMAL_NOISE_FACTOR: f64 = 2.0 / 3.0;
 
+/// Fewest fingers of at most the leaf's widest finger, each on the 10 nm grid
+fn fingers_for(w_um: f64, l_um: f64) -> Result<MosSize, String> {
+    let ng = ((w_um / kit::LEAF_MAX_FINGER_UM) - 1e-9).ceil().max(1.0) as u32;
+    let w_finger_um = up_to_grid(w_um / ng as f64);
+    check_finger(w_finger_um, ng)?;
+    Ok(MosSize { w_finger_um, l_um, ng })
+}
+
+fn up_to_grid(value_um: f64) -> f64 {
+    (value_um / kit::FINGER_GRID_UM - 1e-6).ceil() * kit::FINGER_GRID_UM
+}
+
+fn nearest_grid(value_um: f64) -> f64 {
+    (value_um / kit::FINGER_GRID_UM).round() * kit::FINGER_GRID_UM
+}
+
+fn check_finger(w_finger_um: f64, ng: u32) -> Result<(), String> {
+    if !(kit::LEAF_MIN_FINGER_UM..=kit::LEAF_MAX_FINGER_UM).contains(&w_finger_um) || ng > kit::MAX_FINGERS {
+        return Err(format!(
+            "{ng} fingers of {} um are outside the leaf's {} to {} um fingers, at most {}",
+            plain(w_finger_um),
+            plain(kit::LEAF_MIN_FINGER_UM),
+            plain(kit::LEAF_MAX_FINGER_UM),
+            kit::MAX_FINGERS
+        ));
+    }
+    Ok(())
+}
+
+/// Tail current of each unit, whole microamperes, with the bias reference counted as units
+fn unit_current(limit_ma: f64, margin: f64, units: u32) -> f64 {
+    (limit_ma * 1e3 * (1.0 - margin) / units as f64).floor() * 1e-6
+}
+
+/// Supply left over vcm, the input's |Vgs| and the tail's saturation voltage
+fn headroom(corner: &Corner, vcm_v: f64, input_vgs_v: f64, tail_saturation_v: f64) -> Result<f64, String> {
+    let headroom_v = corner.vdd_v - vcm_v - input_vgs_v - tail_saturation_v;
+    if headroom_v < 0.0 {
+        return Err(format!(
+            "gm unit: no headroom at {} ({} V): vcm {} V, input |Vgs| {} V and tail saturation {} V leave {} V",
+            corner.name,
+            plain(corner.vdd_v),
+            plain(vcm_v),
+            plain(input_vgs_v),
+            plain(tail_saturation_v),
+            plain(headroom_v)
+        ));
+    }
+    Ok(headroom_v)
+}
+
+/// Corner of the locked limits run with the slow process
+fn slow_corner(limits: &Limits) -> Result<&Corner, String> {
+    limits.corners.iter().find(|corner| corner.process == "ss").ok_or("limits: no corner with the ss process".into())
+}
+
+/// Sizes, predictions and the common-mode study of one design spec
+pub struct Sized {
+    pub sizing: Sizing,
+    pub predictions: Vec<Prediction>,
+    pub vcm_study: String,
+    pub gm_study: String,
+}
+
+/// gm unit current, input pair and tail from the gm/ID tables
+fn size_gm(spec: &DesignSpec, limits: &Limits, tables: &[gmid::Table]) -> Result<(GmDesign, Vec<Prediction>), String> {
+    let choice = &spec.gm;
+    let slow = slow_corner(limits)?;
+    let typical = limits.corner("tt")?;
+
+    // Unit current from the supply budget
+    let units = 2 * spec.units_outer + spec.units_centre + BIAS_UNITS;
+    let unit_current_a = unit_current(limits.row_max("supply_current", "mA")?, choice.supply_margin, units);
+
+    // Widths at the typical corner
+    let pmos = gmid::find(tables, "pmos", &typical.name)?;
+    let input_point = pmos.curve(choice.input_l_um)?.at_gm_per_id(choice.input_gm_per_id).map_err(|e| format!("gm input: {e}"))?;
+    let tail_point = pmos.curve(choice.tail_l_um)?.at_gm_per_id(choice.tail_gm_per_id).map_err(|e| format!("gm tail: {e}"))?;
+    let input = fingers_for(unit_current_a / 2.0 / input_point.id_per_um, choice.input_l_um)
+        .map_err(|e| format!("gm input: {e}"))?;
+    let tail = fingers_for(unit_current_a / tail_point.id_per_um, choice.tail_l_um).map_err(|e| format!("gm tail: {e}"))?;
+
+    // Headroom at the slow corner
+    let slow_pmos = gmid::find(tables, "pmos", &slow.name)?;
+    let slow_input = slow_pmos.curve(input.l_um)?.at_id_per_um(unit_current_a / 2.0 / input.w_um())?;
+    let slow_tail = slow_pmos.curve(tail.l_um)?.at_id_per_um(unit_current_a / tail.w_um())?;
+    let tail_saturation_v = 2.0 / slow_tail.gm_per_id;
+    let headroom_v = headroom(slow, spec.switch.vcm_v, slow_input.vgs_v, tail_saturation_v)?;
+
+    // gm/ID study of the input pair at the chosen tail
+    let mut study = String::from("input_gm_id_s_per_a,input_w_um,input_cgg_f,input_vgs_ss_v,headroom_ss_v,noise_nv_per_root_hz\n");
+    for gm_per_id in GM_PER_ID_STUDY {
+        let point = pmos.curve(choice.input_l_um)?.at_gm_per_id(gm_per_id)?;
+        let w_um = unit_current_a / 2.0 / point.id_per_um;
+        let slow_point = slow_pmos.curve(choice.input_l_um)?.at_id_per_um(point.id_per_um)?;
+        let gm = gm_per_id * unit_current_a / 2.0;
+        let noise = (2.0 * 4.0 * BOLTZMANN * (typical.temp_c + 273.15) * THERMAL_NOISE_FACTOR / gm).sqrt();
+        writeln!(
+            study,
+            "{},{:.2},{:.4e},{:.4},{:.4},{:.3}",
+            plain(gm_per_id),
+            w_um,
+            w_um * point.cgg_per_um,
+            slow_point.vgs_v,
+            slow.vdd_v - spec.switch.vcm_v - slow_point.vgs_v - tail_saturation_v,
+            noise * 1e9
+        )
+        .unwrap();
+    }
+
+    // gm of each device at every corner
+    let mut predictions = Vec::new();
+    for corner in &limits.corners {
+        let table = gmid::find(tables, "pmos", &corner.name)?;
+        for (name, size, current_a) in [("gm_input", &input, unit_current_a / 2.0), ("gm_tail", &tail, unit_current_a)] {
+            let point = table.curve(size.l_um)?.at_id_per_um(current_a / size.w_um())?;
+            predictions.push(Prediction {
+                name: name.into(),
+                corner: corner.name.clone(),
+                unit: "S".into(),
+                predicted: point.gm_per_id * current_a,
+                tolerance: GM_TOLERANCE,
+                bias: [("vgs_v", -point.vgs_v), ("vds_v", -table.vds_v), ("id_a", -current_a)]
+                    .map(|(key, value)| (key.to_string(), value))
+                    .into(),
+            });
+        }
+    }
+    Ok((GmDesign { unit_current_a, input, tail, headroom_v, study }, predictions))
+}
+
+/// gm unit of the design
+struct GmDesign {
+    unit_current_a: f64,
+    input: MosSize,
+    tail: MosSize,
+    headroom_v: f64,
+    study: String,
+}
+
+/// nmos width for the target Ron at the slow corner, at one common mode
+fn switch_width_um(spec: &DesignSpec, point: &switch::Point) -> f64 {
+    let siemens_per_um = 1.0 / point.ron_n_ohm_um + spec.switch.pmos_ratio / point.ron_p_ohm_um;
+    1.0 / (spec.switch.ron_ohm * siemens_per_um)
+}
+
+/// Mixer switch from the switch tables, with the common-mode study
+fn size_switch(spec: &DesignSpec, limits: &Limits, tables: &[switch::Table]) -> Result<(MosSize, MosSize, Vec<Prediction>, String), String> {
+    let choice = &spec.switch;
+    let slow = slow_corner(limits)?;
+    let table = |name: &str| {
+        tables.iter().find(|table| table.corner == name).ok_or(format!("no switch table at {name}"))
+    };
+
+    // Widths at the slow corner
+    let wn_um = switch_width_um(spec, &table(&slow.name)?.at(choice.vcm_v)?);
+    let w_finger_um = up_to_grid(wn_um / choice.nmos_fingers as f64);
+    check_finger(w_finger_um, choice.nmos_fingers).map_err(|e| format!("mixer switch nmos: {e}"))?;
+    let nmos = MosSize { w_finger_um, l_um: choice.l_um, ng: choice.nmos_fingers };
+    let p_finger_um = nearest_grid(choice.pmos_ratio * nmos.w_um() / choice.pmos_fingers as f64);
+    check_finger(p_finger_um, choice.pmos_fingers).map_err(|e| format!("mixer switch pmos: {e}"))?;
+    let pmos = MosSize { w_finger_um: p_finger_um, l_um: choice.l_um, ng: choice.pmos_fingers };
+
+    // Ron and the rf node at every corner
+    let mut predictions = Vec::new();
+    for corner in &limits.corners {
+        let figures = switch::figures(&table(&corner.name)?.at(choice.vcm_v)?, nmos.w_um(), pmos.w_um(), PATHS);
+        let bias: BTreeMap<String, f64> = [("vcm_v".to_string(), choice.vcm_v)].into();
+        predictions.push(Prediction {
+            name: "ron_switch".into(),
+            corner: corner.name.clone(),
+            unit: "ohm".into(),
+            predicted: figures.ron_ohm,
+            tolerance: RON_TOLERANCE,
+            bias: bias.clone(),
+        });
+        let mut rf_bias = bias;
+        rf_bias.insert("frequency_hz".into(), spec.lo_max_hz);
+        predictions.push(Prediction {
+            name: "c_rf_switches".into(),
+            corner: corner.name.clone(),
+            unit: "F".into(),
+            predicted: figures.c_rf_f,
+            tolerance: CAPACITANCE_TOLERANCE,
+            bias: rf_bias,
+        });
+    }
+
+    // Common-mode study: each candidate sized for the same Ron
+    let mut study = String::from("vcm_v,wn_um,ron_tt_ohm,ron_ss_ohm,ron_ff_ohm,c_rf_tt_f,c_rf_ss_f,c_rf_ff_f,dc_block_f,dc_block_area_um2\n");
+    for point in &table(&slow.name)?.points {
+        let width = switch_width_um(spec, point);
+        let mut row = format!("{},{:.3}", plain(point.vcm_v), width);
+        let mut capacitances = String::new();
+        for name in ["tt", "ss", "ff"] {
+            let figures = switch::figures(&table(name)?.at(point.vcm_v)?, width, choice.pmos_ratio * width, PATHS);
+            row += &format!(",{:.3}", figures.ron_ohm);
+            capacitances += &format!(",{:.4e}", figures.c_rf_f);
+        }
+        let block_f = if point.vcm_v > 0.0 { dc_block_f(spec) } else { 0.0 };
+        row += &format!("{capacitances},{:.4e},{:.0}\n", block_f, block_f / (kit::CMIM_F_PER_UM2 * kit::CMIM_WCS_FACTOR));
+        study += &row;
+    }
+    Ok((nmos, pmos, predictions, study))
+}
+
+/// DC block whose reactance at the lowest LO stays a fraction of the source
+fn dc_block_f(spec: &DesignSpec) -> f64 {
+    1.0 / (2.0 * std::f64::consts::PI * spec.lo_min_hz * DC_BLOCK_REACTANCE * spec.source_ohm)
+}
+
+/// DC block reactance at the lowest LO, as a fraction of the source impedance
+const DC_BLOCK_REACTANCE:    f64 = 0.4;
+pub const GM_TOLERANCE:          f64 = 0.05;
+pub const RON_TOLERANCE:         f64 = 0.10;
+pub const CAPACITANCE_TOLERANCE: f64 = 0.15;
+
+/// Sizes from the gm/ID and switch tables
+pub fn size(spec: &DesignSpec, limits: &Limits, gmid_tables: &[gmid::Table], switch_tables: &[switch::Table]) -> Result<Sized, String> {
+    let (gm, mut predictions) = size_gm(spec, limits, gmid_tables)?;
+    let (switch_n, switch_p, switch_predictions, vcm_study) = size_switch(spec, limits, switch_tables)?;
+    predictions.extend(switch_predictions);
+
+    // Stack widths from the widest device and the tracks
+    let switch_width = kit::to_pitch(
+        kit::mos_leaf_width_um(switch_n.ng, switch_n.l_um)
+            .max(kit::mos_leaf_width_um(switch_p.ng, switch_p.l_um))
+            .max(kit::track_width_um(SWITCH_TRACKS)),
+    );
+    let gm_width = kit::to_pitch(
+        kit::mos_leaf_width_um(gm.input.ng, gm.input.l_um)
+            .max(kit::mos_leaf_width_um(gm.tail.ng, gm.tail.l_um))
+            .max(kit::track_width_um(GM_TRACKS)),
+    );
+
+    let gm_array = SiteMap::plan(spec.units_outer, spec.units_centre)?;
+    let sizing = cells(spec, &gm, (&switch_n, &switch_p), switch_width, gm_width, gm_array);
+    Ok(Sized { sizing, predictions, vcm_study, gm_study: gm.study.clone() })
+}
+
+fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), switch_width: f64, gm_width: f64, gm_array: SiteMap) -> Sizing {
     let mut leaves = BTreeMap::new();
-    leaves.insert("sw_n".into(), mos_leaf("nmos", &sizes["mixer_nmos"], switch_width));
-    leaves.insert("sw_p".into(), mos_leaf("pmos", &sizes["mixer_pmos"], switch_width));
+    leaves.insert("sw_n".into(), mos_leaf("nmos", switch.0, switch_width));
+    leaves.insert("sw_p".into(), mos_leaf("pmos", switch.1, switch_width));
     leaves.insert("sw_tap_p".into(), tap_leaf("ptap", switch_width));
     leaves.insert("sw_tap_n".into(), tap_leaf("ntap", switch_width));
-    leaves.insert("gm_in".into(), mos_leaf("pmos", &sizes["gm_input"], gm_width));
-    leaves.insert("gm_tail".into(), mos_leaf("pmos", &sizes["gm_tail"], gm_width));
+    leaves.insert("gm_in".into(), mos_leaf("pmos", &gm.input, gm_width));
+    leaves.insert("gm_tail".into(), mos_leaf("pmos", &gm.tail, gm_width));
     leaves.insert("gm_tap_n".into(), tap_leaf("ntap", gm_width));
-
     let mut cells = BTreeMap::new();
     cells.insert(
         "mixer_switch".into(),
@@ -146,6 +420,8 @@ pub fn first_cut(spec: &DesignSpec) -> Sizing {
                 // Rising inp lowers the current of MINP, which drives outn, so the pair does not invert.
                 place("gm_in", "MINP", &[("g", "inp"), ("s", "tail"), ("d", "outn")], Some("vdd")),
                 place("gm_in", "MINN", &[("g", "inn"), ("s", "tail"), ("d", "outp")], Some("vdd")),
+                // A well tie at each end keeps every pmos within the 20 um of latch-up rule LU.a.
+                place("gm_tap_n", "TAPWELLTOP", &[("b", "vdd")], None),
             ],
             tracks: tracks(&[
                 ("vdd", &[0]),
@@ -159,12 +435,16 @@ pub fn first_cut(spec: &DesignSpec) -> Sizing {
         },
     );
     Sizing {
-        generator: "mako size, first cut copied from the design spec's [first_cut] table".into(),
+        generator: "mako size, from the gm/ID and switch tables".into(),
         kit: spec.kit.clone(),
         vdd_v: spec.vdd_v,
+        vcm_v: spec.switch.vcm_v,
+        unit_current_a: gm.unit_current_a,
+        gm_headroom_v: gm.headroom_v,
         track_pitch_um: kit::TRACK_PITCH_UM,
         leaves,
         cells,
+        gm_array,
     }
 }
 
@@ -229,6 +509,61 @@ impl Sizing {
                 }
             }
         }
-        Ok(())
+        self.gm_array.check()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn slow() -> Corner {
+        Corner { name: "ss".into(), process: "ss".into(), vdd_v: 1.08, temp_c: 85.0 }
+    }
+
+    #[test]
+    fn fingers_just_past_the_widest_and_narrowest() {
+        assert_eq!(fingers_for(10.0, 0.5).unwrap(), MosSize { w_finger_um: 10.0, l_um: 0.5, ng: 1 });
+        // 10.01 um in two fingers is 5.005 um each, up to 5.01 um on the 10 nm grid
+        let two = fingers_for(10.01, 0.5).unwrap();
+        assert_eq!(two.ng, 2);
+        assert!((two.w_finger_um - 5.01).abs() < 1e-9);
+        assert!(fingers_for(2.0, 0.5).is_ok());
+        assert!(fingers_for(1.99, 0.5).unwrap_err().contains("1 fingers of 1.99 um"));
+        assert!(fingers_for(320.0, 0.5).is_ok());
+        assert!(fingers_for(320.01, 0.5).unwrap_err().contains("33 fingers"));
+    }
+
+    #[test]
+    fn unit_current_by_hand() {
+        // 5 mA less 10 % over 41 units and the reference: 107.1 uA, whole microamperes down
+        assert!((unit_current(5.0, 0.1, 42) - 107e-6).abs() < 1e-12);
+        assert!((unit_current(5.0, 0.0, 42) - 119e-6).abs() < 1e-12);
+        assert!(unit_current(5.0, 0.1, 42) * 42.0 <= 4.5e-3);
+    }
+
+    #[test]
+    fn switch_width_by_hand() {
+        // 1 / 640 + 0.5 / 2560 S per um is 1.7578 mS per um, so 10 ohm needs 56.89 um of nmos
+        let point = switch::Point {
+            vcm_v: 0.0,
+            ron_n_ohm_um: 640.0,
+            ron_p_ohm_um: 2560.0,
+            c_on_n_per_um: 0.0,
+            c_off_n_per_um: 0.0,
+            c_on_p_per_um: 0.0,
+            c_off_p_per_um: 0.0,
+        };
+        let spec = DesignSpec::from_toml(include_str!("../specs/rx_i.toml")).unwrap();
+        assert_eq!((spec.switch.ron_ohm, spec.switch.pmos_ratio), (10.0, 0.5));
+        assert!((switch_width_um(&spec, &point) - 1.0 / (10.0 * (1.0 / 640.0 + 0.5 / 2560.0))).abs() < 1e-9);
+        assert!((switch_width_um(&spec, &point) - 56.889).abs() < 1e-3);
+    }
+
+    #[test]
+    fn headroom_just_inside_and_just_past_zero() {
+        assert!((headroom(&slow(), 0.0, 0.5, 0.57).unwrap() - 0.01).abs() < 1e-9);
+        let error = headroom(&slow(), 0.0, 0.5, 0.59).unwrap_err();
+        assert_eq!(error, "gm unit: no headroom at ss (1.08 V): vcm 0 V, input |Vgs| 0.5 V and tail saturation 0.59 V leave -0.01 V");
     }
 }

@@ -3,7 +3,6 @@
 // Design spec reader
 // ==================================================================================================
 
-use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
@@ -37,11 +36,26 @@ fn err<T>(key: &str, message: impl Into<String>) -> Result<T, SpecError> {
     Err(SpecError { key: key.to_string(), message: message.into() })
 }
 
+/// Mixer switch choices: sized for its Ron at the slow corner
 #[derive(Debug, Clone, PartialEq)]
-pub struct MosSize {
-    pub w_finger_um: f64,
+pub struct SwitchChoice {
+    pub ron_ohm: f64,
     pub l_um: f64,
-    pub ng: u32,
+    pub nmos_fingers: u32,
+    pub pmos_fingers: u32,
+    /// pmos width over nmos width
+    pub pmos_ratio: f64,
+    pub vcm_v: f64,
+}
+
+/// gm unit choices: lengths, gm/ID and the supply margin kept in hand
+#[derive(Debug, Clone, PartialEq)]
+pub struct GmChoice {
+    pub input_l_um: f64,
+    pub tail_l_um: f64,
+    pub input_gm_per_id: f64,
+    pub tail_gm_per_id: f64,
+    pub supply_margin: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -56,25 +70,25 @@ pub struct DesignSpec {
     pub units_outer: u32,
     pub units_centre: u32,
     pub rp_code_bits: u32,
-    pub first_cut: BTreeMap<String, MosSize>,
+    pub switch: SwitchChoice,
+    pub gm: GmChoice,
 }
 
 /// Tables and their keys
-const TABLES: [(&str, &[&str]); 8] = [
-    ("band",      &["lo_min", "lo_max"]),
-    ("source",    &["impedance"]),
-    ("supply",    &["vdd"]),
-    ("channel",   &["bandwidth"]),
-    ("targets",   &["rows"]),
-    ("array",     &["units_outer", "units_centre"]),
-    ("rp",        &["code_bits"]),
-    ("first_cut", &FIRST_CUT_ROLES),
+const TABLES: [(&str, &[&str]); 9] = [
+    ("band",    &["lo_min", "lo_max"]),
+    ("source",  &["impedance"]),
+    ("supply",  &["vdd"]),
+    ("channel", &["bandwidth"]),
+    ("targets", &["rows"]),
+    ("array",   &["units_outer", "units_centre"]),
+    ("rp",      &["code_bits"]),
+    ("switch",  &["ron", "length", "nmos_fingers", "pmos_fingers", "pmos_ratio", "vcm"]),
+    ("gm",      &["input_length", "tail_length", "input_gm_id", "tail_gm_id", "supply_margin"]),
 ];
 
-const MOS_KEYS: [&str; 3] = ["w_finger", "l", "ng"];
-
-/// Roles that the first cut sizes
-pub const FIRST_CUT_ROLES: [&str; 4] = ["mixer_nmos", "mixer_pmos", "gm_input", "gm_tail"];
+/// Common modes the switch study sweeps
+pub const VCM_MAX_V: f64 = 0.35;
 
 /// Binding rows that the sizer may aim at
 pub const KNOWN_ROWS: [&str; 7] = ["s11", "hrr3", "hrr3_mc", "hrr5", "hrr5_mc", "ripple", "supply_current"];
@@ -174,7 +188,9 @@ pub fn range(low: f64, high: f64, unit: &str) -> String {
 }
 
 fn in_range(key: &str, value: f64, low: f64, high: f64, unit: &str) -> Result<f64, SpecError> {
-    if value < low || value > high {
+    // A prefix scales in binary floating point, so 350 mV must still read as 0.35 V.
+    let slack = 1e-12 * low.abs().max(high.abs());
+    if value < low - slack || value > high + slack {
         return err(key, format!("{} is out of range {}", quantity(value, unit), range(low, high, unit)));
     }
     Ok(value)
@@ -274,46 +290,30 @@ impl<'a> Reader<'a> {
             _ => err(&full, "must be a whole number"),
         }
     }
+
+    fn fraction(&self, table: &str, key: &str, low: f64, high: f64) -> Result<f64, SpecError> {
+        let full = format!("{table}.{key}");
+        let value = match self.value(table, key)? {
+            toml::Value::Float(value) => *value,
+            toml::Value::Integer(value) => *value as f64,
+            _ => return err(&full, "must be a plain number"),
+        };
+        if !(low..=high).contains(&value) {
+            return err(&full, format!("{} is out of range {} to {}", plain(value), plain(low), plain(high)));
+        }
+        Ok(value)
+    }
 }
 
-fn read_mos(key: &str, value: &toml::Value) -> Result<MosSize, SpecError> {
-    let toml::Value::Table(table) = value else {
-        return err(key, "must be a table such as { w_finger = \"2 um\", l = \"0.13 um\", ng = 4 }");
-    };
-    refuse_unknown(&format!("{key}."), table, &MOS_KEYS)?;
-
-    let length_um = |name: &str| -> Result<f64, SpecError> {
-        let full = format!("{key}.{name}");
-        match table.get(name) {
-            None => err(&full, "missing key"),
-            Some(toml::Value::String(text)) => Ok(parse_quantity(&full, text, "m")? * 1e6),
-            Some(_) => err(&full, "must be a string with its unit, such as '2 um'"),
-        }
-    };
-    let w_finger_um = length_um("w_finger")?;
-    let l_um = length_um("l")?;
-
-    let fingers_key = format!("{key}.ng");
-    let ng = match table.get("ng") {
-        None => return err(&fingers_key, "missing key"),
-        Some(toml::Value::Integer(n)) if (1..=kit::MAX_FINGERS as i64).contains(n) => *n as u32,
-        Some(toml::Value::Integer(n)) => return err(&fingers_key, format!("{n} is out of range 1 to {}", kit::MAX_FINGERS)),
-        Some(_) => return err(&fingers_key, "must be a whole number"),
-    };
-
-    let width_key = format!("{key}.w_finger");
-    length_in_range(&width_key, w_finger_um, kit::LEAF_MIN_FINGER_UM, kit::LEAF_MAX_FINGER_UM)?;
-    // The SG13_dev PCell silently draws no contacts on a finger off the 10 nm grid.
-    if !kit::on_grid(w_finger_um, kit::FINGER_GRID_UM) {
-        return err(&width_key, format!("{} um is not a multiple of {} um", plain(w_finger_um), plain(kit::FINGER_GRID_UM)));
-    }
-
-    let length_key = format!("{key}.l");
-    length_in_range(&length_key, l_um, kit::LV_MIN_L_UM, kit::LEAF_MAX_L_UM)?;
+/// Gate length in um, on the drawing grid and within the leaf's range
+fn gate_length(reader: &Reader, table: &str, key: &str) -> Result<f64, SpecError> {
+    let full = format!("{table}.{key}");
+    let l_um = reader.quantity(table, key, "m")? * 1e6;
+    length_in_range(&full, l_um, kit::LV_MIN_L_UM, kit::LEAF_MAX_L_UM)?;
     if !kit::on_grid(l_um, kit::DRAW_GRID_UM) {
-        return err(&length_key, format!("{} um is off the {} um drawing grid", plain(l_um), plain(kit::DRAW_GRID_UM)));
+        return err(&full, format!("{} um is off the {} um drawing grid", plain(l_um), plain(kit::DRAW_GRID_UM)));
     }
-    Ok(MosSize { w_finger_um, l_um, ng })
+    Ok(l_um)
 }
 
 /// Line of a byte offset, from 1
@@ -386,14 +386,24 @@ impl DesignSpec {
         }
         let rp_code_bits = reader.count("rp", "code_bits", 1, 8)?;
 
-        // First-cut device sizes
-        let first_cut_table = reader.table("first_cut")?;
-        let mut first_cut = BTreeMap::new();
-        for role in FIRST_CUT_ROLES {
-            let key = format!("first_cut.{role}");
-            let value = first_cut_table.get(role).ok_or_else(|| SpecError { key: key.clone(), message: "missing key".into() })?;
-            first_cut.insert(role.to_string(), read_mos(&key, value)?);
-        }
+        // Switch choices
+        let switch = SwitchChoice {
+            ron_ohm: in_range("switch.ron", reader.quantity("switch", "ron", "ohm")?, 1.0, 100.0, "ohm")?,
+            l_um: gate_length(&reader, "switch", "length")?,
+            nmos_fingers: reader.count("switch", "nmos_fingers", 1, kit::MAX_FINGERS as i64)?,
+            pmos_fingers: reader.count("switch", "pmos_fingers", 1, kit::MAX_FINGERS as i64)?,
+            pmos_ratio: reader.fraction("switch", "pmos_ratio", 0.0, 2.0)?,
+            vcm_v: in_range("switch.vcm", reader.quantity("switch", "vcm", "V")?, 0.0, VCM_MAX_V, "V")?,
+        };
+
+        // gm unit choices
+        let gm = GmChoice {
+            input_l_um: gate_length(&reader, "gm", "input_length")?,
+            tail_l_um: gate_length(&reader, "gm", "tail_length")?,
+            input_gm_per_id: in_range("gm.input_gm_id", reader.quantity("gm", "input_gm_id", "S/A")?, 2.0, 25.0, "S/A")?,
+            tail_gm_per_id: in_range("gm.tail_gm_id", reader.quantity("gm", "tail_gm_id", "S/A")?, 2.0, 25.0, "S/A")?,
+            supply_margin: reader.fraction("gm", "supply_margin", 0.0, 0.5)?,
+        };
 
         Ok(DesignSpec {
             kit: kit_name,
@@ -406,7 +416,8 @@ impl DesignSpec {
             units_outer,
             units_centre,
             rp_code_bits,
-            first_cut,
+            switch,
+            gm,
         })
     }
 
@@ -491,7 +502,8 @@ mod limit_tests {
     fn the_default_spec_reads() {
         let spec = DesignSpec::from_toml(DEFAULT).unwrap();
         assert_eq!((spec.lo_min_hz, spec.lo_max_hz, spec.vdd_v), (100e6, 500e6, 1.2));
-        assert_eq!(spec.first_cut["mixer_nmos"].ng, 16);
+        assert_eq!(spec.switch.nmos_fingers, 16);
+        assert_eq!((spec.gm.input_gm_per_id, spec.gm.supply_margin), (15.0, 0.1));
     }
 
     #[test]
@@ -533,17 +545,36 @@ mod limit_tests {
     }
 
     #[test]
-    fn finger_width_length_and_count_just_past_their_limits() {
-        let base = "gm_input   = { w_finger = \"2 um\", l = \"0.5 um\",  ng = 4 }";
-        assert!(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.13 um\", ng = 32 }").is_ok());
-        let narrow = fails_on(with(base, "gm_input = { w_finger = \"1.99 um\", l = \"0.5 um\", ng = 4 }"), "first_cut.gm_input.w_finger");
-        assert_eq!(narrow, "first_cut.gm_input.w_finger: 1.99 um is out of range 2 to 10 um");
-        fails_on(with(base, "gm_input = { w_finger = \"10.01 um\", l = \"0.5 um\", ng = 4 }"), "first_cut.gm_input.w_finger");
-        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.125 um\", ng = 4 }"), "first_cut.gm_input.l");
-        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 33 }"), "first_cut.gm_input.ng");
-        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 0 }"), "first_cut.gm_input.ng");
-        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\" }"), "first_cut.gm_input.ng");
-        fails_on(with(base, "gm_input = { w_finger = \"2 um\", l = \"0.5 um\", ng = 4, m = 2 }"), "first_cut.gm_input.m");
+    fn lengths_and_finger_counts_just_past_their_limits() {
+        let base = "length       = \"0.13 um\"";
+        assert!(with(base, "length = \"2 um\"").is_ok());
+        let short = fails_on(with(base, "length = \"0.125 um\""), "switch.length");
+        assert_eq!(short, "switch.length: 0.125 um is out of range 0.13 to 2 um");
+        fails_on(with(base, "length = \"2.005 um\""), "switch.length");
+        let off_grid = fails_on(with(base, "length = \"0.1325 um\""), "switch.length");
+        assert_eq!(off_grid, "switch.length: 0.1325 um is off the 0.005 um drawing grid");
+        fails_on(with("tail_length   = \"1 um\"", "tail_length = \"1 V\""), "gm.tail_length");
+        assert!(with("nmos_fingers = 16", "nmos_fingers = 32").is_ok());
+        fails_on(with("nmos_fingers = 16", "nmos_fingers = 33"), "switch.nmos_fingers");
+        fails_on(with("pmos_fingers = 8", "pmos_fingers = 0"), "switch.pmos_fingers");
+    }
+
+    #[test]
+    fn design_choices_just_past_their_ranges() {
+        assert!(with("vcm          = \"0 V\"", "vcm = \"350 mV\"").is_ok());
+        let vcm = fails_on(with("vcm          = \"0 V\"", "vcm = \"351 mV\""), "switch.vcm");
+        assert_eq!(vcm, "switch.vcm: 351 mV is out of range 0 to 350 mV");
+        fails_on(with("vcm          = \"0 V\"", "vcm = \"-1 mV\""), "switch.vcm");
+        assert!(with("input_gm_id   = \"15 S/A\"", "input_gm_id = \"25 S/A\"").is_ok());
+        fails_on(with("input_gm_id   = \"15 S/A\"", "input_gm_id = \"25.1 S/A\""), "gm.input_gm_id");
+        fails_on(with("tail_gm_id    = \"8 S/A\"", "tail_gm_id = \"1.9 S/A\""), "gm.tail_gm_id");
+        fails_on(with("input_gm_id   = \"15 S/A\"", "input_gm_id = 15"), "gm.input_gm_id");
+        assert!(with("supply_margin = 0.1", "supply_margin = 0.5").is_ok());
+        let margin = fails_on(with("supply_margin = 0.1", "supply_margin = 0.51"), "gm.supply_margin");
+        assert_eq!(margin, "gm.supply_margin: 0.51 is out of range 0 to 0.5");
+        fails_on(with("pmos_ratio   = 0.5", "pmos_ratio = -0.01"), "switch.pmos_ratio");
+        fails_on(with("pmos_ratio   = 0.5", "pmos_ratio = \"half\""), "switch.pmos_ratio");
+        fails_on(with("ron          = \"10 ohm\"", "ron = \"0.99 ohm\""), "switch.ron");
     }
 
     #[test]
@@ -555,6 +586,6 @@ mod limit_tests {
         assert_eq!(typo, "channel.bandwith: unknown key (did you mean channel.bandwidth?)");
         let bogus = fails_on(with("bandwidth = \"4 MHz\"", "bandwidth = \"4 MHz\"\nbogus = 3"), "channel.bogus");
         assert_eq!(bogus, "channel.bogus: unknown key (known here: bandwidth)");
-        fails_on(with("[first_cut]", "[first_cut]\nmixer_nmoss = 1"), "first_cut.mixer_nmoss");
+        fails_on(with("[gm]", "[gm]\ninput_lenght = 1"), "gm.input_lenght");
     }
 }

@@ -48,7 +48,7 @@ fn each_bad_spec_fails_naming_its_key_and_writes_nothing() {
         ("wrong_unit",       "wrong_unit.toml: supply.vdd: unit 'mA' is wrong here (this key takes V)"),
         ("reversed_band",    "band.lo_max: the LO band is reversed or empty: lo_max 100 MHz is not above lo_min 500 MHz"),
         ("nokit",            "kit: 'nokit' is not a kit"),
-        ("finger_off_grid",  "first_cut.mixer_nmos.w_finger: 4.005 um is not a multiple of 0.01 um"),
+        ("length_off_grid",  "switch.length: 0.1325 um is off the 0.005 um drawing grid"),
         ("vdd_out_of_range", "supply.vdd: 3.3 V is out of range 1.08 to 1.32 V"),
         ("misspelt_key",     "channel.bandwith: unknown key (did you mean channel.bandwidth?)"),
         ("unknown_key",      "channel.bogus: unknown key (known here: bandwidth)"),

@@ -16,7 +16,7 @@ use crate::kit::{self, Layer};
 const CONTEXT_INFO: &str = "$$$CONTEXT_INFO$$$";
 
 /// A fixed date keeps the output the same byte for byte for the same inputs.
-fn fixed_date() -> GdsDateTime {
+pub fn fixed_date() -> GdsDateTime {
     GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 }
 }
 

@@ -3,6 +3,9 @@
 // Tiler placing leaves and wiring them on Metal3
 // ==================================================================================================
 
+// Only the site-count test builds the array grid until the tiler draws hr_gm_array.
+#[cfg(test)]
+pub mod array;
 pub mod gds;
 pub mod lef;
 

@@ -20,7 +20,7 @@ body() { sed '1,/^# ==*$/d' "$base"; }
 { banner wrong_unit.toml "Design spec with supply.vdd given in mA"; body | sed 's/^vdd = "1.2 V"$/vdd = "1.2 mA"/'; } > wrong_unit.toml
 { banner reversed_band.toml "Design spec with lo_min and lo_max swapped"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "500 MHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "100 MHz"/'; } > reversed_band.toml
 { banner nokit.toml "Design spec naming a kit not on this machine"; body | sed 's/^kit = "ihp-sg13g2"$/kit = "nokit"/'; } > nokit.toml
-{ banner finger_off_grid.toml "Design spec with a finger off the 10 nm grid"; body | sed 's/w_finger = "4 um", l = "0.13 um", ng = 16/w_finger = "4.005 um", l = "0.13 um", ng = 16/'; } > finger_off_grid.toml
+{ banner length_off_grid.toml "Design spec with a gate length off the 5 nm grid"; body | sed 's/^length       = "0.13 um"$/length       = "0.1325 um"/'; } > length_off_grid.toml
 { banner vdd_out_of_range.toml "Design spec with a 3.3 V supply"; body | sed 's/^vdd = "1.2 V"$/vdd = "3.3 V"/'; } > vdd_out_of_range.toml
 { banner misspelt_key.toml "Design spec with channel.bandwidth misspelt as bandwith"; body | sed 's/^bandwidth = /bandwith = /'; } > misspelt_key.toml
 { banner unknown_key.toml "Design spec with an unknown key in [channel]"; body | sed 's/^bandwidth = "4 MHz"$/bandwidth = "4 MHz"\nbogus = 3/'; } > unknown_key.toml

@@ -1,0 +1,89 @@
+# ==================================================================================================
+# study.mk
+# Charge injection study runs over corners
+# ==================================================================================================
+
+# --------------------------------------------------------------------------------------------------
+# Settings
+# --------------------------------------------------------------------------------------------------
+
+ifndef STUDY_DIR
+STUDY_DIR     := $(dir $(lastword $(MAKEFILE_LIST)))
+endif
+RUN_DIR       ?= build/study
+MIXER_SWITCH  ?= build/netlist/mixer_switch.spice
+SPICEINIT     ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+NGSPICE       ?= ngspice
+
+CHARGE_DECKS    := charge_with_pmos charge_without_pmos
+CHARGE_CORNERS  := tt ss ff
+CHARGE_RUNS     := $(foreach deck,$(CHARGE_DECKS),$(foreach corner,$(CHARGE_CORNERS),$(deck)_$(corner))) \
+                   $(foreach deck,$(CHARGE_DECKS),$(deck)_tt_vcm200)
+
+# corner edits
+set_model       = -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(1)/'
+set_vdd         = -e 's/^\(\.param vdd  *=\) .*/\1 $(1)/'
+set_temperature = -e 's/^\.temp .*/.temp $(1)/'
+set_vcm         = -e 's/^\(\.param vcm  *=\) .*/\1 $(1)/'
+
+corner_tt  := $(call set_model,tt) $(call set_vdd,1.2)  $(call set_temperature,27)
+corner_ss  := $(call set_model,ss) $(call set_vdd,1.08) $(call set_temperature,85)
+corner_ff  := $(call set_model,ff) $(call set_vdd,1.32) $(call set_temperature,-40)
+
+# --------------------------------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------------------------------
+
+.PHONY: charge_study charge_study_clean
+.SECONDARY: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).sp)
+
+charge_study: $(RUN_DIR)/charge_summary.txt
+	cat $<
+
+$(RUN_DIR):
+	mkdir -p $@
+
+$(RUN_DIR)/.spiceinit: | $(RUN_DIR)
+	cp $(SPICEINIT) $@
+
+$(RUN_DIR)/mixer_switch.spice: $(MIXER_SWITCH) | $(RUN_DIR)
+	cp $< $@
+
+# per corner copies
+$(RUN_DIR)/charge_%_tt.sp: $(STUDY_DIR)charge_%.sp | $(RUN_DIR)
+	sed $(corner_tt) $< > $@
+
+$(RUN_DIR)/charge_%_ss.sp: $(STUDY_DIR)charge_%.sp | $(RUN_DIR)
+	sed $(corner_ss) $< > $@
+
+$(RUN_DIR)/charge_%_ff.sp: $(STUDY_DIR)charge_%.sp | $(RUN_DIR)
+	sed $(corner_ff) $< > $@
+
+$(RUN_DIR)/charge_%_tt_vcm200.sp: $(STUDY_DIR)charge_%.sp | $(RUN_DIR)
+	sed $(corner_tt) $(call set_vcm,0.2) $< > $@
+
+# one ngspice run
+# A run that stops early still prints zero averages, so the log is kept only when the
+# transient was not aborted, the shift was printed and the last two windows agree within 1 %.
+$(RUN_DIR)/charge_%.log: $(RUN_DIR)/charge_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/mixer_switch.spice
+	cd $(RUN_DIR) && start=$$(date +%s.%N) && \
+	  PDK=ihp-sg13g2 $(NGSPICE) -b charge_$*.sp > charge_$*.log.partial 2>&1 && \
+	  ! grep -q 'simulation(s) aborted' charge_$*.log.partial && \
+	  grep -q '^bb_shift_mv = ' charge_$*.log.partial && \
+	  awk '/^settle_change_pct = / { settled = ($$3 < 1 && $$3 > -1) } END { exit !settled }' \
+	    charge_$*.log.partial && \
+	  awk -v start=$$start -v stop=$$(date +%s.%N) \
+	    'BEGIN { printf "run_seconds = %.1f\n", stop - start }' >> charge_$*.log.partial && \
+	  mv charge_$*.log.partial charge_$*.log
+
+# summary
+$(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).log)
+	for run in $(CHARGE_RUNS); do \
+	  echo "run = $$run"; \
+	  grep -E '^(bb_[a-z_]+|settle_change_pct|run_seconds) = ' $(RUN_DIR)/$$run.log; \
+	  echo; \
+	done > $@
+
+charge_study_clean:
+	rm -f $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
+	      $(RUN_DIR)/charge_summary.txt
