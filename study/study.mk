@@ -1,6 +1,6 @@
 # ==================================================================================================
 # study.mk
-# Charge injection study runs over corners
+# Charge injection and gm headroom study runs
 # ==================================================================================================
 
 # --------------------------------------------------------------------------------------------------
@@ -12,6 +12,8 @@ STUDY_DIR     := $(dir $(lastword $(MAKEFILE_LIST)))
 endif
 RUN_DIR       ?= build/study
 MIXER_SWITCH  ?= build/netlist/mixer_switch.spice
+GM_UNIT       ?= build/netlist/gm_unit.spice
+SIZING        ?= build/size/sizing.json
 SPICEINIT     ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NGSPICE       ?= ngspice
 
@@ -19,6 +21,7 @@ CHARGE_DECKS    := charge_with_pmos charge_without_pmos
 CHARGE_CORNERS  := tt ss ff
 CHARGE_RUNS     := $(foreach deck,$(CHARGE_DECKS),$(foreach corner,$(CHARGE_CORNERS),$(deck)_$(corner))) \
                    $(foreach deck,$(CHARGE_DECKS),$(deck)_tt_vcm200)
+HEADROOM_RUNS   := $(foreach corner,$(CHARGE_CORNERS),gm_headroom_$(corner))
 
 # corner edits
 set_model       = -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(1)/'
@@ -34,8 +37,8 @@ corner_ff  := $(call set_model,ff) $(call set_vdd,1.32) $(call set_temperature,-
 # Runs
 # --------------------------------------------------------------------------------------------------
 
-.PHONY: charge_study charge_study_clean
-.SECONDARY: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).sp)
+.PHONY: charge_study headroom_study charge_study_clean
+.SECONDARY: $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS),$(RUN_DIR)/$(run).sp)
 
 charge_study: $(RUN_DIR)/charge_summary.txt
 	cat $<
@@ -47,6 +50,9 @@ $(RUN_DIR)/.spiceinit: | $(RUN_DIR)
 	cp $(SPICEINIT) $@
 
 $(RUN_DIR)/mixer_switch.spice: $(MIXER_SWITCH) | $(RUN_DIR)
+	cp $< $@
+
+$(RUN_DIR)/gm_unit.spice: $(GM_UNIT) | $(RUN_DIR)
 	cp $< $@
 
 # per corner copies
@@ -76,6 +82,29 @@ $(RUN_DIR)/charge_%.log: $(RUN_DIR)/charge_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)
 	    'BEGIN { printf "run_seconds = %.1f\n", stop - start }' >> charge_$*.log.partial && \
 	  mv charge_$*.log.partial charge_$*.log
 
+# gm headroom at each corner, at the sizer's unit current
+$(RUN_DIR)/gm_headroom_%.sp: $(STUDY_DIR)gm_headroom.sp $(SIZING) | $(RUN_DIR)
+	current=$$(sed -n 's/^ *"unit_current_a": *\([^,]*\),*$$/\1/p' $(SIZING)); \
+	  test -n "$$current" || { echo "study: no unit_current_a in $(SIZING)" >&2; exit 1; }; \
+	  sed $(corner_$*) -e "s/^\(\.param unit_current  *=\) .*/\1 $$current/" $< > $@
+
+$(RUN_DIR)/gm_headroom_%.log: $(RUN_DIR)/gm_headroom_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/gm_unit.spice
+	cd $(RUN_DIR) && PDK=ihp-sg13g2 $(NGSPICE) -b gm_headroom_$*.sp > gm_headroom_$*.log.partial 2>&1 && \
+	  ! grep -qi 'error' gm_headroom_$*.log.partial && \
+	  grep -q '^tail_margin_v = ' gm_headroom_$*.log.partial && \
+	  grep -q '^input_margin_v = ' gm_headroom_$*.log.partial && \
+	  mv gm_headroom_$*.log.partial gm_headroom_$*.log
+
+headroom_study: $(RUN_DIR)/headroom_summary.txt
+	cat $<
+
+$(RUN_DIR)/headroom_summary.txt: $(foreach run,$(HEADROOM_RUNS),$(RUN_DIR)/$(run).log)
+	for run in $(HEADROOM_RUNS); do \
+	  echo "run = $$run"; \
+	  grep -E '^(vb_bias|unit_current_ua|tail_[a-z_]+|input_[a-z_]+) *= ' $(RUN_DIR)/$$run.log; \
+	  echo; \
+	done > $@
+
 # summary
 $(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).log)
 	for run in $(CHARGE_RUNS); do \
@@ -85,5 +114,5 @@ $(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).lo
 	done > $@
 
 charge_study_clean:
-	rm -f $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
-	      $(RUN_DIR)/charge_summary.txt
+	rm -f $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
+	      $(RUN_DIR)/charge_summary.txt $(RUN_DIR)/headroom_summary.txt
