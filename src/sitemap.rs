@@ -15,6 +15,7 @@ pub const ARRAY_PORTS: [&str; 10] = ["bb0", "bb1", "bb3", "bb4", "bb5", "bb7", "
 
 // A slip in the spec fails here instead of planning a grid of millions of sites.
 pub const MAX_UNITS:   u32        = 1023;
+const MAX_BALANCE_PASSES: u32   = 100;
 
 // --------------------------------------------------------------------------------------------------
 // Map in sizing.json
@@ -232,6 +233,56 @@ fn interleave(totals: [u32; 3]) -> Vec<Group> {
     order
 }
 
+/// Spread between groups of the mean x2, y2 and xy of their sites, in site steps; B holds the centre too
+fn moment_spread(offsets: &[(f64, f64)], groups: &[Group]) -> f64 {
+    let mut sums = [[0.0; 3]; 3];
+    let mut counts = [0.0, 1.0, 0.0];
+    for (&(x, y), group) in offsets.iter().zip(groups) {
+        let g = *group as usize;
+        sums[g][0] += x * x;
+        sums[g][1] += y * y;
+        sums[g][2] += x * y;
+        counts[g] += 1.0;
+    }
+    (0..3)
+        .map(|k| {
+            let means: Vec<f64> = (0..3).map(|g| sums[g][k] / counts[g]).collect();
+            let high = means.iter().copied().fold(f64::MIN, f64::max);
+            let low = means.iter().copied().fold(f64::MAX, f64::min);
+            (high - low).powi(2)
+        })
+        .sum()
+}
+
+/// Pairs swapped between groups while that evens out their second moments
+// Point symmetry cancels a linear gradient in every group; even second moments keep the 12 : 17 : 12
+// ratio under a curved one as well. The pass order is fixed, so the plan is the same on every run.
+fn balance(offsets: &[(f64, f64)], mut groups: Vec<Group>) -> Vec<Group> {
+    let mut spread = moment_spread(offsets, &groups);
+    for _ in 0..MAX_BALANCE_PASSES {
+        let mut improved = false;
+        for i in 0..groups.len() {
+            for j in i + 1..groups.len() {
+                if groups[i] == groups[j] {
+                    continue;
+                }
+                groups.swap(i, j);
+                let trial = moment_spread(offsets, &groups);
+                if trial < spread - 1e-12 {
+                    spread = trial;
+                    improved = true;
+                } else {
+                    groups.swap(i, j);
+                }
+            }
+        }
+        if !improved {
+            break;
+        }
+    }
+    groups
+}
+
 impl SiteMap {
     pub fn plan(units_outer: u32, units_centre: u32) -> Result<SiteMap, String> {
         let units = check_counts(units_outer, units_centre)?;
@@ -265,8 +316,13 @@ impl SiteMap {
 
         // Groups on the pairs
         let totals = [units_outer / 2, (units_centre - 1) / 2, units_outer / 2];
+        let offsets: Vec<(f64, f64)> = unit_pairs
+            .iter()
+            .map(|&(column, row)| (f64::from(column) - f64::from(centre.0), f64::from(row) - f64::from(centre.1)))
+            .collect();
+        let groups = balance(&offsets, interleave(totals));
         let mut owner = BTreeMap::from([(centre, Group::B)]);
-        for (&(column, row), group) in unit_pairs.iter().zip(interleave(totals)) {
+        for (&(column, row), group) in unit_pairs.iter().zip(groups) {
             owner.insert((column, row), group);
             owner.insert((columns - 1 - column, rows - 1 - row), group);
         }
@@ -453,7 +509,7 @@ mod tests {
     #[test]
     fn a_missing_edge_dummy_fails() {
         let e = read_case("edge_dummy_removed.json").unwrap_err();
-        assert_eq!(e, "site map: site (1, 2) of group B has no neighbour at (0, 2)");
+        assert_eq!(e, "site map: site (1, 2) of group C has no neighbour at (0, 2)");
     }
 
     #[test]
@@ -504,13 +560,30 @@ mod tests {
     }
 
     #[test]
-    fn the_sites_next_to_the_centre_hold_every_group() {
-        // Above and below the centre A, left and right B, on a diagonal C
-        for (outer, centre) in [(2, 7), (6, 3)] {
-            let map = SiteMap::plan(outer, centre).unwrap();
-            let (x, y) = (map.columns / 2, map.rows / 2);
-            let near = [site(&map, x, y - 1).group, site(&map, x - 1, y).group, site(&map, x - 1, y - 1).group];
-            assert_eq!(near, [Some(Group::A), Some(Group::B), Some(Group::C)], "{outer}:{centre}");
+    fn the_moment_spread_is_the_same_whichever_group_is_further_out() {
+        // Means of x2: A 1, B 0 (the centre alone), C 9, so the spread is 9 squared
+        let offsets = [(1.0, 0.0), (3.0, 0.0)];
+        assert_eq!(moment_spread(&offsets, &[Group::A, Group::C]), 81.0);
+        assert_eq!(moment_spread(&offsets, &[Group::C, Group::A]), 81.0);
+    }
+
+    #[test]
+    fn the_12_17_12_groups_share_their_second_moments() {
+        let map = SiteMap::plan(12, 17).unwrap();
+        let (x, y) = (f64::from(map.columns / 2), f64::from(map.rows / 2));
+        let mut means = Vec::new();
+        for group in Group::ALL {
+            let sites: Vec<&Site> = map.sites.iter().filter(|site| site.group == Some(group)).collect();
+            let mean = |f: &dyn Fn(f64, f64) -> f64| {
+                sites.iter().map(|site| f(f64::from(site.column) - x, f64::from(site.row) - y)).sum::<f64>() / sites.len() as f64
+            };
+            means.push([mean(&|dx, _| dx * dx), mean(&|_, dy| dy * dy), mean(&|dx, dy| dx * dy)]);
+        }
+        // The swap search stops in a local minimum: x2 spreads 0.22, y2 0.07 and xy 0.33 site steps squared
+        for (k, bound) in [(0, 0.25), (1, 0.1), (2, 0.35)] {
+            let values: Vec<f64> = means.iter().map(|moments| moments[k]).collect();
+            let spread = values.iter().copied().fold(f64::MIN, f64::max) - values.iter().copied().fold(f64::MAX, f64::min);
+            assert!(spread <= bound, "moment {k}: {means:?}");
         }
     }
 
