@@ -41,8 +41,10 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        draw 7.5 mA against the 5 mA limit.
      - high
      - The sizer writes one site map, read by netlister, tiler and centroid check, with dummies tied to vdd.
-     - One cell plan in sizing.json feeds netlister and tiler today. The site map and its equal-count cargo
-       test are not built yet (step 2).
+     - sizing.json holds the site map, and the netlister writes hr_gm_array from it with dummies on vdd. The
+       cargo test netlist_instances_gds_references_and_sites_agree holds the netlist's instances, the GDS
+       references and the sites equal for a small case map and for 12 : 17 : 12. The supply row waits for
+       rx_i (step 6).
    * - R5
      - Two leaves each hold a KLayout variant cell "nmos" of another width, and a merged GDS keeps only one.
      - high
@@ -52,7 +54,8 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - About 2 pF on rf at 500 MHz gives Zin = 45.5 - j14.3 ohm where the model says 50 ohm, 31 % off.
      - medium
      - S3 carries the shunt capacitance Csh from S2 and predicts the ripple too.
-     - Not built yet (step 3, S3 against the match bench).
+     - S2 predicts the rf node capacitance of the eight switches and ``make predictions`` checks it within
+       15 % at each corner (datasheet "mako-tiles sizer", Section 4). S3 is not built yet (step 3).
    * - R7
      - HRR in dB has a spread near 5.6 dB whatever the mismatch, so doubled A_VT stays within 1.5 in sigma.
      - medium
@@ -88,7 +91,8 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - high
      - The source drives rf directly, a DC block is drawn in rx_i if vcm is above 0 V, and MIM has a
        0.25 mm2 budget.
-     - Not built yet (step 2 chooses vcm, step 3 builds the match bench).
+     - The sizer's common-mode study (datasheet "mako-tiles sizer", Section 5) chose vcm = 0 V, so rx_i needs
+       no DC block. The match bench is not built yet (step 3).
    * - R14
      - The match margin was shown 1 MHz from the LO, about 7 dB better than at the 4 MHz channel edge.
      - high

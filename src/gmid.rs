@@ -312,6 +312,15 @@ mod tests {
     }
 
     #[test]
+    fn the_peak_is_found_first_or_last() {
+        // Falling from the first point the whole curve is the strong side; rising to the last it is one point
+        let falling = Curve { l_um: 1.0, points: vec![point(0.1, 1e-8, 30.0), point(0.2, 1e-7, 20.0), point(0.3, 1e-6, 10.0)] };
+        assert!((falling.at_gm_per_id(25.0).unwrap().vgs_v - 0.15).abs() < 1e-9);
+        let rising = Curve { l_um: 1.0, points: vec![point(0.1, 1e-8, 10.0), point(0.2, 1e-7, 20.0), point(0.3, 1e-6, 30.0)] };
+        assert!(rising.at_gm_per_id(25.0).is_err());
+    }
+
+    #[test]
     fn current_per_um_is_interpolated_on_a_log_scale() {
         let found = curve().at_id_per_um(2e-7).unwrap();
         let fraction = (2e-7f64 / 2e-8).ln() / (4e-7f64 / 2e-8).ln();

@@ -464,7 +464,7 @@ mod tests {
     use crate::tiler::array::{array_library, site_references};
 
     // small.json is written by write_small_case below (cargo test write_small_case -- --ignored), and the
-    // other cases are copies of it broken by hand, each saying how in its "about" line.
+    // other cases are copies of it broken in one way each, as their "about" lines say.
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/site_map").join(name)
     }
@@ -508,22 +508,22 @@ mod tests {
 
     #[test]
     fn a_missing_edge_dummy_fails() {
-        let e = read_case("edge_dummy_removed.json").unwrap_err();
-        assert_eq!(e, "site map: site (1, 2) of group C has no neighbour at (0, 2)");
+        let error = read_case("edge_dummy_removed.json").unwrap_err();
+        assert_eq!(error, "site map: site (1, 2) of group C has no neighbour at (0, 2)");
     }
 
     #[test]
     fn a_unit_moved_by_one_site_fails() {
-        let e = read_case("group_moved.json").unwrap_err();
-        assert_eq!(e, "site map: site (1, 1) of group A has no mirror in group A");
+        let error = read_case("group_moved.json").unwrap_err();
+        assert_eq!(error, "site map: site (1, 1) of group A has no mirror in group A");
     }
 
     #[test]
     fn a_garbled_or_missing_file_fails() {
-        let e = read_case("garbled.json").unwrap_err();
-        assert!(e.starts_with(&format!("{}: not a site map (EOF", case("garbled.json").display())), "{e}");
-        let e = read_case("no_such_map.json").unwrap_err();
-        assert_eq!(e, format!("cannot read {}: no such file", case("no_such_map.json").display()));
+        let error = read_case("garbled.json").unwrap_err();
+        assert!(error.starts_with(&format!("{}: not a site map (EOF", case("garbled.json").display())), "{error}");
+        let error = read_case("no_such_map.json").unwrap_err();
+        assert_eq!(error, format!("cannot read {}: no such file", case("no_such_map.json").display()));
     }
 
     // Planning
@@ -671,7 +671,7 @@ mod tests {
         };
         fails(a_on_centre, "site (2, 2) of group A holds the centre, not group B");
 
-        // B unit (1, 2) and inner dummy (1, 3) trade places
+        // Unit (1, 2) and inner dummy (1, 3) trade places
         let traded = |map: &mut SiteMap| {
             map.sites[16] = Site { column: 1, row: 3, ..map.sites[11].clone() };
             map.sites[11] = Site { column: 1, row: 2, ..map.sites[8].clone() };

@@ -214,11 +214,11 @@ fn size_gm(spec: &DesignSpec, limits: &Limits, tables: &[gmid::Table]) -> Result
 
     // Widths at the typical corner
     let pmos = gmid::find(tables, "pmos", &typical.name)?;
-    let input_point = pmos.curve(choice.input_l_um)?.at_gm_per_id(choice.input_gm_per_id).map_err(|e| format!("gm input: {e}"))?;
-    let tail_point = pmos.curve(choice.tail_l_um)?.at_gm_per_id(choice.tail_gm_per_id).map_err(|e| format!("gm tail: {e}"))?;
+    let input_point = pmos.curve(choice.input_l_um)?.at_gm_per_id(choice.input_gm_per_id).map_err(|error| format!("gm input: {error}"))?;
+    let tail_point = pmos.curve(choice.tail_l_um)?.at_gm_per_id(choice.tail_gm_per_id).map_err(|error| format!("gm tail: {error}"))?;
     let input = fingers_for(unit_current_a / 2.0 / input_point.id_per_um, choice.input_l_um)
-        .map_err(|e| format!("gm input: {e}"))?;
-    let tail = fingers_for(unit_current_a / tail_point.id_per_um, choice.tail_l_um).map_err(|e| format!("gm tail: {e}"))?;
+        .map_err(|error| format!("gm input: {error}"))?;
+    let tail = fingers_for(unit_current_a / tail_point.id_per_um, choice.tail_l_um).map_err(|error| format!("gm tail: {error}"))?;
 
     // Headroom at the slow corner
     let slow_pmos = gmid::find(tables, "pmos", &slow.name)?;
@@ -295,10 +295,10 @@ fn size_switch(spec: &DesignSpec, limits: &Limits, tables: &[switch::Table]) -> 
     // Widths at the slow corner
     let wn_um = switch_width_um(spec, &table(&slow.name)?.at(choice.vcm_v)?);
     let w_finger_um = up_to_grid(wn_um / choice.nmos_fingers as f64);
-    check_finger(w_finger_um, choice.nmos_fingers).map_err(|e| format!("mixer switch nmos: {e}"))?;
+    check_finger(w_finger_um, choice.nmos_fingers).map_err(|error| format!("mixer switch nmos: {error}"))?;
     let nmos = MosSize { w_finger_um, l_um: choice.l_um, ng: choice.nmos_fingers };
     let p_finger_um = nearest_grid(choice.pmos_ratio * nmos.w_um() / choice.pmos_fingers as f64);
-    check_finger(p_finger_um, choice.pmos_fingers).map_err(|e| format!("mixer switch pmos: {e}"))?;
+    check_finger(p_finger_um, choice.pmos_fingers).map_err(|error| format!("mixer switch pmos: {error}"))?;
     let pmos = MosSize { w_finger_um: p_finger_um, l_um: choice.l_um, ng: choice.pmos_fingers };
 
     // Ron and the rf node at every corner

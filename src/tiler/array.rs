@@ -93,15 +93,15 @@ mod tests {
 
     #[test]
     fn a_library_without_the_array_top_fails() {
-        let e = site_references(&new_library("other")).unwrap_err();
-        assert_eq!(e, "GDS library other has no structure hr_gm_array");
+        let error = site_references(&new_library("other")).unwrap_err();
+        assert_eq!(error, "GDS library other has no structure hr_gm_array");
     }
 
     #[test]
     fn site_sizes_off_the_grid_or_not_positive_fail() {
         for (width, height) in [(0.0, 9.6), (7.2, -9.6), (7.202, 9.6), (7.2, f64::NAN)] {
-            let e = array_library(&small(), width, height).unwrap_err();
-            assert!(e.contains("is not a positive step"), "{width} {height}: {e}");
+            let error = array_library(&small(), width, height).unwrap_err();
+            assert!(error.contains("is not a positive step"), "{width} {height}: {error}");
         }
     }
 
@@ -109,7 +109,7 @@ mod tests {
     fn the_last_site_within_the_coordinate_range_fits_and_one_step_more_does_not() {
         // Five columns of 429496.725 um end at 2147483625 nm, 22 nm short of the i32 range
         assert!(array_library(&small(), 429496.725, 9.6).is_ok());
-        let e = array_library(&small(), 429496.73, 9.6).unwrap_err();
-        assert!(e.contains("5 sites of 429496.73 um pass the GDS coordinate range"), "{e}");
+        let error = array_library(&small(), 429496.73, 9.6).unwrap_err();
+        assert!(error.contains("5 sites of 429496.73 um pass the GDS coordinate range"), "{error}");
     }
 }
