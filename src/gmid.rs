@@ -163,23 +163,14 @@ fn instance(index: usize) -> String {
 
 /// Vgs sweep of one device at every length, at fixed Vds of half the supply
 pub fn sweep_deck(device: &str, corner: &Corner, lengths_um: &[f64], output: &str) -> String {
-    let rule = "=".repeat(98);
-    let section = "-".repeat(98);
     let sign = if device == "nmos" { 1.0 } else { -1.0 };
-    let vds = sign * corner.vdd_v / 2.0;
-    let mut deck = String::new();
-    writeln!(deck, "* {rule}\n* gmid_{device}_{}.sp\n* gm/ID sweep written by mako size\n* {rule}\n", corner.name).unwrap();
-
-    writeln!(deck, "* {section}\n* Sources\n* {section}\n").unwrap();
-    writeln!(deck, "VG gate 0 0").unwrap();
-    for index in 0..lengths_um.len() {
-        writeln!(deck, "VD{index} drain{index} 0 {}", plain(vds)).unwrap();
-    }
-
-    writeln!(deck, "\n* {section}\n* Circuit\n* {section}\n").unwrap();
+    let mut sources = String::from("VG gate 0 0\n");
+    let mut circuit = String::new();
+    let mut vectors = Vec::new();
     for (index, l_um) in lengths_um.iter().enumerate() {
+        writeln!(sources, "VD{index} drain{index} 0 {}", plain(sign * corner.vdd_v / 2.0)).unwrap();
         writeln!(
-            deck,
+            circuit,
             "{} drain{index} gate 0 0 {} w={}u l={}u ng={REFERENCE_NG} m=1",
             instance(index),
             model(device),
@@ -187,26 +178,19 @@ pub fn sweep_deck(device: &str, corner: &Corner, lengths_um: &[f64], output: &st
             plain(*l_um)
         )
         .unwrap();
+        vectors.extend(QUANTITIES.iter().map(|quantity| vector(&instance(index), device, quantity)));
     }
-
-    writeln!(deck, "\n* {section}\n* Analysis\n* {section}\n").unwrap();
-    writeln!(deck, ".temp {}", plain(corner.temp_c)).unwrap();
-    writeln!(deck, ".control\nset num_threads=1").unwrap();
-    let mut vectors = Vec::new();
-    for index in 0..lengths_um.len() {
-        for quantity in QUANTITIES {
-            vectors.push(vector(&instance(index), device, quantity));
-        }
+    let sweep = format!("dc VG 0 {} {}", plain(sign * corner.vdd_v), plain(sign * VGS_STEP_V));
+    let name = format!("gmid_{device}_{}", corner.name);
+    ngspice::Deck {
+        name: &name,
+        about: "gm/ID sweep written by mako size",
+        sources,
+        circuit,
+        analysis: ngspice::sweep_analysis(&sweep, &vectors, output),
+        includes: "",
     }
-    writeln!(deck, "save {}", vectors.join(" ")).unwrap();
-    writeln!(deck, "dc VG 0 {} {}", plain(sign * corner.vdd_v), plain(sign * VGS_STEP_V)).unwrap();
-    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
-    writeln!(deck, "wrdata {output} {}", vectors.join(" ")).unwrap();
-    writeln!(deck, ".endc\n").unwrap();
-
-    writeln!(deck, "* {section}\n* Models\n* {section}\n").unwrap();
-    writeln!(deck, ".lib cornerMOSlv.lib {}\n.end", corner.mos_section()).unwrap();
-    deck
+    .text(corner)
 }
 
 /// Table from the sweep's output; every value is per reference width and per ampere

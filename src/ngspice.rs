@@ -4,11 +4,13 @@
 // ==================================================================================================
 
 use std::collections::BTreeMap;
+use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use crate::files;
 use crate::kit;
+use crate::spec::plain;
 
 /// Corner of the locked limits, as the decks use it
 #[derive(Debug, Clone, PartialEq)]
@@ -24,6 +26,40 @@ impl Corner {
     pub fn mos_section(&self) -> String {
         format!("mos_{}", self.process)
     }
+}
+
+/// Deck in ruled sections: sources, circuit, analysis in .control, models
+pub struct Deck<'a> {
+    pub name: &'a str,
+    pub about: &'a str,
+    pub sources: String,
+    pub circuit: String,
+    /// Control lines between set num_threads=1 and .endc
+    pub analysis: String,
+    /// Lines ahead of the kit's MOS corner library
+    pub includes: &'a str,
+}
+
+impl Deck<'_> {
+    pub fn text(&self, corner: &Corner) -> String {
+        let rule = "=".repeat(98);
+        let ruled = "-".repeat(98);
+        let section = |title: &str| format!("* {ruled}\n* {title}\n* {ruled}\n");
+        let mut deck = String::new();
+        writeln!(deck, "* {rule}\n* {}.sp\n* {}\n* {rule}\n", self.name, self.about).unwrap();
+        writeln!(deck, "{}\n{}", section("Sources"), self.sources).unwrap();
+        writeln!(deck, "{}\n{}", section("Circuit"), self.circuit).unwrap();
+        writeln!(deck, "{}\n.temp {}", section("Analysis"), plain(corner.temp_c)).unwrap();
+        writeln!(deck, ".control\nset num_threads=1\n{}.endc\n", self.analysis).unwrap();
+        writeln!(deck, "{}\n{}.lib cornerMOSlv.lib {}\n.end", section("Models"), self.includes, corner.mos_section()).unwrap();
+        deck
+    }
+}
+
+/// Control lines of a DC sweep whose vectors go to OUTPUT as wrdata columns
+pub fn sweep_analysis(sweep: &str, vectors: &[String], output: &str) -> String {
+    let list = vectors.join(" ");
+    format!("save {list}\n{sweep}\nset wr_singlescale\nset wr_vecnames\nwrdata {output} {list}\n")
 }
 
 /// Kit folder of the ngspice models, from PDK_ROOT

@@ -110,19 +110,6 @@ fn bias(prediction: &Prediction, key: &str) -> Result<f64, String> {
     prediction.bias.get(key).copied().ok_or(format!("{} at {}: no bias {key}", prediction.name, prediction.corner))
 }
 
-fn deck(name: &str, about: &str, sources: &str, circuit: &str, corner: &Corner, analysis: &str, models: &str) -> String {
-    let rule = "=".repeat(98);
-    let section = "-".repeat(98);
-    let mut deck = String::new();
-    writeln!(deck, "* {rule}\n* {name}.sp\n* {about}\n* {rule}\n").unwrap();
-    writeln!(deck, "* {section}\n* Sources\n* {section}\n\n{sources}").unwrap();
-    writeln!(deck, "* {section}\n* Circuit\n* {section}\n\n{circuit}").unwrap();
-    writeln!(deck, "* {section}\n* Analysis\n* {section}\n\n.temp {}", plain(corner.temp_c)).unwrap();
-    writeln!(deck, ".control\nset num_threads=1\n{analysis}.endc\n").unwrap();
-    writeln!(deck, "* {section}\n* Models\n* {section}\n\n{models}.lib cornerMOSlv.lib {}\n.end", corner.mos_section()).unwrap();
-    deck
-}
-
 /// Operating point of one sized device at the predicted bias; prints gm and id
 pub fn gm_deck(name: &str, corner: &Corner, device: (&str, f64, f64, u32), vgs_v: f64, vds_v: f64) -> String {
     let (polarity, w_um, l_um, ng) = device;
@@ -133,7 +120,7 @@ pub fn gm_deck(name: &str, corner: &Corner, device: (&str, f64, f64, u32), vgs_v
         vector("XDUT", polarity, "gm"),
         vector("XDUT", polarity, "ids")
     );
-    deck(name, "gm of a sized device at its predicted bias", &sources, &circuit, corner, &analysis, "")
+    ngspice::Deck { name, about: "gm of a sized device at its predicted bias", sources, circuit, analysis, includes: "" }.text(corner)
 }
 
 /// Ron from rf to bb with 1 mV across; the circuit joins rf to bb between lo, lob, vdd and 0
@@ -144,8 +131,9 @@ pub fn ron_deck(name: &str, corner: &Corner, circuit: &str, includes: &str, vcm_
         plain(vcm_v),
         vdd = plain(corner.vdd_v)
     );
-    let analysis = "op\nlet ron = 1m / abs(i(VBB))\nprint ron\n";
-    deck(name, "Ron of the mixer switch with 1 mV across", &sources, circuit, corner, analysis, includes)
+    let analysis = "op\nlet ron = 1m / abs(i(VBB))\nprint ron\n".to_string();
+    let about = "Ron of the mixer switch with 1 mV across";
+    ngspice::Deck { name, about, sources, circuit: circuit.to_string(), analysis, includes }.text(corner)
 }
 
 /// rf node capacitance from the imaginary part of its admittance at one frequency
@@ -160,7 +148,8 @@ pub fn capacitance_deck(name: &str, corner: &Corner, circuit: &str, includes: &s
         "ac lin 1 {frequency} {frequency}\nlet c_rf = -imag(i(VRF)) / (2 * pi * {frequency})\nprint c_rf\n",
         frequency = plain(frequency_hz)
     );
-    deck(name, "rf node capacitance of the switches, path 0 on", &sources, circuit, corner, &analysis, includes)
+    let about = "rf node capacitance of the switches, path 0 on";
+    ngspice::Deck { name, about, sources, circuit: circuit.to_string(), analysis, includes }.text(corner)
 }
 
 /// The eight mixer switches at rf, path 0 on

@@ -145,53 +145,38 @@ fn width_um(polarity: &str, fingers: (u32, u32)) -> f64 {
 
 /// vcm sweep of an on and an off device of each polarity, each from vcm to vcm + 1 mV
 pub fn sweep_deck(corner: &Corner, l_um: f64, fingers: (u32, u32), output: &str) -> String {
-    let rule = "=".repeat(98);
-    let section = "-".repeat(98);
-    let mut deck = String::new();
-    writeln!(deck, "* {rule}\n* switch_{}.sp\n* Switch Ron and capacitance sweep written by mako size\n* {rule}\n", corner.name).unwrap();
-
-    writeln!(deck, "* {section}\n* Sources\n* {section}\n").unwrap();
-    writeln!(deck, "VDD vdd 0 {}\nVCM vcm 0 0", plain(corner.vdd_v)).unwrap();
+    let mut sources = format!("VDD vdd 0 {}\nVCM vcm 0 0\n", plain(corner.vdd_v));
+    let mut circuit = String::new();
+    let mut vectors = Vec::new();
     for device in DEVICES {
-        writeln!(deck, "{} drain_{} vcm {}", device.sense(), device.instance().to_lowercase(), plain(SENSE_V)).unwrap();
-    }
-
-    writeln!(deck, "\n* {section}\n* Circuit\n* {section}\n").unwrap();
-    for device in DEVICES {
+        let drain = format!("drain_{}", device.instance().to_lowercase());
+        writeln!(sources, "{} {drain} vcm {}", device.sense(), plain(SENSE_V)).unwrap();
         let gate = if device.gate_high() { "vdd" } else { "0" };
         let body = if device.polarity == "nmos" { "0" } else { "vdd" };
         let ng = if device.polarity == "nmos" { fingers.0 } else { fingers.1 };
         writeln!(
-            deck,
-            "{} drain_{} {gate} vcm {body} {} w={}u l={}u ng={ng} m=1",
+            circuit,
+            "{} {drain} {gate} vcm {body} {} w={}u l={}u ng={ng} m=1",
             device.instance(),
-            device.instance().to_lowercase(),
             model(device.polarity),
             plain(width_um(device.polarity, fingers)),
             plain(l_um)
         )
         .unwrap();
-    }
-
-    writeln!(deck, "\n* {section}\n* Analysis\n* {section}\n").unwrap();
-    writeln!(deck, ".temp {}", plain(corner.temp_c)).unwrap();
-    writeln!(deck, ".control\nset num_threads=1").unwrap();
-    let mut vectors = Vec::new();
-    for device in DEVICES {
         vectors.push(format!("i({})", device.sense().to_lowercase()));
-        for quantity in QUANTITIES {
-            vectors.push(vector(&device.instance(), device.polarity, quantity));
-        }
+        vectors.extend(QUANTITIES.iter().map(|quantity| vector(&device.instance(), device.polarity, quantity)));
     }
-    writeln!(deck, "save {}", vectors.join(" ")).unwrap();
-    writeln!(deck, "dc VCM {} {} {}", plain(VCM_LOW_V), plain(VCM_HIGH_V), plain(VCM_STEP_V)).unwrap();
-    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
-    writeln!(deck, "wrdata {output} {}", vectors.join(" ")).unwrap();
-    writeln!(deck, ".endc\n").unwrap();
-
-    writeln!(deck, "* {section}\n* Models\n* {section}\n").unwrap();
-    writeln!(deck, ".lib cornerMOSlv.lib {}\n.end", corner.mos_section()).unwrap();
-    deck
+    let sweep = format!("dc VCM {} {} {}", plain(VCM_LOW_V), plain(VCM_HIGH_V), plain(VCM_STEP_V));
+    let name = format!("switch_{}", corner.name);
+    ngspice::Deck {
+        name: &name,
+        about: "Switch Ron and capacitance sweep written by mako size",
+        sources,
+        circuit,
+        analysis: ngspice::sweep_analysis(&sweep, &vectors, output),
+        includes: "",
+    }
+    .text(corner)
 }
 
 pub fn read_sweep(path: &Path, corner: &Corner, fingers: (u32, u32)) -> Result<Table, String> {
