@@ -133,10 +133,17 @@ const BIAS_UNITS:    u32 = 1;
 pub const PATHS:     u32 = 8;
 
 /// Input gm/ID values the gm study compares
-const GM_PER_ID_STUDY: [f64; 6] = [8.0, 10.0, 12.0, 15.0, 18.0, 20.0];
-const BOLTZMANN:       f64 = 1.380649e-23;
+const GM_PER_ID_STUDY:      [f64; 6] = [8.0, 10.0, 12.0, 15.0, 18.0, 20.0];
+const BOLTZMANN:            f64 = 1.380649e-23;
 /// Channel thermal-noise factor of a long-channel device in saturation
 const THERMAL_NOISE_FACTOR: f64 = 2.0 / 3.0;
+/// DC block reactance at the lowest LO, as a fraction of the source impedance
+const DC_BLOCK_REACTANCE:   f64 = 0.4;
+
+/// Largest relative error of each prediction
+pub const GM_TOLERANCE:          f64 = 0.05;
+pub const RON_TOLERANCE:         f64 = 0.10;
+pub const CAPACITANCE_TOLERANCE: f64 = 0.15;
 
 /// Fewest fingers of at most the leaf's widest finger, each on the 10 nm grid
 fn fingers_for(w_um: f64, l_um: f64) -> Result<MosSize, String> {
@@ -260,9 +267,7 @@ fn size_gm(spec: &DesignSpec, limits: &Limits, tables: &[gmid::Table]) -> Result
                 unit: "S".into(),
                 predicted: point.gm_per_id * current_a,
                 tolerance: GM_TOLERANCE,
-                bias: [("vgs_v", -point.vgs_v), ("vds_v", -table.vds_v), ("id_a", -current_a)]
-                    .map(|(key, value)| (key.to_string(), value))
-                    .into(),
+                bias: [("vgs_v".to_string(), -point.vgs_v), ("vds_v".to_string(), -table.vds_v)].into(),
             });
         }
     }
@@ -327,12 +332,15 @@ fn size_switch(spec: &DesignSpec, limits: &Limits, tables: &[switch::Table]) -> 
     }
 
     // Common-mode study: each candidate sized for the same Ron
-    let mut study = String::from("vcm_v,wn_um,ron_tt_ohm,ron_ss_ohm,ron_ff_ohm,c_rf_tt_f,c_rf_ss_f,c_rf_ff_f,dc_block_f,dc_block_area_um2\n");
+    let names: Vec<&str> = limits.corners.iter().map(|corner| corner.name.as_str()).collect();
+    let ron_columns: Vec<String> = names.iter().map(|name| format!("ron_{name}_ohm")).collect();
+    let c_columns: Vec<String> = names.iter().map(|name| format!("c_rf_{name}_f")).collect();
+    let mut study = format!("vcm_v,wn_um,{},{},dc_block_f,dc_block_area_um2\n", ron_columns.join(","), c_columns.join(","));
     for point in &table(&slow.name)?.points {
         let width = switch_width_um(spec, point);
         let mut row = format!("{},{:.3}", plain(point.vcm_v), width);
         let mut capacitances = String::new();
-        for name in ["tt", "ss", "ff"] {
+        for name in &names {
             let figures = switch::figures(&table(name)?.at(point.vcm_v)?, width, choice.pmos_ratio * width, PATHS);
             row += &format!(",{:.3}", figures.ron_ohm);
             capacitances += &format!(",{:.4e}", figures.c_rf_f);
@@ -348,12 +356,6 @@ fn size_switch(spec: &DesignSpec, limits: &Limits, tables: &[switch::Table]) -> 
 fn dc_block_f(spec: &DesignSpec) -> f64 {
     1.0 / (2.0 * std::f64::consts::PI * spec.lo_min_hz * DC_BLOCK_REACTANCE * spec.source_ohm)
 }
-
-/// DC block reactance at the lowest LO, as a fraction of the source impedance
-const DC_BLOCK_REACTANCE:    f64 = 0.4;
-pub const GM_TOLERANCE:          f64 = 0.05;
-pub const RON_TOLERANCE:         f64 = 0.10;
-pub const CAPACITANCE_TOLERANCE: f64 = 0.15;
 
 /// Sizes from the gm/ID and switch tables
 pub fn size(spec: &DesignSpec, limits: &Limits, gmid_tables: &[gmid::Table], switch_tables: &[switch::Table]) -> Result<Sized, String> {
