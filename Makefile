@@ -53,7 +53,7 @@ MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
 include study/study.mk
 
 study: netlist
-	$(MAKE) charge_study headroom_study
+	$(MAKE) charge_study headroom_study array_study
 
 check: check-tests lvs predictions study
 

@@ -43,8 +43,9 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - The sizer writes one site map, read by netlister, tiler and centroid check, with dummies tied to vdd.
      - sizing.json holds the site map, and the netlister writes hr_gm_array from it with dummies on vdd. The
        cargo test netlist_instances_gds_references_and_sites_agree holds the netlist's instances, the GDS
-       references and the sites equal for a small case map and for 12 : 17 : 12. The supply row waits for
-       rx_i (step 6).
+       references and the sites equal for a small case map and for 12 : 17 : 12. The sizer datasheet's
+       array-current run (Section 7) shows the 36 dummies drawing under 1 nA. The supply row waits for rx_i
+       (step 6).
    * - R5
      - Two leaves each hold a KLayout variant cell "nmos" of another width, and a merged GDS keeps only one.
      - high

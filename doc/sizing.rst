@@ -418,7 +418,58 @@ The pmos half lowers the DC shift by a third at vcm = 0 V and the ripple by a qu
 there, so what it buys is the opposite edge coupling of its gate. It stays, as the complementary switch
 that the specification names.
 
-7. Runs
+7. The gm site map
+==================
+
+The sizer plans the gm array as a 9 x 5 grid of unit sites inside a ring of edge dummies, 11 x 7 sites in
+all: 41 units, 4 inner dummies and 32 edge dummies. Group B holds the centre site, and every group and the
+inner dummies are point-symmetric about it, so each group's centroid lies on the centre. Mirror pairs are
+then swapped between groups while that evens out the groups' mean x2, y2 and xy. The map from run S-1 is
+shown below, top row first (e edge dummy, d inner dummy).
+
+.. code-block:: text
+
+   e e e e e e e e e e e
+   e d B C A C B A B d e
+   e B A C B A C A B C e
+   e A C B B B B B C A e
+   e C B A C A B C A B e
+   e d B A B C A C B d e
+   e e e e e e e e e e e
+
+The means are taken in site steps. The tiled gm_unit is 8.4 um wide and 37.6 um tall (run S-5), so the
+balance in um waits for the drawn array. The swap search stops in a local minimum, where the groups' mean x2 differ by up
+to 0.22 and their mean xy by up to 0.33 site steps squared.
+
+The netlister writes hr_gm_array from the map with every dummy port on vdd. The study deck
+study/array_current.sp sets the tail bias of a lone gm_unit for 107 uA and feeds the whole array from the
+same bias, both inputs at vcm and both outputs at 0.3 V. The table below is from run S-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 30 30
+
+   * - Corner
+     - Array current
+     - Array over one unit
+     - Array less 41 units
+   * - tt
+     - 4.385 mA
+     - 41.000
+     - 18 pA
+   * - ss
+     - 4.387 mA
+     - 41.000
+     - -12 pA
+   * - ff
+     - 4.386 mA
+     - 41.000
+     - 178 pA
+
+The 36 dummies draw nothing that the runs can resolve, so the array's current is that of its 41 units. With
+the bias reference the units draw 42 x 107 uA = 4.49 mA, inside the 5 mA row.
+
+8. Runs
 =======
 
 The figures above come from the runs below, made on this machine (8 cores, ngspice with the kit's PSP
@@ -440,3 +491,9 @@ models) on 2026-12-19 from commit 83de6be. Each command rewrites its folder unde
    * - S-3
      - ``make study`` (headroom_study)
      - build/study/headroom_summary.txt
+   * - S-4
+     - ``make study`` (array_study)
+     - build/study/array_summary.txt
+   * - S-5
+     - ``make tile``
+     - build/gds/gm_unit.gds

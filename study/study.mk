@@ -1,6 +1,6 @@
 # ==================================================================================================
 # study.mk
-# Charge injection and gm headroom study runs
+# Charge injection, gm headroom and array current runs
 # ==================================================================================================
 
 # --------------------------------------------------------------------------------------------------
@@ -13,6 +13,7 @@ endif
 RUN_DIR       ?= build/study
 MIXER_SWITCH  ?= build/netlist/mixer_switch.spice
 GM_UNIT       ?= build/netlist/gm_unit.spice
+GM_ARRAY      ?= build/netlist/hr_gm_array.spice
 SIZING        ?= build/size/sizing.json
 SPICEINIT     ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NGSPICE       ?= ngspice
@@ -22,6 +23,7 @@ CHARGE_CORNERS  := tt ss ff
 CHARGE_RUNS     := $(foreach deck,$(CHARGE_DECKS),$(foreach corner,$(CHARGE_CORNERS),$(deck)_$(corner))) \
                    $(foreach deck,$(CHARGE_DECKS),$(deck)_tt_vcm200)
 HEADROOM_RUNS   := $(foreach corner,$(CHARGE_CORNERS),gm_headroom_$(corner))
+ARRAY_RUNS      := $(foreach corner,$(CHARGE_CORNERS),array_current_$(corner))
 
 # corner edits
 set_model       = -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(1)/'
@@ -37,8 +39,8 @@ corner_ff  := $(call set_model,ff) $(call set_vdd,1.32) $(call set_temperature,-
 # Runs
 # --------------------------------------------------------------------------------------------------
 
-.PHONY: charge_study headroom_study charge_study_clean
-.SECONDARY: $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS),$(RUN_DIR)/$(run).sp)
+.PHONY: charge_study headroom_study array_study charge_study_clean
+.SECONDARY: $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS),$(RUN_DIR)/$(run).sp)
 
 charge_study: $(RUN_DIR)/charge_summary.txt
 	cat $<
@@ -53,6 +55,9 @@ $(RUN_DIR)/mixer_switch.spice: $(MIXER_SWITCH) | $(RUN_DIR)
 	cp $< $@
 
 $(RUN_DIR)/gm_unit.spice: $(GM_UNIT) | $(RUN_DIR)
+	cp $< $@
+
+$(RUN_DIR)/hr_gm_array.spice: $(GM_ARRAY) | $(RUN_DIR)
 	cp $< $@
 
 # per corner copies
@@ -105,6 +110,31 @@ $(RUN_DIR)/headroom_summary.txt: $(foreach run,$(HEADROOM_RUNS),$(RUN_DIR)/$(run
 	  echo; \
 	done > $@
 
+# array current against one unit at each corner
+$(RUN_DIR)/array_current_%.sp: $(STUDY_DIR)array_current.sp $(SIZING) | $(RUN_DIR)
+	current=$$(sed -n 's/^ *"unit_current_a": *\([^,]*\),*$$/\1/p' $(SIZING)); \
+	  outer=$$(sed -n 's/^ *"units_outer": *\([0-9]*\),*$$/\1/p' $(SIZING)); \
+	  centre=$$(sed -n 's/^ *"units_centre": *\([0-9]*\),*$$/\1/p' $(SIZING)); \
+	  test -n "$$current" -a -n "$$outer" -a -n "$$centre" || { echo "study: no unit current or counts in $(SIZING)" >&2; exit 1; }; \
+	  sed $(corner_$*) -e "s/^\(\.param unit_current  *=\) .*/\1 $$current/" \
+	    -e "s/^\(\.param units  *=\) .*/\1 $$((2 * outer + centre))/" $< > $@
+
+$(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/gm_unit.spice $(RUN_DIR)/hr_gm_array.spice
+	cd $(RUN_DIR) && PDK=ihp-sg13g2 $(NGSPICE) -b array_current_$*.sp > array_current_$*.log.partial 2>&1 && \
+	  ! grep -qi 'error' array_current_$*.log.partial && \
+	  grep -q '^dummy_current_ua = ' array_current_$*.log.partial && \
+	  mv array_current_$*.log.partial array_current_$*.log
+
+array_study: $(RUN_DIR)/array_summary.txt
+	cat $<
+
+$(RUN_DIR)/array_summary.txt: $(foreach run,$(ARRAY_RUNS),$(RUN_DIR)/$(run).log)
+	for run in $(ARRAY_RUNS); do \
+	  echo "run = $$run"; \
+	  grep -E '^(unit_current_ua|array_current_ma|unit_equivalents|dummy_current_ua) = ' $(RUN_DIR)/$$run.log; \
+	  echo; \
+	done > $@
+
 # summary
 $(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).log)
 	for run in $(CHARGE_RUNS); do \
@@ -114,5 +144,5 @@ $(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).lo
 	done > $@
 
 charge_study_clean:
-	rm -f $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
-	      $(RUN_DIR)/charge_summary.txt $(RUN_DIR)/headroom_summary.txt
+	rm -f $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
+	      $(RUN_DIR)/charge_summary.txt $(RUN_DIR)/headroom_summary.txt $(RUN_DIR)/array_summary.txt
