@@ -104,7 +104,7 @@ mod tests {
     }
 
     #[test]
-    fn leaf_widths_of_the_first_cut() {
+    fn leaf_widths_by_hand() {
         // 16 fingers at 0.13 um need 9.08 um; 4 fingers at 1 um need 6.44 um, over the 5.1 um of 8 tracks
         assert!((mos_leaf_width_um(16, 0.13) - 9.08).abs() < 1e-9);
         assert!((mos_leaf_width_um(4, 1.0) - 6.44).abs() < 1e-9);
