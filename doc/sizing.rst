@@ -473,7 +473,7 @@ the bias reference the units draw 42 x 107 uA = 4.49 mA, inside the 5 mA row.
 =======
 
 The figures above come from the runs below, made on this machine (8 cores, ngspice with the kit's PSP
-models) on 2026-12-19 from commit 83de6be. Each command rewrites its folder under build/.
+models) on 2026-12-19 from commit 55db425. Each command rewrites its folder under build/.
 
 .. list-table::
    :header-rows: 1
