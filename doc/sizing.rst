@@ -326,7 +326,7 @@ bus and any DC block add to it. Before the sized switch was measured, each deck 
 A higher vcm leaves the nmos less gate drive, so the same 10 ohm at ss needs a wider switch. Any vcm above
 0 V also needs a DC block in rx_i, because the source drives rf at 0 V. The block is sized so that its
 reactance at 100 MHz is 0.4 of the 50 ohm source, 20 ohm, which is 79.6 pF. Its area is taken at the kit's
-wcs MIM value, 0.9 of 1.5 fF/um2. The table below is from run S-1 (vcm_study.csv).
+bcs MIM value (its smallest), 0.9 of 1.5 fF/um2. The table below is from run S-1 (vcm_study.csv).
 
 .. list-table::
    :header-rows: 1

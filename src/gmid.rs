@@ -316,7 +316,7 @@ mod tests {
 
     #[test]
     fn a_sweep_output_missing_a_column_fails() {
-        let corner = Corner { name: "tt".into(), process: "tt".into(), vdd_v: 1.2, temp_c: 27.0 };
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
         let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice/good.txt");
         let error = read_sweep(&case, "nmos", &corner, &[0.5]).unwrap_err();
         assert!(error.ends_with("no column @n.xl0.nsg13_lv_nmos[ids]"), "{error}");

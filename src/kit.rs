@@ -30,7 +30,9 @@ pub const CONT_GATE_SPACE_UM: f64 = 0.11;   // Cnt.f
 pub const MOS_ACTIV_EDGE_UM:  f64 = 0.31;   // NW.c, NW.d
 
 pub const CMIM_F_PER_UM2:     f64 = 1.5e-15; // cap_cmim area capacitance, typical
-pub const CMIM_WCS_FACTOR:    f64 = 0.9;     // cap_cmim at the kit's wcs corner
+pub const CMIM_F_PER_UM:      f64 = 40e-18;  // cap_cmim perimeter capacitance, every corner
+pub const CMIM_WCS_FACTOR:    f64 = 1.1;     // cap_cmim area capacitance at the kit's wcs corner
+pub const CMIM_BCS_FACTOR:    f64 = 0.9;     // and at its bcs corner
 
 pub const LV_VDD_MIN_V:       f64 = 1.08;
 pub const LV_VDD_MAX_V:       f64 = 1.32;

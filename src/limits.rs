@@ -31,6 +31,15 @@ fn text<'a>(table: &'a toml::Table, key: &str, place: &str) -> Result<&'a str, S
     }
 }
 
+/// Resistor or capacitor corner of the kit, typical where the corner names none
+fn passive(table: &toml::Table, key: &str, place: &str) -> Result<String, String> {
+    match table.get(key) {
+        None => Ok("typ".into()),
+        Some(toml::Value::String(value)) if ["typ", "wcs", "bcs"].contains(&value.as_str()) => Ok(value.clone()),
+        Some(_) => Err(format!("{place}: {key} is not typ, wcs or bcs")),
+    }
+}
+
 fn tables(root: &toml::Table, key: &str, place: &str) -> Result<Vec<toml::Table>, String> {
     let Some(toml::Value::Array(items)) = root.get(key) else {
         return Err(format!("{place}: no [[{key}]] entries"));
@@ -55,7 +64,10 @@ impl Limits {
             if !["tt", "ss", "ff"].contains(&process.as_str()) {
                 return Err(format!("{corner_place}: process '{process}' is not tt, ss or ff"));
             }
-            corners.push(Corner { name, process, vdd_v: number(&table, "vdd", &corner_place)?, temp_c: number(&table, "temp", &corner_place)? });
+            let mut corner = Corner::new(&name, &process, number(&table, "vdd", &corner_place)?, number(&table, "temp", &corner_place)?);
+            corner.res = passive(&table, "res", &corner_place)?;
+            corner.cap = passive(&table, "cap", &corner_place)?;
+            corners.push(corner);
         }
         let rows = tables(&root, "spec", place)?;
         Ok(Limits { corners, rows })
@@ -77,6 +89,30 @@ impl Limits {
         number(table, "max", &place)
     }
 
+    /// Values a row is measured at, from its at = { KEY = [...] }
+    pub fn row_points(&self, row: &str, key: &str) -> Result<Vec<f64>, String> {
+        let table = self.rows.iter().find(|table| table.get("name").and_then(|v| v.as_str()) == Some(row));
+        let table = table.ok_or(format!("limits: no row {row}"))?;
+        let place = format!("limits: row {row}");
+        let at = match table.get("at") {
+            Some(toml::Value::Table(at)) => at,
+            _ => return Err(format!("{place}: no at table")),
+        };
+        let values = match at.get(key) {
+            Some(toml::Value::Array(values)) => values.clone(),
+            Some(value) => vec![value.clone()],
+            None => return Err(format!("{place}: at has no {key}")),
+        };
+        values
+            .iter()
+            .map(|value| match value {
+                toml::Value::Float(number) => Ok(*number),
+                toml::Value::Integer(number) => Ok(*number as f64),
+                _ => Err(format!("{place}: at.{key} holds a value that is not a number")),
+            })
+            .collect()
+    }
+
     pub fn corner(&self, name: &str) -> Result<&Corner, String> {
         self.corners.iter().find(|corner| corner.name == name).ok_or(format!("limits: no corner {name}"))
     }
@@ -94,7 +130,13 @@ mod tests {
         let names: Vec<&str> = limits.corners.iter().map(|corner| corner.name.as_str()).collect();
         assert_eq!(names, ["tt", "ss", "ff"]);
         assert_eq!(limits.corner("ss").unwrap().vdd_v, 1.08);
+        assert_eq!((limits.corner("ss").unwrap().res.as_str(), limits.corner("ff").unwrap().cap.as_str()), ("wcs", "bcs"));
+        assert_eq!(limits.corner("tt").unwrap().res, "typ");
         assert_eq!(limits.row_max("supply_current", "mA").unwrap(), 5.0);
+        assert_eq!(limits.row_points("s11", "flo").unwrap(), [100e6, 300e6, 500e6]);
+        assert_eq!(limits.row_points("supply_current", "vdd").unwrap(), [1.2]);
+        assert_eq!(limits.row_points("s11", "vdd").unwrap_err(), "limits: row s11: at has no vdd");
+        assert_eq!(limits.row_points("area", "flo").unwrap_err(), "limits: row area: no at table");
     }
 
     #[test]
@@ -106,5 +148,7 @@ mod tests {
         assert_eq!(Limits::from_toml("[[corner]\n", "bad").unwrap_err(), "bad: not valid TOML");
         let odd = LOCKED.replacen("process = \"ss\"", "process = \"sf\"", 1);
         assert_eq!(Limits::from_toml(&odd, "odd").unwrap_err(), "odd: corner ss: process 'sf' is not tt, ss or ff");
+        let high = LOCKED.replacen("res = \"wcs\"", "res = \"high\"", 1);
+        assert_eq!(Limits::from_toml(&high, "high").unwrap_err(), "high: corner ss: res is not typ, wcs or bcs");
     }
 }

@@ -19,12 +19,34 @@ pub struct Corner {
     pub process: String,
     pub vdd_v: f64,
     pub temp_c: f64,
+    /// Resistor and capacitor corners of the kit (typ, wcs or bcs)
+    pub res: String,
+    pub cap: String,
 }
 
 impl Corner {
+    /// Corner with typical resistors and capacitors
+    pub fn new(name: &str, process: &str, vdd_v: f64, temp_c: f64) -> Corner {
+        Corner { name: name.into(), process: process.into(), vdd_v, temp_c, res: "typ".into(), cap: "typ".into() }
+    }
+
     /// Model section of the kit's MOS corner library
     pub fn mos_section(&self) -> String {
         format!("mos_{}", self.process)
+    }
+
+    /// Library lines of the kit's resistor and capacitor corners
+    pub fn passive_libraries(&self) -> String {
+        format!(".lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}\n", self.res, self.cap)
+    }
+
+    /// Area capacitance of cap_cmim at this corner, as the kit's corner library scales it
+    pub fn cmim_factor(&self) -> f64 {
+        match self.cap.as_str() {
+            "wcs" => kit::CMIM_WCS_FACTOR,
+            "bcs" => kit::CMIM_BCS_FACTOR,
+            _ => 1.0,
+        }
     }
 }
 
@@ -42,6 +64,15 @@ pub struct Deck<'a> {
 
 impl Deck<'_> {
     pub fn text(&self, corner: &Corner) -> String {
+        self.write(corner, true)
+    }
+
+    /// Deck for signoff, which sets each corner's temperature itself and refuses a deck's own
+    pub fn bench_text(&self, corner: &Corner) -> String {
+        self.write(corner, false)
+    }
+
+    fn write(&self, corner: &Corner, temperature: bool) -> String {
         let rule = "=".repeat(98);
         let ruled = "-".repeat(98);
         let section = |title: &str| format!("* {ruled}\n* {title}\n* {ruled}\n");
@@ -49,7 +80,11 @@ impl Deck<'_> {
         writeln!(deck, "* {rule}\n* {}.sp\n* {}\n* {rule}\n", self.name, self.about).unwrap();
         writeln!(deck, "{}\n{}", section("Sources"), self.sources).unwrap();
         writeln!(deck, "{}\n{}", section("Circuit"), self.circuit).unwrap();
-        writeln!(deck, "{}\n.temp {}", section("Analysis"), plain(corner.temp_c)).unwrap();
+        if temperature {
+            writeln!(deck, "{}\n.temp {}", section("Analysis"), plain(corner.temp_c)).unwrap();
+        } else {
+            writeln!(deck, "{}", section("Analysis")).unwrap();
+        }
         writeln!(deck, ".control\nset num_threads=1\n{}.endc\n", self.analysis).unwrap();
         writeln!(deck, "{}\n{}.lib cornerMOSlv.lib {}\n.end", section("Models"), self.includes, corner.mos_section()).unwrap();
         deck

@@ -33,7 +33,7 @@ pub struct Prediction {
 const HEADER: &str = "name,corner,unit,predicted,tolerance,bias";
 
 /// Names the check can simulate
-pub const NAMES: [&str; 4] = ["gm_input", "gm_tail", "ron_switch", "c_rf_switches"];
+pub const NAMES: [&str; 5] = ["gm_input", "gm_tail", "ron_switch", "c_rf_switches", "r_bank"];
 
 pub fn to_csv(predictions: &[Prediction]) -> String {
     let mut out = format!("{HEADER}\n");
@@ -152,15 +152,30 @@ pub fn capacitance_deck(name: &str, corner: &Corner, circuit: &str, includes: &s
     ngspice::Deck { name, about, sources, circuit: circuit.to_string(), analysis, includes }.text(corner)
 }
 
+/// Rp bank resistance at one code, 1 mV from rpn to vss
+pub fn bank_deck(name: &str, corner: &Corner, includes: &str, code: u32, bits: u32) -> String {
+    let mut sources = format!("VRPN rpn 0 0.001\n");
+    let mut gates = Vec::new();
+    for k in 0..bits {
+        let on = code & (1 << k) != 0;
+        writeln!(sources, "VRP{k} rp{k} 0 {}", if on { plain(corner.vdd_v) } else { "0".into() }).unwrap();
+        gates.push(format!("rp{k}"));
+    }
+    let circuit = format!("XBANK rpn {} 0 rp_bank\n", gates.join(" "));
+    let analysis = "op\nlet r_bank = 1m / abs(i(VRPN))\nprint r_bank\n".to_string();
+    let about = "Rp bank resistance at one code with 1 mV across";
+    ngspice::Deck { name, about, sources, circuit, analysis, includes }.text(corner)
+}
+
 /// The eight mixer switches at rf, path 0 on
 fn switch_bank() -> String {
     (0..PATHS).map(|path| format!("XS{path} rf bb{path} lo{path} lob{path} vdd 0 mixer_switch\n")).collect()
 }
 
 /// Deck and the figure it prints for one prediction
-fn check_deck(prediction: &Prediction, corner: &Corner, sizing: &Sizing, switch_netlist: &Path) -> Result<(String, String, &'static str), String> {
+fn check_deck(prediction: &Prediction, corner: &Corner, sizing: &Sizing, netlists: &Path) -> Result<(String, String, &'static str), String> {
     let name = format!("{}_{}", prediction.name, prediction.corner);
-    let include = format!(".include {}\n", switch_netlist.display());
+    let include = format!(".include {}\n", netlists.join("mixer_switch.spice").display());
     match prediction.name.as_str() {
         "gm_input" | "gm_tail" => {
             let leaf_name = if prediction.name == "gm_input" { "gm_in" } else { "gm_tail" };
@@ -186,6 +201,12 @@ fn check_deck(prediction: &Prediction, corner: &Corner, sizing: &Sizing, switch_
                 bias(prediction, "frequency_hz")?,
             );
             Ok((name, text, "c_rf"))
+        }
+        "r_bank" => {
+            let code = bias(prediction, "code")?;
+            let name = format!("{name}_code{code}");
+            let includes = format!(".include {}\n{}", netlists.join("rp_bank.spice").display(), corner.passive_libraries());
+            Ok((name.clone(), bank_deck(&name, corner, &includes, code as u32, sizing.matching.bank.bits), "r_bank"))
         }
         other => Err(format!("unknown prediction '{other}'")),
     }
@@ -247,12 +268,12 @@ pub fn report(outcomes: &[Outcome]) -> String {
 }
 
 /// Every prediction simulated in RUN_FOLDER; the comparison goes to RUN_FOLDER/compare.csv
-pub fn check(predictions: &[Prediction], limits: &Limits, sizing: &Sizing, switch_netlist: &Path, run_folder: &Path) -> Result<Vec<Outcome>, String> {
-    let switch_netlist = switch_netlist.canonicalize().map_err(|error| format!("cannot read {}: {}", switch_netlist.display(), files::reason(&error)))?;
+pub fn check(predictions: &[Prediction], limits: &Limits, sizing: &Sizing, netlists: &Path, run_folder: &Path) -> Result<Vec<Outcome>, String> {
+    let netlists = netlists.canonicalize().map_err(|error| format!("cannot read {}: {}", netlists.display(), files::reason(&error)))?;
     let mut outcomes = Vec::new();
     for prediction in predictions {
         let corner = limits.corner(&prediction.corner)?;
-        let (name, text, figure) = check_deck(prediction, corner, sizing, &switch_netlist)?;
+        let (name, text, figure) = check_deck(prediction, corner, sizing, &netlists)?;
         let log = ngspice::run(run_folder, &name, &text)?;
         let measured = ngspice::figure(&log, figure, &format!("{name}.sp"))?;
         outcomes.push(Outcome::new(prediction.clone(), measured));
@@ -330,7 +351,7 @@ mod tests {
     // ----------------------------------------------------------------------------------------------
 
     fn typical() -> Corner {
-        Corner { name: "tt".into(), process: "tt".into(), vdd_v: 1.2, temp_c: 27.0 }
+        Corner::new("tt", "tt", 1.2, 27.0)
     }
 
     fn run_folder(name: &str) -> PathBuf {
