@@ -7,13 +7,13 @@ SPEC        ?= specs/rx_i.toml
 LIMITS      ?= signoff/baseband.limits.toml
 BUILD       ?= build
 PYTHON      ?= python3
-CELLS       := gm_unit mixer_switch
+CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile check check-tests lvs predictions study signoff test clean
+.PHONY: all size leaves netlist tile bench check check-tests lvs predictions method match study signoff test clean
 
-all: tile netlist
+all: tile netlist bench
 
 # --------------------------------------------------------------------------------------------------
 # Views
@@ -34,6 +34,9 @@ netlist: size
 tile: leaves
 	$(MAKO) tile --out $(BUILD)
 
+bench: size
+	$(MAKO) bench --limits $(LIMITS) --out $(BUILD)
+
 # --------------------------------------------------------------------------------------------------
 # Own checks
 # --------------------------------------------------------------------------------------------------
@@ -48,6 +51,16 @@ lvs: all
 predictions: netlist
 	$(MAKO) check --limits $(LIMITS) --out $(BUILD)
 
+method: $(MAKO)
+	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
+
+# signoff sim writes its values under the project's own build folder, whatever BUILD is.
+MATCH_VALUES := build/signoff/baseband.sim.match/spec/values.csv
+
+match: all
+	signoff sim signoff/baseband.toml match --schematic
+	$(MAKO) match-check --limits $(LIMITS) --out $(BUILD) --values $(MATCH_VALUES)
+
 RUN_DIR      := $(BUILD)/study
 MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
 include study/study.mk
@@ -55,7 +68,7 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
 
-check: check-tests lvs predictions study
+check: check-tests lvs predictions method match study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off and the project test

@@ -3,10 +3,12 @@
 // mako command line
 // ==================================================================================================
 
+mod bench;
 mod files;
 mod gmid;
 mod kit;
 mod limits;
+mod matching;
 mod netlist;
 mod ngspice;
 mod predict;
@@ -14,25 +16,33 @@ mod sitemap;
 mod sizing;
 mod spec;
 mod switch;
+mod switched;
 mod tiler;
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "\
-usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER]
+usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
 
 commands:
-  size      sweep the gm/ID and switch tables with ngspice, size the cells and write
-            FOLDER/size/sizing.json, predictions.csv, vcm_study.csv and gm_study.csv
+  size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
+            FOLDER/size/sizing.json, predictions.csv, vcm_study.csv, gm_study.csv and the
+            match predictions match.csv, match_offsets.csv and match_ripple.csv
   netlist   write FOLDER/netlist/CELL.spice from sizing.json
   tile      write FOLDER/gds/CELL.gds and FOLDER/lef/CELL.lef from sizing.json and FOLDER/leaf
+  bench     write the match bench FOLDER/bench/match.sp from sizing.json
+  method    run the match bench on known loads in FOLDER/check/method; fails on a miss
   check     simulate each prediction in FOLDER/check/predictions and compare; fails on a miss
+  match-check
+            compare the predicted Zin (FOLDER/size/match.csv) with the match bench's schematic runs
+            in signoff's values (--values FILE); writes FOLDER/check/match/compare.csv
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
+  --values FILE   signoff's spec/values.csv of a match run (match-check only)
 
 Every input is read and checked before anything is written.";
 
@@ -41,9 +51,10 @@ struct Arguments {
     spec: PathBuf,
     limits: PathBuf,
     out: PathBuf,
+    values: Option<PathBuf>,
 }
 
-const COMMANDS: [&str; 4] = ["size", "netlist", "tile", "check"];
+const COMMANDS: [&str; 7] = ["size", "netlist", "tile", "bench", "method", "check", "match-check"];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -56,8 +67,13 @@ fn parse_arguments() -> Result<Arguments, String> {
         spec: "specs/rx_i.toml".into(),
         limits: "signoff/baseband.limits.toml".into(),
         out: "build".into(),
+        values: None,
     };
     while let Some(option) = words.next() {
+        if option == "--values" {
+            arguments.values = Some(words.next().ok_or("--values needs a value")?.into());
+            continue;
+        }
         let slot = match option.as_str() {
             "--spec" => &mut arguments.spec,
             "--limits" => &mut arguments.limits,
@@ -89,23 +105,27 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let gmid_tables = gmid::sweep_all(&limits.corners, &lengths, &run_folder, &size_folder.join("gmid"))?;
             let fingers = (design.switch.nmos_fingers, design.switch.pmos_fingers);
             let switch_tables = switch::sweep_all(&limits.corners, design.switch.l_um, fingers, &run_folder, &size_folder.join("switch"))?;
+            let rppd_fits = matching::sweep_rppd(&limits.corners, &run_folder)?;
 
             // Sizes and predictions
-            let sized = sizing::size(&design, &limits, &gmid_tables, &switch_tables)?;
+            let tables = sizing::Tables { gmid: &gmid_tables, switch: &switch_tables, rppd: &rppd_fits };
+            let sized = sizing::size(&design, &limits, &tables)?;
             sized.sizing.check()?;
             let text = serde_json::to_string_pretty(&sized.sizing).map_err(|error| error.to_string())? + "\n";
             files::write(&size_folder.join("predictions.csv"), predict::to_csv(&sized.predictions).as_bytes())?;
             files::write(&size_folder.join("vcm_study.csv"), sized.vcm_study.as_bytes())?;
             files::write(&size_folder.join("gm_study.csv"), sized.gm_study.as_bytes())?;
+            files::write(&size_folder.join("match.csv"), matching::match_csv(&sized.match_rows, design.source_ohm).as_bytes())?;
+            files::write(&size_folder.join("match_offsets.csv"), sized.match_offsets.as_bytes())?;
+            files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;
             files::write(&sizing_path(&arguments.out), text.as_bytes())
         }
         "check" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let predictions = predict::read_csv(&arguments.out.join("size").join("predictions.csv"))?;
-            let switch_netlist = arguments.out.join("netlist").join("mixer_switch.spice");
             let run_folder = arguments.out.join("check").join("predictions");
-            let outcomes = predict::check(&predictions, &limits, &sizing, &switch_netlist, &run_folder)?;
+            let outcomes = predict::check(&predictions, &limits, &sizing, &arguments.out.join("netlist"), &run_folder)?;
             print!("{}", predict::report(&outcomes));
             let misses: Vec<String> = outcomes
                 .iter()
@@ -130,11 +150,94 @@ fn run(arguments: &Arguments) -> Result<(), String> {
                 texts.push((cell.clone(), netlist::cell_netlist(cell, plan, &sizing)?));
             }
             texts.push((sitemap::ARRAY_CELL.to_string(), sitemap::array_netlist(&sizing.gm_array)));
+            texts.push((netlist::RX_CELL.to_string(), netlist::rx_netlist(&sizing)?));
 
             for (cell, text) in texts {
                 files::write(&arguments.out.join("netlist").join(format!("{cell}.spice")), text.as_bytes())?;
             }
             Ok(())
+        }
+        "bench" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a };
+            let deck = bench::match_deck(&load, limits.corner("tt")?);
+            files::write(&arguments.out.join("bench").join("match.sp"), deck.as_bytes())
+        }
+        "method" => {
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let outcomes = bench::method_check(limits.corner("tt")?, &arguments.out.join("check").join("method"))?;
+            let mut misses = Vec::new();
+            println!("load                 expected            measured            s11 hand  s11 bench");
+            for outcome in &outcomes {
+                println!(
+                    "{:<20} {:>7.2} {:+8.2}j  {:>7.2} {:+8.2}j  {:>8.2}  {:>9.2}  {}",
+                    outcome.name,
+                    outcome.expected.re,
+                    outcome.expected.im,
+                    outcome.zin.re,
+                    outcome.zin.im,
+                    outcome.expected_db(),
+                    outcome.s11_db,
+                    if outcome.passes() { "pass" } else { "MISS" }
+                );
+                if !outcome.passes() {
+                    misses.push(outcome.name.clone());
+                }
+            }
+            if misses.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the match bench missed its hand figure on {}", misses.join(", ")))
+            }
+        }
+        "match-check" => {
+            let values_path = arguments.values.clone().ok_or("match-check needs --values FILE")?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let values = files::read_text(&values_path)?;
+            let measured = matching::read_values(&values, &values_path.display().to_string())?;
+            let predicted_path = arguments.out.join("size").join("match.csv");
+            let predicted = matching::read_match_csv(&files::read_text(&predicted_path)?, &predicted_path.display().to_string())?;
+            let comparisons = matching::compare(&measured, &predicted)?;
+            let s11_max = limits.row_max("s11", "dB")?;
+            let mut report = String::from(
+                "corner,lo_hz,code,zin_re_ohm,zin_im_ohm,s11_db,predicted_re_ohm,predicted_im_ohm,error,transparency_error,outcome\n",
+            );
+            let mut misses = Vec::new();
+            for comparison in &comparisons {
+                let (measured, predicted) = (&comparison.measured, &comparison.predicted);
+                let outcome = match (comparison.zin_passes(), comparison.code_matches(s11_max)) {
+                    (true, true) => "pass",
+                    (false, _) => "zin miss",
+                    (true, false) => "code miss",
+                };
+                if outcome != "pass" {
+                    misses.push(format!("{} at {} {} Hz", outcome, measured.corner, measured.lo_hz));
+                }
+                report += &format!(
+                    "{},{:.0},{},{:.3},{:.3},{:.2},{:.3},{:.3},{:.4},{:.4},{outcome}\n",
+                    measured.corner,
+                    measured.lo_hz,
+                    predicted.code,
+                    measured.zin.re,
+                    measured.zin.im,
+                    measured.s11_db,
+                    predicted.zin.re,
+                    predicted.zin.im,
+                    comparison.error,
+                    comparison.transparency_error
+                );
+            }
+            print!("{report}");
+            if let Some(worst) = matching::worst(&comparisons) {
+                println!("worst Zin error: {:.2} % at {} {:.0} Hz", worst.error * 100.0, worst.measured.corner, worst.measured.lo_hz);
+            }
+            files::write(&arguments.out.join("check").join("match").join("compare.csv"), report.as_bytes())?;
+            if misses.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("match predictions missed: {}", misses.join(", ")))
+            }
         }
         "tile" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;

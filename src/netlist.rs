@@ -5,6 +5,7 @@
 
 use std::fmt::Write;
 
+use crate::sitemap::{self, SiteMap};
 use crate::sizing::{CellPlan, Sizing};
 
 /// Length in um as SPICE text (64u, 0.13u)
@@ -34,11 +35,29 @@ pub fn cell_netlist(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<Stri
             continue;
         }
 
-        let (Some(model), Some(w_finger), Some(l), Some(ng)) = (&leaf.model, leaf.w_finger_um, leaf.l_um, leaf.ng) else {
-            return Err(format!("netlist: {name}: leaf {} lacks its size", placement.leaf));
-        };
         let net = |port: &str| {
             placement.nets.get(port).cloned().ok_or(format!("netlist: {name}: {} has no {port}", placement.instance))
+        };
+        let lacks = || format!("netlist: {name}: leaf {} lacks its size", placement.leaf);
+
+        // MIM top plate first; the rppd's third terminal is the substrate under it
+        if leaf.kind == "cmim" || leaf.kind == "rppd" {
+            let (Some(model), Some(w), Some(l)) = (&leaf.model, leaf.w_um, leaf.l_um) else {
+                return Err(lacks());
+            };
+            let nets = if leaf.kind == "cmim" {
+                format!("{} {}", net("plus")?, net("minus")?)
+            } else {
+                let body = placement.body.clone().ok_or(format!("netlist: {name}: {} has no body", placement.instance))?;
+                format!("{} {} {body}", net("a")?, net("b")?)
+            };
+            let bends = if leaf.kind == "rppd" { " b=0" } else { "" };
+            writeln!(out, "X{} {nets} {model} w={} l={}{bends} m=1", placement.instance, um(w), um(l)).unwrap();
+            continue;
+        }
+
+        let (Some(model), Some(w_finger), Some(l), Some(ng)) = (&leaf.model, leaf.w_finger_um, leaf.l_um, leaf.ng) else {
+            return Err(lacks());
         };
         let body = placement.body.clone().ok_or(format!("netlist: {name}: {} has no body", placement.instance))?;
         writeln!(
@@ -58,6 +77,71 @@ pub fn cell_netlist(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<Stri
     }
     writeln!(out, ".ends {name}").unwrap();
     Ok(out)
+}
+
+// --------------------------------------------------------------------------------------------------
+// The I channel
+// --------------------------------------------------------------------------------------------------
+
+pub const RX_CELL: &str = "rx_i";
+
+/// Ports of rx_i in order
+pub fn rx_ports(bits: u32) -> Vec<String> {
+    let mut ports = vec!["rf".to_string()];
+    ports.extend((0..PATHS).map(|k| format!("lo{k}")));
+    ports.extend((0..PATHS).map(|k| format!("lob{k}")));
+    ports.extend((0..bits).map(|k| format!("rp{k}")));
+    ports.extend(["ibias", "outp", "outn", "vdd", "vss"].map(String::from));
+    ports
+}
+
+const PATHS: u32 = 8;
+
+/// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference.
+/// The gm array has no layout yet, so its subcircuit is written here with rx_i.
+pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
+    let matching = &sizing.matching;
+    let tail = sizing.leaves.get("gm_tail").ok_or("netlist: rx_i: no leaf gm_tail")?;
+    let (Some(w_finger), Some(l), Some(ng)) = (tail.w_finger_um, tail.l_um, tail.ng) else {
+        return Err("netlist: rx_i: leaf gm_tail lacks its size".into());
+    };
+    let rule = format!("* {}", "=".repeat(98));
+    let mut out = String::new();
+    writeln!(out, "{rule}\n* {RX_CELL}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
+    writeln!(out, "* I channel of the mixer-first receiver; vcm is {} V, so the bias resistors and the Rp bank", sizing.vcm_v).unwrap();
+    writeln!(out, "* return to vss. Sizes from sizing.json ({})", sizing.generator).unwrap();
+    writeln!(out, ".subckt {RX_CELL} {}", rx_ports(matching.bank.bits).join(" ")).unwrap();
+
+    // Mixer paths
+    for k in 0..PATHS {
+        let opposite = (k + PATHS / 2) % PATHS;
+        writeln!(out, "XPATH{k} rf bb{k} rpn lo{k} lob{k} lo{opposite} vdd vss mixer_path").unwrap();
+    }
+
+    // Rp bank and bias resistors
+    let gates: Vec<String> = (0..matching.bank.bits).map(|k| format!("rp{k}")).collect();
+    writeln!(out, "XBANK rpn {} vss rp_bank", gates.join(" ")).unwrap();
+    for k in 0..PATHS {
+        writeln!(out, "XBIAS{k} bb{k} vss vss rppd w={} l={} b=0 m=1", um(matching.bias_w_um), um(matching.bias_l_um)).unwrap();
+    }
+
+    // Load of the Q channel's phases, as the centre group's gates would be
+    for k in [2, 6] {
+        let load = &matching.q_load;
+        writeln!(out, "XQLOAD{k} bb{k} vss cap_cmim w={} l={} m={}", um(load.w_um), um(load.l_um), load.devices).unwrap();
+    }
+
+    // gm array and the reference that sets its tails
+    writeln!(out, "XARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd {}", sitemap::ARRAY_CELL).unwrap();
+    writeln!(out, "XREF ibias ibias vdd vdd sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)).unwrap();
+    writeln!(out, ".ends {RX_CELL}\n").unwrap();
+    out.push_str(&array_body(&sizing.gm_array));
+    Ok(out)
+}
+
+/// The array's subcircuit without its file banner
+fn array_body(map: &SiteMap) -> String {
+    sitemap::array_netlist(map).lines().filter(|line| line.starts_with('.') || line.starts_with('X')).map(|line| format!("{line}\n")).collect()
 }
 
 #[cfg(test)]

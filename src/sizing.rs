@@ -12,11 +12,13 @@ use crate::files;
 use crate::gmid;
 use crate::kit;
 use crate::limits::Limits;
+use crate::matching::{self, Bank, Cmim, CodeRow, CornerElements, MatchDesign, RppdFit, ZinPrediction};
 use crate::ngspice::Corner;
 use crate::predict::Prediction;
 use crate::sitemap::SiteMap;
 use crate::spec::{plain, DesignSpec};
 use crate::switch;
+use crate::switched::Network;
 
 // --------------------------------------------------------------------------------------------------
 // sizing.json
@@ -24,12 +26,15 @@ use crate::switch;
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct LeafSpec {
-    /// nmos, pmos, ptap or ntap
+    /// nmos, pmos, ptap, ntap, cmim or rppd
     pub kind: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub model: Option<String>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub w_finger_um: Option<f64>,
+    /// Width of a cmim or rppd device
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub w_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub l_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -76,6 +81,8 @@ pub struct Sizing {
     pub cells: BTreeMap<String, CellPlan>,
     /// Sites of the gm array, dummies included
     pub gm_array: SiteMap,
+    /// Capacitors, bias resistors, Rp bank and code table of the discharge match
+    pub matching: MatchDesign,
 }
 
 /// Device of a MOS leaf
@@ -97,6 +104,7 @@ fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
         kind: kind.into(),
         model: Some(if kind == "nmos" { "sg13_lv_nmos" } else { "sg13_lv_pmos" }.into()),
         w_finger_um: Some(size.w_finger_um),
+        w_um: None,
         l_um: Some(size.l_um),
         ng: Some(size.ng),
         width_um,
@@ -104,7 +112,13 @@ fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
 }
 
 fn tap_leaf(kind: &str, width_um: f64) -> LeafSpec {
-    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, l_um: None, ng: None, width_um }
+    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, w_um: None, l_um: None, ng: None, width_um }
+}
+
+/// cmim or rppd leaf of one device
+fn passive_leaf(kind: &str, w_um: f64, l_um: f64, width_um: f64) -> LeafSpec {
+    let model = if kind == "cmim" { "cap_cmim" } else { "rppd" };
+    LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, width_um }
 }
 
 fn place(leaf: &str, instance: &str, nets: &[(&str, &str)], body: Option<&str>) -> Placement {
@@ -125,7 +139,11 @@ fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
 // --------------------------------------------------------------------------------------------------
 
 /// Metal3 tracks of the two cells
-const SWITCH_TRACKS: u32 = 12;
+const PATH_TRACKS:   u32 = 35;
+const BANK_TRACKS:   u32 = 11;
+/// Leaf width around a cmim or rppd device
+const CMIM_LEAF_MARGIN_UM: f64 = 1.0;
+const RPPD_LEAF_MARGIN_UM: f64 = 1.0;
 const GM_TRACKS:     u32 = 8;
 /// The bias reference draws one unit's current
 const BIAS_UNITS:    u32 = 1;
@@ -144,6 +162,7 @@ const DC_BLOCK_REACTANCE:   f64 = 0.4;
 pub const GM_TOLERANCE:          f64 = 0.05;
 pub const RON_TOLERANCE:         f64 = 0.10;
 pub const CAPACITANCE_TOLERANCE: f64 = 0.15;
+pub const BANK_TOLERANCE:        f64 = 0.05;
 
 /// Fewest fingers of at most the leaf's widest finger, each on the 10 nm grid
 fn fingers_for(w_um: f64, l_um: f64) -> Result<MosSize, String> {
@@ -207,6 +226,10 @@ pub struct Sized {
     pub predictions: Vec<Prediction>,
     pub vcm_study: String,
     pub gm_study: String,
+    /// Predicted Zin of every code-table row and corner
+    pub match_rows: Vec<ZinPrediction>,
+    pub match_offsets: String,
+    pub match_ripple: String,
 }
 
 /// gm unit current, input pair and tail from the gm/ID tables
@@ -346,7 +369,7 @@ fn size_switch(spec: &DesignSpec, limits: &Limits, tables: &[switch::Table]) -> 
             capacitances += &format!(",{:.4e}", figures.c_rf_f);
         }
         let block_f = if point.vcm_v > 0.0 { dc_block_f(spec) } else { 0.0 };
-        row += &format!("{capacitances},{:.4e},{:.0}\n", block_f, block_f / (kit::CMIM_F_PER_UM2 * kit::CMIM_WCS_FACTOR));
+        row += &format!("{capacitances},{:.4e},{:.0}\n", block_f, block_f / (kit::CMIM_F_PER_UM2 * kit::CMIM_BCS_FACTOR));
         study += &row;
     }
     Ok((nmos, pmos, predictions, study))
@@ -357,17 +380,157 @@ fn dc_block_f(spec: &DesignSpec) -> f64 {
     1.0 / (2.0 * std::f64::consts::PI * spec.lo_min_hz * DC_BLOCK_REACTANCE * spec.source_ohm)
 }
 
-/// Sizes from the gm/ID and switch tables
-pub fn size(spec: &DesignSpec, limits: &Limits, gmid_tables: &[gmid::Table], switch_tables: &[switch::Table]) -> Result<Sized, String> {
-    let (gm, mut predictions) = size_gm(spec, limits, gmid_tables)?;
-    let (switch_n, switch_p, switch_predictions, vcm_study) = size_switch(spec, limits, switch_tables)?;
+/// Tables the sizer reads, each swept at every corner
+pub struct Tables<'a> {
+    pub gmid: &'a [gmid::Table],
+    pub switch: &'a [switch::Table],
+    pub rppd: &'a [RppdFit],
+}
+
+/// The discharge match from the switch, gm/ID and rppd tables
+struct MatchSizing {
+    design: MatchDesign,
+    predictions: Vec<Prediction>,
+    rows: Vec<ZinPrediction>,
+    offsets: String,
+    ripple: String,
+}
+
+/// Gate capacitance of one gm input device at its operating point
+fn input_gate_f(tables: &[gmid::Table], corner: &Corner, gm: &GmDesign) -> Result<f64, String> {
+    let table = gmid::find(tables, "pmos", &corner.name)?;
+    let point = table.curve(gm.input.l_um)?.at_id_per_um(gm.unit_current_a / 2.0 / gm.input.w_um())?;
+    Ok(point.cgg_per_um * gm.input.w_um())
+}
+
+fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSize, pmos: &MosSize, gm: &GmDesign) -> Result<MatchSizing, String> {
+    let choice = &spec.matching;
+    let typical = limits.corner("tt")?;
+    let sample = Cmim::for_capacitance(choice.sample_f)?;
+    let discharge = Cmim::for_capacitance(choice.discharge_f)?;
+    let q_load = Cmim::single(spec.units_centre as f64 * input_gate_f(tables.gmid, typical, gm)?)?;
+    let fit = |name: &str| tables.rppd.iter().find(|fit| fit.corner == name).ok_or(format!("no rppd fit at {name}"));
+    let bias_l_um = fit("tt")?.length_for(choice.bias_ohm, matching::BIAS_WIDTH_UM);
+
+    // Elements at each corner
+    let mut elements = Vec::new();
+    for corner in &limits.corners {
+        let table = tables.switch.iter().find(|table| table.corner == corner.name).ok_or(format!("no switch table at {}", corner.name))?;
+        let point = table.at(spec.switch.vcm_v)?;
+        let figures = switch::figures(&point, nmos.w_um(), pmos.w_um(), PATHS);
+        let gate_f = input_gate_f(tables.gmid, corner, gm)?;
+        let mut baseband_f = [0.0; PATHS as usize];
+        for (path, value) in baseband_f.iter_mut().enumerate() {
+            // Paths 0 and 4 drive the centre group, 2 and 6 the Q channel's dummy load
+            let load = match path % 4 {
+                0 => spec.units_centre as f64 * gate_f,
+                2 => q_load.farad(corner),
+                _ => spec.units_outer as f64 * gate_f,
+            };
+            *value = sample.farad(corner) + load;
+        }
+        let rppd = fit(&corner.name)?.clone();
+        let nmos_ohm = point.ron_n_ohm_um / nmos.w_um();
+        let discharge_um = nmos.w_finger_um * choice.discharge_fingers as f64;
+        let network = Network {
+            source_ohm: spec.source_ohm,
+            switch_ohm: figures.ron_ohm,
+            shunt_f: figures.c_rf_f + choice.rf_bus_f,
+            baseband_f,
+            bias_ohm: rppd.ohm(matching::BIAS_WIDTH_UM, bias_l_um),
+            discharge_f: discharge.farad(corner),
+            charge_switch_ohm: nmos_ohm,
+            discharge_switch_ohm: point.ron_n_ohm_um / discharge_um,
+            bank_ohm: 1.0,
+            rpn_f: discharge_um * (point.c_on_n_per_um + (PATHS - 1) as f64 * point.c_off_n_per_um),
+            edge_s: matching::LO_EDGE_S,
+        };
+        elements.push(CornerElements { corner: corner.clone(), network, rppd, ron_n_ohm_um: point.ron_n_ohm_um });
+    }
+
+    // Charge carried on rpn from one path to the next
+    let typical_elements = elements.iter().find(|e| e.corner.name == "tt").ok_or("limits: no corner tt")?;
+    let rpn_ratio = typical_elements.network.rpn_f / typical_elements.network.discharge_f;
+    if rpn_ratio > matching::RPN_LIMIT {
+        return Err(format!("match: rpn carries {:.2} % of Cp, over {} %", rpn_ratio * 100.0, matching::RPN_LIMIT * 100.0));
+    }
+
+    // Bank and codes
+    let top_fingers = matching::BANK_LSB_FINGERS << (spec.rp_code_bits - 1);
+    check_finger(nmos.w_finger_um, top_fingers).map_err(|error| format!("Rp bank switch: {error}"))?;
+    let template = Bank {
+        bits: spec.rp_code_bits,
+        unit_w_um: 0.0,
+        l_um: matching::BANK_LENGTH_UM,
+        lsb_fingers: matching::BANK_LSB_FINGERS,
+        finger_um: nmos.w_finger_um,
+    };
+    let frequencies = matching::table_frequencies(spec);
+    let bank = matching::choose_bank(&elements, &template, &frequencies, spec.source_ohm)?;
+    let mut predictions = Vec::new();
+    for corner in &elements {
+        for code in [1, (1 << bank.bits) - 1] {
+            predictions.push(Prediction {
+                name: "r_bank".into(),
+                corner: corner.corner.name.clone(),
+                unit: "ohm".into(),
+                predicted: bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?,
+                tolerance: BANK_TOLERANCE,
+                bias: [("code".to_string(), code as f64)].into(),
+            });
+        }
+    }
+    let mut codes = Vec::new();
+    let mut rows = Vec::new();
+    for &lo_hz in &frequencies {
+        let code = matching::choose_code(&elements, &bank, lo_hz, spec.source_ohm)?;
+        codes.push(CodeRow { lo_hz, code });
+        rows.extend(matching::predict(&elements, &bank, code, lo_hz)?);
+    }
+    let mim_area_um2 = PATHS as f64 * (sample.area_um2() + discharge.area_um2()) + 2.0 * q_load.area_um2();
+    if mim_area_um2 > matching::MIM_BUDGET_UM2 {
+        return Err(format!("match: {} um2 of MIM is over the {} um2 budget", plain(mim_area_um2), plain(matching::MIM_BUDGET_UM2)));
+    }
+    let design = MatchDesign {
+        sample,
+        discharge,
+        q_load,
+        bias_w_um: matching::BIAS_WIDTH_UM,
+        bias_l_um,
+        bank,
+        rpn_ratio,
+        mim_area_um2,
+        codes,
+    };
+
+    // Offsets and ripple at the bench's LO points
+    let bench = limits.row_points("s11", "flo")?;
+    let weights = matching::output_weights(spec.units_outer, spec.units_centre);
+    let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &bench, &weights, spec.source_ohm)?;
+    Ok(MatchSizing { design, rows, offsets, ripple, predictions })
+}
+
+/// Sizes from the gm/ID, switch and rppd tables
+pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized, String> {
+    let (gm, mut predictions) = size_gm(spec, limits, tables.gmid)?;
+    let (switch_n, switch_p, switch_predictions, vcm_study) = size_switch(spec, limits, tables.switch)?;
     predictions.extend(switch_predictions);
+    let matched = size_match(spec, limits, tables, &switch_n, &switch_p, &gm)?;
+    predictions.extend(matched.predictions.iter().cloned());
 
     // Stack widths from the widest device and the tracks
     let switch_width = kit::to_pitch(
         kit::mos_leaf_width_um(switch_n.ng, switch_n.l_um)
             .max(kit::mos_leaf_width_um(switch_p.ng, switch_p.l_um))
-            .max(kit::track_width_um(SWITCH_TRACKS)),
+            .max(kit::track_width_um(PATH_TRACKS))
+            .max(matching::CMIM_WIDTH_UM + 2.0 * CMIM_LEAF_MARGIN_UM),
+    );
+    let bank = &matched.design.bank;
+    let top_branch_um = bank.unit_w_um * (1u32 << (bank.bits - 1)) as f64;
+    let bank_width = kit::to_pitch(
+        kit::mos_leaf_width_um(bank.lsb_fingers << (bank.bits - 1), switch_n.l_um)
+            .max(top_branch_um + 2.0 * RPPD_LEAF_MARGIN_UM)
+            .max(kit::track_width_um(BANK_TRACKS)),
     );
     let gm_width = kit::to_pitch(
         kit::mos_leaf_width_um(gm.input.ng, gm.input.l_um)
@@ -376,11 +539,28 @@ pub fn size(spec: &DesignSpec, limits: &Limits, gmid_tables: &[gmid::Table], swi
     );
 
     let gm_array = SiteMap::plan(spec.units_outer, spec.units_centre)?;
-    let sizing = cells(spec, &gm, (&switch_n, &switch_p), switch_width, gm_width, gm_array);
-    Ok(Sized { sizing, predictions, vcm_study, gm_study: gm.study.clone() })
+    let widths = Widths { switch: switch_width, gm: gm_width, bank: bank_width };
+    let sizing = cells(spec, &gm, (&switch_n, &switch_p), &widths, gm_array, matched.design);
+    Ok(Sized {
+        sizing,
+        predictions,
+        vcm_study,
+        gm_study: gm.study.clone(),
+        match_rows: matched.rows,
+        match_offsets: matched.offsets,
+        match_ripple: matched.ripple,
+    })
 }
 
-fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), switch_width: f64, gm_width: f64, gm_array: SiteMap) -> Sizing {
+/// Stack widths of the cells
+struct Widths {
+    switch: f64,
+    gm: f64,
+    bank: f64,
+}
+
+fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths: &Widths, gm_array: SiteMap, matching: MatchDesign) -> Sizing {
+    let (switch_width, gm_width) = (widths.switch, widths.gm);
     let mut leaves = BTreeMap::new();
     leaves.insert("sw_n".into(), mos_leaf("nmos", switch.0, switch_width));
     leaves.insert("sw_p".into(), mos_leaf("pmos", switch.1, switch_width));
@@ -436,6 +616,80 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), switch_
             ]),
         },
     );
+
+    // Mixer path: the mixer switch's leaves, the two Cp switches and the capacitors
+    let discharge_switch = MosSize { ng: spec.matching.discharge_fingers, ..*switch.0 };
+    leaves.insert("sw_dis".into(), mos_leaf("nmos", &discharge_switch, switch_width));
+    leaves.insert("cap_s".into(), passive_leaf("cmim", matching.sample.w_um, matching.sample.l_um, switch_width));
+    leaves.insert("cap_p".into(), passive_leaf("cmim", matching.discharge.w_um, matching.discharge.l_um, switch_width));
+    let mut path_stack = vec![
+        place("sw_tap_p", "TAPSUB", &[("b", "vss")], None),
+        place("sw_n", "MCP", &[("g", "lo"), ("s", "cp"), ("d", "bb")], Some("vss")),
+        place("sw_dis", "MDIS", &[("g", "lo_discharge"), ("s", "rpn"), ("d", "cp")], Some("vss")),
+        place("sw_tap_p", "TAPSUB2", &[("b", "vss")], None),
+        place("sw_n", "MN", &[("g", "lo"), ("s", "rf"), ("d", "bb")], Some("vss")),
+        place("sw_p", "MP", &[("g", "lob"), ("s", "rf"), ("d", "bb")], Some("vdd")),
+        place("sw_tap_n", "TAPWELL", &[("b", "vdd")], None),
+    ];
+    for k in 1..=matching.sample.devices {
+        path_stack.push(place("cap_s", &format!("CS{k}"), &[("plus", "bb"), ("minus", "vss")], None));
+    }
+    for k in 1..=matching.discharge.devices {
+        path_stack.push(place("cap_p", &format!("CP{k}"), &[("plus", "cp"), ("minus", "vss")], None));
+    }
+    cells.insert(
+        "mixer_path".into(),
+        CellPlan {
+            about: "one mixer path: the mixer switch, Cs on bb, Cp joined to bb in its phase and to rpn in the opposite phase".into(),
+            ports: ["rf", "bb", "rpn", "lo", "lob", "lo_discharge", "vdd", "vss"].map(String::from).to_vec(),
+            stack: path_stack,
+            tracks: tracks(&[
+                ("vss", &[0, 1]),
+                ("lo", &[2]),
+                ("lo_discharge", &[3]),
+                ("rpn", &[4, 5, 6, 7]),
+                ("cp", &[8, 9, 10, 11, 12, 13, 14, 15]),
+                ("bb", &[16, 17, 18, 19, 20, 21, 22, 23]),
+                ("rf", &[24, 25, 26, 27, 28, 29, 30, 31]),
+                ("lob", &[32]),
+                ("vdd", &[33, 34]),
+            ]),
+        },
+    );
+
+    // Rp bank: branch k is an rppd from rpn to nk and an nmos from nk to vss on rpk
+    let bank = &matching.bank;
+    leaves.insert("rp_tap".into(), tap_leaf("ptap", widths.bank));
+    let mut bank_stack = vec![place("rp_tap", "TAPSUB0", &[("b", "vss")], None)];
+    let mut bank_tracks: Vec<(String, Vec<u32>)> = vec![("vss".into(), vec![0]), ("rpn".into(), vec![1, 2])];
+    for k in 0..bank.bits {
+        let scale = 1u32 << k;
+        let resistor = format!("rp_r{k}");
+        let switch_leaf = format!("rp_sw{k}");
+        leaves.insert(resistor.clone(), passive_leaf("rppd", bank.unit_w_um * scale as f64, bank.l_um, widths.bank));
+        let size = MosSize { w_finger_um: bank.finger_um, l_um: switch.0.l_um, ng: bank.lsb_fingers * scale };
+        leaves.insert(switch_leaf.clone(), mos_leaf("nmos", &size, widths.bank));
+        let node = format!("n{k}");
+        let gate = format!("rp{k}");
+        bank_stack.push(place(&resistor, &format!("R{k}"), &[("a", "rpn"), ("b", &node)], Some("vss")));
+        bank_stack.push(place(&switch_leaf, &format!("M{k}"), &[("g", &gate), ("s", "vss"), ("d", &node)], Some("vss")));
+        bank_stack.push(place("rp_tap", &format!("TAPSUB{}", k + 1), &[("b", "vss")], None));
+        bank_tracks.push((node, vec![3 + k]));
+        bank_tracks.push((gate, vec![3 + bank.bits + k]));
+    }
+    let mut bank_ports = vec!["rpn".to_string()];
+    bank_ports.extend((0..bank.bits).map(|k| format!("rp{k}")));
+    bank_ports.push("vss".into());
+    cells.insert(
+        "rp_bank".into(),
+        CellPlan {
+            about: "tunable Rp shared by the 8 discharge switches: binary rppd branches from rpn to vss, each switched by an nmos".into(),
+            ports: bank_ports,
+            stack: bank_stack,
+            tracks: bank_tracks.into_iter().collect(),
+        },
+    );
+
     Sizing {
         generator: "mako size, from the gm/ID and switch tables".into(),
         kit: spec.kit.clone(),
@@ -447,6 +701,7 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), switch_
         leaves,
         cells,
         gm_array,
+        matching,
     }
 }
 
@@ -481,6 +736,11 @@ impl Sizing {
                         return Err(format!("sizing: leaf {name}: a MOS leaf needs model, w_finger_um, l_um and ng"));
                     }
                 }
+                "cmim" | "rppd" => {
+                    if leaf.model.is_none() || leaf.w_um.is_none() || leaf.l_um.is_none() {
+                        return Err(format!("sizing: leaf {name}: a {} leaf needs model, w_um and l_um", leaf.kind));
+                    }
+                }
                 "ptap" | "ntap" => {}
                 other => return Err(format!("sizing: leaf {name}: unknown kind '{other}'")),
             }
@@ -491,7 +751,12 @@ impl Sizing {
                     .leaves
                     .get(&placement.leaf)
                     .ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", placement.leaf))?;
-                let want: &[&str] = if leaf.kind.ends_with("tap") { &["b"] } else { &["d", "g", "s"] };
+                let want: &[&str] = match leaf.kind.as_str() {
+                    "ptap" | "ntap" => &["b"],
+                    "cmim" => &["minus", "plus"],
+                    "rppd" => &["a", "b"],
+                    _ => &["d", "g", "s"],
+                };
                 let have: Vec<&str> = placement.nets.keys().map(String::as_str).collect();
                 if have != want {
                     return Err(format!(
@@ -501,7 +766,8 @@ impl Sizing {
                         want.join(" ")
                     ));
                 }
-                if !leaf.kind.ends_with("tap") && placement.body.is_none() {
+                let has_body = matches!(leaf.kind.as_str(), "nmos" | "pmos" | "rppd");
+                if has_body && placement.body.is_none() {
                     return Err(format!("sizing: cell {cell}: {} has no body net", placement.instance));
                 }
             }
@@ -520,7 +786,7 @@ mod tests {
     use super::*;
 
     fn slow() -> Corner {
-        Corner { name: "ss".into(), process: "ss".into(), vdd_v: 1.08, temp_c: 85.0 }
+        Corner::new("ss", "ss", 1.08, 85.0)
     }
 
     #[test]

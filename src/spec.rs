@@ -58,6 +58,21 @@ pub struct GmChoice {
     pub supply_margin: f64,
 }
 
+/// Capacitors and resistors of the discharge match, for each path
+#[derive(Debug, Clone, PartialEq)]
+pub struct MatchChoice {
+    /// Cs, bb to vss
+    pub sample_f: f64,
+    /// Cp, switched between bb and the Rp bank
+    pub discharge_f: f64,
+    /// rppd from each bb to vcm
+    pub bias_ohm: f64,
+    /// rf wiring capacitance allowed for beside the switches
+    pub rf_bus_f: f64,
+    /// Fingers of the discharge switch, of the mixer nmos finger width
+    pub discharge_fingers: u32,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct DesignSpec {
     pub kit: String,
@@ -72,10 +87,11 @@ pub struct DesignSpec {
     pub rp_code_bits: u32,
     pub switch: SwitchChoice,
     pub gm: GmChoice,
+    pub matching: MatchChoice,
 }
 
 /// Tables and their keys
-const TABLES: [(&str, &[&str]); 9] = [
+const TABLES: [(&str, &[&str]); 10] = [
     ("band",    &["lo_min", "lo_max"]),
     ("source",  &["impedance"]),
     ("supply",  &["vdd"]),
@@ -85,6 +101,7 @@ const TABLES: [(&str, &[&str]); 9] = [
     ("rp",      &["code_bits"]),
     ("switch",  &["ron", "length", "nmos_fingers", "pmos_fingers", "pmos_ratio", "vcm"]),
     ("gm",      &["input_length", "tail_length", "input_gm_id", "tail_gm_id", "supply_margin"]),
+    ("match",   &["sample_capacitance", "discharge_capacitance", "bias_resistance", "rf_bus", "discharge_fingers"]),
 ];
 
 /// Common modes the switch study sweeps
@@ -405,6 +422,21 @@ impl DesignSpec {
             supply_margin: reader.fraction("gm", "supply_margin", 0.0, 0.5)?,
         };
 
+        // Match choices
+        let matching = MatchChoice {
+            sample_f: in_range("match.sample_capacitance", reader.quantity("match", "sample_capacitance", "F")?, 1e-12, 50e-12, "F")?,
+            discharge_f: in_range(
+                "match.discharge_capacitance",
+                reader.quantity("match", "discharge_capacitance", "F")?,
+                1e-12,
+                50e-12,
+                "F",
+            )?,
+            bias_ohm: in_range("match.bias_resistance", reader.quantity("match", "bias_resistance", "ohm")?, 1e3, 100e3, "ohm")?,
+            rf_bus_f: in_range("match.rf_bus", reader.quantity("match", "rf_bus", "F")?, 0.0, 2e-12, "F")?,
+            discharge_fingers: reader.count("match", "discharge_fingers", 1, kit::MAX_FINGERS as i64)?,
+        };
+
         Ok(DesignSpec {
             kit: kit_name,
             lo_min_hz,
@@ -418,6 +450,7 @@ impl DesignSpec {
             rp_code_bits,
             switch,
             gm,
+            matching,
         })
     }
 
@@ -575,6 +608,29 @@ mod limit_tests {
         fails_on(with("pmos_ratio   = 0.5", "pmos_ratio = -0.01"), "switch.pmos_ratio");
         fails_on(with("pmos_ratio   = 0.5", "pmos_ratio = \"half\""), "switch.pmos_ratio");
         fails_on(with("ron          = \"10 ohm\"", "ron = \"0.99 ohm\""), "switch.ron");
+    }
+
+    #[test]
+    fn match_choices_just_past_their_ranges() {
+        let sample = "sample_capacitance    = \"10 pF\"";
+        assert!(with(sample, "sample_capacitance = \"50 pF\"").is_ok());
+        let large = fails_on(with(sample, "sample_capacitance = \"50.1 pF\""), "match.sample_capacitance");
+        assert_eq!(large, "match.sample_capacitance: 50.1 pF is out of range 1 to 50 pF");
+        fails_on(with(sample, "sample_capacitance = \"0.99 pF\""), "match.sample_capacitance");
+        fails_on(with(sample, "sample_capacitance = \"10 pH\""), "match.sample_capacitance");
+        let discharge = "discharge_capacitance = \"20 pF\"";
+        fails_on(with(discharge, "discharge_capacitance = \"51 pF\""), "match.discharge_capacitance");
+        let bias = "bias_resistance       = \"20 kohm\"";
+        assert!(with(bias, "bias_resistance = \"100 kohm\"").is_ok());
+        fails_on(with(bias, "bias_resistance = \"999 ohm\""), "match.bias_resistance");
+        let bus = "rf_bus                = \"0.1 pF\"";
+        assert!(with(bus, "rf_bus = \"0 F\"").is_ok());
+        fails_on(with(bus, "rf_bus = \"-1 fF\""), "match.rf_bus");
+        fails_on(with(bus, "rf_bus = \"2.01 pF\""), "match.rf_bus");
+        let fingers = "discharge_fingers     = 8";
+        assert!(with(fingers, "discharge_fingers = 32").is_ok());
+        fails_on(with(fingers, "discharge_fingers = 33"), "match.discharge_fingers");
+        fails_on(with(fingers, "discharge_fingers = 0"), "match.discharge_fingers");
     }
 
     #[test]

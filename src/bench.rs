@@ -1,0 +1,316 @@
+// ==================================================================================================
+// bench.rs
+// Match bench deck and its method check on known loads
+// ==================================================================================================
+
+use std::f64::consts::PI;
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::matching::{self, MatchDesign};
+use crate::netlist::{self, RX_CELL};
+use crate::ngspice::{self, Corner};
+use crate::spec::plain;
+use crate::switched::{self, Complex};
+
+// --------------------------------------------------------------------------------------------------
+// Bench settings
+// --------------------------------------------------------------------------------------------------
+
+/// Tone of -40 dBm available from 50 ohm: 6.32 mV peak EMF, half of it across a match
+pub const TONE_EMF_V:      f64 = 0.00632;
+pub const SETTLE_S:        f64 = 150e-9;
+/// Coherent at 100, 300 and 500 MHz: 25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles
+pub const WINDOW_S:        f64 = 250e-9;
+/// Time points of an LO period: the step limit, and the grid of the coherent sum
+pub const STEPS_PER_CYCLE: u32 = 200;
+pub const GRID_PER_CYCLE:  u32 = 400;
+/// The folded cascode of the next stage holds the outputs here
+pub const OUTPUT_V:        f64 = 0.3;
+pub const PATHS:           u32 = 8;
+
+/// What the bench drives: rx_i, or a known load for the method check
+pub enum Load<'a> {
+    Channel { design: &'a MatchDesign, bias_a: f64 },
+    Known { circuit: String, lo_hz: f64, vdd_v: f64 },
+}
+
+// --------------------------------------------------------------------------------------------------
+// Deck
+// --------------------------------------------------------------------------------------------------
+
+/// Rp code of each LO as one parameter: the nearest row of the code table, rows of one code merged
+fn code_expression(design: &MatchDesign) -> String {
+    let rows = &design.codes;
+    let mut expression = rows.last().map(|row| row.code.to_string()).unwrap_or_default();
+    for pair in rows.windows(2).rev() {
+        if pair[0].code == pair[1].code {
+            continue;
+        }
+        let edge = (pair[0].lo_hz + pair[1].lo_hz) / 2.0;
+        expression = format!("flo < {edge:e} ? {} : ({expression})", pair[0].code);
+    }
+    expression
+}
+
+/// LO phases 12.5 % wide, 50 % to 50 %, and their complements, edges of 20 ps
+fn lo_sources() -> String {
+    let edge = plain(matching::LO_EDGE_S * 1e12);
+    let mut out = String::new();
+    for k in 0..PATHS {
+        writeln!(out, "VLO{k} lo{k} 0 pulse(0 {{vdd}} {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
+    }
+    for k in 0..PATHS {
+        writeln!(out, "VLOB{k} lob{k} 0 pulse({{vdd}} 0 {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
+    }
+    out
+}
+
+/// DFT of rf's voltage and the source current at the tone over the coherent window
+fn analysis() -> String {
+    format!(
+        "\
+save v(rf) v(source)
+let step_limit = 1 / (lo_hz * {steps})
+let grid = 1 / (lo_hz * {grid})
+tran $&grid {stop} {settle} $&step_limit
+
+* Coherent window
+linearize v(rf) v(source)
+let points = length(time) - 1
+let t = time[0, points - 1]
+let omega = 2 * pi * tone_hz
+let v_rf = v(rf)[0, points - 1]
+let i_rf = (v(source)[0, points - 1] - v_rf) / {source}
+
+* Tone bin
+let v_re = 2 * mean(v_rf * cos(omega * t))
+let v_im = -2 * mean(v_rf * sin(omega * t))
+let i_re = 2 * mean(i_rf * cos(omega * t))
+let i_im = -2 * mean(i_rf * sin(omega * t))
+let power = i_re^2 + i_im^2
+let zin_re_ohm = (v_re * i_re + v_im * i_im) / power
+let zin_im_ohm = (v_im * i_re - v_re * i_im) / power
+let gamma_squared = ((zin_re_ohm - {source})^2 + zin_im_ohm^2) / ((zin_re_ohm + {source})^2 + zin_im_ohm^2)
+let s11_db = 10 * log10(gamma_squared)
+let lo_cycles = {stop} * lo_hz
+print s11_db
+print zin_re_ohm
+print zin_im_ohm
+print lo_cycles
+",
+        steps = STEPS_PER_CYCLE,
+        grid = GRID_PER_CYCLE,
+        stop = plain((SETTLE_S + WINDOW_S) * 1e9) + "n",
+        settle = plain(SETTLE_S * 1e9) + "n",
+        source = plain(SOURCE_OHM),
+    )
+}
+
+pub const SOURCE_OHM: f64 = 50.0;
+
+/// The match bench, on rx_i for signoff or on a known load with its own parameters and corner
+pub fn match_deck(load: &Load, corner: &Corner) -> String {
+    let mut sources = String::new();
+    if let Load::Known { lo_hz, vdd_v, .. } = load {
+        writeln!(sources, ".param flo = {lo_hz:e}\n.param vdd = {}", plain(*vdd_v)).unwrap();
+    }
+    writeln!(sources, ".param period = {{1 / flo}}").unwrap();
+    writeln!(sources, ".param high = {{period / 8 - {}p}}", plain(2.0 * matching::LO_EDGE_S * 1e12)).unwrap();
+    writeln!(sources, ".csparam lo_hz = {{flo}}").unwrap();
+    writeln!(sources, ".csparam tone_hz = {{flo + {:e}}}", matching::TONE_OFFSET_HZ).unwrap();
+    writeln!(sources, "\n* Supply and source").unwrap();
+    writeln!(sources, "VDD vdd 0 {{vdd}}").unwrap();
+    writeln!(sources, "VSOURCE source 0 sin(0 {} {{flo + {:e}}})", plain(TONE_EMF_V), matching::TONE_OFFSET_HZ).unwrap();
+    writeln!(sources, "RSOURCE source rf {}", plain(SOURCE_OHM)).unwrap();
+    writeln!(sources, "\n* LO phases\n{}", lo_sources()).unwrap();
+
+    let circuit = match load {
+        Load::Channel { design, bias_a } => {
+            let bits = design.bank.bits;
+            writeln!(sources, "* Rp code from the code table").unwrap();
+            writeln!(sources, ".param code = {{{}}}", code_expression(design)).unwrap();
+            for k in 0..bits {
+                let (high, low) = (1u32 << (k + 1), 1u32 << k);
+                writeln!(sources, "VRP{k} rp{k} 0 {{vdd * (floor(code / {low}) - 2 * floor(code / {high}))}}").unwrap();
+            }
+            writeln!(sources, "\n* Bias and outputs").unwrap();
+            writeln!(sources, "IBIAS ibias 0 {}", plain(*bias_a)).unwrap();
+            writeln!(sources, "VOUTP outp 0 {}\nVOUTN outn 0 {}", plain(OUTPUT_V), plain(OUTPUT_V)).unwrap();
+            let ports: Vec<String> = netlist::rx_ports(bits).into_iter().map(|port| if port == "vss" { "0".into() } else { port }).collect();
+            format!("XDUT {} {RX_CELL}\n", ports.join(" "))
+        }
+        Load::Known { circuit, .. } => circuit.clone(),
+    };
+    let deck = ngspice::Deck {
+        name: "match",
+        about: "Input match of rx_i: Zin and S11 at a tone 4 MHz above the LO",
+        sources,
+        circuit,
+        analysis: analysis(),
+        includes: &corner.passive_libraries(),
+    };
+    match load {
+        Load::Channel { .. } => deck.bench_text(corner),
+        Load::Known { .. } => deck.text(corner),
+    }
+}
+
+// --------------------------------------------------------------------------------------------------
+// Method check
+// --------------------------------------------------------------------------------------------------
+
+/// A known load and the Zin a hand calculation gives at the bench's tone
+pub struct KnownLoad {
+    pub name: &'static str,
+    pub circuit: &'static str,
+    pub resistance_ohm: f64,
+    /// Series capacitance, none for a plain resistor
+    pub capacitance_f: Option<f64>,
+}
+
+pub const KNOWN_LOADS: [KnownLoad; 3] = [
+    KnownLoad { name: "load_50_ohm", circuit: "RLOAD rf 0 50\n", resistance_ohm: 50.0, capacitance_f: None },
+    KnownLoad { name: "load_100_ohm", circuit: "RLOAD rf 0 100\n", resistance_ohm: 100.0, capacitance_f: None },
+    KnownLoad {
+        name: "load_30_ohm_10_pf",
+        circuit: "RLOAD rf middle 30\nCLOAD middle 0 10p\n",
+        resistance_ohm: 30.0,
+        capacitance_f: Some(10e-12),
+    },
+];
+
+/// LO of the method check: 300 MHz, so the tone is at 304 MHz
+pub const METHOD_LO_HZ: f64 = 300e6;
+/// S11 the bench must read within this of the hand figure, and a match under this
+pub const METHOD_TOLERANCE_DB: f64 = 0.2;
+pub const MATCHED_BELOW_DB:    f64 = -40.0;
+
+impl KnownLoad {
+    pub fn impedance(&self, tone_hz: f64) -> Complex {
+        let reactance = self.capacitance_f.map_or(0.0, |c| -1.0 / (2.0 * PI * tone_hz * c));
+        Complex::new(self.resistance_ohm, reactance)
+    }
+}
+
+/// One method run: what the bench printed against the hand figure
+#[derive(Debug, Clone, PartialEq)]
+pub struct MethodOutcome {
+    pub name: String,
+    pub expected: Complex,
+    pub zin: Complex,
+    pub s11_db: f64,
+}
+
+impl MethodOutcome {
+    pub fn expected_db(&self) -> f64 {
+        switched::s11_db(self.expected, SOURCE_OHM)
+    }
+
+    /// A matched load reads under -40 dB; any other reads its S11 within 0.2 dB and the sign of Im(Zin)
+    pub fn passes(&self) -> bool {
+        let expected = self.expected_db();
+        if expected < MATCHED_BELOW_DB {
+            return self.s11_db < MATCHED_BELOW_DB;
+        }
+        let same_sign = self.expected.im == 0.0 || self.expected.im.signum() == self.zin.im.signum();
+        (self.s11_db - expected).abs() <= METHOD_TOLERANCE_DB && same_sign
+    }
+}
+
+pub fn read_method(name: &str, log: &str, expected: Complex, deck: &str) -> Result<MethodOutcome, String> {
+    let zin = Complex::new(ngspice::figure(log, "zin_re_ohm", deck)?, ngspice::figure(log, "zin_im_ohm", deck)?);
+    Ok(MethodOutcome { name: name.into(), expected, zin, s11_db: ngspice::figure(log, "s11_db", deck)? })
+}
+
+/// Every known load through the bench writer and ngspice
+pub fn method_check(corner: &Corner, run_folder: &Path) -> Result<Vec<MethodOutcome>, String> {
+    let tone_hz = METHOD_LO_HZ + matching::TONE_OFFSET_HZ;
+    let mut outcomes = Vec::new();
+    for known in &KNOWN_LOADS {
+        let load = Load::Known { circuit: known.circuit.into(), lo_hz: METHOD_LO_HZ, vdd_v: corner.vdd_v };
+        let log = ngspice::run(run_folder, known.name, &match_deck(&load, corner))?;
+        outcomes.push(read_method(known.name, &log, known.impedance(tone_hz), &format!("{}.sp", known.name))?);
+    }
+    Ok(outcomes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::matching::{Bank, Cmim, CodeRow};
+
+    fn design(codes: &[(f64, u32)]) -> MatchDesign {
+        MatchDesign {
+            sample: Cmim::for_capacitance(10e-12).unwrap(),
+            discharge: Cmim::for_capacitance(20e-12).unwrap(),
+            q_load: Cmim::single(3e-12).unwrap(),
+            bias_w_um: 0.5,
+            bias_l_um: 38.6,
+            bank: Bank { bits: 4, unit_w_um: 4.7, l_um: 1.0, lsb_fingers: 4, finger_um: 5.46 },
+            rpn_ratio: 0.01,
+            mim_area_um2: 0.0,
+            codes: codes.iter().map(|&(lo_hz, code)| CodeRow { lo_hz, code }).collect(),
+        }
+    }
+
+    #[test]
+    fn the_code_expression_picks_the_nearest_row() {
+        let text = code_expression(&design(&[(100e6, 15), (125e6, 11), (150e6, 9)]));
+        assert_eq!(text, "flo < 1.125e8 ? 15 : (flo < 1.375e8 ? 11 : (9))");
+        let merged = code_expression(&design(&[(100e6, 15), (125e6, 15), (150e6, 9), (175e6, 9)]));
+        assert_eq!(merged, "flo < 1.375e8 ? 15 : (9)");
+    }
+
+    #[test]
+    fn the_hand_figures_of_the_known_loads() {
+        // 100 ohm reflects 1/3, -9.54 dB; 30 ohm and 10 pF at 304 MHz is 30 - j52.35 ohm, -4.64 dB
+        let tone = METHOD_LO_HZ + matching::TONE_OFFSET_HZ;
+        assert!((switched::s11_db(KNOWN_LOADS[1].impedance(tone), 50.0) + 9.542).abs() < 1e-3);
+        let rc = KNOWN_LOADS[2].impedance(tone);
+        assert!((rc.im + 52.35).abs() < 0.01, "{rc:?}");
+        assert!((switched::s11_db(rc, 50.0) + 4.64).abs() < 0.01);
+    }
+
+    fn outcome(expected: Complex, zin: Complex, s11_db: f64) -> MethodOutcome {
+        MethodOutcome { name: "t".into(), expected, zin, s11_db }
+    }
+
+    #[test]
+    fn method_just_inside_and_just_past_its_tolerance() {
+        let hundred = Complex::real(100.0);
+        assert!(outcome(hundred, hundred, -9.542 + 0.19).passes());
+        assert!(!outcome(hundred, hundred, -9.542 - 0.21).passes());
+        let matched = Complex::real(50.0);
+        assert!(outcome(matched, matched, -40.1).passes());
+        assert!(!outcome(matched, matched, -39.9).passes());
+    }
+
+    #[test]
+    fn a_swapped_sign_of_the_reactance_fails() {
+        let rc = Complex::new(30.0, -52.35);
+        assert!(outcome(rc, rc, -4.64).passes());
+        assert!(!outcome(rc, rc.conj(), -4.64).passes());
+    }
+
+    #[test]
+    fn a_log_without_a_figure_or_garbled_fails() {
+        let expected = Complex::real(100.0);
+        let log = "s11_db = -9.5\nzin_re_ohm = 99\n";
+        assert!(read_method("t", log, expected, "t.sp").unwrap_err().contains("printed no zin_im_ohm"));
+        let garbled = "s11_db = -9.5x\nzin_re_ohm = 99\nzin_im_ohm = 0\n";
+        assert!(read_method("t", garbled, expected, "t.sp").unwrap_err().contains("printed no s11_db"));
+    }
+
+    #[test]
+    fn the_channel_deck_names_rx_i_and_only_saves_what_it_measures() {
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
+        let deck = match_deck(&Load::Channel { design: &design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6 }, &corner);
+        assert!(deck.contains("XDUT rf lo0 lo1"), "{deck}");
+        assert!(deck.contains(" ibias outp outn vdd 0 rx_i\n"));
+        assert!(deck.contains("save v(rf) v(source)\n"));
+        assert!(!deck.contains(".param flo"));
+        assert!(!deck.contains(".temp"), "signoff refuses a bench's own temperature");
+        assert!(deck.contains("VRP3 rp3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}"));
+    }
+}

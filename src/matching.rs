@@ -1,0 +1,797 @@
+// ==================================================================================================
+// matching.rs
+// Discharge match: Rp bank, code table and Zin predictions
+// ==================================================================================================
+
+use std::fmt::Write;
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use crate::kit;
+use crate::ngspice::{self, Corner};
+use crate::spec::{plain, DesignSpec};
+use crate::switched::{self, Complex, Network, PATHS};
+
+// --------------------------------------------------------------------------------------------------
+// Constants
+// --------------------------------------------------------------------------------------------------
+
+/// LO of the match bench: edges and the tone's offset above the LO
+pub const LO_EDGE_S:      f64 = 20e-12;
+pub const TONE_OFFSET_HZ: f64 = 4e6;
+
+/// Code table step over the LO band
+pub const CODE_STEP_HZ:   f64 = 25e6;
+
+/// cmim devices: one width, at most MIM.g of area each
+pub const CMIM_WIDTH_UM:    f64 = 70.0;
+pub const CMIM_MAX_AREA_UM2: f64 = 5625.0;
+
+/// Rp bank branch k: rppd of width unit * 2^k and fixed length, nmos of LSB_FINGERS * 2^k fingers
+pub const BANK_LENGTH_UM:       f64 = 1.0;
+pub const BANK_LSB_FINGERS:     u32 = 4;
+pub const BANK_WIDTH_LOW_UM:    f64 = 0.5;
+pub const BANK_WIDTH_HIGH_UM:   f64 = 5.0;
+pub const BANK_WIDTH_STEP_UM:   f64 = 0.05;
+
+/// Bias rppd width
+pub const BIAS_WIDTH_UM:  f64 = 0.5;
+
+/// rppd characterisation lengths at 1 um width
+const RPPD_SHORT_UM: f64 = 1.0;
+const RPPD_LONG_UM:  f64 = 4.0;
+const RPPD_SENSE_V:  f64 = 0.001;
+
+/// MIM area budget of the I channel
+pub const MIM_BUDGET_UM2: f64 = 250e3;
+
+/// rpn capacitance allowed, as a fraction of Cp
+pub const RPN_LIMIT:      f64 = 0.02;
+/// Largest relative error of the predicted complex Zin against the match bench
+pub const ZIN_TOLERANCE:  f64 = 0.20;
+/// Bank resistances the code search evaluates, log spaced
+const SEARCH_LOW_OHM:  f64 = 1.0;
+const SEARCH_HIGH_OHM: f64 = 1000.0;
+const SEARCH_POINTS:   usize = 49;
+/// Offsets of the ripple prediction, from -4 to 4 MHz
+const RIPPLE_STEP_HZ:  f64 = 0.5e6;
+
+// --------------------------------------------------------------------------------------------------
+// rppd
+// --------------------------------------------------------------------------------------------------
+
+/// rppd at one corner: R = (head + sheet l) / w, w and l in um
+#[derive(Debug, Clone, PartialEq)]
+pub struct RppdFit {
+    pub corner: String,
+    pub head_ohm_um: f64,
+    pub sheet_ohm: f64,
+}
+
+impl RppdFit {
+    pub fn ohm(&self, w_um: f64, l_um: f64) -> f64 {
+        (self.head_ohm_um + self.sheet_ohm * l_um) / w_um
+    }
+
+    /// Length on the drawing grid that gives the resistance at width w
+    pub fn length_for(&self, ohm: f64, w_um: f64) -> f64 {
+        let length = (ohm * w_um - self.head_ohm_um) / self.sheet_ohm;
+        (length / kit::DRAW_GRID_UM).round() * kit::DRAW_GRID_UM
+    }
+}
+
+/// Two 1 um wide rppd of two lengths with 1 mV across; prints r_short and r_long
+pub fn rppd_deck(corner: &Corner) -> String {
+    let sources = format!("VSHORT short 0 {sense}\nVLONG long 0 {sense}\n", sense = plain(RPPD_SENSE_V));
+    let circuit = format!(
+        "XSHORT short 0 0 rppd w=1u l={}u b=0 m=1\nXLONG long 0 0 rppd w=1u l={}u b=0 m=1\n",
+        plain(RPPD_SHORT_UM),
+        plain(RPPD_LONG_UM)
+    );
+    let analysis = format!(
+        "op\nlet r_short = {sense} / abs(i(VSHORT))\nlet r_long = {sense} / abs(i(VLONG))\nprint r_short\nprint r_long\n",
+        sense = plain(RPPD_SENSE_V)
+    );
+    let name = format!("rppd_{}", corner.name);
+    ngspice::Deck {
+        name: &name,
+        about: "rppd head and sheet resistance written by mako size",
+        sources,
+        circuit,
+        analysis,
+        includes: &corner.passive_libraries(),
+    }
+    .text(corner)
+}
+
+pub fn read_rppd(log: &str, corner: &Corner, deck: &str) -> Result<RppdFit, String> {
+    let short = ngspice::figure(log, "r_short", deck)?;
+    let long = ngspice::figure(log, "r_long", deck)?;
+    let sheet_ohm = (long - short) / (RPPD_LONG_UM - RPPD_SHORT_UM);
+    let head_ohm_um = short - sheet_ohm * RPPD_SHORT_UM;
+    if !(sheet_ohm > 0.0 && head_ohm_um >= 0.0) {
+        return Err(format!("{deck}: rppd of {} and {} ohm give no sheet and head resistance", plain(short), plain(long)));
+    }
+    Ok(RppdFit { corner: corner.name.clone(), head_ohm_um, sheet_ohm })
+}
+
+pub fn sweep_rppd(corners: &[Corner], run_folder: &Path) -> Result<Vec<RppdFit>, String> {
+    let mut fits = Vec::new();
+    for corner in corners {
+        let name = format!("rppd_{}", corner.name);
+        let log = ngspice::run(run_folder, &name, &rppd_deck(corner))?;
+        fits.push(read_rppd(&log, corner, &format!("{name}.sp"))?);
+    }
+    Ok(fits)
+}
+
+// --------------------------------------------------------------------------------------------------
+// Capacitors and the bank
+// --------------------------------------------------------------------------------------------------
+
+/// A capacitor drawn as equal cmim devices
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Cmim {
+    pub devices: u32,
+    pub w_um: f64,
+    pub l_um: f64,
+}
+
+impl Cmim {
+    /// Fewest devices of CMIM_WIDTH_UM under MIM.g for the capacitance at the typical corner
+    pub fn for_capacitance(farad: f64) -> Result<Cmim, String> {
+        Self::of_width(farad, CMIM_WIDTH_UM)
+    }
+
+    /// One square-ish device for a small capacitance
+    pub fn single(farad: f64) -> Result<Cmim, String> {
+        let side = (farad / kit::CMIM_F_PER_UM2).sqrt();
+        Self::of_width(farad, (side / kit::DRAW_GRID_UM).round() * kit::DRAW_GRID_UM)
+    }
+
+    fn of_width(farad: f64, w_um: f64) -> Result<Cmim, String> {
+        let area = farad / kit::CMIM_F_PER_UM2;
+        let devices = (area / CMIM_MAX_AREA_UM2 - 1e-9).ceil().max(1.0) as u32;
+        let l_um = (area / devices as f64 / w_um / kit::DRAW_GRID_UM).round() * kit::DRAW_GRID_UM;
+        if w_um * l_um > CMIM_MAX_AREA_UM2 + 1e-6 || l_um < 1.14 {
+            return Err(format!("cmim of {} F does not split into devices of {} um width", farad, plain(w_um)));
+        }
+        Ok(Cmim { devices, w_um, l_um })
+    }
+
+    /// Capacitance at a corner: area scaled by the corner, perimeter as the model has it
+    pub fn farad(&self, corner: &Corner) -> f64 {
+        let one = kit::CMIM_F_PER_UM2 * corner.cmim_factor() * self.w_um * self.l_um
+            + kit::CMIM_F_PER_UM * 2.0 * (self.w_um + self.l_um);
+        one * self.devices as f64
+    }
+
+    pub fn area_um2(&self) -> f64 {
+        self.w_um * self.l_um * self.devices as f64
+    }
+}
+
+/// Binary Rp bank: branch k is an rppd of width unit * 2^k and an nmos of LSB fingers * 2^k
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Bank {
+    pub bits: u32,
+    pub unit_w_um: f64,
+    pub l_um: f64,
+    pub lsb_fingers: u32,
+    pub finger_um: f64,
+}
+
+impl Bank {
+    pub fn branch_ohm(&self, k: u32, rppd: &RppdFit, ron_n_ohm_um: f64) -> f64 {
+        let scale = (1u32 << k) as f64;
+        rppd.ohm(self.unit_w_um * scale, self.l_um) + ron_n_ohm_um / (self.finger_um * (self.lsb_fingers as f64) * scale)
+    }
+
+    /// Resistance of the bank at a code; code 0 leaves rpn open
+    pub fn code_ohm(&self, code: u32, rppd: &RppdFit, ron_n_ohm_um: f64) -> Result<f64, String> {
+        if code == 0 || code >= 1 << self.bits {
+            return Err(format!("Rp code {code} is outside 1 to {}", (1u32 << self.bits) - 1));
+        }
+        let conductance: f64 =
+            (0..self.bits).filter(|k| code & (1 << k) != 0).map(|k| 1.0 / self.branch_ohm(k, rppd, ron_n_ohm_um)).sum();
+        Ok(1.0 / conductance)
+    }
+
+    pub fn codes(&self) -> std::ops::Range<u32> {
+        1..(1 << self.bits)
+    }
+}
+
+// --------------------------------------------------------------------------------------------------
+// Design at each corner
+// --------------------------------------------------------------------------------------------------
+
+/// What the match model needs of one corner, beside the bank
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerElements {
+    pub corner: Corner,
+    /// Network with the bank left at 1 ohm, to be set per code
+    pub network: Network,
+    pub rppd: RppdFit,
+    /// nmos Ron per um at vcm, for the bank's switches
+    pub ron_n_ohm_um: f64,
+}
+
+impl CornerElements {
+    pub fn with_bank(&self, bank_ohm: f64) -> Network {
+        Network { bank_ohm, ..self.network.clone() }
+    }
+}
+
+/// One row of the code table
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct CodeRow {
+    pub lo_hz: f64,
+    pub code: u32,
+}
+
+/// The match section of sizing.json
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct MatchDesign {
+    pub sample: Cmim,
+    pub discharge: Cmim,
+    /// Gate load of the Q-channel phases, bb2 and bb6
+    pub q_load: Cmim,
+    pub bias_w_um: f64,
+    pub bias_l_um: f64,
+    pub bank: Bank,
+    /// rpn capacitance over Cp at the typical corner
+    pub rpn_ratio: f64,
+    /// MIM of the eight paths and the Q phases' load
+    pub mim_area_um2: f64,
+    pub codes: Vec<CodeRow>,
+}
+
+impl MatchDesign {
+    /// Code of the table row nearest the LO
+    pub fn code_at(&self, lo_hz: f64) -> Result<u32, String> {
+        self.codes
+            .iter()
+            .min_by(|a, b| (a.lo_hz - lo_hz).abs().total_cmp(&(b.lo_hz - lo_hz).abs()))
+            .map(|row| row.code)
+            .ok_or("sizing: the Rp code table is empty".into())
+    }
+}
+
+/// A predicted Zin at one LO, corner and code, with the transparency form beside it
+#[derive(Debug, Clone, PartialEq)]
+pub struct ZinPrediction {
+    pub lo_hz: f64,
+    pub corner: String,
+    pub code: u32,
+    pub bank_ohm: f64,
+    pub zin: Complex,
+    pub transparency: Complex,
+}
+
+pub const MATCH_HEADER: &str = "lo_hz,corner,code,bank_ohm,zin_re_ohm,zin_im_ohm,s11_db,transparency_re_ohm,transparency_im_ohm";
+
+pub fn match_csv(rows: &[ZinPrediction], source_ohm: f64) -> String {
+    let mut out = format!("{MATCH_HEADER}\n");
+    for row in rows {
+        writeln!(
+            out,
+            "{:.0},{},{},{:.3},{:.3},{:.3},{:.2},{:.3},{:.3}",
+            row.lo_hz,
+            row.corner,
+            row.code,
+            row.bank_ohm,
+            row.zin.re,
+            row.zin.im,
+            switched::s11_db(row.zin, source_ohm),
+            row.transparency.re,
+            row.transparency.im
+        )
+        .unwrap();
+    }
+    out
+}
+
+/// Predicted Zin rows read back for the comparison
+pub fn read_match_csv(text: &str, place: &str) -> Result<Vec<ZinPrediction>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == MATCH_HEADER => {}
+        _ => return Err(format!("{place}: line 1 is not '{MATCH_HEADER}'")),
+    }
+    let mut rows = Vec::new();
+    for (index, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let at = format!("{place}: line {}", index + 1);
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 9 {
+            return Err(format!("{at}: {} fields, not 9", fields.len()));
+        }
+        let number = |i: usize| -> Result<f64, String> {
+            fields[i].trim().parse::<f64>().ok().filter(|v| v.is_finite()).ok_or(format!("{at}: '{}' is not a number", fields[i]))
+        };
+        rows.push(ZinPrediction {
+            lo_hz: number(0)?,
+            corner: fields[1].to_string(),
+            code: fields[2].trim().parse().map_err(|_| format!("{at}: code '{}' is not a whole number", fields[2]))?,
+            bank_ohm: number(3)?,
+            zin: Complex::new(number(4)?, number(5)?),
+            transparency: Complex::new(number(7)?, number(8)?),
+        });
+    }
+    if rows.is_empty() {
+        return Err(format!("{place}: no predictions"));
+    }
+    Ok(rows)
+}
+
+/// LO frequencies of the code table, from the band's low end in steps
+pub fn table_frequencies(spec: &DesignSpec) -> Vec<f64> {
+    let count = ((spec.lo_max_hz - spec.lo_min_hz) / CODE_STEP_HZ + 1e-6).floor() as usize;
+    let mut frequencies: Vec<f64> = (0..=count).map(|i| spec.lo_min_hz + i as f64 * CODE_STEP_HZ).collect();
+    if (frequencies.last().copied().unwrap_or(0.0) - spec.lo_max_hz).abs() > 1.0 {
+        frequencies.push(spec.lo_max_hz);
+    }
+    frequencies
+}
+
+/// Worst |Gamma| over the corners at one LO and code
+fn worst_reflection(elements: &[CornerElements], bank: &Bank, code: u32, lo_hz: f64, source_ohm: f64) -> Result<f64, String> {
+    let mut worst: f64 = 0.0;
+    for corner in elements {
+        let bank_ohm = bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?;
+        let zin = corner.with_bank(bank_ohm).input_impedance(lo_hz, lo_hz + TONE_OFFSET_HZ)?;
+        worst = worst.max(switched::reflection(zin, source_ohm).abs());
+    }
+    Ok(worst)
+}
+
+/// |Gamma| against log bank resistance, sampled once per corner and LO
+struct ReflectionCurve {
+    log_ohm: Vec<f64>,
+    reflection: Vec<f64>,
+}
+
+impl ReflectionCurve {
+    fn at(&self, ohm: f64) -> f64 {
+        let x = ohm.ln().clamp(self.log_ohm[0], *self.log_ohm.last().unwrap());
+        let i = self.log_ohm.partition_point(|&value| value <= x).clamp(1, self.log_ohm.len() - 1);
+        let fraction = (x - self.log_ohm[i - 1]) / (self.log_ohm[i] - self.log_ohm[i - 1]);
+        self.reflection[i - 1] + (self.reflection[i] - self.reflection[i - 1]) * fraction
+    }
+}
+
+/// Bank unit width whose best code at every LO leaves the least worst-corner |Gamma|
+pub fn choose_bank(elements: &[CornerElements], template: &Bank, frequencies: &[f64], source_ohm: f64) -> Result<Bank, String> {
+    let log_ohm: Vec<f64> = (0..SEARCH_POINTS)
+        .map(|i| SEARCH_LOW_OHM.ln() + (SEARCH_HIGH_OHM / SEARCH_LOW_OHM).ln() * i as f64 / (SEARCH_POINTS - 1) as f64)
+        .collect();
+    let mut curves = Vec::new();
+    for corner in elements {
+        let mut per_lo = Vec::new();
+        for &lo_hz in frequencies {
+            let mut reflection = Vec::new();
+            for &x in &log_ohm {
+                let zin = corner.with_bank(x.exp()).input_impedance(lo_hz, lo_hz + TONE_OFFSET_HZ)?;
+                reflection.push(switched::reflection(zin, source_ohm).abs());
+            }
+            per_lo.push(ReflectionCurve { log_ohm: log_ohm.clone(), reflection });
+        }
+        curves.push(per_lo);
+    }
+
+    let steps = ((BANK_WIDTH_HIGH_UM - BANK_WIDTH_LOW_UM) / BANK_WIDTH_STEP_UM).round() as u32;
+    let mut best: Option<(f64, Bank)> = None;
+    for step in 0..=steps {
+        let bank = Bank { unit_w_um: BANK_WIDTH_LOW_UM + step as f64 * BANK_WIDTH_STEP_UM, ..*template };
+        let mut worst_lo: f64 = 0.0;
+        for lo_index in 0..frequencies.len() {
+            let mut best_code = f64::INFINITY;
+            for code in bank.codes() {
+                let mut worst: f64 = 0.0;
+                for (corner, per_lo) in elements.iter().zip(&curves) {
+                    let ohm = bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?;
+                    worst = worst.max(per_lo[lo_index].at(ohm));
+                }
+                best_code = best_code.min(worst);
+            }
+            worst_lo = worst_lo.max(best_code);
+        }
+        if best.as_ref().map_or(true, |(value, _)| worst_lo < *value) {
+            best = Some((worst_lo, bank));
+        }
+    }
+    best.map(|(_, bank)| Bank { unit_w_um: (bank.unit_w_um / kit::DRAW_GRID_UM).round() * kit::DRAW_GRID_UM, ..bank })
+        .ok_or("match: no bank width to choose from".into())
+}
+
+/// Code whose worst |Gamma| over the corners is least at one LO
+pub fn choose_code(elements: &[CornerElements], bank: &Bank, lo_hz: f64, source_ohm: f64) -> Result<u32, String> {
+    let mut best: Option<(f64, u32)> = None;
+    for code in bank.codes() {
+        let worst = worst_reflection(elements, bank, code, lo_hz, source_ohm)?;
+        if best.map_or(true, |(value, _)| worst < value) {
+            best = Some((worst, code));
+        }
+    }
+    best.map(|(_, code)| code).ok_or("match: the bank has no codes".into())
+}
+
+/// Zin of every corner at one LO and code, with the transparency form beside it
+pub fn predict(elements: &[CornerElements], bank: &Bank, code: u32, lo_hz: f64) -> Result<Vec<ZinPrediction>, String> {
+    let tone_hz = lo_hz + TONE_OFFSET_HZ;
+    let mut rows = Vec::new();
+    for corner in elements {
+        let bank_ohm = bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?;
+        let network = corner.with_bank(bank_ohm);
+        rows.push(ZinPrediction {
+            lo_hz,
+            corner: corner.corner.name.clone(),
+            code,
+            bank_ohm,
+            zin: network.input_impedance(lo_hz, tone_hz)?,
+            transparency: switched::transparency_impedance(&network, lo_hz, tone_hz),
+        });
+    }
+    Ok(rows)
+}
+
+// --------------------------------------------------------------------------------------------------
+// Offsets, ripple and the baseband pole
+// --------------------------------------------------------------------------------------------------
+
+/// Output weights of the I channel on bb0..bb7 (outer groups 1, centre group sqrt(2) as 17 : 12)
+pub fn output_weights(units_outer: u32, units_centre: u32) -> [f64; PATHS] {
+    let (outer, centre) = (units_outer as f64, units_centre as f64);
+    [centre, outer, 0.0, -outer, -centre, -outer, 0.0, outer]
+}
+
+/// |Gamma| and baseband gain over offsets, the ripple over +-4 MHz and the baseband pole
+pub fn offset_study(
+    elements: &[CornerElements],
+    bank: &Bank,
+    design: &MatchDesign,
+    bench_frequencies: &[f64],
+    weights: &[f64; PATHS],
+    source_ohm: f64,
+) -> Result<(String, String), String> {
+    let mut offsets_csv = String::from("lo_hz,corner,code,offset_hz,s11_db,gain_db\n");
+    let mut ripple_csv = String::from("lo_hz,corner,code,ripple_db,pole_hz,worst_s11_offset_hz\n");
+    // A pole written >F lies above F, a quarter of the LO, where the search stops.
+    for &lo_hz in bench_frequencies {
+        let code = design.code_at(lo_hz)?;
+        for corner in elements {
+            let network = corner.with_bank(bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?);
+            let gain_db = |offset: f64| -> Result<(f64, f64), String> {
+                let response = network.response(lo_hz, lo_hz + offset, weights)?;
+                Ok((switched::s11_db(response.impedance, source_ohm), 20.0 * response.baseband.abs().log10()))
+            };
+
+            // Offsets from -4 to 4 MHz
+            let count = (TONE_OFFSET_HZ / RIPPLE_STEP_HZ).round() as i32;
+            let mut gains = Vec::new();
+            let mut worst = (f64::NEG_INFINITY, 0.0);
+            for i in -count..=count {
+                let offset = i as f64 * RIPPLE_STEP_HZ;
+                let (s11, gain) = gain_db(offset)?;
+                gains.push(gain);
+                if i >= 0 {
+                    writeln!(offsets_csv, "{:.0},{},{code},{:.0},{:.2},{:.3}", lo_hz, corner.corner.name, offset, s11, gain).unwrap();
+                }
+                if s11 > worst.0 {
+                    worst = (s11, offset);
+                }
+            }
+            let ripple = gains.iter().copied().fold(f64::NEG_INFINITY, f64::max) - gains.iter().copied().fold(f64::INFINITY, f64::min);
+
+            // Pole: the positive offset 3 dB below the gain at the LO, by bisection up to a quarter of the LO
+            let centre = gain_db(0.0)?.1;
+            let (mut low, mut high) = (0.0, lo_hz / 4.0);
+            let pole = if gain_db(high)?.1 > centre - 3.0 {
+                format!(">{high:.4e}")
+            } else {
+                for _ in 0..30 {
+                    let middle = (low + high) / 2.0;
+                    if gain_db(middle)?.1 > centre - 3.0 {
+                        low = middle;
+                    } else {
+                        high = middle;
+                    }
+                }
+                format!("{:.4e}", (low + high) / 2.0)
+            };
+            writeln!(ripple_csv, "{:.0},{},{code},{:.3},{pole},{:.0}", lo_hz, corner.corner.name, ripple, worst.1).unwrap();
+        }
+    }
+    Ok((offsets_csv, ripple_csv))
+}
+
+// --------------------------------------------------------------------------------------------------
+// Comparison with the match bench
+// --------------------------------------------------------------------------------------------------
+
+/// One bench run read from signoff's values: corner, LO and its printed figures
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub corner: String,
+    pub lo_hz: f64,
+    pub zin: Complex,
+    pub s11_db: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub measured: Measured,
+    pub predicted: ZinPrediction,
+    pub error: f64,
+    pub transparency_error: f64,
+}
+
+impl Comparison {
+    pub fn zin_passes(&self) -> bool {
+        self.error <= ZIN_TOLERANCE
+    }
+
+    /// The predicted code matches when the bench reads S11 under the row's limit
+    pub fn code_matches(&self, s11_max_db: f64) -> bool {
+        self.measured.s11_db < s11_max_db
+    }
+}
+
+/// Bench runs of the schematic from signoff's values.csv (row,where,value,unit,netlist), where each
+/// place reads "CORNER flo=HZ" and holds s11, zin_re and zin_im
+pub fn read_values(text: &str, place: &str) -> Result<Vec<Measured>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == "row,where,value,unit,netlist" => {}
+        _ => return Err(format!("{place}: line 1 is not 'row,where,value,unit,netlist'")),
+    }
+    let mut found: Vec<(String, f64, [Option<f64>; 3])> = Vec::new();
+    for (index, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let at = format!("{place}: line {}", index + 1);
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 5 {
+            return Err(format!("{at}: {} fields, not 5", fields.len()));
+        }
+        let slot = match fields[0] {
+            "s11" => 0,
+            "zin_re" => 1,
+            "zin_im" => 2,
+            _ => continue,
+        };
+        if fields[4].trim() != "schematic" {
+            continue;
+        }
+        let value: f64 = fields[2].trim().parse().ok().filter(|v: &f64| v.is_finite()).ok_or(format!("{at}: '{}' is not a number", fields[2]))?;
+        let mut words = fields[1].split_whitespace();
+        let corner = words.next().ok_or(format!("{at}: no corner in '{}'", fields[1]))?.to_string();
+        let lo_hz = words
+            .find_map(|word| word.strip_prefix("flo="))
+            .and_then(|text| text.parse::<f64>().ok())
+            .ok_or(format!("{at}: no flo=HZ in '{}'", fields[1]))?;
+        let entry = match found.iter_mut().find(|(c, f, _)| *c == corner && (*f - lo_hz).abs() < 1.0) {
+            Some(entry) => entry,
+            None => {
+                found.push((corner, lo_hz, [None; 3]));
+                found.last_mut().unwrap()
+            }
+        };
+        if entry.2[slot].replace(value).is_some() {
+            return Err(format!("{at}: {} given twice at {}", fields[0], fields[1]));
+        }
+    }
+    let mut measured = Vec::new();
+    for (corner, lo_hz, values) in found {
+        let [Some(s11_db), Some(re), Some(im)] = values else {
+            return Err(format!("{place}: {corner} flo={lo_hz} lacks one of s11, zin_re and zin_im"));
+        };
+        measured.push(Measured { corner, lo_hz, zin: Complex::new(re, im), s11_db });
+    }
+    if measured.is_empty() {
+        return Err(format!("{place}: no schematic runs of the match bench"));
+    }
+    Ok(measured)
+}
+
+/// Each measured point against the prediction of the same corner and LO
+pub fn compare(measured: &[Measured], predicted: &[ZinPrediction]) -> Result<Vec<Comparison>, String> {
+    if measured.is_empty() {
+        return Err("match: no bench runs to compare".into());
+    }
+    let mut out = Vec::new();
+    for point in measured {
+        let row = predicted
+            .iter()
+            .find(|row| row.corner == point.corner && (row.lo_hz - point.lo_hz).abs() < 1.0)
+            .ok_or(format!("match: no prediction at {} and {} Hz", point.corner, plain(point.lo_hz)))?;
+        let error = (row.zin - point.zin).abs() / point.zin.abs();
+        let transparency_error = (row.transparency - point.zin).abs() / point.zin.abs();
+        out.push(Comparison { measured: point.clone(), predicted: row.clone(), error, transparency_error });
+    }
+    Ok(out)
+}
+
+/// The worst comparison: largest Zin error
+pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
+    comparisons.iter().max_by(|a, b| a.error.total_cmp(&b.error))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn fit(sheet: f64) -> RppdFit {
+        RppdFit { corner: "tt".into(), head_ohm_um: 70.0, sheet_ohm: sheet }
+    }
+
+    fn bank() -> Bank {
+        Bank { bits: 4, unit_w_um: 1.0, l_um: 1.0, lsb_fingers: 4, finger_um: 5.0 }
+    }
+
+    #[test]
+    fn rppd_by_hand() {
+        // 1 x 4 um: 70 + 4 x 257 = 1098 ohm; 0.5 um wide for 20 kohm: (10000 - 70) / 257 = 38.64 um
+        assert!((fit(257.0).ohm(1.0, 4.0) - 1098.0).abs() < 1e-9);
+        assert!((fit(257.0).length_for(20e3, 0.5) - 38.64).abs() < 0.003);
+        let log = "r_short = 3.27e+02\nr_long = 1.098e+03\n";
+        let read = read_rppd(log, &Corner::new("tt", "tt", 1.2, 27.0), "rppd_tt.sp").unwrap();
+        assert!((read.sheet_ohm - 257.0).abs() < 1e-9 && (read.head_ohm_um - 70.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn rppd_logs_missing_a_figure_or_reversed_fail() {
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
+        assert!(read_rppd("r_short = 3.27e+02\n", &corner, "d.sp").unwrap_err().contains("printed no r_long"));
+        assert!(read_rppd("r_short = 1.1e+03\nr_long = 3.27e+02\n", &corner, "d.sp").unwrap_err().contains("no sheet"));
+    }
+
+    #[test]
+    fn the_bank_halves_by_branch_and_adds_in_parallel() {
+        // Branch 0: (70 + 257) / 1 + 640 / 20 = 359 ohm; branch 1 is half of it
+        let (rppd, ron) = (fit(257.0), 640.0);
+        assert!((bank().branch_ohm(0, &rppd, ron) - 359.0).abs() < 1e-9);
+        assert!((bank().branch_ohm(1, &rppd, ron) - 179.5).abs() < 1e-9);
+        assert!((bank().code_ohm(3, &rppd, ron).unwrap() - 359.0 / 3.0).abs() < 1e-9);
+        assert!((bank().code_ohm(15, &rppd, ron).unwrap() - 359.0 / 15.0).abs() < 1e-9);
+        assert!(bank().code_ohm(0, &rppd, ron).is_err());
+        assert!(bank().code_ohm(16, &rppd, ron).unwrap_err().contains("outside 1 to 15"));
+    }
+
+    #[test]
+    fn capacitors_split_under_mim_g() {
+        // 10 pF is 6667 um2: two devices of 70 x 47.62 um; 8.4 pF is one device of 5600 um2
+        let sample = Cmim::for_capacitance(10e-12).unwrap();
+        assert_eq!((sample.devices, sample.w_um), (2, 70.0));
+        assert!((sample.l_um - 47.62).abs() < 0.003);
+        assert_eq!(Cmim::for_capacitance(8.4e-12).unwrap().devices, 1);
+        assert_eq!(Cmim::for_capacitance(8.5e-12).unwrap().devices, 2);
+        let wcs = Corner { cap: "wcs".into(), ..Corner::new("ss", "ss", 1.08, 85.0) };
+        let typical = Corner::new("tt", "tt", 1.2, 27.0);
+        assert!(sample.farad(&wcs) > 1.09 * sample.farad(&typical));
+    }
+
+    #[test]
+    fn the_nearest_table_row_gives_the_code() {
+        let design = MatchDesign {
+            sample: Cmim::for_capacitance(10e-12).unwrap(),
+            discharge: Cmim::for_capacitance(20e-12).unwrap(),
+            q_load: Cmim::single(3e-12).unwrap(),
+            bias_w_um: 0.5,
+            bias_l_um: 38.6,
+            bank: bank(),
+            rpn_ratio: 0.01,
+            mim_area_um2: 0.0,
+            codes: vec![CodeRow { lo_hz: 100e6, code: 15 }, CodeRow { lo_hz: 125e6, code: 12 }],
+        };
+        assert_eq!(design.code_at(100e6).unwrap(), 15);
+        assert_eq!(design.code_at(112.4e6).unwrap(), 15);
+        assert_eq!(design.code_at(112.6e6).unwrap(), 12);
+        assert_eq!(design.code_at(500e6).unwrap(), 12);
+    }
+
+    fn measured(corner: &str, lo_hz: f64, zin: Complex) -> Measured {
+        Measured { corner: corner.into(), lo_hz, zin, s11_db: switched::s11_db(zin, 50.0) }
+    }
+
+    fn predicted(corner: &str, lo_hz: f64, zin: Complex) -> ZinPrediction {
+        ZinPrediction { lo_hz, corner: corner.into(), code: 8, bank_ohm: 20.0, zin, transparency: zin }
+    }
+
+    #[test]
+    fn zin_just_inside_and_just_past_twenty_percent() {
+        // |50 - j0| measured; predictions 9.9 and 10.1 ohm away
+        let bench = [measured("tt", 300e6, Complex::new(50.0, 0.0))];
+        let inside = compare(&bench, &[predicted("tt", 300e6, Complex::new(50.0, 9.9))]).unwrap();
+        assert!(inside[0].zin_passes());
+        let past = compare(&bench, &[predicted("tt", 300e6, Complex::new(50.0, -10.1))]).unwrap();
+        assert!(!past[0].zin_passes());
+    }
+
+    #[test]
+    fn the_worst_comparison_is_found_in_either_order() {
+        let bench = [measured("tt", 100e6, Complex::new(50.0, 0.0)), measured("ss", 100e6, Complex::new(40.0, -10.0))];
+        let near = [predicted("tt", 100e6, Complex::new(51.0, 0.0)), predicted("ss", 100e6, Complex::new(30.0, -10.0))];
+        let first = compare(&bench, &near).unwrap();
+        assert_eq!(worst(&first).unwrap().measured.corner, "ss");
+        let reversed: Vec<Measured> = bench.iter().rev().cloned().collect();
+        let second = compare(&reversed, &near).unwrap();
+        assert_eq!(worst(&second).unwrap().measured.corner, "ss");
+    }
+
+    #[test]
+    fn a_point_without_a_prediction_or_no_points_fail() {
+        let bench = [measured("ff", 300e6, Complex::new(50.0, 0.0))];
+        let error = compare(&bench, &[predicted("tt", 300e6, Complex::new(50.0, 0.0))]).unwrap_err();
+        assert!(error.contains("no prediction at ff"), "{error}");
+        assert!(compare(&[], &[predicted("tt", 300e6, Complex::new(50.0, 0.0))]).is_err());
+    }
+
+    #[test]
+    fn code_match_just_either_side_of_the_limit() {
+        let at = |db: f64| Comparison {
+            measured: Measured { corner: "tt".into(), lo_hz: 1e8, zin: Complex::real(50.0), s11_db: db },
+            predicted: predicted("tt", 1e8, Complex::real(50.0)),
+            error: 0.0,
+            transparency_error: 0.0,
+        };
+        assert!(at(-10.01).code_matches(-10.0));
+        assert!(!at(-9.99).code_matches(-10.0));
+    }
+
+    #[test]
+    fn match_csv_reads_back_and_garbled_rows_fail() {
+        let rows = [predicted("tt", 300e6, Complex::new(48.5, -12.25))];
+        let back = read_match_csv(&match_csv(&rows, 50.0), "m.csv").unwrap();
+        assert_eq!(back[0].zin, Complex::new(48.5, -12.25));
+        assert!(read_match_csv("lo_hz,corner\n", "m.csv").unwrap_err().contains("line 1"));
+        let text = format!("{MATCH_HEADER}\n300000000,tt,8,20,4x,1,1,1,1\n");
+        assert!(read_match_csv(&text, "m.csv").unwrap_err().contains("'4x' is not a number"));
+        assert!(read_match_csv(&format!("{MATCH_HEADER}\n"), "m.csv").unwrap_err().contains("no predictions"));
+    }
+
+    const VALUES: &str = "row,where,value,unit,netlist
+s11,tt flo=300000000.0,-17.02403977,dB,schematic
+zin_re,tt flo=300000000.0,43.503349931,ohm,schematic
+zin_im,tt flo=300000000.0,-11.57287562,ohm,schematic
+s11,ss flo=100000000.0,-15,dB,schematic
+zin_re,ss flo=100000000.0,55,ohm,schematic
+zin_im,ss flo=100000000.0,-20,ohm,schematic
+";
+
+    #[test]
+    fn signoff_values_read_by_corner_and_lo() {
+        let measured = read_values(VALUES, "values.csv").unwrap();
+        assert_eq!(measured.len(), 2);
+        assert_eq!((measured[0].corner.as_str(), measured[0].lo_hz), ("tt", 300e6));
+        assert_eq!(measured[0].zin, Complex::new(43.503349931, -11.57287562));
+        assert_eq!((measured[1].corner.as_str(), measured[1].s11_db), ("ss", -15.0));
+    }
+
+    #[test]
+    fn signoff_values_missing_a_figure_garbled_or_empty_fail() {
+        let short = VALUES.replace("zin_im,ss flo=100000000.0,-20,ohm,schematic\n", "");
+        assert!(read_values(&short, "v.csv").unwrap_err().contains("ss flo=100000000 lacks one of"));
+        let garbled = VALUES.replace("-17.02403977", "-17.0x");
+        assert!(read_values(&garbled, "v.csv").unwrap_err().contains("'-17.0x' is not a number"));
+        let no_lo = VALUES.replace("tt flo=300000000.0,-17", "tt,-17");
+        assert!(read_values(&no_lo, "v.csv").is_err());
+        assert!(read_values("row,where,value,unit,netlist\n", "v.csv").unwrap_err().contains("no schematic runs"));
+        assert!(read_values("", "v.csv").unwrap_err().contains("line 1"));
+        let twice = format!("{VALUES}s11,tt flo=300000000.0,-17,dB,schematic\n");
+        assert!(read_values(&twice, "v.csv").unwrap_err().contains("given twice"));
+    }
+
+    #[test]
+    fn the_table_spans_the_band() {
+        let spec = DesignSpec::from_toml(include_str!("../specs/rx_i.toml")).unwrap();
+        let frequencies = table_frequencies(&spec);
+        assert_eq!(frequencies.len(), 17);
+        assert_eq!((frequencies[0], frequencies[16]), (100e6, 500e6));
+    }
+}
