@@ -46,12 +46,20 @@ pub struct Layer {
     pub datatype: i16,
 }
 
-pub const METAL1:      Layer = Layer { name: "Metal1",      layer: 8,  datatype: 0 };
-pub const METAL2:      Layer = Layer { name: "Metal2",      layer: 10, datatype: 0 };
-pub const VIA2:        Layer = Layer { name: "Via2",        layer: 29, datatype: 0 };
-pub const METAL3:      Layer = Layer { name: "Metal3",      layer: 30, datatype: 0 };
-pub const METAL3_PIN:  Layer = Layer { name: "Metal3.pin",  layer: 30, datatype: 2 };
-pub const METAL3_TEXT: Layer = Layer { name: "Metal3.text", layer: 30, datatype: 25 };
+// GDS numbers from Section 2, names as in the kit's LEF
+pub const METAL1:      Layer = Layer { name: "Metal1",      layer: 8,   datatype: 0 };
+pub const METAL2:      Layer = Layer { name: "Metal2",      layer: 10,  datatype: 0 };
+pub const VIA2:        Layer = Layer { name: "Via2",        layer: 29,  datatype: 0 };
+pub const METAL3:      Layer = Layer { name: "Metal3",      layer: 30,  datatype: 0 };
+pub const METAL3_PIN:  Layer = Layer { name: "Metal3.pin",  layer: 30,  datatype: 2 };
+pub const METAL3_TEXT: Layer = Layer { name: "Metal3.text", layer: 30,  datatype: 25 };
+pub const VIA3:        Layer = Layer { name: "Via3",        layer: 49,  datatype: 0 };
+pub const METAL4:      Layer = Layer { name: "Metal4",      layer: 50,  datatype: 0 };
+pub const METAL5:      Layer = Layer { name: "Metal5",      layer: 67,  datatype: 0 };
+pub const TOPMETAL1:   Layer = Layer { name: "TopMetal1",   layer: 126, datatype: 0 };
+
+/// Leaf metals above the straps, each under an OBS of the outline where a leaf draws it
+pub const LEAF_UPPER_METALS: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
 
 // --------------------------------------------------------------------------------------------------
 // Straps and vias
@@ -63,6 +71,29 @@ pub const TRACK0_UM:          f64 = 0.30;   // left edge of track 0 from the lea
 pub const VIA2_UM:            f64 = 0.19;   // Section 5.20, Vn.a
 pub const VIA2_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, Vn.c1, on two opposite sides
 pub const VIA2_ENCL_UM:       f64 = 0.005;  // Section 5.20, Vn.c, on all sides
+pub const VIA3_UM:            f64 = 0.19;   // Section 5.20, V3.a
+pub const VIA3_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, V3.c1; Section 5.17, M4.c1
+pub const VIA3_ENCL_UM:       f64 = 0.005;  // Section 5.20, V3.c; Section 5.17, M4.c
+
+/// Via from a Metal3 strap down or up to a leaf's port bar
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PortVia {
+    pub bar: Layer,
+    pub via: Layer,
+    pub size_um: f64,
+    pub end_encl_um: f64,
+    pub encl_um: f64,
+}
+
+pub const PORT_VIAS: [PortVia; 2] = [
+    PortVia { bar: METAL2, via: VIA2, size_um: VIA2_UM, end_encl_um: VIA2_END_ENCL_UM, encl_um: VIA2_ENCL_UM },
+    PortVia { bar: METAL4, via: VIA3, size_um: VIA3_UM, end_encl_um: VIA3_END_ENCL_UM, encl_um: VIA3_ENCL_UM },
+];
+
+/// Via to a port bar on the GDS layer and datatype given
+pub fn port_via(gds: [i16; 2]) -> Option<&'static PortVia> {
+    PORT_VIAS.iter().find(|port_via| [port_via.bar.layer, port_via.bar.datatype] == gds)
+}
 
 /// Least width of a MOS leaf with NG fingers of length L
 pub fn mos_leaf_width_um(ng: u32, l_um: f64) -> f64 {
@@ -101,6 +132,17 @@ mod tests {
         assert!(on_grid(0.13, DRAW_GRID_UM));
         assert!(!on_grid(2.005, FINGER_GRID_UM));
         assert_eq!(dbu(0.6), 600);
+    }
+
+    #[test]
+    fn ports_on_metal2_and_metal4_get_their_vias_and_others_none() {
+        assert_eq!(port_via([10, 0]).unwrap().via, VIA2);
+        assert_eq!(port_via([50, 0]).unwrap().via, VIA3);
+        assert!(port_via([30, 0]).is_none());
+        assert!(port_via([50, 2]).is_none());
+        for port_via in PORT_VIAS {
+            assert!(STRAP_W_UM - port_via.size_um >= 2.0 * port_via.encl_um);
+        }
     }
 
     #[test]

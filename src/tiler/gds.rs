@@ -116,8 +116,8 @@ pub fn cell_library(cell: &str, wiring: &Wiring, leaves: &BTreeMap<String, Leaf>
             top.elems.push(boundary(kit::METAL3, strap));
         }
     }
-    for via in &wiring.vias {
-        top.elems.push(boundary(kit::VIA2, via));
+    for (layer, via) in &wiring.vias {
+        top.elems.push(boundary(*layer, via));
     }
     for (net, strap) in &wiring.pins {
         top.elems.push(boundary(kit::METAL3_PIN, strap));

@@ -40,7 +40,8 @@ fn pin_use(net: &str) -> Option<LefPinUse> {
     }
 }
 
-/// Pins on the Metal3 straps of the ports, OBS over the outline on Metal1 and Metal2 and on inner straps.
+/// Pins on the Metal3 straps of the ports, OBS over the outline on Metal1, Metal2 and the leaves' upper
+/// metals, and on inner straps.
 pub fn cell_lef(cell: &str, plan: &CellPlan, wiring: &Wiring) -> Result<String, String> {
     let outline = Rect { x0: 0, y0: 0, x1: wiring.size.0, y1: wiring.size.1 };
     let mut m = LefMacro::new(cell);
@@ -77,6 +78,7 @@ pub fn cell_lef(cell: &str, plan: &CellPlan, wiring: &Wiring) -> Result<String, 
     if !inner.is_empty() {
         obs.push(layer(kit::METAL3.name, &inner));
     }
+    obs.extend(wiring.upper_metals.iter().map(|metal| layer(metal.name, &[outline])));
     m.obs = obs;
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));

@@ -15,7 +15,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::files;
-use crate::kit::{self, dbu};
+use crate::kit::{self, dbu, Layer, PortVia};
 use crate::sizing::{CellPlan, Sizing};
 
 // --------------------------------------------------------------------------------------------------
@@ -88,17 +88,28 @@ impl Leaf {
     fn port(&self, name: &str) -> Result<&LeafPort, String> {
         self.ports.ports.iter().find(|p| p.name == name).ok_or(format!("leaf {} has no port {name}", self.ports.leaf))
     }
+
+    /// Whether any structure of the leaf holds a shape on the layer
+    pub fn draws(&self, layer: Layer) -> bool {
+        self.gds.structs.iter().flat_map(|structure| structure.elems.iter()).any(|element| match element {
+            gds21::GdsElement::GdsBoundary(shape) => (shape.layer, shape.datatype) == (layer.layer, layer.datatype),
+            gds21::GdsElement::GdsPath(shape) => (shape.layer, shape.datatype) == (layer.layer, layer.datatype),
+            gds21::GdsElement::GdsBox(shape) => (shape.layer, shape.boxtype) == (layer.layer, layer.datatype),
+            _ => false,
+        })
+    }
 }
 
 // --------------------------------------------------------------------------------------------------
 // Wiring
 // --------------------------------------------------------------------------------------------------
 
-/// Placed Metal2 port bar of a net
+/// Placed port bar of a net, with the via that joins it to a strap
 #[derive(Debug, Clone)]
 struct Bar {
     net: String,
     rect: Rect,
+    via: &'static PortVia,
 }
 
 /// Leaf references, straps, vias and pins of a tiled cell, in dbu
@@ -109,7 +120,10 @@ pub struct Wiring {
     pub refs: Vec<(String, i32)>,
     /// Metal3 straps of each net
     pub straps: BTreeMap<String, Vec<Rect>>,
-    pub vias: Vec<Rect>,
+    /// Via2 or Via3 of each strap on each bar of its net
+    pub vias: Vec<(Layer, Rect)>,
+    /// Metals above Metal3 that any leaf of the stack draws
+    pub upper_metals: Vec<Layer>,
     /// Cell ports, each with the strap of its pin and label
     pub pins: Vec<(String, Rect)>,
 }
@@ -142,16 +156,21 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
         }
         for (port, net) in &placement.nets {
             let leaf_port = leaf.port(port)?;
-            if leaf_port.gds != [kit::METAL2.layer, kit::METAL2.datatype] {
-                return Err(format!("tile {cell}: leaf {name} port {port} is not on Metal2"));
-            }
-            bars.push(Bar { net: net.clone(), rect: Rect::from_um(leaf_port.bbox).shift(0, y) });
+            let via = kit::port_via(leaf_port.gds).ok_or(format!(
+                "tile {cell}: leaf {name} port {port} is on GDS layer {}/{}, not on Metal2 or Metal4",
+                leaf_port.gds[0], leaf_port.gds[1]
+            ))?;
+            bars.push(Bar { net: net.clone(), rect: Rect::from_um(leaf_port.bbox).shift(0, y), via });
         }
         wiring.refs.push((name.clone(), y));
         y += outline.y1;
     }
     let width = width.ok_or(format!("tile {cell}: empty stack"))?;
     wiring.size = (width, y);
+    wiring.upper_metals = kit::LEAF_UPPER_METALS
+        .into_iter()
+        .filter(|metal| plan.stack.iter().any(|placement| leaves[&placement.leaf].draws(*metal)))
+        .collect();
 
     // Track owners
     let mut owner: BTreeMap<u32, &str> = BTreeMap::new();
@@ -173,7 +192,6 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
     }
 
     // Straps and vias
-    let half_via = dbu(kit::VIA2_UM) / 2;
     for (net, numbers) in &plan.tracks {
         let own: Vec<&Bar> = bars.iter().filter(|bar| &bar.net == net).collect();
         if own.is_empty() {
@@ -193,16 +211,18 @@ pub fn wire(cell: &str, plan: &CellPlan, leaves: &BTreeMap<String, Leaf>) -> Res
             let cx = (strap.x0 + strap.x1) / 2;
             for bar in &own {
                 let cy = (bar.rect.y0 + bar.rect.y1) / 2;
+                let half_via = dbu(bar.via.size_um) / 2;
                 let via = Rect { x0: cx - half_via, y0: cy - half_via, x1: cx + half_via, y1: cy + half_via };
-                let end = dbu(kit::VIA2_END_ENCL_UM);
-                let side = dbu(kit::VIA2_ENCL_UM);
+                let end = dbu(bar.via.end_encl_um);
+                let side = dbu(bar.via.encl_um);
+                let kind = bar.via.via.name;
                 if !bar.rect.contains(&via.grow(end, side)) {
-                    return Err(format!("tile {cell}: the {net} bar at y {} nm cannot enclose a Via2 on track {k}", bar.rect.y0));
+                    return Err(format!("tile {cell}: the {net} bar at y {} nm cannot enclose a {kind} on track {k}", bar.rect.y0));
                 }
                 if !strap.contains(&via.grow(side, end)) {
-                    return Err(format!("tile {cell}: the {net} strap on track {k} cannot enclose its Via2"));
+                    return Err(format!("tile {cell}: the {net} strap on track {k} cannot enclose its {kind}"));
                 }
-                wiring.vias.push(via);
+                wiring.vias.push((bar.via.via, via));
             }
             straps.push(strap);
         }
@@ -259,6 +279,10 @@ mod tests {
     use crate::sizing::Placement;
 
     fn leaf(name: &str, width: f64, height: f64, ports: &[(&str, f64)]) -> Leaf {
+        leaf_on(name, width, height, ports, kit::METAL2)
+    }
+
+    fn leaf_on(name: &str, width: f64, height: f64, ports: &[(&str, f64)], bar: Layer) -> Leaf {
         Leaf {
             ports: LeafPorts {
                 leaf: name.into(),
@@ -267,13 +291,44 @@ mod tests {
                     .iter()
                     .map(|(port, y)| LeafPort {
                         name: port.to_string(),
-                        gds: [10, 0],
+                        gds: [bar.layer, bar.datatype],
                         bbox: [0.15, *y, width - 0.15, y + 0.3],
                     })
                     .collect(),
             },
             gds: gds21::GdsLibrary::new(name),
         }
+    }
+
+    /// Leaf GDS with one shape on each layer given, as a cmim leaf draws its plates and bars
+    fn draw(leaf: &mut Leaf, layers: &[Layer]) {
+        let mut top = gds21::GdsStruct::new(&leaf.ports.leaf);
+        for layer in layers {
+            top.elems.push(
+                gds21::GdsBoundary {
+                    layer: layer.layer,
+                    datatype: layer.datatype,
+                    xy: gds21::GdsPoint::vec(&[(0, 0), (1000, 0), (1000, 300), (0, 300), (0, 0)]),
+                    ..Default::default()
+                }
+                .into(),
+            );
+        }
+        leaf.gds.structs.push(top);
+    }
+
+    /// The small stack with a capacitor leaf on top, plus on b and minus on vss
+    fn with_cap(cap: Leaf) -> (BTreeMap<String, Leaf>, CellPlan) {
+        let mut loaded = leaves(3.0, 3.0);
+        loaded.insert("cap".into(), cap);
+        let mut stack = plan(&[("vss", &[0]), ("a", &[1]), ("b", &[2, 3])]);
+        stack.stack.push(Placement {
+            leaf: "cap".into(),
+            instance: "C".into(),
+            nets: [("plus".to_string(), "b".to_string()), ("minus".to_string(), "vss".to_string())].into(),
+            body: None,
+        });
+        (loaded, stack)
     }
 
     fn leaves(mos_width: f64, tap_width: f64) -> BTreeMap<String, Leaf> {
@@ -337,6 +392,68 @@ mod tests {
     fn a_net_without_a_track_fails() {
         let e = wire("t", &plan(&[("vss", &[0]), ("a", &[1])]), &leaves(3.0, 3.0)).unwrap_err();
         assert!(e.contains("net b has a port bar but no track"), "{e}");
+    }
+
+    #[test]
+    fn a_metal4_port_gets_a_via3_enclosed_by_its_bar_and_strap() {
+        let (loaded, stack) = with_cap(leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4));
+        let wiring = wire("t", &stack, &loaded).unwrap();
+
+        // b reaches the plus bar from two tracks and vss the minus bar from one
+        let via3: Vec<Rect> = wiring.vias.iter().filter(|(layer, _)| *layer == kit::VIA3).map(|(_, via)| *via).collect();
+        assert_eq!(via3.len(), 3);
+        assert_eq!(wiring.vias.len() - via3.len(), 5);
+        let plus = Rect { x0: 150, y0: 4800 + 1300, x1: 2850, y1: 4800 + 1600 };
+        let strap = wiring.straps["b"][0];
+        let first = via3.iter().find(|via| plus.contains(via)).unwrap();
+        assert_eq!(*first, Rect { x0: 1555, y0: 6155, x1: 1745, y1: 6345 });
+        assert!(plus.contains(&first.grow(50, 5)) && strap.contains(&first.grow(5, 50)));
+    }
+
+    #[test]
+    fn a_metal4_bar_too_short_for_its_via3_fails() {
+        let mut cap = leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4);
+        cap.ports.ports[0].bbox = [0.15, 1.3, 0.59, 1.6];
+        let (loaded, stack) = with_cap(cap);
+        let e = wire("t", &stack, &loaded).unwrap_err();
+        assert!(e.contains("the b bar at y 6100 nm cannot enclose a Via3 on track 2"), "{e}");
+    }
+
+    #[test]
+    fn a_port_on_any_other_layer_fails() {
+        for wrong in [kit::METAL3, kit::METAL5, kit::METAL1] {
+            let (loaded, stack) = with_cap(leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], wrong));
+            let e = wire("t", &stack, &loaded).unwrap_err();
+            let want = format!("leaf cap port minus is on GDS layer {}/0, not on Metal2 or Metal4", wrong.layer);
+            assert!(e.contains(&want), "{e}");
+        }
+    }
+
+    #[test]
+    fn lef_obs_covers_the_upper_metals_the_leaves_draw_and_pins_stay_on_metal3() {
+        let mut cap = leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4);
+        draw(&mut cap, &[kit::METAL4, kit::METAL5, kit::TOPMETAL1]);
+        let (loaded, stack) = with_cap(cap);
+        let wiring = wire("t", &stack, &loaded).unwrap();
+        assert_eq!(wiring.upper_metals, [kit::METAL4, kit::METAL5, kit::TOPMETAL1]);
+        let text = lef::cell_lef("t", &stack, &wiring).unwrap();
+        let obs = &text[text.find("OBS").expect("no OBS")..];
+        for metal in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"] {
+            let at = obs.find(&format!("LAYER {metal} ;")).unwrap_or_else(|| panic!("no OBS on {metal}:\n{text}"));
+            assert_eq!(obs[at..].lines().nth(1).map(str::trim), Some("RECT 0 0 3 8.8 ;"), "{metal}:\n{text}");
+        }
+        let pins = &text[..text.find("OBS").unwrap()];
+        assert_eq!(pins.matches("LAYER ").count(), 3);
+        assert_eq!(pins.matches("LAYER Metal3 ;").count(), 3);
+    }
+
+    #[test]
+    fn a_stack_without_upper_metals_gets_no_obs_on_them() {
+        let mut cap = leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4);
+        draw(&mut cap, &[kit::METAL4]);
+        let (loaded, stack) = with_cap(cap);
+        let text = lef::cell_lef("t", &stack, &wire("t", &stack, &loaded).unwrap()).unwrap();
+        assert!(text.contains("LAYER Metal4 ;") && !text.contains("LAYER Metal5 ;") && !text.contains("TopMetal1"), "{text}");
     }
 
     #[test]
