@@ -24,12 +24,16 @@ use crate::switch;
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct LeafSpec {
-    /// nmos, pmos, ptap or ntap
+    /// nmos, pmos, ptap, ntap, cmim or rppd
     pub kind: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub model: Option<String>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub w_finger_um: Option<f64>,
+    /// Width of a cmim or rppd
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub w_um: Option<f64>,
+    /// Gate length, or the length of a cmim or rppd
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub l_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -43,9 +47,9 @@ pub struct Placement {
     pub leaf: String,
     /// Netlist device name (MN becomes XMN) or tie name
     pub instance: String,
-    /// Leaf port (g, s, d, b) to cell net
+    /// Leaf port (g, s, d, b, plus, minus, a) to cell net
     pub nets: BTreeMap<String, String>,
-    /// Substrate net of an nmos, well net of a pmos
+    /// Substrate net of an nmos or rppd, well net of a pmos
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub body: Option<String>,
 }
@@ -97,6 +101,7 @@ fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
         kind: kind.into(),
         model: Some(if kind == "nmos" { "sg13_lv_nmos" } else { "sg13_lv_pmos" }.into()),
         w_finger_um: Some(size.w_finger_um),
+        w_um: None,
         l_um: Some(size.l_um),
         ng: Some(size.ng),
         width_um,
@@ -104,7 +109,7 @@ fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
 }
 
 fn tap_leaf(kind: &str, width_um: f64) -> LeafSpec {
-    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, l_um: None, ng: None, width_um }
+    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, w_um: None, l_um: None, ng: None, width_um }
 }
 
 fn place(leaf: &str, instance: &str, nets: &[(&str, &str)], body: Option<&str>) -> Placement {
@@ -454,6 +459,16 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), switch_
 // Reading and checking
 // --------------------------------------------------------------------------------------------------
 
+/// Ports of a leaf kind, in name order
+pub fn leaf_ports(kind: &str) -> &'static [&'static str] {
+    match kind {
+        "ptap" | "ntap" => &["b"],
+        "cmim" => &["minus", "plus"],
+        "rppd" => &["a", "b"],
+        _ => &["d", "g", "s"],
+    }
+}
+
 impl Sizing {
     pub fn load(path: &std::path::Path) -> Result<Sizing, String> {
         let text = files::read_text(path).map_err(|error| {
@@ -481,6 +496,11 @@ impl Sizing {
                         return Err(format!("sizing: leaf {name}: a MOS leaf needs model, w_finger_um, l_um and ng"));
                     }
                 }
+                "cmim" | "rppd" => {
+                    if leaf.model.is_none() || leaf.w_um.is_none() || leaf.l_um.is_none() {
+                        return Err(format!("sizing: leaf {name}: a {} leaf needs model, w_um and l_um", leaf.kind));
+                    }
+                }
                 "ptap" | "ntap" => {}
                 other => return Err(format!("sizing: leaf {name}: unknown kind '{other}'")),
             }
@@ -491,7 +511,7 @@ impl Sizing {
                     .leaves
                     .get(&placement.leaf)
                     .ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", placement.leaf))?;
-                let want: &[&str] = if leaf.kind.ends_with("tap") { &["b"] } else { &["d", "g", "s"] };
+                let want = leaf_ports(&leaf.kind);
                 let have: Vec<&str> = placement.nets.keys().map(String::as_str).collect();
                 if have != want {
                     return Err(format!(
@@ -501,7 +521,7 @@ impl Sizing {
                         want.join(" ")
                     ));
                 }
-                if !leaf.kind.ends_with("tap") && placement.body.is_none() {
+                if !leaf.kind.ends_with("tap") && leaf.kind != "cmim" && placement.body.is_none() {
                     return Err(format!("sizing: cell {cell}: {} has no body net", placement.instance));
                 }
             }
@@ -560,6 +580,32 @@ mod tests {
         assert_eq!((spec.switch.ron_ohm, spec.switch.pmos_ratio), (10.0, 0.5));
         assert!((switch_width_um(&spec, &point) - 1.0 / (10.0 * (1.0 / 640.0 + 0.5 / 2560.0))).abs() < 1e-9);
         assert!((switch_width_um(&spec, &point) - 56.889).abs() < 1e-3);
+    }
+
+    fn tile_case() -> Sizing {
+        serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap()
+    }
+
+    #[test]
+    fn a_passive_leaf_needs_its_width_and_an_rppd_its_body() {
+        let mut sizing = tile_case();
+        let cap = LeafSpec { kind: "cmim".into(), model: Some("cap_cmim".into()), w_finger_um: None, w_um: Some(70.0), l_um: Some(71.43), ng: None, width_um: 72.0 };
+        sizing.leaves.insert("cap".into(), LeafSpec { w_um: None, ..cap.clone() });
+        assert_eq!(sizing.check().unwrap_err(), "sizing: leaf cap: a cmim leaf needs model, w_um and l_um");
+
+        sizing.leaves.insert("cap".into(), cap);
+        sizing.leaves.insert("res".into(), LeafSpec { kind: "rppd".into(), model: Some("rppd".into()), w_um: Some(0.5), l_um: Some(0.5), ..sizing.leaves["tap"].clone() });
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack.push(place("cap", "C1", &[("plus", "b"), ("minus", "vss")], None));
+        probe.stack.push(place("res", "R1", &[("a", "a"), ("b", "b")], Some("vss")));
+        assert_eq!(sizing.check(), Ok(()));
+
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack[3].body = None;
+        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: R1 has no body net");
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack[2].nets.remove("minus");
+        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: C1 has ports plus, not minus plus");
     }
 
     #[test]
