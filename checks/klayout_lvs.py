@@ -18,6 +18,13 @@ DECK_IN_PDK        = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH_STATEMENT    = "INFO : Congratulations! Netlists match."
 MISMATCH_STATEMENT = "ERROR : Netlists don't match"
 KIT_MOS_MODELS     = frozenset({"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"})
+KIT_CAP_MODELS     = frozenset({"cap_cmim"})
+KIT_RES_MODELS     = frozenset({"rppd", "rsil", "rhigh"})
+
+# SPICE letter the deck reads each kit model under
+DEVICE_LETTERS = {**{model: "M" for model in KIT_MOS_MODELS},
+                  **{model: "C" for model in KIT_CAP_MODELS},
+                  **{model: "R" for model in KIT_RES_MODELS}}
 
 # Keep cell names plain. The deck names its log and database after the layout file up to its first
 # dot, and the cell name becomes a folder name.
@@ -85,7 +92,7 @@ def deck_form(text, cell):
     if cell.lower() not in defined:
         raise CheckFailure(f"netlist defines no .subckt {cell}")
 
-    # Rewrite X calls to kit MOS models as M devices. The deck reads an X call as a call to an
+    # Rewrite X calls to kit models as M, C or R devices. The deck reads an X call as a call to an
     # undefined, empty subcircuit, and simplify purges it together with the emptied cell.
     rewritten = 0
     for first, statement in statements:
@@ -96,10 +103,10 @@ def deck_form(text, cell):
         if len(positional) < 2:
             continue
         model = positional[-1].lower()
-        if model in KIT_MOS_MODELS and model not in defined:
-            # Prefix M to the instance name, as the kit's xschem lvs_format does, so that XMN
-            # keeps its name in the deck's reports.
-            lines[first] = "M" + lines[first]
+        if model in DEVICE_LETTERS and model not in defined:
+            # Prefix the letter to the instance name, as the kit's xschem lvs_format does, so that
+            # XMN keeps its name in the deck's reports.
+            lines[first] = DEVICE_LETTERS[model] + lines[first]
             rewritten += 1
     return "\n".join(lines) + "\n", rewritten
 

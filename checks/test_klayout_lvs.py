@@ -288,6 +288,23 @@ class DeckFormTest(unittest.TestCase):
         self.assertIn("\nMXMP bb lob rf vdd\n+ sg13_lv_pmos", form)
         self.assertIn("\nXBUF rf bb buffer\n", form)
 
+    def test_x_calls_to_kit_cmim_and_rppd_become_c_and_r(self):
+        text = textwrap.dedent("""\
+            .subckt mixer_path bb cp rpn vss
+            XCCS1 bb vss cap_cmim w=70u l=71.43u m=1
+            XRR0 rpn n0 vss rppd w=0.5u l=0.5u b=0 m=1
+            XRR1 rpn n1 vss
+            + rppd w=1u l=0.5u b=0 m=1
+            XOTHER bb cp rpn cap_cmim_wrapper
+            .ends
+            """)
+        form, rewritten = klayout_lvs.deck_form(text, "mixer_path")
+        self.assertEqual(rewritten, 3)
+        self.assertIn("\nCXCCS1 bb vss cap_cmim w=70u", form)
+        self.assertIn("\nRXRR0 rpn n0 vss rppd w=0.5u", form)
+        self.assertIn("\nRXRR1 rpn n1 vss\n+ rppd w=1u", form)
+        self.assertIn("\nXOTHER bb cp rpn cap_cmim_wrapper\n", form)
+
     def test_locally_defined_model_stays_a_call(self):
         text = ".subckt sg13_lv_nmos d g s b\n.ends\n.subckt top a b\nX1 a b a b sg13_lv_nmos\n.ends\n"
         self.assertEqual(klayout_lvs.deck_form(text, "top")[1], 0)
