@@ -49,7 +49,7 @@ class KitDeckTest(unittest.TestCase):
         made = subprocess.run(
             ["klayout", "-zz", "-r", os.path.join(CASES, "make_case.py"), "-rd", "out=" + cls.gds],
             capture_output=True, text=True, env=env, timeout=CHECKER_LIMIT_S)
-        for cell in ("lvs_nmos", "lvs_nmos_plaintap"):
+        for cell in ("lvs_nmos", "lvs_nmos_plaintap", "lvs_passives"):
             if not os.path.isfile(os.path.join(cls.gds, cell + ".gds")):
                 raise RuntimeError(f"make_case.py drew no {cell}.gds: {made.stdout}{made.stderr}")
 
@@ -79,6 +79,19 @@ class KitDeckTest(unittest.TestCase):
     def test_wrong_width_fails(self):
         result, _ = self.check("wrong_width")
         self.assertMismatch(result, "lvs_nmos", "XMN")
+
+    def test_cmim_and_rppd_match_as_c_and_r_devices(self):
+        result, run_dir = self.check("match", "lvs_passives")
+        self.assertEqual(result.stdout, "lvs lvs_passives = match\n", result.stderr)
+        self.assertEqual(result.returncode, 0)
+        with open(os.path.join(run_dir, "lvs_passives", "lvs_passives.lvs.spice")) as handle:
+            form = handle.read()
+        self.assertIn("\nCXCC1 plus minus cap_cmim w=3u l=3u", form)
+        self.assertIn("\nRXRR1 a b sub rppd w=0.5u l=0.5u", form)
+
+    def test_a_wrong_cmim_length_and_rppd_width_fail(self):
+        result, _ = self.check("wrong_width", "lvs_passives")
+        self.assertMismatch(result, "lvs_passives", "unmatched devices: layout 2, schematic 2 (XCC1, XRR1)")
 
     def test_swapped_pins_fail(self):
         # The lvsdb holds a matching circuit here, and only the deck's log statement reports the

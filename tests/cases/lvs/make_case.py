@@ -16,6 +16,12 @@ METAL1       = (8, 0)
 METAL1_PIN   = (8, 2)
 METAL1_LABEL = (8, 25)
 PSD          = (14, 0)
+METAL5       = (67, 0)
+METAL5_PIN   = (67, 2)
+METAL5_LABEL = (67, 25)
+TM1          = (126, 0)
+TM1_PIN      = (126, 2)
+TM1_LABEL    = (126, 25)
 
 
 
@@ -91,7 +97,47 @@ def draw_cell(cell_name, tap_is_pcell):
     layout.write(os.path.join(out_folder, cell_name + ".gds"))
 
 
+def draw_passives():
+    """One cmim and one rppd PCell, each port pinned on its own metal, and a plain tap for the body."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lvs_passives")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
+
+    def pin(name, metal, pin_layer, label, x1, y1, x2, y2):
+        box(metal, x1, y1, x2, y2)
+        box(pin_layer, x1, y1, x2, y2)
+        top.shapes(layout.layer(*label)).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+    # MIM of 3 by 3 um at the origin. The PCell spans Metal5 from -0.6 to 3.6 um and TopMetal1 over the MIM.
+    cmim = layout.create_cell("cmim", "SG13_dev", {"model": "cap_cmim", "w": 3e-6, "l": 3e-6})
+    if cmim is None:
+        fail("SG13_dev library not loaded, set KLAYOUT_PATH")
+    top.insert(pya.DCellInstArray(cmim.cell_index(), pya.DTrans(0, 0)))
+    pin("plus", TM1, TM1_PIN, TM1_LABEL, 1.0, 1.0, 2.0, 2.0)
+    pin("minus", METAL5, METAL5_PIN, METAL5_LABEL, -0.6, -0.6, 3.6, -0.2)
+
+    # rppd of 0.5 by 0.5 um to the right. Its Metal1 heads span y -0.43 to -0.13 and 0.63 to 0.93 um.
+    rppd = layout.create_cell("rppd", "SG13_dev", {"model": "rppd", "w": 0.5e-6, "l": 0.5e-6, "b": 0})
+    top.insert(pya.DCellInstArray(rppd.cell_index(), pya.DTrans(6.0, 0)))
+    pin("a", METAL1, METAL1_PIN, METAL1_LABEL, 6.02, -0.43, 6.48, -0.13)
+    pin("b", METAL1, METAL1_PIN, METAL1_LABEL, 6.02, 0.63, 6.48, 0.93)
+
+    # Plain tap for the rppd body
+    x0, y0 = 9.0, 0.0
+    box(ACTIV, x0, y0, x0 + TAP_SIDE, y0 + TAP_SIDE)
+    box(PSD, x0 - 0.03, y0 - 0.03, x0 + TAP_SIDE + 0.03, y0 + TAP_SIDE + 0.03)
+    for x, y in TAP_CONTACTS:
+        box(CONT, x0 + x, y0 + y, x0 + x + CONTACT_SIDE, y0 + y + CONTACT_SIDE)
+    pin("sub", METAL1, METAL1_PIN, METAL1_LABEL, x0 + 0.14, y0 + 0.09, x0 + 0.64, y0 + 0.69)
+
+    layout.write(os.path.join(out_folder, "lvs_passives.gds"))
+
+
 # The deck extracts the ptap1 PCell as a device. It treats the plain tap, which lacks the
 # Substrate marker and its sub! text, as a wire.
 draw_cell("lvs_nmos", tap_is_pcell=True)
 draw_cell("lvs_nmos_plaintap", tap_is_pcell=False)
+draw_passives()
