@@ -10,12 +10,13 @@ import sys
 
 import pya
 
-KINDS  = ["ptap", "nmos", "pmos", "ntap"]
+KINDS  = ["ptap", "nmos", "pmos", "ntap", "cmim", "rppd"]
 TIE_OF = {"nmos": "ptap", "pmos": "ntap"}
 
 # Abutments the tiler relies on (bottom, top)
 REQUIRED_PAIRS = [("ptap", "nmos"), ("nmos", "pmos"), ("pmos", "nmos"), ("pmos", "pmos"),
-                  ("pmos", "ntap"), ("ntap", "pmos"), ("nmos", "nmos")]
+                  ("pmos", "ntap"), ("ntap", "pmos"), ("nmos", "nmos"), ("ntap", "cmim"),
+                  ("cmim", "cmim"), ("ptap", "rppd"), ("rppd", "nmos")]
 
 # Columns and groups stand this far apart so that only the abutments meet.
 COLUMN_GAP_NM = 5000

@@ -14,8 +14,18 @@ import xml.etree.ElementTree as ElementTree
 HERE  = os.path.dirname(os.path.abspath(__file__))
 ROOT  = os.path.dirname(HERE)
 CASES = os.path.join(ROOT, "tests", "cases", "leaf")
-GOOD  = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes"]
-BAD   = ["bad_garbled", "bad_missing_key", "bad_unknown_kind"]
+GOOD  = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes", "sizing_cmim", "sizing_rppd"]
+BAD   = ["bad_garbled", "bad_missing_key", "bad_unknown_kind", "bad_cmim_missing_key", "bad_cmim_too_wide",
+         "bad_cmim_area", "bad_cmim_narrow", "bad_rppd_garbled", "bad_rppd_missing_key", "bad_rppd_too_wide", "bad_rppd_too_short"]
+
+# Ports and bar layer of each leaf kind
+PORTS_OF  = {"ptap": ["b"], "ntap": ["b"], "cmim": ["minus", "plus"], "rppd": ["a", "b"]}
+MOS_PORTS = ["d", "g", "s"]
+BAR_GDS   = {"cmim": [50, 0]}
+METAL2    = [10, 0]
+
+# Layers a cmim leaf must not hold, so that the tiler's straps can cross it: Metal2, Via2, Metal3, Via3
+STRAP_LAYERS = [(10, 0), (29, 0), (30, 0), (49, 0)]
 
 
 # --------------------------------------------------------------------------------------------------
@@ -36,6 +46,25 @@ def klayout(script, **defines):
     for key, value in defines.items():
         args += ["-rd", "%s=%s" % (key, value)]
     return subprocess.run(args, env=kit_env(), capture_output=True, text=True, timeout=600)
+
+
+def layers_of(gds, out):
+    """GDS layer and datatype pairs that hold shapes in one leaf file."""
+    script = os.path.join(out, "layers.py")
+    with open(script, "w") as handle:
+        handle.write(
+            "import pya\n"
+            "layout = pya.Layout()\n"
+            "layout.read(%r)\n"
+            "for index in layout.layer_indexes():\n"
+            "    if not layout.top_cell().shapes(index).is_empty():\n"
+            "        info = layout.get_info(index)\n"
+            "        print('layer %%d %%d' %% (info.layer, info.datatype))\n" % gds)
+    run = subprocess.run(["klayout", "-zz", "-r", script], capture_output=True, text=True, timeout=300)
+    if run.returncode != 0:
+        raise RuntimeError("klayout could not read %s: %s" % (gds, run.stderr[-500:]))
+    return {(int(words[1]), int(words[2])) for words in (line.split() for line in run.stdout.splitlines())
+            if words[:1] == ["layer"]}
 
 
 def drc_items(gds, topcell, run_dir):
@@ -88,23 +117,39 @@ class GoodSizings(unittest.TestCase):
                 with open(sizing) as handle:
                     leaves = json.load(handle)["leaves"]
                 for name, entry in leaves.items():
+                    kind = entry["kind"]
                     self.assertTrue(os.path.isfile(os.path.join(out, name + ".gds")), name)
                     with open(os.path.join(out, name + ".ports.json")) as handle:
                         ports = json.load(handle)
-                    want = ["b"] if entry["kind"].endswith("tap") else ["d", "g", "s"]
+                    want = PORTS_OF.get(kind, MOS_PORTS)
                     self.assertEqual(sorted(port["name"] for port in ports["ports"]), want, name)
                     x0, y0, x1, y1 = ports["box"]
                     self.assertEqual((x0, y0), (0, 0), name)
                     self.assertGreaterEqual(x1 + 1e-9, entry["width_um"], name)
                     for port in ports["ports"]:
                         bx0, by0, bx1, by1 = port["box"]
-                        self.assertEqual(port["gds"], [10, 0], name)
+                        self.assertEqual(port["gds"], BAR_GDS.get(kind, METAL2), name)
                         self.assertTrue(0 <= bx0 < bx1 <= x1 and 0 <= by0 < by1 <= y1, (name, port))
                         self.assertAlmostEqual(by1 - by0, 0.30, places=6)
-                    if not entry["kind"].endswith("tap"):
-                        device = ports["device"]
+                        self.assertAlmostEqual(bx0, 0.15, places=6)
+                        self.assertAlmostEqual(x1 - bx1, 0.15, places=6)
+                    device = ports["device"]
+                    if kind in ("cmim", "rppd"):
+                        self.assertEqual(device["model"], entry["model"], name)
+                        self.assertAlmostEqual(device["w_um"], entry["w_um"], places=6)
+                        self.assertAlmostEqual(device["l_um"], entry["l_um"], places=6)
+                    elif not kind.endswith("tap"):
                         self.assertAlmostEqual(device["w_um"], entry["w_finger_um"] * entry["ng"], places=6)
                         self.assertEqual(device["ng"], entry["ng"])
+
+    def test_cmim_leaves_leave_the_strap_layers_free(self):
+        with tempfile.TemporaryDirectory() as out:
+            run = klayout("leaves.py", sizing=os.path.join(CASES, "sizing_cmim.json"), out=out)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            for name in ("cap_s", "cap_min"):
+                drawn = layers_of(os.path.join(out, name + ".gds"), out)
+                self.assertIn((50, 0), drawn, name)
+                self.assertEqual(drawn.intersection(STRAP_LAYERS), set(), name)
 
 
 class BadSizings(unittest.TestCase):
@@ -130,10 +175,11 @@ class Abutment(unittest.TestCase):
         return gds
 
     def test_stacks_are_drc_clean(self):
-        with tempfile.TemporaryDirectory() as out:
-            gds = self.build_stack(out, "sizing_extremes")
-            count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))
-            self.assertEqual(count, 0, rules)
+        for case in ("sizing_extremes", "sizing_cmim", "sizing_rppd"):
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as out:
+                gds = self.build_stack(out, case)
+                count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))
+                self.assertEqual(count, 0, rules)
 
     def test_a_planted_violation_is_seen(self):
         # Plant a Metal2 sliver 0.10 um wide (M2.a asks 0.20 um) to show that the report is read.
