@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile check check-tests lvs predictions study signoff test clean
+.PHONY: all size leaves netlist tile check check-tests lvs cells predictions study signoff test clean
 
 all: tile netlist
 
@@ -44,6 +44,18 @@ check-tests:
 
 lvs: all
 	$(PYTHON) checks/klayout_lvs.py --gds $(BUILD)/gds --netlist $(BUILD)/netlist --run-dir $(BUILD)/check/lvs $(CELLS)
+
+# Cells of the cmim and rppd leaves, drawn from the sizing in tests/cases/cells
+CELL_CASES := tests/cases/cells
+CELL_BUILD := $(BUILD)/cells
+
+cells: $(MAKO)
+	mkdir -p $(CELL_BUILD)/size
+	cp $(CELL_CASES)/sizing.json $(CELL_BUILD)/size/sizing.json
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r leaf/leaves.py -rd sizing=$(CELL_BUILD)/size/sizing.json -rd out=$(CELL_BUILD)/leaf
+	$(MAKO) tile --out $(CELL_BUILD)
+	$(MAKO) netlist --out $(CELL_BUILD)
+	$(PYTHON) checks/klayout_lvs.py --gds $(CELL_BUILD)/gds --netlist $(CELL_BUILD)/netlist --run-dir $(CELL_BUILD)/check/lvs mixer_path rp_bank
 
 predictions: netlist
 	$(MAKO) check --limits $(LIMITS) --out $(BUILD)

@@ -33,6 +33,9 @@ Two commands cover the daily work.
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
 
+`make cells` draws mixer_path and rp_bank, the cells of the cmim and rppd leaves, from the sizing in
+tests/cases/cells into build/cells and runs the KLayout LVS gate on them. It is not part of `make check`.
+
 `mako --help` lists the commands of the tool and their options.
 
 ## Sign-off
