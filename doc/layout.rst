@@ -5,8 +5,9 @@ Layout of the array tiles
 1. Leaf tiles
 =============
 
-An array cell is a column of leaf tiles. Each leaf holds one SG13_dev PCell device (nmos, pmos, ptap1 or
-ntap1) and the local wiring that brings its terminals up to Metal2 port bars. The leaf generator in
+An array cell is a column of leaf tiles. Each leaf holds one SG13_dev PCell device (nmos, pmos, ptap1, ntap1,
+cmim or rppd) and the local wiring that brings its terminals up to port bars, on Metal2 for every kind but
+cmim, whose bars are on Metal4. The leaf generator in
 leaf/leaves.py runs inside KLayout, with KLAYOUT_PATH set to the klayout folder of the kit, as
 ``klayout -zz -r leaf/leaves.py -rd sizing=FILE -rd out=DIR``. For each entry of ``leaves`` in the sizing it
 writes NAME.gds, which holds one flat top cell NAME, and NAME.ports.json. The whole input is checked and every
@@ -18,11 +19,14 @@ leaf is built in memory before the first file is written, so a bad input writes 
 Lengths are in um on a 5 nm grid, with the origin at the lower-left corner of the leaf box. The box width is
 the larger of ``width_um`` and the width the device needs, rounded up to ``track_pitch_um``. A MOS leaf needs
 its Activ width plus 0.31 um on each side, where the Activ is 0.30 + ng (0.38 + L) um wide. A tap leaf needs
-1.62 um. The Activ of a MOS leaf is centered across the box.
+1.62 um, and an rppd leaf its w plus 1.02 um. The Activ of a MOS leaf, the MIM of a cmim leaf and the body of
+an rppd leaf are centered across the box. A cmim leaf is never widened: its MIM needs w plus 1.8 um, and a
+``width_um`` that falls short fails the sizing.
 
 The generator removes the texts and pin shapes of the PCells because the tiler labels the top cell. The
 Substrate layer of the MOS PCells is removed as well. All layers are merged, so no two shapes overlap, and the
-generator stops if the drawing leaves the box. A leaf draws nothing on Metal3 or Via2.
+generator stops if the drawing leaves the box. A leaf draws nothing on Metal3, Via2 or Via3, and a cmim leaf
+nothing on Metal2 either, so the straps of the tiler may cross any leaf.
 
 1.2 MOS leaf
 ------------
@@ -118,7 +122,66 @@ A leaf holds no tie of its own. The latch-up rules LU.a and LU.b (20 um to a tie
 abuts tap leaves. The generator removes the ``sub!`` and ``well`` texts of the tap PCells, so the LVS deck
 reads a tap leaf as a plain tap (Section 3.3).
 
-1.4 Ports file
+1.4 MIM capacitor leaf
+----------------------
+
+A cmim leaf holds one cmim PCell with its MIM w along x and l along y. The PCell draws the MIM, the Metal5
+bottom plate 0.6 um beyond it (MIM.c), the Vmim array and the TopMetal1 top plate. The leaf adds the elements
+below, bottom up, with W the box width and TM the x extent of the PCell's TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 40 24
+
+   * - Element
+     - Layer
+     - Extent (um)
+     - Rules
+   * - Top plate extension
+     - TopMetal1
+     - From y 0.82 up to the PCell's TopMetal1, across TM
+     - TM1.b (half)
+   * - Top plate vias
+     - TopVia1
+     - 0.42 squares at a 0.84 pitch from y 1.24, 0.42 inside TM
+     - TV1.a, TV1.b, TV1.d
+   * - Island
+     - Metal5
+     - y 1.14 to 1.76, 0.10 beyond the TopVia1 row
+     - TV1.c
+   * - Port bar plus
+     - Metal4
+     - y 1.30 to 1.60, x 0.15 to W minus 0.15, with a Via4 row to the island
+     - V4.a, V4.c1, M5.c1
+   * - Bottom plate
+     - Metal5
+     - From y 2.36, 0.60 from the island
+     - M5.f
+   * - Port bar minus
+     - Metal4
+     - y 2.51 to 2.81, with a Via4 row to the bottom plate
+     - V4.a, V4.c1, M5.c1
+   * - MIM
+     - MIM
+     - From y 2.96, centered across the box
+     - MIM.c
+
+The leaf height is l + 3.86 um, which keeps the MIM and the Metal5 plate 0.3 um (half of MIM.b and M5.f) and
+the TopMetal1 0.82 um (half of TM1.b) from the top of the box. The sides keep 0.9 um from the MIM to the box.
+The TopMetal1 of the cmim PCell spans one Vmim column 1.26 um wide, less than TM1.a (1.64 um), so w and l must
+be at least 2.4 um, which gives two columns.
+
+1.5 Poly resistor leaf
+----------------------
+
+An rppd leaf holds one rppd PCell with no bend (b = 0), its body w wide along x and l long along y, with a
+contact head at each end. The PCell draws pSD and EXTBlock 0.61 um beyond the body ends and SalBlock 0.2 um
+beyond its sides. The leaf keeps all of them 0.31 um (EXTB.c) from the box, so its height is l + 1.84 um. A
+Via1 row at a 0.48 pitch joins each Metal1 head to a Metal2 bar over its center, ``a`` at the bottom head and
+``b`` at the top head. The PCell contacts each head with a ContBar, which its own Metal1 encloses by 0.05 um
+(CntB.h1). The PCell draws EXTBlock itself, so the GDS needs no added layer for Magic.
+
+1.6 Ports file
 --------------
 
 The ports file of a leaf holds the keys below.
@@ -132,13 +195,15 @@ The ports file of a leaf holds the keys below.
    * - leaf
      - Leaf name, which is also the name of its GDS top cell
    * - kind
-     - nmos, pmos, ptap or ntap
+     - nmos, pmos, ptap, ntap, cmim or rppd
    * - box
      - Leaf box [0, 0, W, H] in um
    * - device
-     - Model, ``w_um`` (finger width times ng), ``l_um``, ng and the regions of a MOS leaf, or null for a tap
+     - Model, ``w_um`` (finger width times ng), ``l_um``, ng and the regions of a MOS leaf, model, ``w_um``
+       and ``l_um`` of a cmim or rppd leaf (with b = 0 for rppd), or null for a tap
    * - ports
-     - One entry a port bar, with its name, the layer Metal2, the GDS layer [10, 0] and its box in um
+     - One entry a port bar, with its name, the layer name (Metal2 or Metal4), its GDS layer ([10, 0] or
+       [50, 0]) and its box in um
 
 All port bars are 0.30 um tall and span x from 0.15 um to W minus 0.15 um. The ports of each kind are listed
 below.
@@ -162,13 +227,27 @@ below.
    * - ptap, ntap
      - b
      - Centered on the tap strip
+   * - cmim
+     - plus
+     - Metal4, y 1.30 to 1.60 um, joined to the TopMetal1 top plate
+   * - cmim
+     - minus
+     - Metal4, y 2.51 to 2.81 um, joined to the Metal5 bottom plate
+   * - rppd
+     - a
+     - Centered on the bottom head, y 0.49 to 0.79 um
+   * - rppd
+     - b
+     - Centered on the top head
 
-1.5 Input checks
+1.7 Input checks
 ----------------
 
 The generator refuses a sizing that breaks any of the limits below. It prints the reason, writes nothing and
 exits with status 2. It also stops when a PCell does not draw the shapes the leaf wires up, which are one
-Activ box, ng + 1 Metal1 strips and ng gates for a MOS leaf, and one Activ box and one Metal1 shape for a tap.
+Activ box, ng + 1 Metal1 strips and ng gates for a MOS leaf, one Activ box and one Metal1 shape for a tap, one
+MIM box inside one Metal5 plate and one TopMetal1 shape for a cmim, and one PolyRes box with a Metal1 head at
+each end for an rppd.
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +264,25 @@ Activ box, ng + 1 Metal1 strips and ng gates for a MOS leaf, and one Activ box a
    * - Leaf name
      - Letters, digits and underscores, not starting with a digit
    * - kind
-     - nmos, pmos, ptap or ntap
+     - nmos, pmos, ptap, ntap, cmim or rppd
    * - width_um
-     - Positive
+     - Positive, and for cmim at least w + 1.8 um
    * - model
-     - sg13_lv_nmos for nmos, sg13_lv_pmos for pmos
+     - sg13_lv_nmos for nmos, sg13_lv_pmos for pmos, cap_cmim for cmim, rppd for rppd
    * - w_finger_um
      - At least 2.0 um, a multiple of 10 nm
    * - l_um
      - At least 0.13 um, a multiple of 5 nm
    * - ng
      - An integer of 1 or more
+   * - w_um, l_um of cmim
+     - At least 2.4 um each, w times l at most 5625 um2 (MIM.g), multiples of 5 nm
+   * - w_um of rppd
+     - 0.5 um (Rppd.a) to 8.0 um, a multiple of 5 nm
+   * - l_um of rppd
+     - 0.5 um (Rppd.e) to 40.0 um, a multiple of 5 nm
 
-1.6 Abutment test
+1.8 Abutment test
 -----------------
 
 The leaf tests stack the written leaves with leaf/stack_test.py and run the kit's DRC deck, without its
@@ -231,8 +316,17 @@ The pairs below are the abutments the tiler relies on. The other pairs are stack
      - pmos
    * - nmos
      - nmos
+   * - ntap
+     - cmim
+   * - cmim
+     - cmim
+   * - ptap
+     - rppd
+   * - rppd
+     - nmos
 
-The test requires no DRC marker on the stack of the sizing in tests/cases/leaf/sizing_extremes.json. A second
+The test requires no DRC marker on the stacks of the sizings in tests/cases/leaf/sizing_extremes.json,
+sizing_cmim.json and sizing_rppd.json. A second
 test plants a Metal2 sliver 0.10 um wide beside the stacks and requires an M2.a marker, which shows that the
 report is read.
 
@@ -278,10 +372,20 @@ The wiring values below are set in src/kit.rs.
    * - Via2 enclosure on the other sides
      - 0.005 um
      - Vn.c
+   * - Via3 square
+     - 0.19 um
+     - V3.a
+   * - Via3 enclosure along the bar and the strap
+     - 0.05 um
+     - V3.c1, M4.c1
+   * - Via3 enclosure on the other sides
+     - 0.005 um
+     - V3.c, M4.c
 
-The last strap must end at least 0.30 um inside the right edge of the stack. The tiler fails a plan in which a
-track is given to two nets, a net has port bars but no track or a track but no port bar, or a bar or strap
-cannot enclose its Via2.
+A strap reaches a Metal2 bar with a Via2 and a Metal4 bar with a Via3, and a port on any other layer fails the
+run. The last strap must end at least 0.30 um inside the right edge of the stack. The tiler fails a plan in
+which a track is given to two nets, a net has port bars but no track or a track but no port bar, or a bar or
+strap cannot enclose its via.
 
 The tiler draws the shapes below in the top cell of each tiled cell.
 
@@ -297,7 +401,10 @@ The tiler draws the shapes below in the top cell of each tiled cell.
      - Each track of each net
    * - Via
      - Via2 (29/0)
-     - Each port bar under a strap of its net
+     - Each Metal2 port bar under a strap of its net
+   * - Via
+     - Via3 (49/0)
+     - Each Metal4 port bar over a strap of its net
    * - Pin
      - Metal3.pin (30/2)
      - First strap of each cell port
@@ -312,7 +419,8 @@ so the same inputs give the same bytes.
 
 The LEF (version 5.8) holds one macro of class BLOCK whose size is the stack outline. Each cell port is an
 INOUT pin on its Metal3 straps, with the use given in the table below. The obstruction covers the outline on
-Metal1 and Metal2 and the straps of the inner nets on Metal3.
+Metal1 and Metal2, the straps of the inner nets on Metal3, and the outline on each of Metal4, Metal5 and
+TopMetal1 that a leaf of the stack draws.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +495,11 @@ cell, and then finds no schematic for the cell. The gate therefore rewrites X ca
 as subcircuits. The M goes before the instance name, so XMN keeps its name in the deck's reports. The
 rewritten copy RUN_DIR/CELL/CELL.lvs.spice goes to the deck in place of the netlist.
 
+The deck reads a MIM capacitor only as a C element and an rppd only as an R element, so X calls to cap_cmim
+and to the kit's poly resistors (rppd, rsil and rhigh) get a C or an R before the instance name in the same
+way (``CXCCS1 bb vss cap_cmim``, ``RXRR0 rpn n0 vss rppd``). The deck compares w and l of both, and the body
+net of the rppd is its third node.
+
 The deck takes W as w times m and L as l, and it ignores ng. Parallel fingers in the layout are combined into
 one device by simplify.
 
@@ -401,8 +514,10 @@ the netlist.
 
 The tests of the gate run the deck on two cells drawn around one sg13_lv_nmos PCell (w = 2 um, l = 0.13 um,
 ng = 1) with a substrate tap beside it, wired on Metal1 to the pins d, g and s. The tap of lvs_nmos is the
-ptap1 PCell, and the tap of lvs_nmos_plaintap is drawn without the Substrate marker and its text. The netlists
-in tests/cases/lvs give the results below.
+ptap1 PCell, and the tap of lvs_nmos_plaintap is drawn without the Substrate marker and its text. A third
+cell, lvs_passives, holds a cmim PCell of 3 by 3 um pinned on TopMetal1 (plus) and Metal5 (minus), an rppd PCell
+of 0.5 by 0.5 um pinned on its Metal1 heads (a, b), and a plain tap pinned as sub. The netlists in
+tests/cases/lvs give the results below.
 
 .. list-table::
    :header-rows: 1
@@ -417,9 +532,15 @@ in tests/cases/lvs give the results below.
    * - match
      - lvs_nmos_plaintap
      - match
+   * - match
+     - lvs_passives
+     - match, with the X calls rewritten to ``CXCC1`` and ``RXRR1``
    * - wrong_width
      - lvs_nmos
      - MISMATCH naming XMN (w = 3 um against 2 um in the layout)
+   * - wrong_width
+     - lvs_passives
+     - MISMATCH naming XCC1 (l = 3.5 um against 3 um) and XRR1 (w = 1 um against 0.5 um)
    * - pins_swapped
      - lvs_nmos
      - MISMATCH with "Port mismatch"
