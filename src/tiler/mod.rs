@@ -411,12 +411,18 @@ mod tests {
     }
 
     #[test]
-    fn a_metal4_bar_too_short_for_its_via3_fails() {
+    fn a_metal4_bar_just_short_of_its_via3_fails() {
+        // The vss Via3 on track 0 spans x 0.355 to 0.545 um, so the minus bar must start by 0.305 um.
         let mut cap = leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4);
-        cap.ports.ports[0].bbox = [0.15, 1.3, 0.59, 1.6];
+        cap.ports.ports[1].bbox = [0.305, 2.5, 2.85, 2.8];
+        let (loaded, stack) = with_cap(cap);
+        assert!(wire("t", &stack, &loaded).is_ok());
+
+        let mut cap = leaf_on("cap", 3.0, 4.0, &[("plus", 1.3), ("minus", 2.5)], kit::METAL4);
+        cap.ports.ports[1].bbox = [0.31, 2.5, 2.85, 2.8];
         let (loaded, stack) = with_cap(cap);
         let e = wire("t", &stack, &loaded).unwrap_err();
-        assert!(e.contains("the b bar at y 6100 nm cannot enclose a Via3 on track 2"), "{e}");
+        assert!(e.contains("the vss bar at y 7300 nm cannot enclose a Via3 on track 0"), "{e}");
     }
 
     #[test]
