@@ -49,7 +49,7 @@ class KitDeckTest(unittest.TestCase):
         made = subprocess.run(
             ["klayout", "-zz", "-r", os.path.join(CASES, "make_case.py"), "-rd", "out=" + cls.gds],
             capture_output=True, text=True, env=env, timeout=CHECKER_LIMIT_S)
-        for cell in ("lvs_nmos", "lvs_nmos_plaintap"):
+        for cell in ("lvs_nmos", "lvs_nmos_plaintap", "lvs_passives"):
             if not os.path.isfile(os.path.join(cls.gds, cell + ".gds")):
                 raise RuntimeError(f"make_case.py drew no {cell}.gds: {made.stdout}{made.stderr}")
 
@@ -79,6 +79,19 @@ class KitDeckTest(unittest.TestCase):
     def test_wrong_width_fails(self):
         result, _ = self.check("wrong_width")
         self.assertMismatch(result, "lvs_nmos", "XMN")
+
+    def test_cmim_and_rppd_match_as_c_and_r_devices(self):
+        result, run_dir = self.check("match", "lvs_passives")
+        self.assertEqual(result.stdout, "lvs lvs_passives = match\n", result.stderr)
+        self.assertEqual(result.returncode, 0)
+        with open(os.path.join(run_dir, "lvs_passives", "lvs_passives.lvs.spice")) as handle:
+            form = handle.read()
+        self.assertIn("\nCXCC1 plus minus cap_cmim w=3u l=3u", form)
+        self.assertIn("\nRXRR1 a b sub rppd w=0.5u l=0.5u", form)
+
+    def test_a_wrong_cmim_length_and_rppd_width_fail(self):
+        result, _ = self.check("wrong_width", "lvs_passives")
+        self.assertMismatch(result, "lvs_passives", "unmatched devices: layout 2, schematic 2 (XCC1, XRR1)")
 
     def test_swapped_pins_fail(self):
         # The lvsdb holds a matching circuit here, and only the deck's log statement reports the
@@ -287,6 +300,23 @@ class DeckFormTest(unittest.TestCase):
         self.assertIn("\nMXMN bb lo rf vss sg13_lv_nmos", form)
         self.assertIn("\nMXMP bb lob rf vdd\n+ sg13_lv_pmos", form)
         self.assertIn("\nXBUF rf bb buffer\n", form)
+
+    def test_x_calls_to_kit_cmim_and_rppd_become_c_and_r(self):
+        text = textwrap.dedent("""\
+            .subckt mixer_path bb cp rpn vss
+            XCCS1 bb vss cap_cmim w=70u l=71.43u m=1
+            XRR0 rpn n0 vss rppd w=0.5u l=0.5u b=0 m=1
+            XRR1 rpn n1 vss
+            + rppd w=1u l=0.5u b=0 m=1
+            XOTHER bb cp rpn cap_cmim_wrapper
+            .ends
+            """)
+        form, rewritten = klayout_lvs.deck_form(text, "mixer_path")
+        self.assertEqual(rewritten, 3)
+        self.assertIn("\nCXCCS1 bb vss cap_cmim w=70u", form)
+        self.assertIn("\nRXRR0 rpn n0 vss rppd w=0.5u", form)
+        self.assertIn("\nRXRR1 rpn n1 vss\n+ rppd w=1u", form)
+        self.assertIn("\nXOTHER bb cp rpn cap_cmim_wrapper\n", form)
 
     def test_locally_defined_model_stays_a_call(self):
         text = ".subckt sg13_lv_nmos d g s b\n.ends\n.subckt top a b\nX1 a b a b sg13_lv_nmos\n.ends\n"

@@ -28,7 +28,7 @@ pub const CODE_STEP_HZ:   f64 = 25e6;
 pub const CMIM_WIDTH_UM:    f64 = 70.0;
 pub const CMIM_MAX_AREA_UM2: f64 = 5625.0;
 
-/// Rp bank branch k: rppd of width unit * 2^k and fixed length, nmos of LSB_FINGERS * 2^k fingers
+/// Rp bank branch k: 2^k rppd of the unit width and a fixed length in parallel, nmos of LSB_FINGERS * 2^k fingers
 pub const BANK_LENGTH_UM:       f64 = 1.0;
 pub const BANK_LSB_FINGERS:     u32 = 4;
 pub const BANK_WIDTH_LOW_UM:    f64 = 0.5;
@@ -172,7 +172,7 @@ impl Cmim {
     }
 }
 
-/// Binary Rp bank: branch k is an rppd of width unit * 2^k and an nmos of LSB fingers * 2^k
+/// Binary Rp bank: branch k is 2^k unit rppd in parallel and an nmos of LSB fingers * 2^k
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Bank {
     pub bits: u32,
@@ -185,7 +185,7 @@ pub struct Bank {
 impl Bank {
     pub fn branch_ohm(&self, k: u32, rppd: &RppdFit, ron_n_ohm_um: f64) -> f64 {
         let scale = (1u32 << k) as f64;
-        rppd.ohm(self.unit_w_um * scale, self.l_um) + ron_n_ohm_um / (self.finger_um * (self.lsb_fingers as f64) * scale)
+        (rppd.ohm(self.unit_w_um, self.l_um) + ron_n_ohm_um / (self.finger_um * self.lsb_fingers as f64)) / scale
     }
 
     /// Resistance of the bank at a code; code 0 leaves rpn open

@@ -32,9 +32,10 @@ pub struct LeafSpec {
     pub model: Option<String>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub w_finger_um: Option<f64>,
-    /// Width of a cmim or rppd device
+    /// Width of a cmim or rppd
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub w_um: Option<f64>,
+    /// Gate length, or the length of a cmim or rppd
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub l_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -48,9 +49,9 @@ pub struct Placement {
     pub leaf: String,
     /// Netlist device name (MN becomes XMN) or tie name
     pub instance: String,
-    /// Leaf port (g, s, d, b) to cell net
+    /// Leaf port (g, s, d, b, plus, minus, a) to cell net
     pub nets: BTreeMap<String, String>,
-    /// Substrate net of an nmos, well net of a pmos
+    /// Substrate net of an nmos or rppd, well net of a pmos
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub body: Option<String>,
 }
@@ -526,10 +527,9 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
             .max(matching::CMIM_WIDTH_UM + 2.0 * CMIM_LEAF_MARGIN_UM),
     );
     let bank = &matched.design.bank;
-    let top_branch_um = bank.unit_w_um * (1u32 << (bank.bits - 1)) as f64;
     let bank_width = kit::to_pitch(
         kit::mos_leaf_width_um(bank.lsb_fingers << (bank.bits - 1), switch_n.l_um)
-            .max(top_branch_um + 2.0 * RPPD_LEAF_MARGIN_UM)
+            .max(bank.unit_w_um + 2.0 * RPPD_LEAF_MARGIN_UM)
             .max(kit::track_width_um(BANK_TRACKS)),
     );
     let gm_width = kit::to_pitch(
@@ -657,21 +657,22 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
         },
     );
 
-    // Rp bank: branch k is an rppd from rpn to nk and an nmos from nk to vss on rpk
+    // Rp bank: branch k is 2^k unit rppd from rpn to nk and an nmos from nk to vss on rpk
     let bank = &matching.bank;
     leaves.insert("rp_tap".into(), tap_leaf("ptap", widths.bank));
+    leaves.insert("rp_r".into(), passive_leaf("rppd", bank.unit_w_um, bank.l_um, widths.bank));
     let mut bank_stack = vec![place("rp_tap", "TAPSUB0", &[("b", "vss")], None)];
     let mut bank_tracks: Vec<(String, Vec<u32>)> = vec![("vss".into(), vec![0]), ("rpn".into(), vec![1, 2])];
     for k in 0..bank.bits {
         let scale = 1u32 << k;
-        let resistor = format!("rp_r{k}");
         let switch_leaf = format!("rp_sw{k}");
-        leaves.insert(resistor.clone(), passive_leaf("rppd", bank.unit_w_um * scale as f64, bank.l_um, widths.bank));
         let size = MosSize { w_finger_um: bank.finger_um, l_um: switch.0.l_um, ng: bank.lsb_fingers * scale };
         leaves.insert(switch_leaf.clone(), mos_leaf("nmos", &size, widths.bank));
         let node = format!("n{k}");
         let gate = format!("rp{k}");
-        bank_stack.push(place(&resistor, &format!("R{k}"), &[("a", "rpn"), ("b", &node)], Some("vss")));
+        for copy in 0..scale {
+            bank_stack.push(place("rp_r", &format!("R{k}_{copy}"), &[("a", "rpn"), ("b", &node)], Some("vss")));
+        }
         bank_stack.push(place(&switch_leaf, &format!("M{k}"), &[("g", &gate), ("s", "vss"), ("d", &node)], Some("vss")));
         bank_stack.push(place("rp_tap", &format!("TAPSUB{}", k + 1), &[("b", "vss")], None));
         bank_tracks.push((node, vec![3 + k]));
@@ -708,6 +709,16 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
 // --------------------------------------------------------------------------------------------------
 // Reading and checking
 // --------------------------------------------------------------------------------------------------
+
+/// Ports of a leaf kind, in name order
+pub fn leaf_ports(kind: &str) -> &'static [&'static str] {
+    match kind {
+        "ptap" | "ntap" => &["b"],
+        "cmim" => &["minus", "plus"],
+        "rppd" => &["a", "b"],
+        _ => &["d", "g", "s"],
+    }
+}
 
 impl Sizing {
     pub fn load(path: &std::path::Path) -> Result<Sizing, String> {
@@ -751,12 +762,7 @@ impl Sizing {
                     .leaves
                     .get(&placement.leaf)
                     .ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", placement.leaf))?;
-                let want: &[&str] = match leaf.kind.as_str() {
-                    "ptap" | "ntap" => &["b"],
-                    "cmim" => &["minus", "plus"],
-                    "rppd" => &["a", "b"],
-                    _ => &["d", "g", "s"],
-                };
+                let want = leaf_ports(&leaf.kind);
                 let have: Vec<&str> = placement.nets.keys().map(String::as_str).collect();
                 if have != want {
                     return Err(format!(
@@ -826,6 +832,32 @@ mod tests {
         assert_eq!((spec.switch.ron_ohm, spec.switch.pmos_ratio), (10.0, 0.5));
         assert!((switch_width_um(&spec, &point) - 1.0 / (10.0 * (1.0 / 640.0 + 0.5 / 2560.0))).abs() < 1e-9);
         assert!((switch_width_um(&spec, &point) - 56.889).abs() < 1e-3);
+    }
+
+    fn tile_case() -> Sizing {
+        serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap()
+    }
+
+    #[test]
+    fn a_passive_leaf_needs_its_width_and_an_rppd_its_body() {
+        let mut sizing = tile_case();
+        let cap = LeafSpec { kind: "cmim".into(), model: Some("cap_cmim".into()), w_finger_um: None, w_um: Some(70.0), l_um: Some(71.43), ng: None, width_um: 72.0 };
+        sizing.leaves.insert("cap".into(), LeafSpec { w_um: None, ..cap.clone() });
+        assert_eq!(sizing.check().unwrap_err(), "sizing: leaf cap: a cmim leaf needs model, w_um and l_um");
+
+        sizing.leaves.insert("cap".into(), cap);
+        sizing.leaves.insert("res".into(), LeafSpec { kind: "rppd".into(), model: Some("rppd".into()), w_um: Some(0.5), l_um: Some(0.5), ..sizing.leaves["tap"].clone() });
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack.push(place("cap", "C1", &[("plus", "b"), ("minus", "vss")], None));
+        probe.stack.push(place("res", "R1", &[("a", "a"), ("b", "b")], Some("vss")));
+        assert_eq!(sizing.check(), Ok(()));
+
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack[3].body = None;
+        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: R1 has no body net");
+        let probe = sizing.cells.get_mut("probe").unwrap();
+        probe.stack[2].nets.remove("minus");
+        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: C1 has ports plus, not minus plus");
     }
 
     #[test]
