@@ -509,6 +509,34 @@ pub fn offset_study(
     Ok((offsets_csv, ripple_csv))
 }
 
+/// Zin with rpn's own capacitance and with it taken away (1 fF), at the bench's LO points
+pub fn carry_over(elements: &[CornerElements], bank: &Bank, design: &MatchDesign, bench_frequencies: &[f64]) -> Result<String, String> {
+    let mut out = String::from("lo_hz,corner,code,rpn_f,zin_re_ohm,zin_im_ohm,without_re_ohm,without_im_ohm,shift_ohm\n");
+    for &lo_hz in bench_frequencies {
+        let code = design.code_at(lo_hz)?;
+        for corner in elements {
+            let network = corner.with_bank(bank.code_ohm(code, &corner.rppd, corner.ron_n_ohm_um)?);
+            let without = Network { rpn_f: 1e-15, ..network.clone() };
+            let tone = lo_hz + TONE_OFFSET_HZ;
+            let (with_rpn, bare) = (network.input_impedance(lo_hz, tone)?, without.input_impedance(lo_hz, tone)?);
+            writeln!(
+                out,
+                "{:.0},{},{code},{:.4e},{:.3},{:.3},{:.3},{:.3},{:.3}",
+                lo_hz,
+                corner.corner.name,
+                network.rpn_f,
+                with_rpn.re,
+                with_rpn.im,
+                bare.re,
+                bare.im,
+                (with_rpn - bare).abs()
+            )
+            .unwrap();
+        }
+    }
+    Ok(out)
+}
+
 // --------------------------------------------------------------------------------------------------
 // Comparison with the match bench
 // --------------------------------------------------------------------------------------------------

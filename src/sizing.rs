@@ -231,6 +231,7 @@ pub struct Sized {
     pub match_rows: Vec<ZinPrediction>,
     pub match_offsets: String,
     pub match_ripple: String,
+    pub match_carry: String,
 }
 
 /// gm unit current, input pair and tail from the gm/ID tables
@@ -395,6 +396,7 @@ struct MatchSizing {
     rows: Vec<ZinPrediction>,
     offsets: String,
     ripple: String,
+    carry: String,
 }
 
 /// Gate capacitance of one gm input device at its operating point
@@ -508,7 +510,8 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
     let bench = limits.row_points("s11", "flo")?;
     let weights = matching::output_weights(spec.units_outer, spec.units_centre);
     let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &bench, &weights, spec.source_ohm)?;
-    Ok(MatchSizing { design, rows, offsets, ripple, predictions })
+    let carry = matching::carry_over(&elements, &bank, &design, &bench)?;
+    Ok(MatchSizing { design, rows, offsets, ripple, carry, predictions })
 }
 
 /// Sizes from the gm/ID, switch and rppd tables
@@ -549,6 +552,7 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
         match_rows: matched.rows,
         match_offsets: matched.offsets,
         match_ripple: matched.ripple,
+        match_carry: matched.carry,
     })
 }
 
