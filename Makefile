@@ -78,7 +78,7 @@ signoff: all
 	signoff run signoff/baseband.toml
 
 test:
-	cargo test --locked
+	cargo test --release --locked
 	$(MAKE) all
 	$(MAKE) check
 	$(MAKE) signoff

@@ -56,7 +56,10 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - medium
      - S3 carries the shunt capacitance Csh from S2 and predicts the ripple too.
      - S2 predicts the rf node capacitance of the eight switches and ``make predictions`` checks it within
-       15 % at each corner (datasheet "mako-tiles sizer", Section 4). S3 is not built yet (step 3).
+       15 % at each corner (datasheet "mako-tiles sizer", Section 4). S3 carries it, with 0.1 pF of rf wiring,
+       and ``make match`` holds the predicted Zin within 20 % of the match bench on rx_i's schematic at
+       tt, ss and ff and 100, 300 and 500 MHz. The worst error was 3.7 % (datasheet "mako-tiles match",
+       Section 4). The predicted ripple waits for the ripple bench (step 7).
    * - R7
      - HRR in dB has a spread near 5.6 dB whatever the mismatch, so doubled A_VT stays within 1.5 in sigma.
      - medium
@@ -81,7 +84,7 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - A ripple run that saves every vector holds about 1.9 GB and a trnoise run 8.8 GB.
      - medium
      - Each bench saves only what it measures, under 2.5 GiB a run.
-     - Not built yet (step 3, the first bench).
+     - The match bench saves v(rf) and v(source) only. Its memory was not measured.
    * - R12
      - The rx_i step took about an hour of simulation a pass before any layout.
      - low
@@ -93,17 +96,23 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - The source drives rf directly, a DC block is drawn in rx_i if vcm is above 0 V, and MIM has a
        0.25 mm2 budget.
      - The sizer's common-mode study (datasheet "mako-tiles sizer", Section 5) chose vcm = 0 V, so rx_i needs
-       no DC block. The match bench is not built yet (step 3).
+       no DC block. The match bench drives rf from its 50 ohm source with no part between them, and rx_i's
+       MIM is 0.165 mm2, which the sizer holds under 0.25 mm2 (datasheet "mako-tiles match", Section 1).
    * - R14
      - The match margin was shown 1 MHz from the LO, about 7 dB better than at the 4 MHz channel edge.
      - high
      - S3 evaluates the bench's own tone at tt, ss and ff and picks each code by the worst \|Gamma\|.
-     - Not built yet (step 3).
+     - The sizer evaluates the bench's tone at tt, ss and ff with the kit's cmim and rppd corners and 0.1 pF
+       of rf wiring, and picks the bank and each code by the worst \|Gamma\|. Its offset study puts the
+       largest \|Gamma\| of offsets 0 to 4 MHz at 4 MHz at all nine bench points, and the bench met
+       s11 on the schematic at all nine, worst at -14.56 dB (datasheet "mako-tiles match", Sections 3 and 4).
    * - R15
      - A deck that printed the better of two tones passed every method check, whose loads are flat.
      - medium
      - One tone at the channel edge, and a series RC method load that catches a swapped sign of Im(Zin).
-     - Not built yet (step 3, the match method check).
+     - The match bench has one tone at flo + 4 MHz in one coherent 250 ns window. ``make method`` runs its
+       deck writer on 50 ohm, 100 ohm and 30 ohm with 10 pF in series, and the cargo test
+       a_swapped_sign_of_the_reactance_fails holds the sign (datasheet "mako-tiles match", Section 6).
    * - R16
      - With 196 devices the cost is about 0.56 s a cycle, 41 of the 42 min on 8 cores, and the LO edges alone
        hold it near 0.46 s.
@@ -121,7 +130,9 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        form.
      - low
      - The sizer keeps the exponential form of alpha.
-     - Not built yet (step 3, a test at 100 MHz where the forms differ 1.9 times).
+     - cargo test discharge_resistance_at_100_mhz_keeps_the_exponential (330 ohm against 176 ohm). The sizer's
+       model goes further and simulates the switched network, since the paper's form read Re(Zin) up to 30 %
+       off at 100 MHz (datasheet "mako-tiles match", Section 2).
    * - C1
      - Tones at flo + 4 MHz and flo - 4 MHz land in one output bin, so gains of -1.4 and -0.2 dB read
        -0.78 dB and a true ripple of 1.4 dB passes the 1.0 dB row.

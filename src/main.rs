@@ -28,7 +28,8 @@ usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
             FOLDER/size/sizing.json, predictions.csv, vcm_study.csv, gm_study.csv and the
-            match predictions match.csv, match_offsets.csv, match_ripple.csv and match_carry.csv
+            match predictions and studies match.csv, match_offsets.csv, match_ripple.csv,
+            match_carry.csv and match_capacitors.csv
   netlist   write FOLDER/netlist/CELL.spice from sizing.json
   tile      write FOLDER/gds/CELL.gds and FOLDER/lef/CELL.lef from sizing.json and FOLDER/leaf
   bench     write the match bench FOLDER/bench/match.sp from sizing.json
@@ -119,6 +120,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             files::write(&size_folder.join("match_offsets.csv"), sized.match_offsets.as_bytes())?;
             files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;
             files::write(&size_folder.join("match_carry.csv"), sized.match_carry.as_bytes())?;
+            files::write(&size_folder.join("match_capacitors.csv"), sized.match_capacitors.as_bytes())?;
             files::write(&sizing_path(&arguments.out), text.as_bytes())
         }
         "check" => {

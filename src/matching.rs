@@ -509,6 +509,52 @@ pub fn offset_study(
     Ok((offsets_csv, ripple_csv))
 }
 
+/// Cs and Cp the capacitor study compares
+pub const STUDY_SAMPLE_F:    [f64; 3] = [6e-12, 10e-12, 15e-12];
+pub const STUDY_DISCHARGE_F: [f64; 3] = [15e-12, 20e-12, 25e-12];
+
+/// Best worst-corner S11 at each bench LO for other Cs and Cp, over bank resistances held equal at
+/// every corner
+pub fn capacitor_study(elements: &[CornerElements], sample: &Cmim, bench_frequencies: &[f64], source_ohm: f64) -> Result<String, String> {
+    let mut out = String::from("sample_f,discharge_f,mim_area_um2,lo_hz,best_s11_db,bank_ohm\n");
+    let log_ohm: Vec<f64> = (0..SEARCH_POINTS)
+        .map(|i| SEARCH_LOW_OHM.ln() + (SEARCH_HIGH_OHM / SEARCH_LOW_OHM).ln() * i as f64 / (SEARCH_POINTS - 1) as f64)
+        .collect();
+    for &sample_f in &STUDY_SAMPLE_F {
+        for &discharge_f in &STUDY_DISCHARGE_F {
+            let (other_sample, other_discharge) = (Cmim::for_capacitance(sample_f)?, Cmim::for_capacitance(discharge_f)?);
+            let area = 8.0 * (other_sample.area_um2() + other_discharge.area_um2());
+            let variants: Vec<Network> = elements
+                .iter()
+                .map(|corner| {
+                    let mut network = corner.network.clone();
+                    let change = other_sample.farad(&corner.corner) - sample.farad(&corner.corner);
+                    for value in network.baseband_f.iter_mut() {
+                        *value += change;
+                    }
+                    network.discharge_f = other_discharge.farad(&corner.corner);
+                    network
+                })
+                .collect();
+            for &lo_hz in bench_frequencies {
+                let mut best = (f64::INFINITY, 0.0);
+                for &x in &log_ohm {
+                    let mut worst: f64 = 0.0;
+                    for network in &variants {
+                        let zin = Network { bank_ohm: x.exp(), ..network.clone() }.input_impedance(lo_hz, lo_hz + TONE_OFFSET_HZ)?;
+                        worst = worst.max(switched::reflection(zin, source_ohm).abs());
+                    }
+                    if worst < best.0 {
+                        best = (worst, x.exp());
+                    }
+                }
+                writeln!(out, "{sample_f:e},{discharge_f:e},{area:.0},{lo_hz:.0},{:.2},{:.2}", 20.0 * best.0.log10(), best.1).unwrap();
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// Zin with rpn's own capacitance and with it taken away (1 fF), at the bench's LO points
 pub fn carry_over(elements: &[CornerElements], bank: &Bank, design: &MatchDesign, bench_frequencies: &[f64]) -> Result<String, String> {
     let mut out = String::from("lo_hz,corner,code,rpn_f,zin_re_ohm,zin_im_ohm,without_re_ohm,without_im_ohm,shift_ohm\n");

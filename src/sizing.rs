@@ -232,6 +232,7 @@ pub struct Sized {
     pub match_offsets: String,
     pub match_ripple: String,
     pub match_carry: String,
+    pub match_capacitors: String,
 }
 
 /// gm unit current, input pair and tail from the gm/ID tables
@@ -397,6 +398,7 @@ struct MatchSizing {
     offsets: String,
     ripple: String,
     carry: String,
+    capacitors: String,
 }
 
 /// Gate capacitance of one gm input device at its operating point
@@ -511,7 +513,8 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
     let weights = matching::output_weights(spec.units_outer, spec.units_centre);
     let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &bench, &weights, spec.source_ohm)?;
     let carry = matching::carry_over(&elements, &bank, &design, &bench)?;
-    Ok(MatchSizing { design, rows, offsets, ripple, carry, predictions })
+    let capacitors = matching::capacitor_study(&elements, &design.sample, &bench, spec.source_ohm)?;
+    Ok(MatchSizing { design, rows, offsets, ripple, carry, capacitors, predictions })
 }
 
 /// Sizes from the gm/ID, switch and rppd tables
@@ -553,6 +556,7 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
         match_offsets: matched.offsets,
         match_ripple: matched.ripple,
         match_carry: matched.carry,
+        match_capacitors: matched.capacitors,
     })
 }
 

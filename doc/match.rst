@@ -1,0 +1,419 @@
+==================================================
+mako-tiles match: mixer_path, rp_bank and Rp codes
+==================================================
+
+1. The design
+=============
+
+The I channel takes its input match from its eight mixer paths, after the paper "A Passive Mixer-First Receiver
+Front-End without External Components for Mobile TV Applications", Section II.A. Path k samples rf onto its
+sample capacitor Cs through the mixer switch in phase k. In the same phase a second switch joins the discharge
+capacitor Cp to bb, and in the opposite phase (k + 4) a third switch joins Cp to the shared node rpn, where the
+Rp bank discharges it towards vcm. Rp is never in the signal path while bb is connected, and the charge that
+Cp loses each period sets the resistance that the baseband presents, which the mixer's transparency brings to
+rf. Because the eight discharge windows never overlap, one bank serves every path.
+
+vcm is 0 V (datasheet "mako-tiles sizer", Section 5), so the bank, the bias resistors and the capacitors all
+return to vss and rx_i has no DC block. The element values below are those of ``mako size`` on specs/rx_i.toml
+(run M-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Element
+     - Drawn as
+     - Value
+   * - Mixer switch
+     - nmos 16 x 5.46 um and pmos 8 x 5.46 um, L 0.13 um
+     - Ron 7.2, 10.0 and 5.8 ohm at tt, ss and ff (S2)
+   * - Cs, bb to vss
+     - 2 cmim of 70 x 47.62 um
+     - 10 pF
+   * - Cp, cp to vss
+     - 3 cmim of 70 x 63.49 um
+     - 20 pF
+   * - Cp switch, bb to cp on phase k
+     - nmos 16 x 5.46 um
+     - as the mixer nmos
+   * - Discharge switch, cp to rpn on phase k + 4
+     - nmos 8 x 5.46 um
+     - half the mixer nmos, so rpn holds 0.24 pF, 1.2 % of Cp
+   * - Rp bank branch k (k = 0 to 3)
+     - 2^k rppd of 4.7 x 1 um in parallel, nmos of 4 x 2^k fingers of 5.46 um
+     - branch 0 is 98.4 ohm at tt, code 15 is 6.56 ohm
+   * - Bias resistor, each bb to vss
+     - rppd 0.5 x 38.65 um
+     - 20 kohm at tt
+   * - Load of bb2 and bb6
+     - cmim 50.33 x 50.335 um
+     - 3.8 pF, the gate capacitance of the 17 centre-group inputs
+   * - MIM of rx_i
+     - 8 x (Cs + Cp) and the two loads
+     - 0.165 mm2, inside the 0.25 mm2 budget
+
+Cs and Cp come from the design spec ([match]), and the sizer picks the bank. Its capacitor study
+(match_capacitors.csv, run M-1) gives the best worst-corner S11 at each bench LO for Cs of 6, 10 and 15 pF and
+Cp of 15, 20 and 25 pF, with the bank's resistance free. The table below shows part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 20 20 20
+
+   * - Cs (pF)
+     - Cp (pF)
+     - MIM (mm2)
+     - 100 MHz (dB)
+     - 300 MHz (dB)
+     - 500 MHz (dB)
+   * - 6
+     - 20
+     - 0.139
+     - -15.33
+     - -16.14
+     - -15.35
+   * - 10
+     - 15
+     - 0.133
+     - -11.62
+     - -16.29
+     - -15.22
+   * - 10
+     - 20
+     - 0.160
+     - -14.69
+     - -15.82
+     - -14.78
+   * - 10
+     - 25
+     - 0.187
+     - -15.61
+     - -15.19
+     - -14.45
+   * - 15
+     - 20
+     - 0.187
+     - -13.90
+     - -15.05
+     - -14.17
+
+At 100 MHz the charge that Cp removes each period sets a floor of 1 / (Cp fLO) under the baseband resistance
+(500 ohm for 20 pF), so a smaller Cp loses the match there, and the best bank resistance lies at the low end of
+the search (1 ohm). A larger Cp loses it at 500 MHz. More Cs adds reactance at the 4 MHz channel edge. Cs of
+6 pF matches about 0.5 dB better than 10 pF, and 10 pF is kept because Cs is also the baseband pole that filters
+out-of-band tones (the paper's abstract). Phases 2 and 6 drive only the Q channel, which is not built, so their bb
+nodes carry a MIM load equal to the gate capacitance that the centre group puts on bb0 and bb4.
+
+The ports of the two cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Cell
+     - Port
+     - Use
+   * - mixer_path
+     - rf
+     - RF input, common to the eight paths
+   * -
+     - bb
+     - baseband node of the path, to the gm array
+   * -
+     - rpn
+     - shared discharge node, to rp_bank
+   * -
+     - lo, lob
+     - phase k and its complement
+   * -
+     - lo_discharge
+     - phase k + 4
+   * -
+     - vdd, vss
+     - supply
+   * - rp_bank
+     - rpn
+     - shared discharge node
+   * -
+     - rp0 to rp3
+     - Rp code, static, high selects a branch
+   * -
+     - vss
+     - ground and vcm
+
+2. The match model (S3)
+=======================
+
+The sizer predicts Zin with a model of the switched network itself. Each switch is its on-resistance, every
+capacitor and resistor is linear, and the LO windows are 12.5 % wide from 50 % to 50 % of the bench's 20 ps
+edges. The periodic steady state under a tone e^(jwt) is found from the state transition over one LO period
+(trapezoid steps, 64 in each window), and Zin is the ratio of the rf voltage and the source current at the tone.
+The model holds 18 nodes (rf, eight bb, eight cp and rpn). It carries the Cp switch's resistance, the charge
+that Cp shares with bb in its own window, and rpn's capacitance, which the paper's form does not.
+
+The elements at each corner come from the sizer's own tables: Ron and the rf node capacitance from S2, the input
+gates' Cgg from the gm/ID tables (S1), and the rppd's head and sheet resistance from two ngspice runs of the
+kit's rppd at each corner. Cs and Cp follow the kit's cmim corner (1.1 at wcs for ss, 0.9 at bcs for ff). The rf
+node carries 0.1 pF of wiring beside the switches.
+
+The paper's transparency form, Zin = 1 / (jw Csh + 1 / (Rsw + gamma Zbb || Zsh)) with gamma = 0.1187,
+Rbb = 1 / (alpha Cp fLO), alpha = 1 - exp(-T / (8 R Cp)) and Zsh = N gamma (Rs + Rsw) / (1 - N gamma), is
+computed beside it from the same elements. It reads Re(Zin) 11 to 30 % away from the bench (Section 4). The
+two differ most at 100 MHz, where Rs Cs is close to the 1.25 ns window and where Cp, larger than Cs, pulls bb
+well below its held value when it connects, so bb is far from the constant voltage the form assumes.
+
+The bank's unit width is chosen from 0.5 to 5 um in 0.05 um steps so that, with the best code at each LO of the
+table, the worst |Gamma| over tt, ss and ff is least. Each code is then chosen at each LO by the same rule,
+from the full model. The same code holds at every corner and sample.
+
+3. Code table
+=============
+
+The table below is the code of each LO frequency, with the bank's resistance and the predicted S11 at the tone
+4 MHz above the LO (run M-1). The match bench takes the code of the nearest row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 14 14 14
+
+   * - LO (MHz)
+     - Code
+     - Bank at tt (ohm)
+     - S11 tt (dB)
+     - S11 ss (dB)
+     - S11 ff (dB)
+   * - 100, 125
+     - 15
+     - 6.56
+     - -14.95, -16.38
+     - -14.42, -15.89
+     - -14.49, -15.97
+   * - 150
+     - 11
+     - 8.95
+     - -16.71
+     - -16.13
+     - -16.15
+   * - 175
+     - 9
+     - 10.94
+     - -16.80
+     - -16.07
+     - -16.04
+   * - 200, 225
+     - 8
+     - 12.30
+     - -16.82, -16.79
+     - -15.96, -16.10
+     - -15.90, -15.61
+   * - 250 to 500
+     - 7
+     - 14.06
+     - -16.75 to -15.65
+     - -15.64 to -14.56
+     - -15.67 to -14.42
+
+The predicted S11 is worst at the channel edge that the bench measures. At the three bench frequencies and
+every corner, |Gamma| grows steadily from the LO (offset 0) to 4 MHz, for example from -22.90 to -16.58 dB at
+300 MHz and tt, and the largest of offsets 0 to 4 MHz in 0.5 MHz steps lies at 4 MHz at all nine points
+(build/size/match_offsets.csv, match_ripple.csv).
+
+4. Predicted against simulated Zin
+==================================
+
+``make match`` runs ``signoff sim signoff/baseband.toml match --schematic`` on rx_i's schematic at tt, ss and
+ff and 100, 300 and 500 MHz, and ``mako match-check`` holds each predicted Zin to within 20 % of the complex
+Zin that the bench measured, and the predicted code to an S11 under the row's -10 dB. The table below is from
+run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 7 19 19 11 12 14
+
+   * - Corner
+     - LO (MHz)
+     - Code
+     - Measured (ohm)
+     - Predicted (ohm)
+     - S11 (dB)
+     - Error
+     - Paper's form
+   * - tt
+     - 100
+     - 15
+     - 50.95 - j18.08
+     - 51.39 - j18.38
+     - -15.06
+     - 1.0 %
+     - 25.5 %
+   * - tt
+     - 300
+     - 7
+     - 43.50 - j11.57
+     - 42.85 - j11.90
+     - -17.02
+     - 1.6 %
+     - 12.1 %
+   * - tt
+     - 500
+     - 7
+     - 42.82 - j12.43
+     - 41.57 - j12.71
+     - -16.29
+     - 2.9 %
+     - 17.3 %
+   * - ss
+     - 100
+     - 15
+     - 55.71 - j19.27
+     - 56.14 - j19.58
+     - -14.56
+     - 0.9 %
+     - 20.3 %
+   * - ss
+     - 300
+     - 7
+     - 52.68 - j16.91
+     - 51.66 - j17.04
+     - -15.68
+     - 1.9 %
+     - 15.1 %
+   * - ss
+     - 500
+     - 7
+     - 52.22 - j19.23
+     - 50.18 - j19.08
+     - -14.61
+     - 3.7 %
+     - 20.5 %
+   * - ff
+     - 100
+     - 15
+     - 50.68 - j19.14
+     - 51.30 - j19.40
+     - -14.57
+     - 1.3 %
+     - 29.8 %
+   * - ff
+     - 300
+     - 7
+     - 38.53 - j9.47
+     - 38.23 - j9.72
+     - -15.54
+     - 1.0 %
+     - 11.0 %
+   * - ff
+     - 500
+     - 7
+     - 37.42 - j9.58
+     - 36.62 - j9.78
+     - -14.90
+     - 2.1 %
+     - 15.1 %
+
+Row s11 is met on the schematic at all nine points, worst at -14.56 dB (ss, 100 MHz). The worst model error is
+3.7 %, at ss and 500 MHz. The row still stands open in signoff/pending because rx_i is not laid out, so no
+extracted run exists yet.
+
+The model was first held to a transistor run of the plan's probe network (tests/cases/match/probe_300mhz.sp: 15
+and 25 pF, Rp 30 ohm, ideal C and R, 300 MHz), which read 46.57 - j17.36 ohm. The model gives that within 3 %
+(cargo test the_probe_network_reads_the_transistor_run), and it gives 0.9745 of the window average on a lightly
+loaded path, sin(pi / 8) / (pi / 8) by hand.
+
+5. Ripple, baseband pole and rpn's charge carry-over
+====================================================
+
+The same model gives the baseband output, the bb nodes summed with the I channel's weights (17 on bb0, 12 on
+bb1 and bb7, and their negatives on bb4, bb5 and bb3), at the offset from the LO. Over offsets of -4 to 4 MHz in
+0.5 MHz steps it predicts a ripple of 0.08 to 0.18 dB and a baseband pole (3 dB below the gain at the LO) of 22
+to 34 MHz, above 25 MHz at ff and 100 MHz, where the search stops at a quarter of the LO (run M-1,
+match_ripple.csv). These predictions wait for the ripple bench, which checks them within 0.3 dB.
+
+rpn holds the discharge switches' capacitance, 0.24 pF at tt, 1.2 % of Cp, and carries charge from one path's
+discharge window to the next. The model with rpn's capacitance and with it taken away differs by at most
+0.16 ohm in Zin (ss, 500 MHz, match_carry.csv), well inside the 20 % tolerance. The sizer fails when rpn's
+capacitance exceeds 2 % of Cp.
+
+6. Method check of the bench
+============================
+
+The match bench (build/bench/match.sp, written by ``mako bench``) drives rf from a 50 ohm source to ground with
+a -40 dBm tone 4 MHz above the LO, runs 16 ideal LO pulse sources at vdd, settles for 150 ns, and takes one
+coherent window of 250 ns (25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles). It resamples rf and the
+source voltage on a grid of 400 points an LO period, takes their components at the tone, and prints s11_db,
+zin_re_ohm, zin_im_ohm and lo_cycles. It saves only v(rf) and v(source).
+
+``make method`` runs the same deck writer on three known loads at 300 MHz in plain ngspice. The bench must read
+a matched load under -40 dB, and the others within 0.2 dB of the hand figure with the sign of Im(Zin) kept. The
+table below is from run M-2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 24 11 11
+
+   * - Load
+     - Hand (ohm)
+     - Bench (ohm)
+     - Hand (dB)
+     - Bench (dB)
+   * - 50 ohm
+     - 50
+     - 50.00 + j0.00
+     - matched
+     - -291.4
+   * - 100 ohm
+     - 100
+     - 100.00 - j0.00
+     - -9.54
+     - -9.54
+   * - 30 ohm and 10 pF in series
+     - 30 - j52.35
+     - 30.00 - j52.35
+     - -4.64
+     - -4.64
+
+7. Layout
+=========
+
+Both cells are stacks of leaf tiles (datasheet "Layout of the array tiles", Sections 1 and 2). mixer_path is
+72 um wide and 337 um tall (24,273 um2), with the switches at the bottom and the five MIM devices above them.
+It shares its switch leaves with mixer_switch, which is 72 um wide since. rp_bank is 17.4 um wide (1,342 um2),
+with each branch's resistors stacked above its switch and a substrate tie after each branch. ``signoff run
+--only drawn`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, and the KLayout LVS
+gate matched all four (run M-4).
+
+8. Cost
+=======
+
+rx_i's schematic holds 268 PSP devices (the 77-site gm array alone 231), 42 cmim and 23 rppd. One match run at
+500 MHz simulates 200 LO cycles. Run M-5, the tt run at 500 MHz alone on this machine, took the time given in
+Section 9, while the nine runs of M-3 together took 10 min 42 s on 8 cores. The runs of ``make match`` and of
+``signoff run`` are the same nine schematic runs, so ``make test`` spends them twice until rx_i is laid out.
+
+9. Runs
+=======
+
+The figures above come from the runs below, made on this machine (8 cores) on 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Run
+     - Command
+     - Output
+   * - M-1
+     - ``make size`` at commit 715c082
+     - build/size/sizing.json, match.csv, match_offsets.csv, match_ripple.csv, match_carry.csv
+   * - M-2
+     - ``make method`` at commit 715c082
+     - build/check/method
+   * - M-3
+     - ``make match`` at commit 715c082
+     - build/signoff/baseband.sim.match/spec/values.csv and build/check/match/compare.csv
+   * - M-4
+     - ``signoff run signoff/baseband.toml --only drawn`` and ``make lvs`` at commit 8211978
+     - build/signoff/baseband and build/check/lvs
+   * - M-5
+     - ngspice on M-3's tt deck at 500 MHz, alone
+     - the time of the run

@@ -13,16 +13,17 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions and the studies), `signoff run` and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the match bench's method check and S3, and the studies), `signoff run` and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
 | step | writes |
 |---|---|
-| `mako size` | build/size/sizing.json, predictions.csv and the studies, from gm/ID and switch tables swept with ngspice in build/size/run |
+| `mako size` | build/size/sizing.json, predictions.csv, the Rp code table and Zin predictions (match.csv) and the studies, from gm/ID, switch and rppd tables swept with ngspice in build/size/run |
 | leaf/leaves.py in KLayout | build/leaf/LEAF.gds and LEAF.ports.json, tiles of SG13_dev PCells |
 | `mako netlist` | build/netlist/CELL.spice |
 | `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
+| `mako bench` | build/bench/match.sp, the match bench that signoff runs on rx_i |
 
 `make check` adds the steps below.
 
@@ -31,6 +32,8 @@ Two commands cover the daily work.
 | leaf and LVS-gate tests | nothing kept |
 | checks/klayout_lvs.py | build/check/lvs |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
+| `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
+| `signoff sim` and `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match bench on rx_i's schematic at every corner and LO point |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
 
 `mako --help` lists the commands of the tool and their options.
@@ -60,7 +63,7 @@ The repository is laid out as follows.
 
 | folder | holds |
 |---|---|
-| src/ | the Rust tool (spec, limits, kit, gm/ID and switch tables, sizing, site map, predictions, netlist, and the tiler with its GDS and LEF writers) |
+| src/ | the Rust tool (spec, limits, kit, gm/ID and switch tables, sizing, the match model and bench, site map, predictions, netlist, and the tiler with its GDS and LEF writers) |
 | leaf/ | KLayout leaf tiles and their tests |
 | checks/ | own checks (KLayout LVS) and their tests |
 | study/ | study decks and their make rules |
@@ -68,4 +71,4 @@ The repository is laid out as follows.
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
 | tests/cases/ | inputs the project writes |
 | tests/fixtures/ | files taken from elsewhere |
-| doc/ | the design review, the layout and sizer datasheets, and studies that each name their run |
+| doc/ | the design review, the layout, sizer and match datasheets, and studies that each name their run |
