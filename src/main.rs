@@ -28,8 +28,8 @@ usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
             FOLDER/size/sizing.json, predictions.csv, vcm_study.csv, gm_study.csv and the
-            match predictions and studies match.csv, match_offsets.csv, match_ripple.csv,
-            match_carry.csv and match_capacitors.csv
+            match predictions and studies rppd.csv, match.csv, match_offsets.csv,
+            match_ripple.csv, match_carry.csv and match_capacitors.csv
   netlist   write FOLDER/netlist/CELL.spice from sizing.json
   tile      write FOLDER/gds/CELL.gds and FOLDER/lef/CELL.lef from sizing.json and FOLDER/leaf
   bench     write the match bench FOLDER/bench/match.sp from sizing.json
@@ -116,6 +116,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             files::write(&size_folder.join("predictions.csv"), predict::to_csv(&sized.predictions).as_bytes())?;
             files::write(&size_folder.join("vcm_study.csv"), sized.vcm_study.as_bytes())?;
             files::write(&size_folder.join("gm_study.csv"), sized.gm_study.as_bytes())?;
+            files::write(&size_folder.join("rppd.csv"), matching::rppd_csv(&rppd_fits).as_bytes())?;
             files::write(&size_folder.join("match.csv"), matching::match_csv(&sized.match_rows, design.source_ohm).as_bytes())?;
             files::write(&size_folder.join("match_offsets.csv"), sized.match_offsets.as_bytes())?;
             files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;

@@ -116,6 +116,14 @@ pub fn read_rppd(log: &str, corner: &Corner, deck: &str) -> Result<RppdFit, Stri
     Ok(RppdFit { corner: corner.name.clone(), head_ohm_um, sheet_ohm })
 }
 
+pub fn rppd_csv(fits: &[RppdFit]) -> String {
+    let mut out = String::from("corner,head_ohm_um,sheet_ohm\n");
+    for fit in fits {
+        writeln!(out, "{},{:.3},{:.3}", fit.corner, fit.head_ohm_um, fit.sheet_ohm).unwrap();
+    }
+    out
+}
+
 pub fn sweep_rppd(corners: &[Corner], run_folder: &Path) -> Result<Vec<RppdFit>, String> {
     let mut fits = Vec::new();
     for corner in corners {
