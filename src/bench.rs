@@ -10,6 +10,7 @@ use std::path::Path;
 use crate::matching::{self, MatchDesign};
 use crate::netlist::{self, RX_CELL};
 use crate::ngspice::{self, Corner};
+use crate::sizing::PATHS;
 use crate::spec::plain;
 use crate::switched::{self, Complex};
 
@@ -27,7 +28,6 @@ pub const STEPS_PER_CYCLE: u32 = 200;
 pub const GRID_PER_CYCLE:  u32 = 400;
 /// The folded cascode of the next stage holds the outputs here
 pub const OUTPUT_V:        f64 = 0.3;
-pub const PATHS:           u32 = 8;
 
 /// What the bench drives: rx_i, or a known load for the method check
 pub enum Load<'a> {

@@ -203,35 +203,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let predicted_path = arguments.out.join("size").join("match.csv");
             let predicted = matching::read_match_csv(&files::read_text(&predicted_path)?, &predicted_path.display().to_string())?;
             let comparisons = matching::compare(&measured, &predicted)?;
-            let s11_max = limits.row_max("s11", "dB")?;
-            let mut report = String::from(
-                "corner,lo_hz,code,zin_re_ohm,zin_im_ohm,s11_db,predicted_re_ohm,predicted_im_ohm,error,transparency_error,outcome\n",
-            );
-            let mut misses = Vec::new();
-            for comparison in &comparisons {
-                let (measured, predicted) = (&comparison.measured, &comparison.predicted);
-                let outcome = match (comparison.zin_passes(), comparison.code_matches(s11_max)) {
-                    (true, true) => "pass",
-                    (false, _) => "zin miss",
-                    (true, false) => "code miss",
-                };
-                if outcome != "pass" {
-                    misses.push(format!("{} at {} {} Hz", outcome, measured.corner, measured.lo_hz));
-                }
-                report += &format!(
-                    "{},{:.0},{},{:.3},{:.3},{:.2},{:.3},{:.3},{:.4},{:.4},{outcome}\n",
-                    measured.corner,
-                    measured.lo_hz,
-                    predicted.code,
-                    measured.zin.re,
-                    measured.zin.im,
-                    measured.s11_db,
-                    predicted.zin.re,
-                    predicted.zin.im,
-                    comparison.error,
-                    comparison.transparency_error
-                );
-            }
+            let (report, misses) = matching::comparison_report(&comparisons, limits.row_max("s11", "dB")?);
             print!("{report}");
             if let Some(worst) = matching::worst(&comparisons) {
                 println!("worst Zin error: {:.2} % at {} {:.0} Hz", worst.error * 100.0, worst.measured.corner, worst.measured.lo_hz);

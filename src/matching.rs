@@ -699,6 +699,40 @@ pub fn compare(measured: &[Measured], predicted: &[ZinPrediction]) -> Result<Vec
     Ok(out)
 }
 
+/// Comparison as CSV, and the points that missed: the Zin tolerance first, then the predicted code's S11
+pub fn comparison_report(comparisons: &[Comparison], s11_max_db: f64) -> (String, Vec<String>) {
+    let mut report =
+        String::from("corner,lo_hz,code,zin_re_ohm,zin_im_ohm,s11_db,predicted_re_ohm,predicted_im_ohm,error,transparency_error,outcome\n");
+    let mut misses = Vec::new();
+    for comparison in comparisons {
+        let (measured, predicted) = (&comparison.measured, &comparison.predicted);
+        let outcome = match (comparison.zin_passes(), comparison.code_matches(s11_max_db)) {
+            (true, true) => "pass",
+            (false, _) => "zin miss",
+            (true, false) => "code miss",
+        };
+        if outcome != "pass" {
+            misses.push(format!("{outcome} at {} {} Hz", measured.corner, measured.lo_hz));
+        }
+        writeln!(
+            report,
+            "{},{:.0},{},{:.3},{:.3},{:.2},{:.3},{:.3},{:.4},{:.4},{outcome}",
+            measured.corner,
+            measured.lo_hz,
+            predicted.code,
+            measured.zin.re,
+            measured.zin.im,
+            measured.s11_db,
+            predicted.zin.re,
+            predicted.zin.im,
+            comparison.error,
+            comparison.transparency_error
+        )
+        .unwrap();
+    }
+    (report, misses)
+}
+
 /// The worst comparison: largest Zin error
 pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
     comparisons.iter().max_by(|a, b| a.error.total_cmp(&b.error))
@@ -824,6 +858,15 @@ mod tests {
         };
         assert!(at(-10.01).code_matches(-10.0));
         assert!(!at(-9.99).code_matches(-10.0));
+    }
+
+    #[test]
+    fn the_report_names_a_zin_miss_and_a_code_miss() {
+        let bench = [measured("tt", 300e6, Complex::new(50.0, 0.0)), measured("ss", 300e6, Complex::new(100.0, 0.0))];
+        let near = [predicted("tt", 300e6, Complex::new(50.0, 10.5)), predicted("ss", 300e6, Complex::new(100.0, 0.0))];
+        let (report, misses) = comparison_report(&compare(&bench, &near).unwrap(), -10.0);
+        assert_eq!(misses, ["zin miss at tt 300000000 Hz", "code miss at ss 300000000 Hz"]);
+        assert_eq!(report.lines().count(), 3);
     }
 
     #[test]

@@ -6,7 +6,7 @@
 use std::fmt::Write;
 
 use crate::sitemap::{self, SiteMap};
-use crate::sizing::{CellPlan, Sizing};
+use crate::sizing::{CellPlan, Sizing, PATHS};
 
 /// Length in um as SPICE text (64u, 0.13u)
 pub fn um(value: f64) -> String {
@@ -93,8 +93,6 @@ pub fn rx_ports(bits: u32) -> Vec<String> {
     ports.extend(["ibias", "outp", "outn", "vdd", "vss"].map(String::from));
     ports
 }
-
-const PATHS: u32 = 8;
 
 /// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference.
 /// The gm array has no layout yet, so its subcircuit is written here with rx_i.

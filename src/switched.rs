@@ -226,7 +226,7 @@ fn solve_complex(mut a: Vec<Vec<Complex>>, mut b: Vec<Complex>) -> Result<Vec<Co
 // --------------------------------------------------------------------------------------------------
 
 /// Paths of the mixer, one LO phase each
-pub const PATHS: usize = 8;
+pub const PATHS: usize = crate::sizing::PATHS as usize;
 
 /// Trapezoid steps of an on window and of the gap between windows
 const ON_STEPS:  u32 = 64;

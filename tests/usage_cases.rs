@@ -33,3 +33,15 @@ fn refusals_name_the_word_and_print_the_usage() {
         assert!(stderr.starts_with(first_line) && stderr.contains("usage: mako COMMAND"), "{words:?}: {stderr}");
     }
 }
+
+#[test]
+fn match_check_needs_its_values_file() {
+    let out = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("usage_cases").join("match_check");
+    let (code, _, stderr) = mako(&["match-check", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, Some(2));
+    assert_eq!(stderr, "mako: error: match-check needs --values FILE\n");
+    let missing = out.join("no_values.csv");
+    let (code, _, stderr) = mako(&["match-check", "--out", out.to_str().unwrap(), "--values", missing.to_str().unwrap()]);
+    assert_eq!(code, Some(2));
+    assert!(stderr.contains("no_values.csv"), "{stderr}");
+}
