@@ -24,7 +24,9 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        and a 312-device probe took 1.0 s an LO cycle, so 3 min a run was optimistic.
      - high
      - Monte Carlo at 500 MHz only, a ledger in LO cycles, about 165 devices, ``.save`` of measured nodes only.
-     - Not built yet (step 5 measures the cost a cycle and fills the ledger).
+     - Not built yet (step 5 measures the cost a cycle of the extracted rx_i and fills the ledger). The
+       schematic match run of rx_i took 2.34 s an LO cycle at 500 MHz (datasheet "mako-tiles match",
+       Section 8).
    * - R2
      - ``make check`` ran before ``signoff run``, so S5 found no Monte Carlo values and no report.json.
      - high
@@ -105,7 +107,7 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - The sizer evaluates the bench's tone at tt, ss and ff with the kit's cmim and rppd corners and 0.1 pF
        of rf wiring, and picks the bank and each code by the worst \|Gamma\|. Its offset study puts the
        largest \|Gamma\| of offsets 0 to 4 MHz at 4 MHz at all nine bench points, and the bench met
-       s11 on the schematic at all nine, worst at -14.56 dB (datasheet "mako-tiles match", Sections 3 and 4).
+       s11 on the schematic at all nine, worst at -14.52 dB (datasheet "mako-tiles match", Sections 3 and 4).
    * - R15
      - A deck that printed the better of two tones passed every method check, whose loads are flat.
      - medium
@@ -131,8 +133,8 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - low
      - The sizer keeps the exponential form of alpha.
      - cargo test discharge_resistance_at_100_mhz_keeps_the_exponential (330 ohm against 176 ohm). The sizer's
-       model goes further and simulates the switched network, since the paper's form read Re(Zin) up to 30 %
-       off at 100 MHz (datasheet "mako-tiles match", Section 2).
+       model goes further and simulates the switched network, since the paper's form read Zin up to 30 % off
+       at 100 MHz (datasheet "mako-tiles match", Section 2).
    * - C1
      - Tones at flo + 4 MHz and flo - 4 MHz land in one output bin, so gains of -1.4 and -0.2 dB read
        -0.78 dB and a true ripple of 1.4 dB passes the 1.0 dB row.

@@ -343,8 +343,9 @@ tiler writes CELL.gds and CELL.lef only after every cell of the sizing is built.
 
 The sizer sets the stack width of each cell to the widest of its leaves and its tracks, up to the 0.6 um
 track pitch. The 70 um MIM devices set mixer_path to 72 um, and mixer_switch shares its leaves, so it is as
-wide. rp_bank is set by its 32-finger switch. gm_unit carries a well tie at both ends of its stack, because its three pmos leaves are about
-10.5 um tall each and LU.a allows at most 20 um from pmos Activ to an nwell tie.
+wide. rp_bank is set by its 32-finger switch. gm_unit carries a well tie at both ends of its stack, because
+its three pmos leaves are about 10.5 um tall each and LU.a allows at most 20 um from pmos Activ to an nwell
+tie.
 
 The wiring values below are set in src/kit.rs.
 

@@ -151,16 +151,17 @@ edges. The periodic steady state under a tone e^(jwt) is found from the state tr
 The model holds 18 nodes (rf, eight bb, eight cp and rpn). It carries the Cp switch's resistance, the charge
 that Cp shares with bb in its own window, and rpn's capacitance, which the paper's form does not.
 
-The elements at each corner come from the sizer's own tables: Ron and the rf node capacitance from S2, the input
-gates' Cgg from the gm/ID tables (S1), and the rppd's head and sheet resistance from two ngspice runs of the
-kit's rppd at each corner. Cs and Cp follow the kit's cmim corner (1.1 at wcs for ss, 0.9 at bcs for ff). The rf
-node carries 0.1 pF of wiring beside the switches.
+The elements at each corner come from the sizer's own tables. Ron and the rf node capacitance come from S2,
+the input gates' Cgg from the gm/ID tables (S1), and the rppd's head and sheet resistance from one ngspice run
+of two kit rppd 1 um wide at each corner (rppd.csv, 70.0 ohm um and 256.9 ohm a square at tt). Cs and Cp
+follow the kit's cmim corner (1.1 at wcs for ss, 0.9 at bcs for ff). The rf node carries 0.1 pF of wiring
+beside the switches.
 
 The paper's transparency form, Zin = 1 / (jw Csh + 1 / (Rsw + gamma Zbb || Zsh)) with gamma = 0.1187,
 Rbb = 1 / (alpha Cp fLO), alpha = 1 - exp(-T / (8 R Cp)) and Zsh = N gamma (Rs + Rsw) / (1 - N gamma), is
-computed beside it from the same elements. It reads Re(Zin) 11 to 30 % away from the bench (Section 4). The
-two differ most at 100 MHz, where Rs Cs is close to the 1.25 ns window and where Cp, larger than Cs, pulls bb
-well below its held value when it connects, so bb is far from the constant voltage the form assumes.
+computed beside it from the same elements. Its Zin lies 11 to 30 % from the bench's (Section 4). The two
+differ most at 100 MHz, where Rs Cs is close to the 1.25 ns window and where Cp, larger than Cs, pulls bb well
+below its held value when it connects, so bb is far from the constant voltage that the form assumes.
 
 The bank's unit width is chosen from 0.5 to 5 um in 0.05 um steps so that, with the best code at each LO of the
 table, the worst |Gamma| over tt, ss and ff is least. Each code is then chosen at each LO by the same rule,
@@ -241,31 +242,31 @@ run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
    * - tt
      - 100
      - 15
-     - 50.95 - j18.08
+     - 50.91 - j18.02
      - 51.39 - j18.38
-     - -15.06
-     - 1.0 %
+     - -15.09
+     - 1.1 %
      - 25.5 %
    * - tt
      - 300
      - 7
-     - 43.50 - j11.57
+     - 43.54 - j11.66
      - 42.85 - j11.90
-     - -17.02
+     - -16.99
      - 1.6 %
-     - 12.1 %
+     - 12.2 %
    * - tt
      - 500
      - 7
-     - 42.82 - j12.43
+     - 42.94 - j12.37
      - 41.57 - j12.71
-     - -16.29
-     - 2.9 %
+     - -16.37
+     - 3.1 %
      - 17.3 %
    * - ss
      - 100
      - 15
-     - 55.71 - j19.27
+     - 55.70 - j19.27
      - 56.14 - j19.58
      - -14.56
      - 0.9 %
@@ -273,15 +274,15 @@ run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
    * - ss
      - 300
      - 7
-     - 52.68 - j16.91
+     - 52.67 - j16.89
      - 51.66 - j17.04
-     - -15.68
+     - -15.69
      - 1.9 %
      - 15.1 %
    * - ss
      - 500
      - 7
-     - 52.22 - j19.23
+     - 52.23 - j19.22
      - 50.18 - j19.08
      - -14.61
      - 3.7 %
@@ -289,36 +290,37 @@ run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
    * - ff
      - 100
      - 15
-     - 50.68 - j19.14
+     - 50.63 - j19.25
      - 51.30 - j19.40
-     - -14.57
+     - -14.52
      - 1.3 %
-     - 29.8 %
+     - 29.9 %
    * - ff
      - 300
      - 7
-     - 38.53 - j9.47
+     - 38.57 - j9.57
      - 38.23 - j9.72
-     - -15.54
-     - 1.0 %
-     - 11.0 %
+     - -15.53
+     - 0.9 %
+     - 11.3 %
    * - ff
      - 500
      - 7
-     - 37.42 - j9.58
+     - 37.34 - j9.42
      - 36.62 - j9.78
-     - -14.90
+     - -14.91
      - 2.1 %
-     - 15.1 %
+     - 14.7 %
 
-Row s11 is met on the schematic at all nine points, worst at -14.56 dB (ss, 100 MHz). The worst model error is
+Row s11 is met on the schematic at all nine points, worst at -14.52 dB (ff, 100 MHz). The worst model error is
 3.7 %, at ss and 500 MHz. The row still stands open in signoff/pending because rx_i is not laid out, so no
 extracted run exists yet.
 
 The model was first held to a transistor run of the plan's probe network (tests/cases/match/probe_300mhz.sp: 15
 and 25 pF, Rp 30 ohm, ideal C and R, 300 MHz), which read 46.57 - j17.36 ohm. The model gives that within 3 %
-(cargo test the_probe_network_reads_the_transistor_run), and it gives 0.9745 of the window average on a lightly
-loaded path, sin(pi / 8) / (pi / 8) by hand.
+(cargo test the_probe_network_reads_the_transistor_run). On a path that barely loads the source, its
+baseband output lies within 2 % of the rf tone averaged over the window, sin(pi / 8) / (pi / 8) = 0.9745 by
+hand (cargo test an_unloaded_path_holds_the_window_average).
 
 5. Ripple, baseband pole and rpn's charge carry-over
 ====================================================
@@ -327,7 +329,7 @@ The same model gives the baseband output, the bb nodes summed with the I channel
 bb1 and bb7, and their negatives on bb4, bb5 and bb3), at the offset from the LO. Over offsets of -4 to 4 MHz in
 0.5 MHz steps it predicts a ripple of 0.08 to 0.18 dB and a baseband pole (3 dB below the gain at the LO) of 22
 to 34 MHz, above 25 MHz at ff and 100 MHz, where the search stops at a quarter of the LO (run M-1,
-match_ripple.csv). These predictions wait for the ripple bench, which checks them within 0.3 dB.
+match_ripple.csv). The ripple bench, which is not built yet, is to check them within 0.3 dB.
 
 rpn holds the discharge switches' capacitance, 0.24 pF at tt, 1.2 % of Cp, and carries charge from one path's
 discharge window to the next. The model with rpn's capacitance and with it taken away differs by at most
@@ -377,18 +379,20 @@ table below is from run M-2.
 
 Both cells are stacks of leaf tiles (datasheet "Layout of the array tiles", Sections 1 and 2). mixer_path is
 72 um wide and 337 um tall (24,273 um2), with the switches at the bottom and the five MIM devices above them.
-It shares its switch leaves with mixer_switch, which is 72 um wide since. rp_bank is 17.4 um wide (1,342 um2),
-with each branch's resistors stacked above its switch and a substrate tie after each branch. ``signoff run
---only drawn`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, and the KLayout LVS
-gate matched all four (run M-4).
+It shares its switch leaves with mixer_switch, which is now 72 um wide as well. rp_bank is 17.4 um wide and
+77 um tall (1,342 um2), with each branch's resistors stacked below its switch and a substrate tie after each
+branch. ``signoff run`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, and the
+KLayout LVS gate matched all four (run M-4).
 
 8. Cost
 =======
 
 rx_i's schematic holds 268 PSP devices (the 77-site gm array alone 231), 42 cmim and 23 rppd. One match run at
-500 MHz simulates 200 LO cycles. Run M-5, the tt run at 500 MHz alone on this machine, took the time given in
-Section 9, while the nine runs of M-3 together took 10 min 42 s on 8 cores. The runs of ``make match`` and of
-``signoff run`` are the same nine schematic runs, so ``make test`` spends them twice until rx_i is laid out.
+500 MHz simulates 200 LO cycles. Run M-5, the tt run at 500 MHz alone on this machine, took 467 s, which is
+2.34 s an LO cycle, about 4.7 times the plan's target of 0.5 s for the extracted rx_i. In run M-4 the spec
+check of ``signoff run``, which is the same nine runs on 8 cores, took 652 s. ``make match`` and
+``signoff run`` each make these nine schematic runs, so ``make test`` spends them twice until rx_i is laid
+out, and the whole .ci/run took 31 min (1,876 s).
 
 9. Runs
 =======
@@ -403,17 +407,18 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - Command
      - Output
    * - M-1
-     - ``make size`` at commit 715c082
-     - build/size/sizing.json, match.csv, match_offsets.csv, match_ripple.csv, match_carry.csv
+     - ``make size`` at commit e0733e3
+     - build/size/sizing.json, rppd.csv, match.csv, match_offsets.csv, match_ripple.csv, match_carry.csv,
+       match_capacitors.csv
    * - M-2
-     - ``make method`` at commit 715c082
+     - ``make method``, in the fresh-clone CI run of commit 715c082
      - build/check/method
    * - M-3
-     - ``make match`` at commit 715c082
+     - ``make match``, in the same CI run
      - build/signoff/baseband.sim.match/spec/values.csv and build/check/match/compare.csv
    * - M-4
-     - ``signoff run signoff/baseband.toml --only drawn`` and ``make lvs`` at commit 8211978
-     - build/signoff/baseband and build/check/lvs
+     - ``make lvs`` and ``signoff run signoff/baseband.toml``, in the same CI run
+     - build/check/lvs and build/signoff/baseband
    * - M-5
-     - ngspice on M-3's tt deck at 500 MHz, alone
+     - ngspice on M-3's deck of tt at 500 MHz, alone on the machine
      - the time of the run

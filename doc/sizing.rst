@@ -61,8 +61,10 @@ The sizer writes the files below.
      - switch width, Ron, rf node capacitance and DC block for each vcm
    * - size/predictions.csv
      - each predicted figure with its corner, tolerance and bias
+   * - size/rppd.csv and size/match*.csv
+     - rppd head and sheet resistance, and the match study (datasheet "mako-tiles match")
    * - size/sizing.json
-     - leaves, cell plans, vcm, unit current, headroom and the gm site map
+     - leaves, cell plans, vcm, unit current, headroom, the gm site map and the match section
 
 2. gm/ID tables (S1)
 ====================
