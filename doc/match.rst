@@ -145,8 +145,8 @@ The ports of the two cells are listed below.
 =======================
 
 The sizer predicts Zin with a model of the switched network itself. Each switch is its on-resistance, every
-capacitor and resistor is linear, and the LO windows are 12.5 % wide from 50 % to 50 % of the bench's 20 ps
-edges. The periodic steady state under a tone e^(jwt) is found from the state transition over one LO period
+capacitor and resistor is linear, and each LO window lasts one eighth of the period less one 20 ps edge, as the
+bench's pulses do from 50 % to 50 %. The periodic steady state under a tone e^(jwt) is found from the state transition over one LO period
 (trapezoid steps, 64 in each window), and Zin is the ratio of the rf voltage and the source current at the tone.
 The model holds 18 nodes (rf, eight bb, eight cp and rpn). It carries the Cp switch's resistance, the charge
 that Cp shares with bb in its own window, and rpn's capacitance, which the paper's form does not.

@@ -28,6 +28,7 @@ pub const STEPS_PER_CYCLE: u32 = 200;
 pub const GRID_PER_CYCLE:  u32 = 400;
 /// The folded cascode of the next stage holds the outputs here
 pub const OUTPUT_V:        f64 = 0.3;
+pub const SOURCE_OHM:      f64 = 50.0;
 
 /// What the bench drives: rx_i, or a known load for the method check
 pub enum Load<'a> {
@@ -53,7 +54,8 @@ fn code_expression(design: &MatchDesign) -> String {
     expression
 }
 
-/// LO phases 12.5 % wide, 50 % to 50 %, and their complements, edges of 20 ps
+/// LO phases and their complements: each pulse, edges included, fills one eighth of the period, so
+/// neighbours never overlap and each is T/8 - 20 ps wide at 50 %
 fn lo_sources() -> String {
     let edge = plain(matching::LO_EDGE_S * 1e12);
     let mut out = String::new();
@@ -106,8 +108,6 @@ print lo_cycles
         source = plain(SOURCE_OHM),
     )
 }
-
-pub const SOURCE_OHM: f64 = 50.0;
 
 /// The match bench, on rx_i for signoff or on a known load with its own parameters and corner
 pub fn match_deck(load: &Load, corner: &Corner) -> String {

@@ -134,6 +134,23 @@ pub fn sweep_rppd(corners: &[Corner], run_folder: &Path) -> Result<Vec<RppdFit>,
     Ok(fits)
 }
 
+/// rpn's capacitance over Cp, refused above its limit
+pub fn rpn_ratio(rpn_f: f64, discharge_f: f64) -> Result<f64, String> {
+    let ratio = rpn_f / discharge_f;
+    if !(ratio <= RPN_LIMIT) {
+        return Err(format!("match: rpn carries {:.2} % of Cp, over {} %", ratio * 100.0, RPN_LIMIT * 100.0));
+    }
+    Ok(ratio)
+}
+
+/// MIM area, refused above the budget
+pub fn mim_area(area_um2: f64) -> Result<f64, String> {
+    if !(area_um2 <= MIM_BUDGET_UM2) {
+        return Err(format!("match: {} um2 of MIM is over the {} um2 budget", plain(area_um2), plain(MIM_BUDGET_UM2)));
+    }
+    Ok(area_um2)
+}
+
 // --------------------------------------------------------------------------------------------------
 // Capacitors and the bank
 // --------------------------------------------------------------------------------------------------
@@ -910,6 +927,63 @@ zin_im,ss flo=100000000.0,-20,ohm,schematic
         assert!(read_values("", "v.csv").unwrap_err().contains("line 1"));
         let twice = format!("{VALUES}s11,tt flo=300000000.0,-17,dB,schematic\n");
         assert!(read_values(&twice, "v.csv").unwrap_err().contains("given twice"));
+    }
+
+    fn elements(corner: &str, switch_ohm: f64) -> CornerElements {
+        let network = Network {
+            source_ohm: 50.0,
+            switch_ohm,
+            shunt_f: 0.75e-12,
+            baseband_f: [12.5e-12; PATHS],
+            bias_ohm: 20e3,
+            discharge_f: 20e-12,
+            charge_switch_ohm: 7.2,
+            discharge_switch_ohm: 14.4,
+            bank_ohm: 1.0,
+            rpn_f: 0.24e-12,
+            edge_s: LO_EDGE_S,
+        };
+        CornerElements { corner: Corner::new(corner, corner, 1.2, 27.0), network, rppd: fit(257.0), ron_n_ohm_um: 640.0 }
+    }
+
+    #[test]
+    fn the_worst_corner_and_the_least_code_in_either_order() {
+        // A 7 ohm and a 14 ohm switch: the worse corner sets each code's figure whichever comes first
+        let (low, high) = (elements("tt", 7.0), elements("ss", 14.0));
+        let bank = Bank { unit_w_um: 4.7, finger_um: 5.46, ..bank() };
+        let lo_hz = 300e6;
+        let one = |element: &CornerElements, code: u32| {
+            let network = element.with_bank(bank.code_ohm(code, &element.rppd, element.ron_n_ohm_um).unwrap());
+            switched::reflection(network.input_impedance(lo_hz, lo_hz + TONE_OFFSET_HZ).unwrap(), 50.0).abs()
+        };
+        let forward = [low.clone(), high.clone()];
+        let backward = [high.clone(), low.clone()];
+        for code in [1, 7, 15] {
+            let expected = one(&low, code).max(one(&high, code));
+            assert_eq!(worst_reflection(&forward, &bank, code, lo_hz, 50.0).unwrap(), expected);
+            assert_eq!(worst_reflection(&backward, &bank, code, lo_hz, 50.0).unwrap(), expected);
+        }
+        let chosen = choose_code(&forward, &bank, lo_hz, 50.0).unwrap();
+        assert_eq!(choose_code(&backward, &bank, lo_hz, 50.0).unwrap(), chosen);
+        let least = bank.codes().map(|code| worst_reflection(&forward, &bank, code, lo_hz, 50.0).unwrap()).fold(f64::INFINITY, f64::min);
+        assert_eq!(worst_reflection(&forward, &bank, chosen, lo_hz, 50.0).unwrap(), least);
+    }
+
+    #[test]
+    fn rpn_and_mim_area_just_inside_and_just_past_their_limits() {
+        assert!(rpn_ratio(0.399e-12, 20e-12).is_ok());
+        assert_eq!(rpn_ratio(0.401e-12, 20e-12).unwrap_err(), "match: rpn carries 2.01 % of Cp, over 2 %");
+        assert!(rpn_ratio(f64::NAN, 20e-12).is_err());
+        assert!(mim_area(249_999.0).is_ok());
+        assert!(mim_area(250_001.0).unwrap_err().contains("over the 250000 um2 budget"));
+    }
+
+    #[test]
+    fn the_reflection_curve_interpolates_in_log_resistance() {
+        let curve = ReflectionCurve { log_ohm: vec![1f64.ln(), 100f64.ln()], reflection: vec![0.2, 0.4] };
+        assert!((curve.at(10.0) - 0.3).abs() < 1e-12);
+        assert_eq!(curve.at(0.5), 0.2);
+        assert_eq!(curve.at(1000.0), 0.4);
     }
 
     #[test]

@@ -455,10 +455,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
 
     // Charge carried on rpn from one path to the next
     let typical_elements = elements.iter().find(|e| e.corner.name == "tt").ok_or("limits: no corner tt")?;
-    let rpn_ratio = typical_elements.network.rpn_f / typical_elements.network.discharge_f;
-    if rpn_ratio > matching::RPN_LIMIT {
-        return Err(format!("match: rpn carries {:.2} % of Cp, over {} %", rpn_ratio * 100.0, matching::RPN_LIMIT * 100.0));
-    }
+    let rpn_ratio = matching::rpn_ratio(typical_elements.network.rpn_f, typical_elements.network.discharge_f)?;
 
     // Bank and codes
     let top_fingers = matching::BANK_LSB_FINGERS << (spec.rp_code_bits - 1);
@@ -492,10 +489,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         codes.push(CodeRow { lo_hz, code });
         rows.extend(matching::predict(&elements, &bank, code, lo_hz)?);
     }
-    let mim_area_um2 = PATHS as f64 * (sample.area_um2() + discharge.area_um2()) + 2.0 * q_load.area_um2();
-    if mim_area_um2 > matching::MIM_BUDGET_UM2 {
-        return Err(format!("match: {} um2 of MIM is over the {} um2 budget", plain(mim_area_um2), plain(matching::MIM_BUDGET_UM2)));
-    }
+    let mim_area_um2 = matching::mim_area(PATHS as f64 * (sample.area_um2() + discharge.area_um2()) + 2.0 * q_load.area_um2())?;
     let design = MatchDesign {
         sample,
         discharge,
