@@ -5,7 +5,7 @@
 
 use std::fmt::Write;
 
-use crate::sitemap::{self, SiteMap};
+use crate::sitemap;
 use crate::sizing::{CellPlan, Sizing, PATHS};
 
 /// Length in um as SPICE text (64u, 0.13u)
@@ -105,7 +105,7 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     let rule = format!("* {}", "=".repeat(98));
     let mut out = String::new();
     writeln!(out, "{rule}\n* {RX_CELL}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
-    writeln!(out, "* I channel of the mixer-first receiver; vcm is {} V, so the bias resistors and the Rp bank", sizing.vcm_v).unwrap();
+    writeln!(out, "* I channel of the mixer-first receiver. vcm is {} V, so the bias resistors and the Rp bank", sizing.vcm_v).unwrap();
     writeln!(out, "* return to vss. Sizes from sizing.json ({})", sizing.generator).unwrap();
     writeln!(out, ".subckt {RX_CELL} {}", rx_ports(matching.bank.bits).join(" ")).unwrap();
 
@@ -132,13 +132,8 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     writeln!(out, "XARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd {}", sitemap::ARRAY_CELL).unwrap();
     writeln!(out, "XREF ibias ibias vdd vdd sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)).unwrap();
     writeln!(out, ".ends {RX_CELL}\n").unwrap();
-    out.push_str(&array_body(&sizing.gm_array));
+    out.push_str(&sitemap::array_subckt(&sizing.gm_array));
     Ok(out)
-}
-
-/// The array's subcircuit without its file banner
-fn array_body(map: &SiteMap) -> String {
-    sitemap::array_netlist(map).lines().filter(|line| line.starts_with('.') || line.starts_with('X')).map(|line| format!("{line}\n")).collect()
 }
 
 #[cfg(test)]
@@ -147,6 +142,7 @@ mod tests {
 
     use super::*;
 
+    use crate::sitemap::SiteMap;
     use crate::sizing::{CellPlan, LeafSpec, Placement};
 
     fn passive(kind: &str, model: &str, w_um: f64, l_um: f64) -> LeafSpec {
@@ -169,6 +165,24 @@ mod tests {
             tracks: BTreeMap::new(),
         };
         cell_netlist("c", &plan, &sizing)
+    }
+
+    #[test]
+    fn rx_i_joins_each_path_to_its_opposite_phase_and_holds_the_array() {
+        let mut sizing: Sizing = serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap();
+        sizing.leaves.insert("gm_tail".into(), sizing.leaves["mos"].clone());
+        sizing.gm_array = SiteMap::plan(2, 3).unwrap();
+        let text = rx_netlist(&sizing).unwrap();
+        assert!(text.contains("\n.subckt rx_i rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 "), "{text}");
+        assert!(text.contains(" rp3 ibias outp outn vdd vss\n"));
+        assert!(text.contains("\nXPATH1 rf bb1 rpn lo1 lob1 lo5 vdd vss mixer_path\n"));
+        assert!(text.contains("\nXPATH6 rf bb6 rpn lo6 lob6 lo2 vdd vss mixer_path\n"));
+        assert!(text.contains("\nXARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd hr_gm_array\n"));
+        let sites = text.lines().filter(|line| line.starts_with("XSITE_")).count();
+        assert_eq!(sites, sizing.gm_array.sites.len());
+        assert!(text.trim_end().ends_with(".ends hr_gm_array"));
+        sizing.leaves.remove("gm_tail");
+        assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: rx_i: no leaf gm_tail");
     }
 
     #[test]

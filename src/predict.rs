@@ -154,7 +154,7 @@ pub fn capacitance_deck(name: &str, corner: &Corner, circuit: &str, includes: &s
 
 /// Rp bank resistance at one code, 1 mV from rpn to vss
 pub fn bank_deck(name: &str, corner: &Corner, includes: &str, code: u32, bits: u32) -> String {
-    let mut sources = format!("VRPN rpn 0 0.001\n");
+    let mut sources = String::from("VRPN rpn 0 0.001\n");
     let mut gates = Vec::new();
     for k in 0..bits {
         let on = code & (1 << k) != 0;

@@ -441,18 +441,20 @@ impl SiteMap {
 // Netlist
 // --------------------------------------------------------------------------------------------------
 
-/// One gm_unit per site, dummies with every port on vdd
-pub fn array_netlist(map: &SiteMap) -> String {
-    let rule = format!("* {}", "=".repeat(98));
-    let mut out = String::new();
-    writeln!(out, "{rule}\n* {ARRAY_CELL}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
-    writeln!(out, "* {}", map.about).unwrap();
-    writeln!(out, ".subckt {ARRAY_CELL} {}", ARRAY_PORTS.join(" ")).unwrap();
+/// The array's subcircuit: one gm_unit per site, dummies with every port on vdd
+pub fn array_subckt(map: &SiteMap) -> String {
+    let mut out = format!(".subckt {ARRAY_CELL} {}\n", ARRAY_PORTS.join(" "));
     for site in &map.sites {
         writeln!(out, "{} {} {UNIT_CELL}", site.instance(), site.ties.nets().join(" ")).unwrap();
     }
     writeln!(out, ".ends {ARRAY_CELL}").unwrap();
     out
+}
+
+/// The array's schematic file
+pub fn array_netlist(map: &SiteMap) -> String {
+    let rule = format!("* {}", "=".repeat(98));
+    format!("{rule}\n* {ARRAY_CELL}.spice\n* Schematic written by mako netlist\n{rule}\n* {}\n{}", map.about, array_subckt(map))
 }
 
 #[cfg(test)]
