@@ -20,20 +20,64 @@ use crate::switched::{self, Complex};
 
 /// Tone of -40 dBm available from 50 ohm: 6.32 mV peak EMF, half of it across a match
 pub const TONE_EMF_V:      f64 = 0.00632;
-pub const SETTLE_S:        f64 = 150e-9;
 /// Coherent at 100, 300 and 500 MHz: 25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles
 pub const WINDOW_S:        f64 = 250e-9;
-/// Time points of an LO period: the step limit, and the grid of the coherent sum
-pub const STEPS_PER_CYCLE: u32 = 200;
+/// Time points of an LO period on the grid of the coherent sum
 pub const GRID_PER_CYCLE:  u32 = 400;
 /// The folded cascode of the next stage holds the outputs here
 pub const OUTPUT_V:        f64 = 0.3;
-pub const SOURCE_OHM:      f64 = 50.0;
+/// Source of the method check, whose hand figures are worked against 50 ohm
+pub const METHOD_SOURCE_OHM: f64 = 50.0;
+/// 10 to 90 % of a tanh edge is 2 atanh(0.8) time constants
+pub const TANH_EDGE_SPAN:  f64 = 2.197_224_577_336_219;
+
+/// LO sources: the pulse form, or smooth edges that set no simulator breakpoint
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum LoForm {
+    Pulse,
+    Smooth,
+}
+
+/// LO form, step limit, settling and tolerance options of a match run
+#[derive(Debug, Clone, PartialEq)]
+pub struct Settings {
+    pub lo: LoForm,
+    /// Step limit as a fraction of the LO period
+    pub steps_per_cycle: u32,
+    pub settle_s: f64,
+    /// ngspice option line, empty for the defaults
+    pub options: &'static str,
+}
+
+/// The reference of the step and settling study
+pub const REFERENCE: Settings = Settings { lo: LoForm::Pulse, steps_per_cycle: 200, settle_s: 150e-9, options: "" };
+
+/// Settings of the signed-off bench
+pub const CHOSEN: Settings = Settings { lo: LoForm::Smooth, steps_per_cycle: 200, settle_s: 150e-9, options: "" };
 
 /// What the bench drives: rx_i, or a known load for the method check
 pub enum Load<'a> {
-    Channel { design: &'a MatchDesign, bias_a: f64 },
+    Channel { design: &'a MatchDesign, bias_a: f64, source_ohm: f64 },
     Known { circuit: String, lo_hz: f64, vdd_v: f64 },
+}
+
+impl Load<'_> {
+    fn source_ohm(&self) -> f64 {
+        match self {
+            Load::Channel { source_ohm, .. } => *source_ohm,
+            Load::Known { .. } => METHOD_SOURCE_OHM,
+        }
+    }
+}
+
+/// A run outside signoff: its own LO, supply and netlists
+pub struct Standalone {
+    pub lo_hz: f64,
+    pub vdd_v: f64,
+    /// .include lines of rx_i and its cells
+    pub includes: String,
+    /// Settling times measured as windows of one run, longest last
+    pub settles_s: Vec<f64>,
 }
 
 // --------------------------------------------------------------------------------------------------
@@ -54,79 +98,106 @@ fn code_expression(design: &MatchDesign) -> String {
     expression
 }
 
-/// LO phases and their complements: each pulse, edges included, fills one eighth of the period, so
-/// neighbours never overlap and each is T/8 - 20 ps wide at 50 %
-fn lo_sources() -> String {
-    let edge = plain(matching::LO_EDGE_S * 1e12);
+/// LO phases and their complements. Each phase fills one eighth of the period, so neighbours never
+/// overlap, and is T/8 - 20 ps wide at 50 %.
+pub fn lo_sources(form: LoForm) -> String {
+    let edge_ps = matching::LO_EDGE_S * 1e12;
     let mut out = String::new();
-    for k in 0..PATHS {
-        writeln!(out, "VLO{k} lo{k} 0 pulse(0 {{vdd}} {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
-    }
-    for k in 0..PATHS {
-        writeln!(out, "VLOB{k} lob{k} 0 pulse({{vdd}} 0 {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
+    match form {
+        LoForm::Pulse => {
+            writeln!(out, ".param high = {{period / 8 - {}p}}", plain(2.0 * edge_ps)).unwrap();
+            let edge = plain(edge_ps);
+            for k in 0..PATHS {
+                writeln!(out, "VLO{k} lo{k} 0 pulse(0 {{vdd}} {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
+            }
+            for k in 0..PATHS {
+                writeln!(out, "VLOB{k} lob{k} 0 pulse({{vdd}} 0 {{{k} * period / 8}} {edge}p {edge}p {{high}} {{period}})").unwrap();
+            }
+        }
+        LoForm::Smooth => {
+            // Two tanh edges about the phase's centre, in a time folded to one period with the fold
+            // half a period away, where both edges are flat to the last bit.
+            writeln!(out, ".param width = {{period / 8 - {}p}}", plain(edge_ps)).unwrap();
+            writeln!(out, ".param tau = {{{}p / {TANH_EDGE_SPAN}}}", plain(edge_ps)).unwrap();
+            writeln!(out, ".func lo_time(t, k) {{t + period / 2 - (k + 0.5) * period / 8 - period * floor((t + period / 2 - (k + 0.5) * period / 8) / period)}}").unwrap();
+            writeln!(out, ".func lo_wave(t, k) {{vdd / 2 * (tanh((lo_time(t, k) - period / 2 + width / 2) / tau) - tanh((lo_time(t, k) - period / 2 - width / 2) / tau))}}").unwrap();
+            for k in 0..PATHS {
+                writeln!(out, "BLO{k} lo{k} 0 v = lo_wave(time, {k})").unwrap();
+            }
+            for k in 0..PATHS {
+                writeln!(out, "BLOB{k} lob{k} 0 v = vdd - v(lo{k})").unwrap();
+            }
+        }
     }
     out
 }
 
-/// DFT of rf's voltage and the source current at the tone over the coherent window
-fn analysis() -> String {
-    format!(
-        "\
-save v(rf) v(source)
-let step_limit = 1 / (lo_hz * {steps})
-let grid = 1 / (lo_hz * {grid})
-tran $&grid {stop} {settle} $&step_limit
-
-* Coherent window
-linearize v(rf) v(source)
-let points = length(time) - 1
-let t = time[0, points - 1]
-let omega = 2 * pi * tone_hz
-let v_rf = v(rf)[0, points - 1]
-let i_rf = (v(source)[0, points - 1] - v_rf) / {source}
-
-* Tone bin
-let v_re = 2 * mean(v_rf * cos(omega * t))
-let v_im = -2 * mean(v_rf * sin(omega * t))
-let i_re = 2 * mean(i_rf * cos(omega * t))
-let i_im = -2 * mean(i_rf * sin(omega * t))
-let power = i_re^2 + i_im^2
-let zin_re_ohm = (v_re * i_re + v_im * i_im) / power
-let zin_im_ohm = (v_im * i_re - v_re * i_im) / power
-let gamma_squared = ((zin_re_ohm - {source})^2 + zin_im_ohm^2) / ((zin_re_ohm + {source})^2 + zin_im_ohm^2)
-let s11_db = 10 * log10(gamma_squared)
-let lo_cycles = {stop} * lo_hz
-print s11_db
-print zin_re_ohm
-print zin_im_ohm
-print lo_cycles
-",
-        steps = STEPS_PER_CYCLE,
-        grid = GRID_PER_CYCLE,
-        stop = plain((SETTLE_S + WINDOW_S) * 1e9) + "n",
-        settle = plain(SETTLE_S * 1e9) + "n",
-        source = plain(SOURCE_OHM),
-    )
+/// DFT of rf's voltage and the source current at the tone over a coherent window after each settling
+fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
+    let first = settles_s.iter().copied().fold(f64::INFINITY, f64::min);
+    let last = settles_s.iter().copied().fold(0.0, f64::max);
+    let nanoseconds = |seconds: f64| plain(seconds * 1e9) + "n";
+    let source = plain(source_ohm);
+    let mut out = String::new();
+    writeln!(out, "save v(rf) v(source)").unwrap();
+    if !settings.options.is_empty() {
+        writeln!(out, "{}", settings.options).unwrap();
+    }
+    writeln!(out, "let step_limit = 1 / (lo_hz * {})", settings.steps_per_cycle).unwrap();
+    writeln!(out, "let grid = 1 / (lo_hz * {GRID_PER_CYCLE})").unwrap();
+    writeln!(out, "tran $&grid {} {} $&step_limit", nanoseconds(last + WINDOW_S), nanoseconds(first)).unwrap();
+    writeln!(out, "let lo_cycles = {} * lo_hz", nanoseconds(last + WINDOW_S)).unwrap();
+    writeln!(out, "let points_per_cycle = length(time) / ({} * lo_hz)", nanoseconds(last + WINDOW_S - first)).unwrap();
+    writeln!(out, "print lo_cycles\nprint points_per_cycle").unwrap();
+    writeln!(out, "\n* Coherent windows\nlinearize v(rf) v(source)").unwrap();
+    writeln!(out, "let omega = 2 * pi * tone_hz").unwrap();
+    writeln!(out, "let window_points = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(WINDOW_S)).unwrap();
+    for settle in settles_s {
+        let suffix = if settles_s.len() > 1 { format!("_{}", plain(settle * 1e9)) } else { String::new() };
+        writeln!(out, "\n* Tone bin after {}", nanoseconds(*settle)).unwrap();
+        writeln!(out, "let start = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(settle - first)).unwrap();
+        writeln!(out, "let t = time[start, start + window_points - 1]").unwrap();
+        writeln!(out, "let v_rf = v(rf)[start, start + window_points - 1]").unwrap();
+        writeln!(out, "let i_rf = (v(source)[start, start + window_points - 1] - v_rf) / {source}").unwrap();
+        writeln!(out, "let v_re = 2 * mean(v_rf * cos(omega * t))").unwrap();
+        writeln!(out, "let v_im = -2 * mean(v_rf * sin(omega * t))").unwrap();
+        writeln!(out, "let i_re = 2 * mean(i_rf * cos(omega * t))").unwrap();
+        writeln!(out, "let i_im = -2 * mean(i_rf * sin(omega * t))").unwrap();
+        writeln!(out, "let power = i_re^2 + i_im^2").unwrap();
+        writeln!(out, "let zin_re_ohm{suffix} = (v_re * i_re + v_im * i_im) / power").unwrap();
+        writeln!(out, "let zin_im_ohm{suffix} = (v_im * i_re - v_re * i_im) / power").unwrap();
+        writeln!(
+            out,
+            "let gamma_squared = ((zin_re_ohm{suffix} - {source})^2 + zin_im_ohm{suffix}^2) / ((zin_re_ohm{suffix} + {source})^2 + zin_im_ohm{suffix}^2)"
+        )
+        .unwrap();
+        writeln!(out, "let s11_db{suffix} = 10 * log10(gamma_squared)").unwrap();
+        writeln!(out, "print s11_db{suffix}\nprint zin_re_ohm{suffix}\nprint zin_im_ohm{suffix}").unwrap();
+    }
+    out
 }
 
-/// The match bench, on rx_i for signoff or on a known load with its own parameters and corner
-pub fn match_deck(load: &Load, corner: &Corner) -> String {
+/// The match bench, on rx_i for signoff or standalone, or on a known load with its own parameters
+pub fn match_deck(load: &Load, corner: &Corner, settings: &Settings, standalone: Option<&Standalone>) -> String {
+    let source_ohm = load.source_ohm();
     let mut sources = String::new();
     if let Load::Known { lo_hz, vdd_v, .. } = load {
         writeln!(sources, ".param flo = {lo_hz:e}\n.param vdd = {}", plain(*vdd_v)).unwrap();
     }
+    if let Some(run) = standalone {
+        writeln!(sources, ".param flo = {:e}\n.param vdd = {}", run.lo_hz, plain(run.vdd_v)).unwrap();
+    }
     writeln!(sources, ".param period = {{1 / flo}}").unwrap();
-    writeln!(sources, ".param high = {{period / 8 - {}p}}", plain(2.0 * matching::LO_EDGE_S * 1e12)).unwrap();
     writeln!(sources, ".csparam lo_hz = {{flo}}").unwrap();
     writeln!(sources, ".csparam tone_hz = {{flo + {:e}}}", matching::TONE_OFFSET_HZ).unwrap();
     writeln!(sources, "\n* Supply and source").unwrap();
     writeln!(sources, "VDD vdd 0 {{vdd}}").unwrap();
     writeln!(sources, "VSOURCE source 0 sin(0 {} {{flo + {:e}}})", plain(TONE_EMF_V), matching::TONE_OFFSET_HZ).unwrap();
-    writeln!(sources, "RSOURCE source rf {}", plain(SOURCE_OHM)).unwrap();
-    writeln!(sources, "\n* LO phases\n{}", lo_sources()).unwrap();
+    writeln!(sources, "RSOURCE source rf {}", plain(source_ohm)).unwrap();
+    writeln!(sources, "\n* LO phases\n{}", lo_sources(settings.lo)).unwrap();
 
     let circuit = match load {
-        Load::Channel { design, bias_a } => {
+        Load::Channel { design, bias_a, .. } => {
             let bits = design.bank.bits;
             writeln!(sources, "* Rp code from the code table").unwrap();
             writeln!(sources, ".param code = {{{}}}", code_expression(design)).unwrap();
@@ -142,17 +213,24 @@ pub fn match_deck(load: &Load, corner: &Corner) -> String {
         }
         Load::Known { circuit, .. } => circuit.clone(),
     };
+    let settles = standalone.map_or(vec![settings.settle_s], |run| run.settles_s.clone());
+    let mut control = analysis(settings, &settles, source_ohm);
+    let mut includes = corner.passive_libraries();
+    if let Some(run) = standalone {
+        control.push_str("rusage trantime tranpoints\n");
+        includes = run.includes.clone() + &includes;
+    }
     let deck = ngspice::Deck {
         name: "match",
         about: "Input match of rx_i: Zin and S11 at a tone 4 MHz above the LO",
         sources,
         circuit,
-        analysis: analysis(),
-        includes: &corner.passive_libraries(),
+        analysis: control,
+        includes: &includes,
     };
-    match load {
-        Load::Channel { .. } => deck.bench_text(corner),
-        Load::Known { .. } => deck.text(corner),
+    match (load, standalone) {
+        (Load::Channel { .. }, None) => deck.bench_text(corner),
+        _ => deck.text(corner),
     }
 }
 
@@ -204,7 +282,7 @@ pub struct MethodOutcome {
 
 impl MethodOutcome {
     pub fn expected_db(&self) -> f64 {
-        switched::s11_db(self.expected, SOURCE_OHM)
+        switched::s11_db(self.expected, METHOD_SOURCE_OHM)
     }
 
     /// A matched load reads under -40 dB; any other reads its S11 within 0.2 dB and the sign of Im(Zin)
@@ -229,7 +307,7 @@ pub fn method_check(corner: &Corner, run_folder: &Path) -> Result<Vec<MethodOutc
     let mut outcomes = Vec::new();
     for known in &KNOWN_LOADS {
         let load = Load::Known { circuit: known.circuit.into(), lo_hz: METHOD_LO_HZ, vdd_v: corner.vdd_v };
-        let log = ngspice::run(run_folder, known.name, &match_deck(&load, corner))?;
+        let log = ngspice::run(run_folder, known.name, &match_deck(&load, corner, &CHOSEN, None))?;
         outcomes.push(read_method(known.name, &log, known.impedance(tone_hz), &format!("{}.sp", known.name))?);
     }
     Ok(outcomes)
@@ -302,11 +380,70 @@ mod tests {
         assert!(read_method("t", garbled, expected, "t.sp").unwrap_err().contains("printed no s11_db"));
     }
 
+    /// First crossing of a level after a time, by linear interpolation between samples
+    fn crossing(times: &[f64], values: &[f64], level: f64, rising: bool, after: f64) -> f64 {
+        (1..values.len())
+            .filter(|&i| times[i - 1] >= after)
+            .find_map(|i| {
+                let (before, now) = (values[i - 1] - level, values[i] - level);
+                let crosses = if rising { before < 0.0 && now >= 0.0 } else { before > 0.0 && now <= 0.0 };
+                crosses.then(|| times[i - 1] + (times[i] - times[i - 1]) * before / (before - now))
+            })
+            .unwrap()
+    }
+
+    #[test]
+    fn the_smooth_lo_phases_hold_width_gap_edge_and_complement() {
+        let (lo_hz, vdd) = (500e6, 1.2);
+        let period = 1.0 / lo_hz;
+        let paths = PATHS as usize;
+        let names: Vec<String> = (0..PATHS).map(|k| format!("v(lo{k})")).chain((0..PATHS).map(|k| format!("v(lob{k})"))).collect();
+        let complements: String =
+            (0..paths).map(|k| format!("let complement_offset_{k} = vecmax(abs(v(lo{k}) + v(lob{k}) - {vdd}))\nprint complement_offset_{k}\n")).collect();
+        let deck = format!(
+            "* lo_waves\n.param flo = {lo_hz:e}\n.param vdd = {vdd}\n.param period = {{1 / flo}}\n{}\n.control\nset num_threads=1\n\
+             tran 0.25p 4n 0 0.25p\nset wr_singlescale\nset wr_vecnames\nwrdata lo_waves.txt {}\n{complements}.endc\n.end\n",
+            lo_sources(LoForm::Smooth),
+            names.join(" ")
+        );
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/unit_runs/lo_waves");
+        let log = ngspice::run(&folder, "lo_waves", &deck).unwrap();
+        let columns = ngspice::read_columns(&folder.join("lo_waves.txt")).unwrap();
+        let column = |name: &str| -> Vec<f64> {
+            let index = columns.column(name).unwrap();
+            columns.rows.iter().map(|row| row[index]).collect()
+        };
+        let times = column("time");
+        let waves: Vec<Vec<f64>> = names.iter().map(|name| column(name)).collect();
+
+        // Width at 50 % and the 10 to 90 % edge, in the second period
+        for (k, wave) in waves.iter().take(paths).enumerate() {
+            let rise = crossing(&times, wave, vdd / 2.0, true, period - period / 16.0);
+            let width = crossing(&times, wave, vdd / 2.0, false, rise) - rise;
+            assert!((width - (period / 8.0 - matching::LO_EDGE_S)).abs() < 0.1e-12, "lo{k} is {width:e} s wide at 50 %");
+            let ten = crossing(&times, wave, 0.1 * vdd, true, rise - 2.0 * matching::LO_EDGE_S);
+            let edge = crossing(&times, wave, 0.9 * vdd, true, ten) - ten;
+            assert!((edge - matching::LO_EDGE_S).abs() < 0.2e-12, "lo{k} edge {edge:e} s");
+        }
+
+        // No two phases above 50 %, complements exact
+        for (i, time) in times.iter().enumerate() {
+            let high = (0..paths).filter(|&k| waves[k][i] > vdd / 2.0).count();
+            assert!(high <= 1, "{high} phases above 50 % at {time:e} s");
+        }
+        for k in 0..paths {
+            let error = ngspice::figure(&log, &format!("complement_offset_{k}"), "lo_waves.sp").unwrap();
+            assert!(error < 1e-12, "lob{k} is off vdd - lo{k} by {error:e} V");
+        }
+    }
+
     #[test]
     fn the_channel_deck_names_rx_i_and_only_saves_what_it_measures() {
         let corner = Corner::new("tt", "tt", 1.2, 27.0);
-        let deck = match_deck(&Load::Channel { design: &design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6 }, &corner);
+        let load = Load::Channel { design: &design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6, source_ohm: 50.0 };
+        let deck = match_deck(&load, &corner, &CHOSEN, None);
         assert!(deck.contains("XDUT rf lo0 lo1"), "{deck}");
+        assert!(!deck.contains("pulse("), "the signed-off LO sets no breakpoint");
         assert!(deck.contains(" ibias outp outn vdd 0 rx_i\n"));
         assert!(deck.contains("save v(rf) v(source)\n"));
         assert!(!deck.contains(".param flo"));

@@ -164,8 +164,8 @@ fn run(arguments: &Arguments) -> Result<(), String> {
         "bench" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
-            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a };
-            let deck = bench::match_deck(&load, limits.corner("tt")?);
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let deck = bench::match_deck(&load, limits.corner("tt")?, &bench::CHOSEN, None);
             files::write(&arguments.out.join("bench").join("match.sp"), deck.as_bytes())
         }
         "method" => {

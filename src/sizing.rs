@@ -71,6 +71,8 @@ pub struct Sizing {
     pub generator: String,
     pub kit: String,
     pub vdd_v: f64,
+    /// Source impedance that the match and its bench are held to
+    pub source_ohm: f64,
     /// Baseband and rf common mode
     pub vcm_v: f64,
     /// Tail current of one gm unit
@@ -697,6 +699,7 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
         generator: "mako size, from the gm/ID and switch tables".into(),
         kit: spec.kit.clone(),
         vdd_v: spec.vdd_v,
+        source_ohm: spec.source_ohm,
         vcm_v: spec.switch.vcm_v,
         unit_current_a: gm.unit_current_a,
         gm_headroom_v: gm.headroom_v,

@@ -72,3 +72,17 @@ fn a_missing_spec_file_fails() {
     assert!(!ok && said.contains("no_such_spec.toml: no such file"), "{said}");
     assert_eq!(files_under(&out), 0);
 }
+
+#[test]
+fn a_75_ohm_source_reaches_the_match_bench() {
+    let out = fresh_out("source_75_ohm");
+    let (ok, said) = size(&root().join("tests/cases/spec/source_75_ohm.toml"), &out);
+    assert!(ok, "{said}");
+    let bench = Command::new(env!("CARGO_BIN_EXE_mako")).args(["bench", "--out"]).arg(&out).output().unwrap();
+    assert!(bench.status.success(), "{}", String::from_utf8_lossy(&bench.stderr));
+    let deck = std::fs::read_to_string(out.join("bench/match.sp")).unwrap();
+    assert!(deck.contains("\nRSOURCE source rf 75\n"), "{deck}");
+    assert!(deck.contains("/ 75\n"), "source current through 75 ohm");
+    assert!(deck.contains("((zin_re_ohm - 75)^2 + zin_im_ohm^2) / ((zin_re_ohm + 75)^2 + zin_im_ohm^2)"));
+    assert!(!deck.contains(" 50\n") && !deck.contains("- 50)"), "no 50 ohm left in the deck");
+}

@@ -25,3 +25,4 @@ body() { sed '1,/^# ==*$/d' "$base"; }
 { banner misspelt_key.toml "Design spec with channel.bandwidth misspelt as bandwith"; body | sed 's/^bandwidth = /bandwith = /'; } > misspelt_key.toml
 { banner unknown_key.toml "Design spec with an unknown key in [channel]"; body | sed 's/^bandwidth = "4 MHz"$/bandwidth = "4 MHz"\nbogus = 3/'; } > unknown_key.toml
 { banner negative_source.toml "Design spec with a negative source impedance"; body | sed 's/^impedance = "50 ohm"$/impedance = "-50 ohm"/'; } > negative_source.toml
+{ banner source_75_ohm.toml "Design spec with a 75 ohm source"; body | sed 's/^impedance = "50 ohm"$/impedance = "75 ohm"/'; } > source_75_ohm.toml
