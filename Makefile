@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench check check-tests lvs predictions method match study signoff test clean
+.PHONY: all size leaves netlist tile bench check check-tests lvs predictions method study signoff after test clean
 
 all: tile netlist bench
 
@@ -54,13 +54,6 @@ predictions: netlist
 method: $(MAKO)
 	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
 
-# signoff sim writes its values under the project's own build folder, whatever BUILD is.
-MATCH_VALUES := build/signoff/baseband.sim.match/spec/values.csv
-
-match: all
-	signoff sim signoff/baseband.toml match --schematic
-	$(MAKO) match-check --limits $(LIMITS) --out $(BUILD) --values $(MATCH_VALUES)
-
 RUN_DIR      := $(BUILD)/study
 MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
 include study/study.mk
@@ -68,20 +61,27 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
 
-check: check-tests lvs predictions method match study
+check: check-tests lvs predictions method study
 
 # --------------------------------------------------------------------------------------------------
-# Sign-off and the project test
+# Sign-off, what is read from its run, and the project test
 # --------------------------------------------------------------------------------------------------
 
 signoff: all
 	signoff run signoff/baseband.toml
+
+# signoff writes its values under the project's own build folder, whatever BUILD is.
+RUN_VALUES := build/signoff/baseband/spec/values.csv
+
+after:
+	$(MAKO) match-check --limits $(LIMITS) --out $(BUILD) --values $(RUN_VALUES)
 
 test:
 	cargo test --release --locked
 	$(MAKE) all
 	$(MAKE) check
 	$(MAKE) signoff
+	$(MAKE) after
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending
 

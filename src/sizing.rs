@@ -442,7 +442,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         let network = Network {
             source_ohm: spec.source_ohm,
             switch_ohm: figures.ron_ohm,
-            shunt_f: figures.c_rf_f + choice.rf_bus_f,
+            shunt_f: figures.c_rf_f + choice.rf_bus_f + choice.gate_fringe_f,
             baseband_f,
             bias_ohm: rppd.ohm(matching::BIAS_WIDTH_UM, bias_l_um),
             discharge_f: discharge.farad(corner),

@@ -69,6 +69,8 @@ pub struct MatchChoice {
     pub bias_ohm: f64,
     /// rf wiring capacitance allowed for beside the switches
     pub rf_bus_f: f64,
+    /// Gate fringe that Magic's one-finger lines put on rf beyond the multi-finger form, all paths
+    pub gate_fringe_f: f64,
     /// Fingers of the discharge switch, of the mixer nmos finger width
     pub discharge_fingers: u32,
 }
@@ -101,7 +103,7 @@ const TABLES: [(&str, &[&str]); 10] = [
     ("rp",      &["code_bits"]),
     ("switch",  &["ron", "length", "nmos_fingers", "pmos_fingers", "pmos_ratio", "vcm"]),
     ("gm",      &["input_length", "tail_length", "input_gm_id", "tail_gm_id", "supply_margin"]),
-    ("match",   &["sample_capacitance", "discharge_capacitance", "bias_resistance", "rf_bus", "discharge_fingers"]),
+    ("match",   &["sample_capacitance", "discharge_capacitance", "bias_resistance", "rf_bus", "gate_fringe", "discharge_fingers"]),
 ];
 
 /// Common modes the switch study sweeps
@@ -434,6 +436,7 @@ impl DesignSpec {
             )?,
             bias_ohm: in_range("match.bias_resistance", reader.quantity("match", "bias_resistance", "ohm")?, 1e3, 100e3, "ohm")?,
             rf_bus_f: in_range("match.rf_bus", reader.quantity("match", "rf_bus", "F")?, 0.0, 2e-12, "F")?,
+            gate_fringe_f: in_range("match.gate_fringe", reader.quantity("match", "gate_fringe", "F")?, 0.0, 1e-12, "F")?,
             discharge_fingers: reader.count("match", "discharge_fingers", 1, kit::MAX_FINGERS as i64)?,
         };
 
@@ -627,6 +630,10 @@ mod limit_tests {
         assert!(with(bus, "rf_bus = \"0 F\"").is_ok());
         fails_on(with(bus, "rf_bus = \"-1 fF\""), "match.rf_bus");
         fails_on(with(bus, "rf_bus = \"2.01 pF\""), "match.rf_bus");
+        let fringe = "gate_fringe           = \"0.14 pF\"";
+        assert!(with(fringe, "gate_fringe = \"1 pF\"").is_ok());
+        fails_on(with(fringe, "gate_fringe = \"1.01 pF\""), "match.gate_fringe");
+        fails_on(with(fringe, "gate_fringe = \"-1 fF\""), "match.gate_fringe");
         let fingers = "discharge_fingers     = 8";
         assert!(with(fingers, "discharge_fingers = 32").is_ok());
         fails_on(with(fingers, "discharge_fingers = 33"), "match.discharge_fingers");
