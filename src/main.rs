@@ -12,6 +12,7 @@ mod matching;
 mod netlist;
 mod ngspice;
 mod predict;
+mod reduce;
 mod sitemap;
 mod sizing;
 mod spec;
@@ -24,6 +25,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
+       mako reduce CELL... [--out FOLDER]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -38,6 +40,8 @@ commands:
   match-check
             compare the predicted Zin (FOLDER/size/match.csv) with the match bench's schematic runs
             in signoff's values (--values FILE); writes FOLDER/check/match/compare.csv
+  reduce    merge the finger devices of Magic's FOLDER/extracted/CELL.spice into
+            FOLDER/reduced/CELL.spice, dropping tied-off dummies; fails if a total changes
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
@@ -53,9 +57,10 @@ struct Arguments {
     limits: PathBuf,
     out: PathBuf,
     values: Option<PathBuf>,
+    cells: Vec<String>,
 }
 
-const COMMANDS: [&str; 7] = ["size", "netlist", "tile", "bench", "method", "check", "match-check"];
+const COMMANDS: [&str; 8] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce"];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -69,8 +74,13 @@ fn parse_arguments() -> Result<Arguments, String> {
         limits: "signoff/baseband.limits.toml".into(),
         out: "build".into(),
         values: None,
+        cells: Vec::new(),
     };
     while let Some(option) = words.next() {
+        if arguments.command == "reduce" && !option.starts_with('-') {
+            arguments.cells.push(option);
+            continue;
+        }
         if option == "--values" {
             arguments.values = Some(words.next().ok_or("--values needs a value")?.into());
             continue;
@@ -82,6 +92,9 @@ fn parse_arguments() -> Result<Arguments, String> {
             _ => return Err(format!("unknown option {option}")),
         };
         *slot = words.next().ok_or(format!("{option} needs a value"))?.into();
+    }
+    if arguments.command == "reduce" && arguments.cells.is_empty() {
+        return Err("reduce needs at least one CELL".into());
     }
     Ok(arguments)
 }
@@ -214,6 +227,12 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             } else {
                 Err(format!("match predictions missed: {}", misses.join(", ")))
             }
+        }
+        "reduce" => {
+            for (cell, reduction) in reduce::reduce_cells(&arguments.cells, &arguments.out)? {
+                println!("{}", reduction.summary(&cell));
+            }
+            Ok(())
         }
         "tile" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
