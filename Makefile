@@ -11,9 +11,9 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench check check-tests lvs predictions method match study signoff test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method match study signoff test clean
 
-all: tile netlist bench
+all: tile netlist bench reduce
 
 # --------------------------------------------------------------------------------------------------
 # Views
@@ -36,6 +36,15 @@ tile: leaves
 
 bench: size
 	$(MAKO) bench --limits $(LIMITS) --out $(BUILD)
+
+# The empty value takes baseband.toml's reduced netlist away, so that Magic's own is written;
+# with it in place, extract would hand back the reduced file. signoff writes build/extracted
+# under the project's own build folder, whatever BUILD is.
+extract: tile netlist
+	signoff extract signoff/baseband.toml -D reduced= $(CELLS)
+
+reduce: extract
+	$(MAKO) reduce --out $(BUILD) $(CELLS)
 
 # --------------------------------------------------------------------------------------------------
 # Own checks

@@ -24,6 +24,8 @@ Two commands cover the daily work.
 | `mako netlist` | build/netlist/CELL.spice |
 | `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
 | `mako bench` | build/bench/match.sp, the match bench that signoff runs on rx_i |
+| `signoff extract` | build/extracted/CELL.spice, Magic's netlist of each drawn cell, one device a finger |
+| `mako reduce` | build/reduced/CELL.spice, Magic's netlist with its fingers merged and tied-off dummies dropped, which signoff simulates |
 
 `make check` adds the steps below.
 
