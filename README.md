@@ -13,7 +13,7 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the match bench's method check and S3, and the studies), `signoff run` and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the second simulation of the reduction, the match bench's method check and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
@@ -35,8 +35,14 @@ Two commands cover the daily work.
 | checks/klayout_lvs.py | build/check/lvs |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
-| `signoff sim` and `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match bench on rx_i's schematic at every corner and LO point |
+| `mako reduction-check` | build/check/reduction, Magic's netlists against the reduced ones: gm_unit's currents, gm and offset sigma, mixer_path's Ron and rf-port capacitance |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
+
+`make after` reads what `signoff run` wrote and simulates nothing.
+
+| step | writes |
+|---|---|
+| `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match values of `signoff run` (build/signoff/baseband/spec/values.csv) at every corner and LO point |
 
 `mako --help` lists the commands of the tool and their options.
 
