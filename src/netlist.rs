@@ -94,14 +94,20 @@ pub fn rx_ports(bits: u32) -> Vec<String> {
     ports
 }
 
+/// Model and size of the diode-connected pmos that sets the gm tails: a copy of the tail
+pub fn reference_device(sizing: &Sizing) -> Result<String, String> {
+    let tail = sizing.leaves.get("gm_tail").ok_or("netlist: no leaf gm_tail")?;
+    let (Some(w_finger), Some(l), Some(ng)) = (tail.w_finger_um, tail.l_um, tail.ng) else {
+        return Err("netlist: leaf gm_tail lacks its size".into());
+    };
+    Ok(format!("sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)))
+}
+
 /// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference.
 /// The gm array has no layout yet, so its subcircuit is written here with rx_i.
 pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     let matching = &sizing.matching;
-    let tail = sizing.leaves.get("gm_tail").ok_or("netlist: rx_i: no leaf gm_tail")?;
-    let (Some(w_finger), Some(l), Some(ng)) = (tail.w_finger_um, tail.l_um, tail.ng) else {
-        return Err("netlist: rx_i: leaf gm_tail lacks its size".into());
-    };
+    let reference = reference_device(sizing)?;
     let rule = format!("* {}", "=".repeat(98));
     let mut out = String::new();
     writeln!(out, "{rule}\n* {RX_CELL}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
@@ -130,7 +136,7 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
 
     // gm array and the reference that sets its tails
     writeln!(out, "XARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd {}", sitemap::ARRAY_CELL).unwrap();
-    writeln!(out, "XREF ibias ibias vdd vdd sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)).unwrap();
+    writeln!(out, "XREF ibias ibias vdd vdd {reference}").unwrap();
     writeln!(out, ".ends {RX_CELL}\n").unwrap();
     out.push_str(&sitemap::array_subckt(&sizing.gm_array));
     Ok(out)
@@ -182,7 +188,7 @@ mod tests {
         assert_eq!(sites, sizing.gm_array.sites.len());
         assert!(text.trim_end().ends_with(".ends hr_gm_array"));
         sizing.leaves.remove("gm_tail");
-        assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: rx_i: no leaf gm_tail");
+        assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: no leaf gm_tail");
     }
 
     #[test]
