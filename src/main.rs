@@ -13,6 +13,7 @@ mod netlist;
 mod ngspice;
 mod predict;
 mod reduce;
+mod reduction;
 mod sitemap;
 mod sizing;
 mod spec;
@@ -42,6 +43,9 @@ commands:
             in signoff's values (--values FILE); writes FOLDER/check/match/compare.csv
   reduce    merge the finger devices of Magic's FOLDER/extracted/CELL.spice into
             FOLDER/reduced/CELL.spice, dropping tied-off dummies; fails if a total changes
+  reduction-check
+            simulate gm_unit and mixer_path from Magic's netlist and the reduced one in
+            FOLDER/check/reduction and compare; fails on a miss
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
@@ -60,7 +64,7 @@ struct Arguments {
     cells: Vec<String>,
 }
 
-const COMMANDS: [&str; 8] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce"];
+const COMMANDS: [&str; 9] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce", "reduction-check"];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -233,6 +237,36 @@ fn run(arguments: &Arguments) -> Result<(), String> {
                 println!("{}", reduction.summary(&cell));
             }
             Ok(())
+        }
+        "reduction-check" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let outcome = reduction::check(&sizing, limits.corner("tt")?, &arguments.out)?;
+            print!("{}", reduction::report(&outcome.comparisons));
+            let admittance = &outcome.admittance;
+            for (form, (conductance, capacitance)) in [("Magic's", admittance.magic), ("reduced", admittance.reduced)] {
+                println!(
+                    "rf admittance at {:.0} MHz, {form}: {:.4} mS + j omega {:.4} pF",
+                    reduction::ADMITTANCE_HZ / 1e6,
+                    conductance * 1e3,
+                    capacitance * 1e12
+                );
+            }
+            println!("rf capacitance over {} paths, Magic's less reduced: {:.4} pF", sizing::PATHS, admittance.difference_f() * 1e12);
+            let (magic, reduced) = outcome.mean_offsets;
+            println!("mean offset over {} samples: Magic's {:.1} uV, reduced {:.1} uV", reduction::SAMPLES, magic * 1e6, reduced * 1e6);
+            for (name, seconds) in &outcome.runs {
+                println!("run {name}: {seconds:.1} s");
+            }
+            if let Some(worst) = reduction::worst(&outcome.comparisons) {
+                println!("worst: {} at {:.3} % against {} %", worst.name, worst.error() * 100.0, worst.tolerance * 100.0);
+            }
+            let misses: Vec<&str> = outcome.comparisons.iter().filter(|one| !one.passes()).map(|one| one.name.as_str()).collect();
+            if misses.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the reduced netlists missed Magic's on {}", misses.join(", ")))
+            }
         }
         "tile" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;

@@ -35,6 +35,11 @@ impl Corner {
         format!("mos_{}", self.process)
     }
 
+    /// The same corner with the kit's mismatch section (mos_tt_mismatch), for Monte Carlo runs
+    pub fn with_mismatch(&self) -> Corner {
+        Corner { process: format!("{}_mismatch", self.process), ..self.clone() }
+    }
+
     /// Library lines of the kit's resistor and capacitor corners
     pub fn passive_libraries(&self) -> String {
         format!(".lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}\n", self.res, self.cap)
