@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method match study signoff test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction match study signoff test clean
 
 all: tile netlist bench reduce
 
@@ -63,6 +63,9 @@ predictions: netlist
 method: $(MAKO)
 	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
 
+reduction: reduce
+	$(MAKO) reduction-check --limits $(LIMITS) --out $(BUILD)
+
 # signoff sim writes its values under the project's own build folder, whatever BUILD is.
 MATCH_VALUES := build/signoff/baseband.sim.match/spec/values.csv
 
@@ -77,7 +80,7 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
 
-check: check-tests lvs predictions method match study
+check: check-tests lvs predictions method reduction match study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off and the project test

@@ -13,7 +13,7 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the match bench's method check and S3, and the studies), `signoff run` and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the match bench's method check, the reduced netlists against Magic's, S3, and the studies), `signoff run` and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
@@ -35,6 +35,7 @@ Two commands cover the daily work.
 | checks/klayout_lvs.py | build/check/lvs |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
+| `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one; fails on a miss |
 | `signoff sim` and `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match bench on rx_i's schematic at every corner and LO point |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
 
