@@ -552,3 +552,149 @@ tests/cases/lvs give the results below.
    * - garbled
      - lvs_nmos
      - MISMATCH because the deck fails with exit status 1
+
+4. Reduced extraction
+=====================
+
+Magic extracts one device line for every finger, so the netlists that signoff simulates are its extraction
+reduced by ``mako reduce``. MOS lines of one kit model with the same length, gate, bulk, other parameters and
+unordered pair of drain and source nets become one line at the first finger's place, with w, ng, ad, as, pd
+and ps summed. A finger whose drain and source are swapped against the first adds its source area and
+perimeter to the kept drain and its drain area and perimeter to the kept source. A MOS whose four terminals
+are one net is a tied-off dummy and is dropped. Every other line, every wiring capacitor included, is copied
+unchanged. The command refuses a line it cannot read, a file without .ends, a missing file and a file whose
+first line does not say that Magic extracted it, and it writes nothing for any cell when one fails. It also
+fails when the total capacitance, MOS width, area or perimeter differs after the reduction by more than
+1e-9 of the larger.
+
+``make`` runs ``signoff extract signoff/baseband.toml -D reduced=``, since with the setting in place signoff
+hands back the reduced file headed "extracted by the project", and then ``mako reduce``. The table below gives
+the MOS lines of each drawn cell (run R-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - MOS in
+     - MOS out
+     - Dropped
+     - Wiring (fF)
+   * - gm_unit
+     - 17
+     - 3
+     - 0
+     - 69.358
+   * - mixer_switch
+     - 24
+     - 2
+     - 0
+     - 68.777
+   * - mixer_path
+     - 48
+     - 4
+     - 0
+     - 830.230
+   * - rp_bank
+     - 60
+     - 4
+     - 0
+     - 195.232
+
+signoff's lvs and pex passed on all four cells with the reduced netlists (run R-2).
+
+4.1 Second simulation
+---------------------
+
+``make reduction`` runs ``mako reduction-check``, which simulates gm_unit and mixer_path at tt from Magic's
+netlist and from the reduced one. gm_unit is biased as in rx_i, from a diode-connected copy of its tail fed
+with the unit current of 107 uA, with its inputs at vcm (0 V) and its outputs held at 0.3 V. The
+transconductance is read at 1 kHz with 1 V between the inputs. mixer_path has its switch on (lo at vdd, lob
+at 0), its discharge switch off and rpn at vcm. Ron is read with 1 mV from rf to bb, and the rf admittance at
+500 MHz with bb and cp as in the path. The offset is the input difference that zeroes the output current
+difference, from a 2 mV step on each side of zero, in 400 samples of the kit's mos_tt_mismatch section in one
+ngspice run (setseed 11). The table below gives the figures of run R-3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 13 13
+
+   * - Figure
+     - Magic's
+     - Reduced
+     - Error (%)
+     - Tolerance (%)
+   * - Drain current, each input
+     - 53.70721 uA
+     - 53.70721 uA
+     - 0.0000
+     - 0.1
+   * - Tail current
+     - 107.4146 uA
+     - 107.4146 uA
+     - 0.0000
+     - 0.1
+   * - Differential gm
+     - 0.7649109 mS
+     - 0.7649109 mS
+     - 0.0000
+     - 0.1
+   * - Ron, rf to bb
+     - 7.078980 ohm
+     - 7.078979 ohm
+     - 0.0000
+     - 0.1
+   * - Offset sigma
+     - 0.6124 mV
+     - 0.6466 mV
+     - 5.59
+     - 15
+   * - Mean offset
+     - -36.2 uV
+     - -8.1 uV
+     -
+     -
+
+The currents, gm and Ron agree in all seven digits that ngspice prints. Each offset sigma of 400 samples spreads
+about 3.5 %. The merged device draws its length once where the fingers drew it each, so its length mismatch
+does not average down, and the reduced sigma is expected slightly high. Three more seeds (1, 2 and 3, a probe)
+gave 0.625, 0.606 and 0.641 mV on Magic's netlist against 0.649, 0.623 and 0.643 mV reduced, 3 % higher on
+average.
+
+The rf admittance of one path at 500 MHz is 45.930 mS + j omega 15.901 pF on Magic's netlist and 45.841 mS + j
+omega 15.871 pF reduced. Magic's carries 29.8 fF more a path, 0.238 pF over the eight paths. The kit's lv
+models divide the gate's outer fringe cfrw by ng (2e-16/ng for the nmos and 1e-16/ng for the pmos), so Magic's
+one-finger lines carry ng times the fringe of one multi-finger device. With the switch on, the fringe of the
+Cp switch and the bb side reaches rf as well. With the switch off (a probe of the same deck, lo at 0 and lob at
+vdd) the difference is 261.0 against 240.8 fF, 20.2 fF a path. In rx_i one path is on and seven are off, so
+rf carries about 0.17 pF more on Magic's netlist than on the reduced one.
+
+ngspice 45 drew other samples on every run when the seed was given by ``set rndseed``, in the deck's control
+section and in .spiceinit alike. The deck therefore sets it by ``setseed``, which repeats. A seed given by
+``.option seed`` is applied again at every ``mc_source``, so every sample came out equal with it. Each
+``mc_source`` keeps the earlier circuit in memory, 600 MB at 400 samples of Magic's gm_unit, so the deck
+removes it with ``remcirc`` first (17 MB).
+
+4.2 Runs
+--------
+
+The figures above come from the runs below, made on this machine (8 cores, at most 3 in use, one ngspice
+thread a run) on 2026-12-20 from commit 0c750a0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Run
+     - Command
+     - Output and time
+   * - R-1
+     - ``make all`` on an empty build/
+     - build/extracted and build/reduced, 12 s in all
+   * - R-2
+     - ``signoff run signoff/baseband.toml --only lvs,pex``
+     - build/signoff/baseband, 2 s
+   * - R-3
+     - ``make reduction``
+     - build/check/reduction (compare.csv, admittance.csv); the offset runs took 26.7 s on Magic's netlist
+       and 6.0 s reduced, every other run under 0.3 s, and the target 48 s with its remade views
