@@ -192,12 +192,12 @@ fn read_call(line: &str, words: &[&str]) -> Result<Line, String> {
 
 /// Every line after the header, read; the file must hold one .subckt and end with .ends
 fn read_body(text: &str, place: &str) -> Result<Vec<(String, Line)>, String> {
-    let mut lines = Vec::new();
     // Continuations first, so that the line they continue is not blamed for what it lacks
     if let Some(index) = text.lines().position(|line| line.trim_start().starts_with('+')) {
         return Err(format!("{place}: line {}: a '+' continuation line, which mako reduce does not read", index + 1));
     }
 
+    let mut lines = Vec::new();
     let (mut started, mut ended) = (false, false);
     for (index, line) in text.lines().enumerate().skip(1) {
         let at = format!("{place}: line {}", index + 1);
