@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method study signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction study signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -63,6 +63,9 @@ predictions: netlist
 method: $(MAKO)
 	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
 
+reduction: reduce
+	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
+
 RUN_DIR      := $(BUILD)/study
 MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
 include study/study.mk
@@ -70,7 +73,7 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
 
-check: check-tests lvs predictions method study
+check: check-tests lvs predictions method reduction study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off, what is read from its run, and the project test

@@ -630,7 +630,7 @@ mod limit_tests {
         assert!(with(bus, "rf_bus = \"0 F\"").is_ok());
         fails_on(with(bus, "rf_bus = \"-1 fF\""), "match.rf_bus");
         fails_on(with(bus, "rf_bus = \"2.01 pF\""), "match.rf_bus");
-        let fringe = "gate_fringe           = \"0.14 pF\"";
+        let fringe = "gate_fringe           = \"0.18 pF\"";
         assert!(with(fringe, "gate_fringe = \"1 pF\"").is_ok());
         fails_on(with(fringe, "gate_fringe = \"1.01 pF\""), "match.gate_fringe");
         fails_on(with(fringe, "gate_fringe = \"-1 fF\""), "match.gate_fringe");

@@ -35,7 +35,7 @@ Two commands cover the daily work.
 | checks/klayout_lvs.py | build/check/lvs |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
-| `mako reduction-check` | build/check/reduction, Magic's netlists against the reduced ones: gm_unit's currents, gm and offset sigma, mixer_path's Ron and rf-port capacitance |
+| `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one; fails on a miss |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
 
 `make after` reads what `signoff run` wrote and simulates nothing.
