@@ -5,8 +5,9 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), and once
-more by reading the plan and the specification (C1 and C2). Each finding is a case that fails in the plan as it
+The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), once
+more by reading the plan and the specification (C1 and C2), and after the cost change that brought the reduced
+extraction and the breakpoint-free LO sources (R19 to R23). Each finding is a case that fails in the plan as it
 stood. The table below gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where the cover is "not built yet", the step of the order of work that builds it is named.
 
@@ -147,6 +148,47 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - high
      - refn and refp are set once for both cells, and the comp bench runs at the lowest and highest tap.
      - Not built yet (steps 9 and 10). The rule stands in the reasons of the flash rows.
+   * - R19
+     - With ``extracted`` set to build/reduced, ``signoff extract`` on an empty build/ fails, and on an old
+       build/ it hands back the reduced file headed "extracted by the project", so a changed layout is never
+       simulated.
+     - high
+     - ``extracted = "$reduced"`` with ``reduced`` in [vars]; ``make`` runs ``signoff extract ... -D reduced=``
+       and then ``mako reduce``, which refuses a netlist that Magic did not write.
+     - The fresh-clone CI starts from an empty build/ (closing note of this change). The reducer's case
+       project_header.spice, headed as the project's own extraction, must fail (cargo test
+       unreadable_cut_missing_and_foreign_netlists_fail).
+   * - R20
+     - An Rp opened in rx_i's layout alone makes Magic's netlist differ from the schematic, so signoff refuses
+       the reduced netlist and s11 errors instead of failing.
+     - high
+     - rp_open's patch opens Rp in the cell plan that both the tiler and the netlister read.
+     - Not built yet (the step of the match after extraction builds rp_open and runs it through signoff's
+       faults check).
+   * - R21
+     - The fault runs come after every other check on a share of the cores, 10.5 min at 0.5 s a cycle, which
+       the ledger did not count.
+     - high
+     - The ledger counts the fault phase as wall time of its own, and the hrr bench moves to bins of 4, 8 and
+       12 MHz in one 0.25 us window.
+     - The ledger in the datasheet "mako-tiles cost of an LO cycle", Section 4, counts the fault phase apart
+       from the rows, on two of the eight cores. The hrr bench is not built yet (the array step).
+   * - R22
+     - With "c" extraction the rf and rpn buses' resistance, of the order of Rsw and Rp, is not seen, and 6 ohm
+       more on one path moves its Rbb at 100 MHz by 13 %.
+     - medium
+     - Parasitics stay "c"; rx_i's layout gives each path's rf and rpn resistance from its squares and a side
+       run of the match bench with those resistors added.
+     - Not built yet (the rx_i layout step).
+   * - R23
+     - The kit's lv models divide the gate's outer fringe by ng, so Magic's one-finger lines put more
+       capacitance on rf than the merged lines, and DC and gm comparisons cannot see it.
+     - low
+     - The reduction follows the kit's multi-finger form, and S3 carries the difference as an allowance on rf.
+     - ``make reduction`` reads mixer_path's rf-port admittance at 500 MHz in both forms with the switch on
+       and off. One path on and seven off put 0.171 pF more on rf in Magic's form, and the check fails when
+       that exceeds the design spec's gate_fringe of 0.18 pF, which S3 adds to Csh (datasheet "Layout of the
+       array tiles", Section 4.1, and cargo test the_fringe_allowance_just_either_side).
 
 2. Hand figures
 ===============
