@@ -16,6 +16,7 @@ mod reduce;
 mod sitemap;
 mod sizing;
 mod spec;
+mod study;
 mod switch;
 mod switched;
 mod tiler;
@@ -26,6 +27,7 @@ use std::process::ExitCode;
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
+       mako step-study|cost-study [--limits FILE] [--out FOLDER] [--jobs N]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -42,12 +44,22 @@ commands:
             in signoff's values (--values FILE); writes FOLDER/check/match/compare.csv
   reduce    merge the finger devices of Magic's FOLDER/extracted/CELL.spice into
             FOLDER/reduced/CELL.spice, dropping tied-off dummies; fails if a total changes
+  step-study
+            run the match bench on rx_i's schematic at tt, 100 and 500 MHz, with the pulse LO at
+            T/200 and the smooth LO at T/200, T/100 and T/50, windows after 150, 100 and 50 ns,
+            then tolerance options at the largest step that holds; writes
+            FOLDER/study/step/step.csv and prints the choice
+  cost-study
+            run the match bench at tt on rx_i's schematic and on stand-ins from Magic's and the
+            reduced cell netlists, at 500 MHz with the reference and the chosen settings and at
+            300 MHz with the chosen, in one batch; writes FOLDER/study/cost/cost.csv
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
+  --jobs N        ngspice runs at once, one thread each (studies only, default 1)
 
 Every input is read and checked before anything is written.";
 
@@ -58,9 +70,10 @@ struct Arguments {
     out: PathBuf,
     values: Option<PathBuf>,
     cells: Vec<String>,
+    jobs: usize,
 }
 
-const COMMANDS: [&str; 8] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce"];
+const COMMANDS: [&str; 10] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce", "step-study", "cost-study"];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -75,10 +88,16 @@ fn parse_arguments() -> Result<Arguments, String> {
         out: "build".into(),
         values: None,
         cells: Vec::new(),
+        jobs: 1,
     };
     while let Some(option) = words.next() {
         if arguments.command == "reduce" && !option.starts_with('-') {
             arguments.cells.push(option);
+            continue;
+        }
+        if option == "--jobs" {
+            let text = words.next().ok_or("--jobs needs a value")?;
+            arguments.jobs = text.parse().ok().filter(|&jobs| jobs > 0).ok_or(format!("--jobs {text} is not a count of runs"))?;
             continue;
         }
         if option == "--values" {
@@ -232,6 +251,29 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             for (cell, reduction) in reduce::reduce_cells(&arguments.cells, &arguments.out)? {
                 println!("{}", reduction.summary(&cell));
             }
+            Ok(())
+        }
+        "step-study" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let netlists = arguments.out.join("netlist");
+            let mut cells = vec![netlists.join(format!("{}.spice", netlist::RX_CELL))];
+            cells.extend(study::STAND_IN_CELLS.iter().map(|cell| netlists.join(format!("{cell}.spice"))));
+            let includes = study::include_lines(&cells)?;
+            let folder = arguments.out.join("study").join("step");
+            let (rows, chosen) = study::step_study(&load, limits.corner("tt")?, &includes, &folder, arguments.jobs)?;
+            print!("{}", study::step_csv(&rows));
+            println!("chosen: {}", study::describe(&chosen));
+            Ok(())
+        }
+        "cost-study" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let folder = arguments.out.join("study").join("cost");
+            let rows = study::cost_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
+            print!("{}", study::cost_csv(&rows));
             Ok(())
         }
         "tile" => {
