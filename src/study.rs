@@ -691,7 +691,7 @@ mod tests {
 
     #[test]
     fn a_log_reads_every_window() {
-        let measured = read_log(&case("good.log"), &SETTLES_S).unwrap();
+        let measured = read_log(&case("good.txt"), &SETTLES_S).unwrap();
         assert_eq!(measured.windows.len(), 3);
         assert_eq!(measured.windows[2].zin, Complex::new(50.90831, -18.0245));
         assert_eq!((measured.seconds, measured.timepoints), (76.7058, 16175.0));
@@ -701,16 +701,16 @@ mod tests {
     fn a_missing_log_or_a_garbled_or_missing_figure_fails() {
         let missing = read_log(&case("no_such.log"), &SETTLES_S).unwrap_err();
         assert!(missing.ends_with("no_such.log: no such file"), "{missing}");
-        let garbled = read_log(&case("garbled.log"), &SETTLES_S).unwrap_err();
-        assert!(garbled.ends_with("garbled.log: ngspice printed no s11_db_100"), "{garbled}");
-        let short = read_log(&case("no_window.log"), &SETTLES_S).unwrap_err();
-        assert!(short.ends_with("no_window.log: ngspice printed no zin_im_ohm_50"), "{short}");
+        let garbled = read_log(&case("garbled.txt"), &SETTLES_S).unwrap_err();
+        assert!(garbled.ends_with("garbled.txt: ngspice printed no s11_db_100"), "{garbled}");
+        let short = read_log(&case("no_window.txt"), &SETTLES_S).unwrap_err();
+        assert!(short.ends_with("no_window.txt: ngspice printed no zin_im_ohm_50"), "{short}");
     }
 
     #[test]
     fn a_log_without_the_analysis_time_fails() {
-        let error = read_log(&case("no_trantime.log"), &[150e-9]).unwrap_err();
-        assert!(error.ends_with("no_trantime.log: ngspice printed no Transient analysis time"), "{error}");
+        let error = read_log(&case("no_trantime.txt"), &[150e-9]).unwrap_err();
+        assert!(error.ends_with("no_trantime.txt: ngspice printed no Transient analysis time"), "{error}");
     }
 
     #[test]
