@@ -45,10 +45,10 @@ commands:
   reduce    merge the finger devices of Magic's FOLDER/extracted/CELL.spice into
             FOLDER/reduced/CELL.spice, dropping tied-off dummies; fails if a total changes
   step-study
-            run the match bench on rx_i's schematic at tt, 100 and 500 MHz, with the pulse LO at
-            T/200 and the smooth LO at T/200, T/100 and T/50, windows after 150, 100 and 50 ns,
-            then tolerance options at the largest step that holds; writes
-            FOLDER/study/step/step.csv and prints the choice
+            run the match bench on rx_i's schematic at tt, 100 and 500 MHz, with the pulse and the
+            smooth LO at T/200, T/100 and T/50, windows after 150, 100 and 50 ns, then tolerance
+            options at the largest step that holds; writes FOLDER/study/step/step.csv and prints
+            the choice against the pulse LO at T/200 after 150 ns
   cost-study
             run the match bench at tt on rx_i's schematic and on stand-ins from Magic's and the
             reduced cell netlists, at 500 MHz with the reference and the chosen settings and at

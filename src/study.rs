@@ -23,7 +23,7 @@ use crate::switched::Complex;
 
 /// LO points of the step study, the band's ends
 pub const STEP_LO_HZ:        [f64; 2] = [100e6, 500e6];
-/// Step limits of the smooth LO, as LO periods over the step
+/// Step limits of either LO, as LO periods over the step
 pub const STEPS_PER_CYCLE:   [u32; 3] = [200, 100, 50];
 /// Settling times read as windows of one run, longest last
 pub const SETTLES_S:         [f64; 3] = [50e-9, 100e-9, 150e-9];
@@ -223,10 +223,10 @@ pub fn zin_error(zin: Complex, reference: Complex) -> f64 {
 }
 
 pub fn variant_name(settings: &Settings) -> String {
-    if settings.lo == LoForm::Pulse {
+    if *settings == bench::REFERENCE {
         return "reference".into();
     }
-    let mut name = format!("smooth_t{}", settings.steps_per_cycle);
+    let mut name = format!("{}_t{}", lo_text(settings.lo), settings.steps_per_cycle);
     for word in settings.options.split_whitespace().skip(1) {
         write!(name, "_{}", word.replace('=', "_")).unwrap();
     }
@@ -252,7 +252,7 @@ pub fn step_rows(runs: &[Run], measured: &[Measured]) -> Result<Vec<StepRow>, St
         let reference = runs
             .iter()
             .zip(measured)
-            .find(|(other, _)| other.settings.lo == LoForm::Pulse && other.lo_hz == run.lo_hz)
+            .find(|(other, _)| other.settings == bench::REFERENCE && other.lo_hz == run.lo_hz)
             .and_then(|(_, other)| other.windows.iter().find(|window| window.settle_s == bench::REFERENCE.settle_s))
             .ok_or(format!("no reference window at {} MHz", megahertz(run.lo_hz)))?;
         for window in &figures.windows {
@@ -271,38 +271,27 @@ pub fn step_rows(runs: &[Run], measured: &[Measured]) -> Result<Vec<StepRow>, St
     Ok(rows)
 }
 
-/// Largest step, then shortest settling, then the fastest option, that holds at every LO point
+/// Largest step, then shortest settling, then the fastest LO form and option, that holds at every LO point
 pub fn choose(rows: &[StepRow], lo_points: &[f64]) -> Option<Settings> {
-    let mut candidates: BTreeMap<(u32, u64, String), (usize, f64)> = BTreeMap::new();
+    let key = |settings: &Settings| (settings.steps_per_cycle, settings.settle_s.to_bits(), settings.lo == LoForm::Smooth, settings.options);
+    let mut candidates: BTreeMap<(u32, u64, bool, &str), (Settings, usize, f64)> = BTreeMap::new();
     let mut failed = Vec::new();
-    for row in rows.iter().filter(|row| row.settings.lo == LoForm::Smooth) {
-        let key = (row.settings.steps_per_cycle, row.settings.settle_s.to_bits(), row.settings.options.to_string());
+    for row in rows {
         if !row.passes() || !lo_points.contains(&row.lo_hz) {
-            failed.push(key);
+            failed.push(key(&row.settings));
             continue;
         }
-        let entry = candidates.entry(key).or_insert((0, 0.0));
-        entry.0 += 1;
-        entry.1 += row.seconds;
+        let entry = candidates.entry(key(&row.settings)).or_insert((row.settings.clone(), 0, 0.0));
+        entry.1 += 1;
+        entry.2 += row.seconds;
     }
-    let settings_of = |key: &(u32, u64, String)| {
-        rows.iter().map(|row| &row.settings).find(|settings| {
-            settings.lo == LoForm::Smooth
-                && settings.steps_per_cycle == key.0
-                && settings.settle_s.to_bits() == key.1
-                && settings.options == key.2
-        })
-    };
     candidates
         .into_iter()
-        .filter(|(key, (count, _))| *count == lo_points.len() && !failed.contains(key))
-        .min_by(|(a, (_, a_seconds)), (b, (_, b_seconds))| {
-            a.0.cmp(&b.0)
-                .then(f64::from_bits(a.1).total_cmp(&f64::from_bits(b.1)))
-                .then(a_seconds.total_cmp(b_seconds))
-                .then(a.2.cmp(&b.2))
+        .filter(|(key, (_, count, _))| *count == lo_points.len() && !failed.contains(key))
+        .min_by(|(a, (_, _, a_seconds)), (b, (_, _, b_seconds))| {
+            a.0.cmp(&b.0).then(a.1.cmp(&b.1)).then(a_seconds.total_cmp(b_seconds)).then(a.cmp(b))
         })
-        .and_then(|(key, _)| settings_of(&key).cloned())
+        .map(|(_, (settings, _, _))| settings)
 }
 
 pub fn step_csv(rows: &[StepRow]) -> String {
@@ -347,9 +336,10 @@ pub fn smooth(steps_per_cycle: u32, options: &'static str) -> Settings {
     Settings { lo: LoForm::Smooth, steps_per_cycle, settle_s: bench::REFERENCE.settle_s, options }
 }
 
-/// The reference and the smooth LO at each step, then the tolerance options at the largest step that holds
+/// Either LO at each step, then the tolerance options at the largest step that holds
 pub fn step_study(load: &Load, corner: &Corner, includes: &str, folder: &Path, jobs: usize) -> Result<(Vec<StepRow>, Settings), String> {
     let mut settings = vec![bench::REFERENCE];
+    settings.extend(STEPS_PER_CYCLE[1..].iter().map(|&steps| Settings { steps_per_cycle: steps, ..bench::REFERENCE }));
     settings.extend(STEPS_PER_CYCLE.iter().map(|&steps| smooth(steps, "")));
     let mut runs = step_runs(&settings);
     let mut measured = run_all(&decks(load, corner, &runs, includes), folder, jobs)?;
@@ -358,9 +348,9 @@ pub fn step_study(load: &Load, corner: &Corner, includes: &str, folder: &Path, j
     let rows = step_rows(&runs, &measured)?;
     let Some(held) = choose(&rows, &STEP_LO_HZ) else {
         files::write(&folder.join("step.csv"), step_csv(&rows).as_bytes())?;
-        return Err(format!("no step of the smooth LO holds the reference (see {})", folder.join("step.csv").display()));
+        return Err(format!("no step of either LO holds the reference (see {})", folder.join("step.csv").display()));
     };
-    let options: Vec<Settings> = TOLERANCE_OPTIONS.iter().map(|option| smooth(held.steps_per_cycle, option)).collect();
+    let options: Vec<Settings> = TOLERANCE_OPTIONS.iter().map(|&options| Settings { options, ..held.clone() }).collect();
     let option_runs = step_runs(&options);
     measured.extend(run_all(&decks(load, corner, &option_runs, includes), folder, jobs)?);
     runs.extend(option_runs);
