@@ -17,6 +17,7 @@ mod reduction;
 mod sitemap;
 mod sizing;
 mod spec;
+mod study;
 mod switch;
 mod switched;
 mod tiler;
@@ -27,6 +28,7 @@ use std::process::ExitCode;
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
+       mako step-study|cost-study [--limits FILE] [--out FOLDER] [--jobs N]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -46,12 +48,22 @@ commands:
   reduction-check
             simulate gm_unit and mixer_path from Magic's netlist and the reduced one in
             FOLDER/check/reduction and compare; fails on a miss
+  step-study
+            run the match bench on rx_i's schematic at tt, 100 and 500 MHz, with the pulse and the
+            smooth LO at T/200, T/100 and T/50, windows after 150, 100 and 50 ns, then tolerance
+            options at the largest step that holds; writes FOLDER/study/step/step.csv and prints
+            the choice against the pulse LO at T/200 after 150 ns
+  cost-study
+            run the match bench at tt on rx_i's schematic and on stand-ins from Magic's and the
+            reduced cell netlists, at 500 MHz with the reference and the chosen settings and at
+            300 MHz with the chosen, in one batch; writes FOLDER/study/cost/cost.csv
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
+  --jobs N        ngspice runs at once, one thread each (studies only, default 1)
 
 Every input is read and checked before anything is written.";
 
@@ -62,9 +74,10 @@ struct Arguments {
     out: PathBuf,
     values: Option<PathBuf>,
     cells: Vec<String>,
+    jobs: usize,
 }
 
-const COMMANDS: [&str; 9] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce", "reduction-check"];
+const COMMANDS: [&str; 11] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce", "reduction-check", "step-study", "cost-study"];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -79,10 +92,16 @@ fn parse_arguments() -> Result<Arguments, String> {
         out: "build".into(),
         values: None,
         cells: Vec::new(),
+        jobs: 1,
     };
     while let Some(option) = words.next() {
         if arguments.command == "reduce" && !option.starts_with('-') {
             arguments.cells.push(option);
+            continue;
+        }
+        if option == "--jobs" {
+            let text = words.next().ok_or("--jobs needs a value")?;
+            arguments.jobs = text.parse().ok().filter(|&jobs| jobs > 0).ok_or(format!("--jobs {text} is not a count of runs"))?;
             continue;
         }
         if option == "--values" {
@@ -277,6 +296,29 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             } else {
                 Err(format!("the reduced netlists missed Magic's on {}", misses.join(", ")))
             }
+        }
+        "step-study" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let netlists = arguments.out.join("netlist");
+            let mut cells = vec![netlists.join(format!("{}.spice", netlist::RX_CELL))];
+            cells.extend(study::STAND_IN_CELLS.iter().map(|cell| netlists.join(format!("{cell}.spice"))));
+            let includes = study::include_lines(&cells)?;
+            let folder = arguments.out.join("study").join("step");
+            let (rows, chosen) = study::step_study(&load, limits.corner("tt")?, &includes, &folder, arguments.jobs)?;
+            print!("{}", study::step_csv(&rows));
+            println!("chosen: {}", study::describe(&chosen));
+            Ok(())
+        }
+        "cost-study" => {
+            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let folder = arguments.out.join("study").join("cost");
+            let rows = study::cost_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
+            print!("{}", study::cost_csv(&rows));
+            Ok(())
         }
         "tile" => {
             let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
