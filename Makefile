@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction study signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction study step-study cost-study signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -72,6 +72,15 @@ include study/study.mk
 
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
+
+# The match bench's step and cost studies take about an hour on 5 cores, so they run by hand, not in check.
+STUDY_JOBS ?= 5
+
+step-study: all
+	$(MAKO) step-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
+
+cost-study: all
+	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
 check: check-tests lvs predictions method reduction study
 

@@ -44,6 +44,10 @@ Two commands cover the daily work.
 |---|---|
 | `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match values of `signoff run` (build/signoff/baseband/spec/values.csv) at every corner and LO point |
 
+`make step-study` and `make cost-study` run the match bench's step, settling and cost studies (`mako step-study`,
+`mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
+match and cost datasheets with their runs.
+
 `mako --help` lists the commands of the tool and their options.
 
 ## Sign-off
