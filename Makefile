@@ -73,7 +73,7 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study
 
-# The match bench's step and cost studies take about an hour on 5 cores, so they run by hand, not in check.
+# The match bench's step and cost studies take about an hour on 5 cores, so neither check nor test runs them.
 STUDY_JOBS ?= 5
 
 step-study: all
