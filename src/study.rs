@@ -28,7 +28,14 @@ pub const STEPS_PER_CYCLE:   [u32; 3] = [200, 100, 50];
 /// Settling times read as windows of one run, longest last
 pub const SETTLES_S:         [f64; 3] = [50e-9, 100e-9, 150e-9];
 /// Tolerance options tried at the largest step that holds; the kit's .spiceinit sets none
-pub const TOLERANCE_OPTIONS: [&str; 4] = [".options reltol=2e-3", ".options reltol=5e-3", ".options chgtol=1e-13", ".options trtol=14"];
+pub const TOLERANCE_OPTIONS: [&str; 6] = [
+    ".options reltol=2e-3",
+    ".options reltol=3e-3",
+    ".options reltol=5e-3",
+    ".options chgtol=1e-13",
+    ".options trtol=14",
+    ".options reltol=2e-3 trtol=14",
+];
 /// Zin error against the reference, as |Zin - Zin_ref| / |Zin_ref|, and S11 difference
 pub const ZIN_TOLERANCE:     f64 = 0.01;
 pub const S11_TOLERANCE_DB:  f64 = 0.1;
