@@ -54,7 +54,7 @@ pub const REFERENCE: Settings = Settings { lo: LoForm::Pulse, steps_per_cycle: 2
 
 /// Settings of the signed-off bench, from mako step-study. The smooth LO is not used, because it read Zin more
 /// than 1 % off the reference at every step tried, and 1.6 % off at 500 MHz even at T/1000.
-pub const CHOSEN: Settings = Settings { lo: LoForm::Pulse, steps_per_cycle: 50, settle_s: 50e-9, options: ".options reltol=2e-3" };
+pub const CHOSEN: Settings = Settings { lo: LoForm::Pulse, steps_per_cycle: 50, settle_s: 50e-9, options: ".options reltol=3e-3" };
 
 /// What the bench drives: rx_i, or a known load for the method check
 pub enum Load<'a> {
@@ -444,7 +444,7 @@ mod tests {
         let load = Load::Channel { design: &design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6, source_ohm: 50.0 };
         let deck = match_deck(&load, &corner, &CHOSEN, None);
         assert!(deck.contains("XDUT rf lo0 lo1"), "{deck}");
-        assert!(deck.contains(".options reltol=2e-3\nlet step_limit = 1 / (lo_hz * 50)\n"), "{deck}");
+        assert!(deck.contains(".options reltol=3e-3\nlet step_limit = 1 / (lo_hz * 50)\n"), "{deck}");
         assert!(deck.contains("tran $&grid 300n 50n $&step_limit\n"), "{deck}");
         assert!(deck.contains(" ibias outp outn vdd 0 rx_i\n"));
         assert!(deck.contains("save v(rf) v(source)\n"));
