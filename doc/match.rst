@@ -340,14 +340,15 @@ capacitance exceeds 2 % of Cp.
 ============================
 
 The match bench (build/bench/match.sp, written by ``mako bench``) drives rf from a 50 ohm source to ground with
-a -40 dBm tone 4 MHz above the LO, runs 16 ideal LO pulse sources at vdd, settles for 150 ns, and takes one
-coherent window of 250 ns (25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles). It resamples rf and the
+a -40 dBm tone 4 MHz above the LO, runs 16 ideal LO pulse sources at vdd, settles for 50 ns, and takes one
+coherent window of 250 ns (25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles). The step is limited to a
+fiftieth of the LO period and reltol is 2e-3, the settings that Section 8.1 chose. It resamples rf and the
 source voltage on a grid of 400 points an LO period, takes their components at the tone, and prints s11_db,
 zin_re_ohm, zin_im_ohm and lo_cycles. It saves only v(rf) and v(source).
 
 ``make method`` runs the same deck writer on three known loads at 300 MHz in plain ngspice. The bench must read
 a matched load under -40 dB, and the others within 0.2 dB of the hand figure with the sign of Im(Zin) kept. The
-table below is from run M-2.
+table below is from run M-8, with the bench's present settings.
 
 .. list-table::
    :header-rows: 1
@@ -360,17 +361,17 @@ table below is from run M-2.
      - Bench (dB)
    * - 50 ohm
      - 50
-     - 50.00 + j0.00
+     - 50.00 - j0.00
      - matched
-     - -291.4
+     - -288.9
    * - 100 ohm
      - 100
-     - 100.00 - j0.00
+     - 100.00 + j0.00
      - -9.54
      - -9.54
    * - 30 ohm and 10 pF in series
      - 30 - j52.35
-     - 30.00 - j52.35
+     - 30.00 - j52.30
      - -4.64
      - -4.64
 
@@ -394,10 +395,181 @@ check of ``signoff run``, which is the same nine runs on 8 cores, took 652 s. ``
 ``signoff run`` each make these nine schematic runs, so ``make test`` spends them twice until rx_i is laid
 out, and the whole .ci/run took 31 min (1,876 s).
 
+8.1 Step and settling
+---------------------
+
+The reference of the bench is the pulse LO with the step limited to T/200 and 150 ns of settling. ``mako
+step-study`` (run M-6) ran rx_i's schematic at tt, at 100 and 500 MHz, with the pulse LO and with the smooth LO
+(tanh edges that set no breakpoint) at steps of T/200, T/100 and T/50, and read windows after 50, 100 and 150 ns
+from each run. It then tried four tolerance options, one at a time, at the largest step that held. A setting
+holds when Zin stays within 1 % of the reference, as abs(Zin - Zin_ref) / abs(Zin_ref), and S11 within 0.1 dB,
+at both LO points. The study takes the largest step, then the shortest settling, then the fastest run. The
+table below gives the worse of the two LO points after 50 ns of settling and the time of the 500 MHz run (400
+ns with all three windows, four runs at once). build/study/step/step.csv holds every window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - LO, step and option
+     - Zin error (%)
+     - S11 difference (dB)
+     - 500 MHz run (s)
+   * - pulse, T/200 (the reference)
+     - 0.21
+     - 0.06
+     - 360
+   * - pulse, T/100
+     - 0.25
+     - 0.06
+     - 297
+   * - pulse, T/50
+     - 0.69
+     - 0.00
+     - 268
+   * - smooth, T/200
+     - 3.78
+     - 0.75
+     - 266
+   * - smooth, T/100
+     - 4.22
+     - 0.98
+     - 163
+   * - smooth, T/50
+     - 4.56
+     - 1.23
+     - 126
+   * - pulse, T/50, reltol 2e-3
+     - 0.32
+     - 0.01
+     - 155
+   * - pulse, T/50, reltol 5e-3
+     - 1.19
+     - 0.19
+     - 116
+   * - pulse, T/50, chgtol 1e-13
+     - 0.99
+     - 0.19
+     - 114
+   * - pulse, T/50, trtol 14
+     - 0.20
+     - 0.03
+     - 162
+
+The bench therefore runs the pulse LO at T/50 with reltol 2e-3 and 50 ns of settling. trtol 14 held as well
+and was 6 % slower over the two runs. The smooth LO missed at every step, by 1.4 to 6.3 % after 150 ns, and the
+three windows of one smooth run differ by up to 3.7 % among themselves, where those of a pulse run differ by
+0.3 % at most. Probe decks at T/1000 (run M-7) put the smooth LO 0.54 % from the reference at 100 MHz, but
+1.6 % and 0.14 dB off at 500 MHz, where that run took 771 s. Note that its tanh edge is 20 ps from 10 to 90 %,
+where the pulse's 20 ps edge runs from 0 to 100 %. The study covers tt only.
+
+8.2 Cost of an LO cycle
+-----------------------
+
+``mako cost-study`` (run M-9) ran the bench at tt in one batch on three netlists: rx_i's schematic, and two
+stand-ins that take gm_unit, mixer_path and rp_bank from Magic's extraction and from ``mako reduce`` and leave
+out the 36 dummy sites of the gm array. Each ran at 500 MHz with the reference and with the chosen settings,
+and at 300 MHz with the chosen settings. The batch ran five runs at a time, and Magic's reference run ran without
+the others for its last 17 of 30 minutes (beside the runs of another study for the last 4), so its ratio reads
+low. The ratio is the time an LO cycle over that of the schematic's
+reference run in the same batch, and S11 and Zin are those of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 8 10 8 8 12 14
+
+   * - Netlist
+     - Settings
+     - LO (MHz)
+     - MOS devices
+     - s a cycle
+     - Ratio
+     - S11 (dB)
+     - Zin (ohm)
+   * - schematic
+     - reference
+     - 500
+     - 268
+     - 1.48
+     - 1
+     - -16.37
+     - 42.94 - j12.37
+   * - schematic
+     - chosen
+     - 500
+     - 268
+     - 1.03
+     - 0.70
+     - -16.38
+     - 42.83 - j12.27
+   * - schematic
+     - chosen
+     - 300
+     - 268
+     - 0.69
+     - n/a
+     - -17.00
+     - 43.43 - j11.56
+   * - Magic
+     - reference
+     - 500
+     - 1,142
+     - 9.00
+     - 6.08
+     - -11.47
+     - 35.42 - j18.21
+   * - Magic
+     - chosen
+     - 500
+     - 1,142
+     - 5.17
+     - 3.49
+     - -11.49
+     - 35.38 - j18.07
+   * - Magic
+     - chosen
+     - 300
+     - 1,142
+     - 4.63
+     - n/a
+     - -13.30
+     - 38.83 - j16.01
+   * - reduced
+     - reference
+     - 500
+     - 160
+     - 1.11
+     - 0.75
+     - -11.84
+     - 36.09 - j17.68
+   * - reduced
+     - chosen
+     - 500
+     - 160
+     - 0.59
+     - 0.40
+     - -11.84
+     - 36.07 - j17.63
+   * - reduced
+     - chosen
+     - 300
+     - 160
+     - 0.46
+     - n/a
+     - -13.63
+     - 39.37 - j15.62
+
+The reduced stand-in with the chosen settings costs 0.40 of the schematic's reference an LO cycle, and a
+500 MHz run of it is 150 LO cycles where the reference's is 200. The extracted stand-ins read S11 4.5 to 4.9
+dB worse than the schematic at 500 MHz. The reduced one reads Zin 2.1 % from Magic's at 500 MHz and 1.6 % at
+300 MHz, and S11 0.35 and 0.33 dB better, since its merged lines carry less gate fringe on rf than Magic's
+one-finger lines.
+
 9. Runs
 =======
 
-The figures above come from the runs below, made on this machine (8 cores) on 2026-12-19.
+The figures above come from the runs below, made on this machine (8 cores) on 2026-12-19 (M-1 to M-5) and
+2026-12-20 (M-6 to M-9).
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +594,16 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
    * - M-5
      - ngspice on M-3's deck of tt at 500 MHz, alone on the machine
      - the time of the run
+   * - M-6
+     - ``mako step-study --out build --jobs 4`` at commit fdc3e70, beside M-7's 500 MHz deck
+     - build/study/step/step.csv
+   * - M-7
+     - ngspice on M-6's decks smooth_t200 at 100 and 500 MHz and reference at 100 MHz with the step limit set
+       to T/1000
+     - build/study/probe
+   * - M-8
+     - ``mako method --out build`` at commit fdc3e70
+     - build/check/method
+   * - M-9
+     - ``mako cost-study --out build --jobs 5`` at commit fdc3e70, after ``make all``
+     - build/study/cost/cost.csv
