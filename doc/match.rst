@@ -461,7 +461,9 @@ and was 6 % slower over the two runs. The smooth LO missed at every step, by 1.4
 three windows of one smooth run differ by up to 3.7 % among themselves, where those of a pulse run differ by
 0.3 % at most. Probe decks at T/1000 (run M-7) put the smooth LO 0.54 % from the reference at 100 MHz, but
 1.6 % and 0.14 dB off at 500 MHz, where that run took 771 s. Note that its tanh edge is 20 ps from 10 to 90 %,
-where the pulse's 20 ps edge runs from 0 to 100 %. The study covers tt only.
+where the pulse's 20 ps edge runs from 0 to 100 %. With a 16 ps tanh edge, the pulse's own 10 to 90 % time,
+the 500 MHz probe still read 1.0 % and 0.18 dB off, so the two LO forms differ in their waveform as well as in
+the step they need. The study covers tt only.
 
 8.2 Cost of an LO cycle
 -----------------------
@@ -599,7 +601,7 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - build/study/step/step.csv
    * - M-7
      - ngspice on M-6's decks smooth_t200 at 100 and 500 MHz and reference at 100 MHz with the step limit set
-       to T/1000
+       to T/1000, and on the 500 MHz smooth deck with tau set for a 16 ps edge
      - build/study/probe
    * - M-8
      - ``mako method --out build`` at commit fdc3e70
