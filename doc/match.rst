@@ -40,8 +40,8 @@ return to vss and rx_i has no DC block. The element values below are those of ``
      - nmos 8 x 5.46 um
      - half the mixer nmos, so rpn holds 0.24 pF, 1.2 % of Cp
    * - Rp bank branch k (k = 0 to 3)
-     - 2^k rppd of 4.7 x 1 um in parallel, nmos of 4 x 2^k fingers of 5.46 um
-     - branch 0 is 98.4 ohm at tt, code 15 is 6.56 ohm
+     - 2^k rppd of 3.8 x 1 um in parallel, nmos of 4 x 2^k fingers of 5.46 um
+     - branch 0 is 114.9 ohm at tt, code 15 is 7.66 ohm
    * - Bias resistor, each bb to vss
      - rppd 0.5 x 38.65 um
      - 20 kohm at tt
@@ -69,38 +69,38 @@ Cp of 15, 20 and 25 pF, with the bank's resistance free. The table below shows p
    * - 6
      - 20
      - 0.139
-     - -15.33
-     - -16.14
-     - -15.35
+     - -15.15
+     - -15.68
+     - -14.70
    * - 10
      - 15
      - 0.133
-     - -11.62
-     - -16.29
-     - -15.22
+     - -11.53
+     - -15.84
+     - -14.58
    * - 10
      - 20
      - 0.160
-     - -14.69
-     - -15.82
-     - -14.78
+     - -14.52
+     - -15.37
+     - -14.18
    * - 10
      - 25
      - 0.187
-     - -15.61
-     - -15.19
-     - -14.45
+     - -15.43
+     - -14.79
+     - -13.86
    * - 15
      - 20
      - 0.187
-     - -13.90
-     - -15.05
-     - -14.17
+     - -13.75
+     - -14.65
+     - -13.62
 
 At 100 MHz the charge that Cp removes each period sets a floor of 1 / (Cp fLO) under the baseband resistance
 (500 ohm for 20 pF), so a smaller Cp loses the match there, and the best bank resistance lies at the low end of
 the search (1 ohm). A larger Cp loses it at 500 MHz. More Cs adds reactance at the 4 MHz channel edge. Cs of
-6 pF matches about 0.5 dB better than 10 pF, and 10 pF is kept because Cs is also the baseband pole that filters
+6 pF matches 0.3 to 0.6 dB better than 10 pF, and 10 pF is kept because Cs is also the baseband pole that filters
 out-of-band tones (the paper's abstract). Phases 2 and 6 drive only the Q channel, which is not built, so their bb
 nodes carry a MIM load equal to the gate capacitance that the centre group puts on bb0 and bb4.
 
@@ -155,7 +155,10 @@ The elements at each corner come from the sizer's own tables. Ron and the rf nod
 the input gates' Cgg from the gm/ID tables (S1), and the rppd's head and sheet resistance from one ngspice run
 of two kit rppd 1 um wide at each corner (rppd.csv, 70.0 ohm um and 256.9 ohm a square at tt). Cs and Cp
 follow the kit's cmim corner (1.1 at wcs for ss, 0.9 at bcs for ff). The rf node carries 0.1 pF of wiring
-beside the switches.
+beside the switches and 0.18 pF of gate fringe (the design spec's rf_bus and gate_fringe). The second is the
+allowance for the outer gate fringe that Magic's one-finger lines put on rf beyond the merged lines that
+signoff simulates, 0.171 pF with one path on and seven off, so the code table also matches Magic's reading
+(datasheet "Layout of the array tiles", Section 4.1).
 
 The paper's transparency form, Zin = 1 / (jw Csh + 1 / (Rsw + gamma Zbb || Zsh)) with gamma = 0.1187,
 Rbb = 1 / (alpha Cp fLO), alpha = 1 - exp(-T / (8 R Cp)) and Zsh = N gamma (Rs + Rsw) / (1 - N gamma), is
@@ -185,37 +188,37 @@ The table below is the code of each LO frequency, with the bank's resistance and
      - S11 ff (dB)
    * - 100, 125
      - 15
-     - 6.56
-     - -14.95, -16.38
-     - -14.42, -15.89
-     - -14.49, -15.97
+     - 7.66
+     - -14.67, -16.04
+     - -14.09, -15.45
+     - -14.27, -15.68
    * - 150
-     - 11
-     - 8.95
-     - -16.71
-     - -16.13
-     - -16.15
+     - 13
+     - 8.84
+     - -16.42
+     - -15.95
+     - -15.87
    * - 175
-     - 9
-     - 10.94
-     - -16.80
-     - -16.07
-     - -16.04
+     - 11
+     - 10.45
+     - -16.47
+     - -15.97
+     - -15.70
    * - 200, 225
-     - 8
-     - 12.30
-     - -16.82, -16.79
-     - -15.96, -16.10
-     - -15.90, -15.61
+     - 9
+     - 12.77
+     - -16.43, -16.38
+     - -15.57, -15.68
+     - -15.64, -15.36
    * - 250 to 500
-     - 7
-     - 14.06
-     - -16.75 to -15.65
-     - -15.64 to -14.56
-     - -15.67 to -14.42
+     - 8
+     - 14.36
+     - -16.29 to -14.95
+     - -15.26 to -13.94
+     - -15.36 to -13.95
 
 The predicted S11 is worst at the channel edge that the bench measures. At the three bench frequencies and
-every corner, |Gamma| grows steadily from the LO (offset 0) to 4 MHz, for example from -22.90 to -16.58 dB at
+every corner, |Gamma| grows steadily from the LO (offset 0) to 4 MHz, for example from -22.10 to -16.07 dB at
 300 MHz and tt, and the largest of offsets 0 to 4 MHz in 0.5 MHz steps lies at 4 MHz at all nine points
 (build/size/match_offsets.csv, match_ripple.csv).
 
@@ -327,7 +330,7 @@ hand (cargo test an_unloaded_path_holds_the_window_average).
 
 The same model gives the baseband output, the bb nodes summed with the I channel's weights (17 on bb0, 12 on
 bb1 and bb7, and their negatives on bb4, bb5 and bb3), at the offset from the LO. Over offsets of -4 to 4 MHz in
-0.5 MHz steps it predicts a ripple of 0.08 to 0.18 dB and a baseband pole (3 dB below the gain at the LO) of 22
+0.5 MHz steps it predicts a ripple of 0.08 to 0.19 dB and a baseband pole (3 dB below the gain at the LO) of 22
 to 34 MHz, above 25 MHz at ff and 100 MHz, where the search stops at a quarter of the LO (run M-1,
 match_ripple.csv). The ripple bench, which is not built yet, is to check them within 0.3 dB.
 
