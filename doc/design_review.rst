@@ -25,9 +25,10 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        and a 312-device probe took 1.0 s an LO cycle, so 3 min a run was optimistic.
      - high
      - Monte Carlo at 500 MHz only, a ledger in LO cycles, about 165 devices, ``.save`` of measured nodes only.
-     - Not built yet (step 5 measures the cost a cycle of the extracted rx_i and fills the ledger). The
-       schematic match run of rx_i took 2.34 s an LO cycle at 500 MHz (datasheet "mako-tiles match",
-       Section 8).
+     - A stand-in of rx_i from the reduced cell netlists costs 0.58 s an LO cycle with the match bench's
+       chosen settings, 0.36 of the schematic's pulse-LO run at T/200, and the filled ledger puts
+       ``signoff run`` at about 26 min on 8 cores and 93 min on 2 (datasheet "mako-tiles cost of an LO
+       cycle", Sections 3 and 4). The drawn rx_i is measured in the rx_i layout step.
    * - R2
      - ``make check`` ran before ``signoff run``, so S5 found no Monte Carlo values and no report.json.
      - high
@@ -59,10 +60,11 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - medium
      - S3 carries the shunt capacitance Csh from S2 and predicts the ripple too.
      - S2 predicts the rf node capacitance of the eight switches and ``make predictions`` checks it within
-       15 % at each corner (datasheet "mako-tiles sizer", Section 4). S3 carries it, with 0.1 pF of rf wiring,
-       and ``make match`` holds the predicted Zin within 20 % of the match bench on rx_i's schematic at
-       tt, ss and ff and 100, 300 and 500 MHz. The worst error was 3.7 % (datasheet "mako-tiles match",
-       Section 4). The predicted ripple waits for the ripple bench (step 7).
+       15 % at each corner (datasheet "mako-tiles sizer", Section 4). S3 carries it, with 0.1 pF of rf wiring
+       and 0.18 pF of gate fringe, and ``make after`` holds the predicted Zin within 20 % of the match bench's
+       values from ``signoff run`` on rx_i's schematic at tt, ss and ff and 100, 300 and 500 MHz. The worst
+       error was 5.9 % (datasheet "mako-tiles match", Section 4). The predicted ripple waits for the ripple
+       bench (step 7).
    * - R7
      - HRR in dB has a spread near 5.6 dB whatever the mismatch, so doubled A_VT stays within 1.5 in sigma.
      - medium
@@ -105,10 +107,11 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - The match margin was shown 1 MHz from the LO, about 7 dB better than at the 4 MHz channel edge.
      - high
      - S3 evaluates the bench's own tone at tt, ss and ff and picks each code by the worst \|Gamma\|.
-     - The sizer evaluates the bench's tone at tt, ss and ff with the kit's cmim and rppd corners and 0.1 pF
-       of rf wiring, and picks the bank and each code by the worst \|Gamma\|. Its offset study puts the
-       largest \|Gamma\| of offsets 0 to 4 MHz at 4 MHz at all nine bench points, and the bench met
-       s11 on the schematic at all nine, worst at -14.52 dB (datasheet "mako-tiles match", Sections 3 and 4).
+     - The sizer evaluates the bench's tone at tt, ss and ff with the kit's cmim and rppd corners, 0.1 pF of
+       rf wiring and 0.18 pF of gate fringe, and picks the bank and each code by the worst \|Gamma\|. Its
+       offset study puts the largest \|Gamma\| of offsets 0 to 4 MHz at 4 MHz at all nine bench points, and
+       the bench met s11 on the schematic at all nine, worst at -14.36 dB (datasheet "mako-tiles match",
+       Sections 3 and 4).
    * - R15
      - A deck that printed the better of two tones passed every method check, whose loads are flat.
      - medium
@@ -121,7 +124,10 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        hold it near 0.46 s.
      - medium
      - Shorter match runs and ordered levers, with a target of 0.35 s a cycle extracted.
-     - Not built yet (step 5).
+     - The step study chose the pulse LO at T/50 with reltol 3e-3 and 50 ns of settling, and LO sources
+       without breakpoints missed its 1 % hold at every step (datasheet "mako-tiles match", Section 8). The
+       reduced stand-in costs 0.58 s a cycle, so the target is missed (datasheet "mako-tiles cost of an LO
+       cycle", Section 3).
    * - R17
      - On 2 cores the Monte Carlo alone fits 60 min only below 0.40 s a cycle.
      - high
@@ -155,7 +161,8 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - high
      - ``extracted = "$reduced"`` with ``reduced`` in [vars]; ``make`` runs ``signoff extract ... -D reduced=``
        and then ``mako reduce``, which refuses a netlist that Magic did not write.
-     - The fresh-clone CI starts from an empty build/ (closing note of this change). The reducer's case
+     - Every .ci/run starts from an empty build/, where ``make`` extracts with the setting taken away and then
+       reduces (run C-3 of the datasheet "mako-tiles cost of an LO cycle"). The reducer's case
        project_header.spice, headed as the project's own extraction, must fail (cargo test
        unreadable_cut_missing_and_foreign_netlists_fail).
    * - R20

@@ -569,7 +569,7 @@ fails when the total capacitance, MOS width, area or perimeter differs after the
 
 ``make`` runs ``signoff extract signoff/baseband.toml -D reduced=``, since with the setting in place signoff
 hands back the reduced file headed "extracted by the project", and then ``mako reduce``. The table below gives
-the MOS lines of each drawn cell (run R-1).
+the MOS lines of each drawn cell (run R-3).
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +599,7 @@ the MOS lines of each drawn cell (run R-1).
      - 60
      - 4
      - 0
-     - 195.232
+     - 190.081
 
 signoff's lvs and pex passed on all four cells with the reduced netlists (run R-2).
 
@@ -609,9 +609,9 @@ signoff's lvs and pex passed on all four cells with the reduced netlists (run R-
 ``make reduction`` runs ``mako reduction-check``, which simulates gm_unit and mixer_path at tt from Magic's
 netlist and from the reduced one. gm_unit is biased as in rx_i, from a diode-connected copy of its tail fed
 with the unit current of 107 uA, with its inputs at vcm (0 V) and its outputs held at 0.3 V. The
-transconductance is read at 1 kHz with 1 V between the inputs. mixer_path has its switch on (lo at vdd, lob
-at 0), its discharge switch off and rpn at vcm. Ron is read with 1 mV from rf to bb, and the rf admittance at
-500 MHz with bb and cp as in the path. The offset is the input difference that zeroes the output current
+transconductance is read at 1 kHz with 1 V between the inputs. mixer_path has its discharge switch off and rpn at vcm. Ron is read with the switch on (lo at vdd, lob at 0)
+and 1 mV from rf to bb, and the rf admittance at 500 MHz with the switch on and with it off (lo at 0, lob at
+vdd), with bb and cp as in the path. The offset is the input difference that zeroes the output current
 difference, from a 2 mV step on each side of zero, in 400 samples of the kit's mos_tt_mismatch section in one
 ngspice run (setseed 11). The table below gives the figures of run R-3.
 
@@ -661,13 +661,14 @@ does not average down, and the reduced sigma is expected slightly high. Three mo
 gave 0.625, 0.606 and 0.641 mV on Magic's netlist against 0.649, 0.623 and 0.643 mV reduced, 3 % higher on
 average.
 
-The rf admittance of one path at 500 MHz is 45.930 mS + j omega 15.901 pF on Magic's netlist and 45.841 mS + j
-omega 15.871 pF reduced. Magic's carries 29.8 fF more a path, 0.238 pF over the eight paths. The kit's lv
-models divide the gate's outer fringe cfrw by ng (2e-16/ng for the nmos and 1e-16/ng for the pmos), so Magic's
-one-finger lines carry ng times the fringe of one multi-finger device. With the switch on, the fringe of the
-Cp switch and the bb side reaches rf as well. With the switch off (a probe of the same deck, lo at 0 and lob at
-vdd) the difference is 261.0 against 240.8 fF, 20.2 fF a path. In rx_i one path is on and seven are off, so
-rf carries about 0.17 pF more on Magic's netlist than on the reduced one.
+The rf admittance of one path at 500 MHz with its switch on is 45.930 mS + j omega 15.901 pF on Magic's netlist
+and 45.841 mS + j omega 15.871 pF reduced, 29.8 fF apart. With the switch off it is j omega 261.0 fF against
+240.8 fF, 20.2 fF apart. The kit's lv models divide the gate's outer fringe cfrw by ng (2e-16/ng for the nmos
+and 1e-16/ng for the pmos), so Magic's one-finger lines carry ng times the fringe of one multi-finger device.
+With the switch on, the fringe of the Cp switch and the bb side reaches rf as well. In rx_i one path is on and
+seven are off, so rf carries 29.8 + 7 x 20.2 = 171.1 fF more on Magic's netlist than on the reduced one. The
+sizer adds the design spec's gate_fringe of 0.18 pF to rf's capacitance in S3, and the check fails when the
+difference exceeds it (cargo test the_fringe_allowance_just_either_side).
 
 ngspice 45 drew other samples on every run when the seed was given by ``set rndseed``, in the deck's control
 section and in .spiceinit alike. The deck therefore sets it by ``setseed``, which repeats. A seed given by
@@ -678,8 +679,8 @@ removes it with ``remcirc`` first (17 MB).
 4.2 Runs
 --------
 
-The figures above come from the runs below, made on this machine (8 cores, at most 3 in use, one ngspice
-thread a run) on 2026-12-20 from commit 0c750a0.
+The figures above come from the runs below, made on this machine (8 cores, one ngspice thread a run) on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -689,12 +690,13 @@ thread a run) on 2026-12-20 from commit 0c750a0.
      - Command
      - Output and time
    * - R-1
-     - ``make all`` on an empty build/
+     - ``make all`` on an empty build/ at commit 0c750a0, at most 3 cores in use
      - build/extracted and build/reduced, 12 s in all
    * - R-2
-     - ``signoff run signoff/baseband.toml --only lvs,pex``
+     - ``signoff run signoff/baseband.toml --only lvs,pex`` at the same commit
      - build/signoff/baseband, 2 s
    * - R-3
-     - ``make reduction``
-     - build/check/reduction (compare.csv, admittance.csv); the offset runs took 26.7 s on Magic's netlist
-       and 6.0 s reduced, every other run under 0.3 s, and the target 48 s with its remade views
+     - ``make test`` at commit 29245d0 (run M-3 of the match datasheet), its ``make all`` and
+       ``make reduction``
+     - build/reduced and build/check/reduction (compare.csv, admittance.csv); the offset runs took 37.7 s on
+       Magic's netlist and 9.7 s reduced, every other run under 0.3 s

@@ -162,7 +162,7 @@ signoff simulates, 0.171 pF with one path on and seven off, so the code table al
 
 The paper's transparency form, Zin = 1 / (jw Csh + 1 / (Rsw + gamma Zbb || Zsh)) with gamma = 0.1187,
 Rbb = 1 / (alpha Cp fLO), alpha = 1 - exp(-T / (8 R Cp)) and Zsh = N gamma (Rs + Rsw) / (1 - N gamma), is
-computed beside it from the same elements. Its Zin lies 11 to 30 % from the bench's (Section 4). The two
+computed beside it from the same elements. Its Zin lies 8 to 29 % from the bench's (Section 4). The two
 differ most at 100 MHz, where Rs Cs is close to the 1.25 ns window and where Cp, larger than Cs, pulls bb well
 below its held value when it connects, so bb is far from the constant voltage that the form assumes.
 
@@ -225,10 +225,10 @@ every corner, |Gamma| grows steadily from the LO (offset 0) to 4 MHz, for exampl
 4. Predicted against simulated Zin
 ==================================
 
-``make match`` runs ``signoff sim signoff/baseband.toml match --schematic`` on rx_i's schematic at tt, ss and
-ff and 100, 300 and 500 MHz, and ``mako match-check`` holds each predicted Zin to within 20 % of the complex
-Zin that the bench measured, and the predicted code to an S11 under the row's -10 dB. The table below is from
-run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
+``signoff run`` runs the match bench on rx_i's schematic at tt, ss and ff and 100, 300 and 500 MHz, and
+``make after`` runs ``mako match-check`` on the values of that run. It holds each predicted Zin to within 20 %
+of the complex Zin that the bench measured, and the predicted code to an S11 under the row's -10 dB. The table
+below is from run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
 
 .. list-table::
    :header-rows: 1
@@ -245,79 +245,80 @@ run M-3. The error is |Zin predicted - Zin measured| / |Zin measured|.
    * - tt
      - 100
      - 15
-     - 50.91 - j18.02
-     - 51.39 - j18.38
-     - -15.09
-     - 1.1 %
-     - 25.5 %
+     - 51.27 - j18.29
+     - 51.44 - j19.00
+     - -14.98
+     - 1.4 %
+     - 24.8 %
    * - tt
      - 300
-     - 7
-     - 43.54 - j11.66
-     - 42.85 - j11.90
-     - -16.99
-     - 1.6 %
-     - 12.2 %
+     - 8
+     - 43.97 - j11.94
+     - 42.51 - j12.62
+     - -17.00
+     - 3.5 %
+     - 11.4 %
    * - tt
      - 500
-     - 7
-     - 42.94 - j12.37
-     - 41.57 - j12.71
-     - -16.37
-     - 3.1 %
-     - 17.3 %
+     - 8
+     - 42.97 - j12.51
+     - 40.87 - j13.68
+     - -16.31
+     - 5.4 %
+     - 16.2 %
    * - ss
      - 100
      - 15
-     - 55.70 - j19.27
-     - 56.14 - j19.58
-     - -14.56
-     - 0.9 %
-     - 20.3 %
+     - 56.08 - j19.73
+     - 56.27 - j20.42
+     - -14.36
+     - 1.2 %
+     - 19.9 %
    * - ss
      - 300
-     - 7
-     - 52.67 - j16.89
-     - 51.66 - j17.04
-     - -15.69
-     - 1.9 %
-     - 15.1 %
+     - 8
+     - 52.16 - j16.77
+     - 50.94 - j17.89
+     - -15.74
+     - 3.0 %
+     - 13.3 %
    * - ss
      - 500
-     - 7
-     - 52.23 - j19.22
-     - 50.18 - j19.08
+     - 8
+     - 51.95 - j19.19
+     - 48.88 - j20.24
      - -14.61
-     - 3.7 %
-     - 20.5 %
+     - 5.9 %
+     - 18.9 %
    * - ff
      - 100
      - 15
-     - 50.63 - j19.25
-     - 51.30 - j19.40
-     - -14.52
-     - 1.3 %
-     - 29.9 %
+     - 51.02 - j19.26
+     - 51.21 - j19.91
+     - -14.54
+     - 1.2 %
+     - 28.7 %
    * - ff
      - 300
-     - 7
-     - 38.57 - j9.57
-     - 38.23 - j9.72
-     - -15.53
-     - 0.9 %
-     - 11.3 %
+     - 8
+     - 39.03 - j9.08
+     - 38.03 - j10.35
+     - -15.97
+     - 4.0 %
+     - 8.4 %
    * - ff
      - 500
-     - 7
-     - 37.34 - j9.42
-     - 36.62 - j9.78
-     - -14.91
-     - 2.1 %
-     - 14.7 %
+     - 8
+     - 37.83 - j9.92
+     - 36.18 - j10.61
+     - -15.01
+     - 4.6 %
+     - 14.6 %
 
-Row s11 is met on the schematic at all nine points, worst at -14.52 dB (ff, 100 MHz). The worst model error is
-3.7 %, at ss and 500 MHz. The row still stands open in signoff/pending because rx_i is not laid out, so no
-extracted run exists yet.
+Row s11 is met on the schematic at all nine points, worst at -14.36 dB (ss, 100 MHz). The worst model error is
+5.9 %, at ss and 500 MHz. The model carries the 0.18 pF gate-fringe allowance that the schematic does not, so
+it reads Zin a little low at 300 and 500 MHz, where that capacitance weighs most. The row still stands open in
+signoff/pending because rx_i is not laid out, so no extracted run exists yet.
 
 The model was first held to a transistor run of the plan's probe network (tests/cases/match/probe_300mhz.sp: 15
 and 25 pF, Rp 30 ohm, ideal C and R, 300 MHz), which read 46.57 - j17.36 ohm. The model gives that within 3 %
@@ -344,14 +345,15 @@ capacitance exceeds 2 % of Cp.
 
 The match bench (build/bench/match.sp, written by ``mako bench``) drives rf from a 50 ohm source to ground with
 a -40 dBm tone 4 MHz above the LO, runs 16 ideal LO pulse sources at vdd, settles for 50 ns, and takes one
-coherent window of 250 ns (25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles). The step is limited to a
-fiftieth of the LO period and reltol is 2e-3, the settings that Section 8.1 chose. It resamples rf and the
-source voltage on a grid of 400 points an LO period, takes their components at the tone, and prints s11_db,
-zin_re_ohm, zin_im_ohm and lo_cycles. It saves only v(rf) and v(source).
+coherent window of 250 ns (25, 75 or 125 LO cycles and 26, 76 or 126 tone cycles). The source resistance, and
+the reference of S11, is the design spec's source impedance (50 ohm). The step is limited to a fiftieth of the
+LO period and reltol is 3e-3, the settings that Section 8 chose. It resamples rf and the source voltage on a
+grid of 400 points an LO period, takes their components at the tone, and prints s11_db, zin_re_ohm,
+zin_im_ohm, lo_cycles and points_per_cycle. It saves only v(rf) and v(source).
 
 ``make method`` runs the same deck writer on three known loads at 300 MHz in plain ngspice. The bench must read
 a matched load under -40 dB, and the others within 0.2 dB of the hand figure with the sign of Im(Zin) kept. The
-table below is from run M-8, with the bench's present settings.
+table below is from run M-2.
 
 .. list-table::
    :header-rows: 1
@@ -385,196 +387,115 @@ Both cells are stacks of leaf tiles (datasheet "Layout of the array tiles", Sect
 72 um wide and 337 um tall (24,273 um2), with the switches at the bottom and the five MIM devices above them.
 It shares its switch leaves with mixer_switch, which is now 72 um wide as well. rp_bank is 17.4 um wide and
 77 um tall (1,342 um2), with each branch's resistors stacked below its switch and a substrate tie after each
-branch. ``signoff run`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, and the
-KLayout LVS gate matched all four (run M-4).
+branch. ``signoff run`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, with
+the reduced netlists as their extraction, and the KLayout LVS gate matched all four (run M-4).
 
-8. Cost
-=======
+8. Step limit, settling and tolerances
+======================================
 
-rx_i's schematic holds 268 PSP devices (the 77-site gm array alone 231), 42 cmim and 23 rppd. One match run at
-500 MHz simulates 200 LO cycles. Run M-5, the tt run at 500 MHz alone on this machine, took 467 s, which is
-2.34 s an LO cycle, about 4.7 times the plan's target of 0.5 s for the extracted rx_i. In run M-4 the spec
-check of ``signoff run``, which is the same nine runs on 8 cores, took 652 s. ``make match`` and
-``signoff run`` each make these nine schematic runs, so ``make test`` spends them twice until rx_i is laid
-out, and the whole .ci/run took 31 min (1,876 s).
-
-8.1 Step and settling
----------------------
-
-The reference of the bench is the pulse LO with the step limited to T/200 and 150 ns of settling. ``mako
-step-study`` (run M-6) ran rx_i's schematic at tt, at 100 and 500 MHz, with the pulse LO and with the smooth LO
-(tanh edges that set no breakpoint) at steps of T/200, T/100 and T/50, and read windows after 50, 100 and 150 ns
-from each run. It then tried four tolerance options, one at a time, at the largest step that held. A setting
-holds when Zin stays within 1 % of the reference, as abs(Zin - Zin_ref) / abs(Zin_ref), and S11 within 0.1 dB,
-at both LO points. The study takes the largest step, then the shortest settling, then the fastest run. The
-table below gives the worse of the two LO points after 50 ns of settling and the time of the 500 MHz run (400
-ns with all three windows, four runs at once). build/study/step/step.csv holds every window.
+Every match run drives 16 LO sources across the whole of rx_i, so the bench's step limit, settling time and
+tolerance options set most of its cost. ``mako step-study`` (run M-5) runs the bench on rx_i's schematic at tt,
+at 100 and 500 MHz, and holds each setting to the reference, the pulse LO with the step limited to T/200 and
+150 ns of settling. A setting holds when Zin stays within 1 % of the reference, as
+\|Zin - Zin_ref\| / \|Zin_ref\|, and S11 within 0.1 dB, at both LO points. The settling times of 50, 100 and
+150 ns are windows of one 400 ns run, each a coherent 250 ns long. The study tries the pulse LO and the smooth LO
+(tanh edges that set no breakpoint) at steps of T/200, T/100 and T/50, then six tolerance options at the
+largest step that holds. It takes the largest step, then the shortest settling, then the fastest run, and the
+signed-off bench (``bench::CHOSEN``) carries its choice. The table below gives, after 50 ns of settling, the
+worse of the two LO points, and the time and time points an LO cycle of the 500 MHz run (400 ns, six runs at
+once). build/study/step/step.csv holds every window.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - LO, step and option
      - Zin error (%)
      - S11 difference (dB)
      - 500 MHz run (s)
-   * - pulse, T/200 (the reference)
-     - 0.21
-     - 0.06
-     - 360
-   * - pulse, T/100
-     - 0.25
-     - 0.06
-     - 297
-   * - pulse, T/50
-     - 0.69
-     - 0.00
-     - 268
-   * - smooth, T/200
-     - 3.78
-     - 0.75
-     - 266
-   * - smooth, T/100
-     - 4.22
-     - 0.98
-     - 163
-   * - smooth, T/50
-     - 4.56
-     - 1.23
-     - 126
-   * - pulse, T/50, reltol 2e-3
-     - 0.32
+     - Points a cycle
+   * - pulse, T/200 (the reference after 150 ns)
+     - 0.07
      - 0.01
-     - 155
-   * - pulse, T/50, reltol 5e-3
-     - 1.19
-     - 0.19
-     - 116
-   * - pulse, T/50, chgtol 1e-13
-     - 0.99
-     - 0.19
-     - 114
-   * - pulse, T/50, trtol 14
-     - 0.20
-     - 0.03
-     - 162
-
-The bench therefore runs the pulse LO at T/50 with reltol 2e-3 and 50 ns of settling. trtol 14 held as well
-and was 6 % slower over the two runs. The smooth LO missed at every step, by 1.4 to 6.3 % after 150 ns, and the
-three windows of one smooth run differ by up to 3.7 % among themselves, where those of a pulse run differ by
-0.3 % at most. Probe decks at T/1000 (run M-7) put the smooth LO 0.54 % from the reference at 100 MHz, but
-1.6 % and 0.14 dB off at 500 MHz, where that run took 771 s. Note that its tanh edge is 20 ps from 10 to 90 %,
-where the pulse's 20 ps edge runs from 0 to 100 %. With a 16 ps tanh edge, the pulse's own 10 to 90 % time,
-the 500 MHz probe still read 1.0 % and 0.18 dB off, so the two LO forms differ in their waveform as well as in
-the step they need. The study covers tt only.
-
-8.2 Cost of an LO cycle
------------------------
-
-``mako cost-study`` (run M-9) ran the bench at tt in one batch on three netlists: rx_i's schematic, and two
-stand-ins that take gm_unit, mixer_path and rp_bank from Magic's extraction and from ``mako reduce`` and leave
-out the 36 dummy sites of the gm array. Each ran at 500 MHz with the reference and with the chosen settings,
-and at 300 MHz with the chosen settings. The batch ran five runs at a time, and Magic's reference run ran without
-the others for its last 17 of 30 minutes (beside the runs of another study for the last 4), so its ratio reads
-low. The ratio is the time an LO cycle over that of the schematic's
-reference run in the same batch, and S11 and Zin are those of each run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 24 8 10 8 8 12 14
-
-   * - Netlist
-     - Settings
-     - LO (MHz)
-     - MOS devices
-     - s a cycle
-     - Ratio
-     - S11 (dB)
-     - Zin (ohm)
-   * - schematic
-     - reference
-     - 500
-     - 268
-     - 1.48
-     - 1
-     - -16.37
-     - 42.94 - j12.37
-   * - schematic
-     - chosen
-     - 500
-     - 268
-     - 1.03
-     - 0.70
-     - -16.38
-     - 42.83 - j12.27
-   * - schematic
-     - chosen
-     - 300
-     - 268
-     - 0.69
-     - n/a
-     - -17.00
-     - 43.43 - j11.56
-   * - Magic
-     - reference
-     - 500
-     - 1,142
-     - 9.00
-     - 6.08
-     - -11.47
-     - 35.42 - j18.21
-   * - Magic
-     - chosen
-     - 500
-     - 1,142
-     - 5.17
-     - 3.49
-     - -11.49
-     - 35.38 - j18.07
-   * - Magic
-     - chosen
-     - 300
-     - 1,142
-     - 4.63
-     - n/a
-     - -13.30
-     - 38.83 - j16.01
-   * - reduced
-     - reference
-     - 500
-     - 160
-     - 1.11
-     - 0.75
-     - -11.84
-     - 36.09 - j17.68
-   * - reduced
-     - chosen
-     - 500
-     - 160
+     - 397
+     - 338
+   * - pulse, T/100
+     - 0.18
+     - 0.04
+     - 355
+     - 267
+   * - pulse, T/50
+     - 0.38
+     - 0.06
+     - 313
+     - 228
+   * - smooth, T/200
+     - 3.29
+     - 0.61
+     - 312
+     - 225
+   * - smooth, T/100
+     - 2.41
+     - 0.48
+     - 228
+     - 136
+   * - smooth, T/50
+     - 3.28
      - 0.59
-     - 0.40
-     - -11.84
-     - 36.07 - j17.63
-   * - reduced
-     - chosen
-     - 300
      - 160
-     - 0.46
-     - n/a
-     - -13.63
-     - 39.37 - j15.62
+     - 81
+   * - pulse, T/50, reltol 2e-3
+     - 0.43
+     - 0.05
+     - 237
+     - 191
+   * - pulse, T/50, reltol 3e-3
+     - 0.22
+     - 0.05
+     - 209
+     - 174
+   * - pulse, T/50, reltol 5e-3
+     - 1.25
+     - 0.16
+     - 178
+     - 152
+   * - pulse, T/50, chgtol 1e-13
+     - 1.05
+     - 0.17
+     - 175
+     - 152
+   * - pulse, T/50, trtol 14
+     - 0.27
+     - 0.03
+     - 231
+     - 192
+   * - pulse, T/50, reltol 2e-3 and trtol 14
+     - 0.86
+     - 0.17
+     - 205
+     - 163
 
-The reduced stand-in with the chosen settings costs 0.40 of the schematic's reference an LO cycle, and a
-500 MHz run of it is 150 LO cycles where the reference's is 200. The extracted stand-ins read S11 4.5 to 4.9
-dB worse than the schematic at 500 MHz. The reduced one reads Zin 2.1 % from Magic's at 500 MHz and 1.6 % at
-300 MHz, and S11 0.35 and 0.33 dB better, since its merged lines carry less gate fringe on rf than Magic's
-one-finger lines.
+The bench therefore runs the pulse LO at T/50 with reltol 3e-3 and 50 ns of settling. reltol 5e-3,
+chgtol 1e-13 and the pair of reltol 2e-3 and trtol 14 are faster but move S11 by 0.16 to 0.17 dB at 500 MHz.
+The method check passes with the chosen settings (Section 6).
+
+The smooth LO missed at every step and settling, by 1.2 to 4.6 % in Zin, and the three windows of one smooth
+run differ among themselves by up to 6.9 %, where those of a pulse run differ by 0.3 % at most. Without a
+breakpoint an edge falls within one to three time points, and the charge that the switches move follows where
+those points fall. Probe decks at T/1000 (run M-6, about 1,000 points a cycle) put the smooth LO 0.54 % from
+the reference at 100 MHz, but 1.6 % and 0.14 dB off at 500 MHz, and a tanh edge of 16 ps from 10 to 90 %, the
+pulse ramp's own figure, still 1.0 % and 0.18 dB off there. The two LO forms therefore differ in waveform as
+well as in the step that they need. The smooth sources stay in the deck writer (``LoForm::Smooth``, with the
+cargo test the_smooth_lo_phases_hold_width_gap_edge_and_complement), and the pulse sources remain the bench's.
+The study covers tt only.
+
+The cost of an LO cycle with these settings, on the schematic and on the extracted stand-ins, is in the
+datasheet "mako-tiles cost of an LO cycle".
 
 9. Runs
 =======
 
-The figures above come from the runs below, made on this machine (8 cores) on 2026-12-19 (M-1 to M-5) and
-2026-12-20 (M-6 to M-9).
+The figures above come from the runs below, made on this machine (8 cores) on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -584,31 +505,23 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - Command
      - Output
    * - M-1
-     - ``make size`` at commit e0733e3
+     - ``make size``, inside ``make test`` at commit 29245d0
      - build/size/sizing.json, rppd.csv, match.csv, match_offsets.csv, match_ripple.csv, match_carry.csv,
        match_capacitors.csv
    * - M-2
-     - ``make method``, in the fresh-clone CI run of commit 715c082
+     - ``make method``, in the same ``make test``
      - build/check/method
    * - M-3
-     - ``make match``, in the same CI run
-     - build/signoff/baseband.sim.match/spec/values.csv and build/check/match/compare.csv
+     - ``signoff run signoff/baseband.toml`` and ``make after``, in the same ``make test``
+     - build/signoff/baseband/spec/values.csv and build/check/match/compare.csv
    * - M-4
-     - ``make lvs`` and ``signoff run signoff/baseband.toml``, in the same CI run
+     - ``make lvs`` and ``signoff run signoff/baseband.toml``, in the same ``make test``
      - build/check/lvs and build/signoff/baseband
    * - M-5
-     - ngspice on M-3's deck of tt at 500 MHz, alone on the machine
-     - the time of the run
-   * - M-6
-     - ``mako step-study --out build --jobs 4`` at commit fdc3e70, beside M-7's 500 MHz deck
+     - ``mako step-study --out build --jobs 6`` at commit b95a65f, beside one ngspice probe of another folder
      - build/study/step/step.csv
-   * - M-7
-     - ngspice on M-6's decks smooth_t200 at 100 and 500 MHz and reference at 100 MHz with the step limit set
-       to T/1000, and on the 500 MHz smooth deck with tau set for a 16 ps edge
+   * - M-6
+     - ngspice on decks of an earlier step study (commit fdc3e70, before the gate-fringe allowance moved the
+       code table), with the step limit set to T/1000: the smooth LO at 100 and 500 MHz, the smooth LO with a
+       16 ps edge at 500 MHz, and the reference at 100 MHz, each against that study's reference
      - build/study/probe
-   * - M-8
-     - ``mako method --out build`` at commit fdc3e70
-     - build/check/method
-   * - M-9
-     - ``mako cost-study --out build --jobs 5`` at commit fdc3e70, after ``make all``
-     - build/study/cost/cost.csv

@@ -83,4 +83,4 @@ The repository is laid out as follows.
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
 | tests/cases/ | inputs the project writes |
 | tests/fixtures/ | files taken from elsewhere |
-| doc/ | the design review, the layout, sizer and match datasheets, and studies that each name their run |
+| doc/ | the design review, the layout, sizer, match and cost datasheets, and studies that each name their run |
