@@ -233,7 +233,10 @@ With ``make`` (1 min), the own checks (4 min), cargo test (2 min) and ``make aft
 0.32 s or less for its rows and faults to end within 50 minutes. ``release:budget:ci_time`` stays in
 signoff/pending with these figures.
 
-The .ci/run of today runs only the match bench, on rx_i's schematic, since rx_i is not drawn: CI_TIME_TEXT
+The .ci/run of today runs only the match bench, on rx_i's schematic, since rx_i is not drawn. On a fresh clone
+it took 9 min (528 s) on 8 cores, of which the spec check of ``signoff run``, the nine match runs, took 195 s
+(run C-3). Before the chosen settings and the one match pass, the fresh-clone runs of commits 715c082 and
+8054536 took 31 and 27 min.
 
 5. Runs
 =======
@@ -257,5 +260,5 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
        gate-fringe allowance)
      - build/study/cost/cost.csv
    * - C-3
-     - CI_RUN_TEXT
+     - ``bash .ci/run`` on a fresh clone of commit 069faae, HOME empty, CI=true
      - the elapsed minutes that .ci/run prints
