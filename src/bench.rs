@@ -133,6 +133,15 @@ pub fn lo_sources(form: LoForm) -> String {
     out
 }
 
+/// Suffix of a window's figures when one run holds windows after several settling times
+pub fn window_suffix(settles_s: &[f64], settle_s: f64) -> String {
+    if settles_s.len() > 1 {
+        format!("_{}", plain(settle_s * 1e9))
+    } else {
+        String::new()
+    }
+}
+
 /// DFT of rf's voltage and the source current at the tone over a coherent window after each settling
 fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
     let first = settles_s.iter().copied().fold(f64::INFINITY, f64::min);
@@ -154,7 +163,7 @@ fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
     writeln!(out, "let omega = 2 * pi * tone_hz").unwrap();
     writeln!(out, "let window_points = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(WINDOW_S)).unwrap();
     for settle in settles_s {
-        let suffix = if settles_s.len() > 1 { format!("_{}", plain(settle * 1e9)) } else { String::new() };
+        let suffix = window_suffix(settles_s, *settle);
         writeln!(out, "\n* Tone bin after {}", nanoseconds(*settle)).unwrap();
         writeln!(out, "let start = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(settle - first)).unwrap();
         writeln!(out, "let t = time[start, start + window_points - 1]").unwrap();

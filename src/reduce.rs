@@ -364,12 +364,18 @@ impl Reduction {
     }
 }
 
+/// The first line of CELL's netlist names who wrote it ("* CELL, WRITER")
+pub fn check_header(text: &str, cell: &str, writer: &str, place: &str) -> Result<(), String> {
+    let header = format!("* {cell}, {writer}");
+    if text.lines().next().map(str::trim_end) != Some(header.as_str()) {
+        return Err(format!("{place}: line 1 is not '{header}'"));
+    }
+    Ok(())
+}
+
 /// CELL's netlist from Magic, reduced; PLACE names the file in errors
 pub fn reduce(cell: &str, text: &str, place: &str) -> Result<Reduction, String> {
-    let header = format!("* {cell}, {MAGIC_HEADER}");
-    if text.lines().next().map(str::trim_end) != Some(header.as_str()) {
-        return Err(format!("{place}: line 1 is not '{header}', and mako reduce reads only Magic's extraction"));
-    }
+    check_header(text, cell, MAGIC_HEADER, place).map_err(|error| format!("{error}, and mako reduce reads only Magic's extraction"))?;
     let lines = read_body(text, place)?;
 
     // Groups at their first finger's place

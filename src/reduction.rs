@@ -12,7 +12,7 @@ use crate::files;
 use crate::netlist;
 use crate::ngspice::{self, Corner};
 use crate::predict;
-use crate::reduce::{MAGIC_HEADER, REDUCED_HEADER};
+use crate::reduce::{self, MAGIC_HEADER, REDUCED_HEADER};
 use crate::sizing::{Sizing, PATHS};
 use crate::spec::plain;
 
@@ -66,11 +66,7 @@ impl Form {
 /// FOLDER's netlist of CELL in this form, by its absolute path; its first line must name the form
 pub fn netlist_path(folder: &Path, cell: &str, form: Form) -> Result<PathBuf, String> {
     let path = folder.join(form.folder()).join(format!("{cell}.spice"));
-    let text = files::read_text(&path)?;
-    let header = format!("* {cell}, {}", form.header());
-    if text.lines().next() != Some(header.as_str()) {
-        return Err(format!("{}: line 1 is not '{header}'", path.display()));
-    }
+    reduce::check_header(&files::read_text(&path)?, cell, form.header(), &path.display().to_string())?;
     path.canonicalize().map_err(|error| format!("cannot read {}: {}", path.display(), files::reason(&error)))
 }
 

@@ -100,15 +100,6 @@ fn lo_text(form: LoForm) -> &'static str {
     }
 }
 
-/// Figure suffix of a window, as the bench prints it when a run holds several
-fn suffix(settles_s: &[f64], settle_s: f64) -> String {
-    if settles_s.len() > 1 {
-        format!("_{}", plain(settle_s * 1e9))
-    } else {
-        String::new()
-    }
-}
-
 /// A figure that rusage prints as "Label = number"
 fn labelled(log: &str, label: &str, place: &str) -> Result<f64, String> {
     for line in log.lines() {
@@ -131,7 +122,7 @@ pub fn read_log(path: &Path, settles_s: &[f64]) -> Result<Measured, String> {
     let place = path.display().to_string();
     let mut windows = Vec::new();
     for &settle_s in settles_s {
-        let end = suffix(settles_s, settle_s);
+        let end = bench::window_suffix(settles_s, settle_s);
         let zin = Complex::new(
             ngspice::figure(&log, &format!("zin_re_ohm{end}"), &place)?,
             ngspice::figure(&log, &format!("zin_im_ohm{end}"), &place)?,
@@ -461,10 +452,7 @@ pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandI
         let place = path.display().to_string();
         let cell_text = files::read_text(&path)?;
         if let Some(header) = source.header {
-            let expected = format!("* {cell}, {header}");
-            if cell_text.lines().next().map(str::trim) != Some(expected.as_str()) {
-                return Err(format!("{place}: first line is not '{expected}'"));
-            }
+            reduce::check_header(&cell_text, cell, header, &place)?;
         }
         let schematic_path = netlists.join(format!("{cell}.spice"));
         let schematic_ports = ports(&files::read_text(&schematic_path)?, cell, &schematic_path.display().to_string())?;
@@ -728,7 +716,7 @@ mod tests {
         let swapped = stand_in(&case("netlist"), &case("swapped"), &SOURCES[1]).unwrap_err();
         assert!(swapped.contains("ports inn inp outp outn vb vdd differ from the schematic's inp inn"), "{swapped}");
         let header = stand_in(&case("netlist"), &case("extracted"), &SOURCES[2]).unwrap_err();
-        assert!(header.contains("first line is not '* gm_unit, reduced by mako reduce"), "{header}");
+        assert!(header.contains("line 1 is not '* gm_unit, reduced by mako reduce"), "{header}");
     }
 
     #[test]
