@@ -53,8 +53,9 @@ return to vss and rx_i has no DC block. The element values below are those of ``
      - 0.165 mm2, inside the 0.25 mm2 budget
 
 Cs and Cp come from the design spec ([match]), and the sizer picks the bank. Its capacitor study
-(match_capacitors.csv, run M-1) gives the best worst-corner S11 at each bench LO for Cs of 6, 10 and 15 pF and
-Cp of 15, 20 and 25 pF, with the bank's resistance free. The table below shows part of it.
+(match_capacitors.csv, run M-1) gives the best worst-corner S11 at the design spec's lowest, middle and highest LO
+(100, 300 and 500 MHz for rx_i) for Cs of 6, 10 and 15 pF and Cp of 15, 20 and 25 pF, with the bank's resistance
+free. The table below shows part of it.
 
 .. list-table::
    :header-rows: 1

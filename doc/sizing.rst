@@ -320,7 +320,7 @@ from run S-1; the tolerances are 10 % for Ron and 15 % for the capacitance.
 
 Ron at ss, 1.08 V, 85 °C is 9.76 ohm, and the rf node carries 0.67 pF at 500 MHz, a reactance of 475 ohm. The
 bus and any DC block add to it. Before the sized switch was measured, each deck was run on a known load: a
-12 ohm resistor read 12 ohm, and 1 pF beside a 50 ohm resistor read 1 pF (cargo tests in src/predict.rs).
+12 ohm resistor read 12 ohm, and 1 pF beside a 50 ohm resistor read 1 pF (cargo tests in src/sizer/predict.rs).
 
 5. The common mode
 ==================

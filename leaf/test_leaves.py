@@ -142,6 +142,18 @@ class GoodSizings(unittest.TestCase):
                         self.assertAlmostEqual(device["w_um"], entry["w_finger_um"] * entry["ng"], places=6)
                         self.assertEqual(device["ng"], entry["ng"])
 
+    def test_the_example_leaves_are_drawn_at_the_widths_asked(self):
+        with tempfile.TemporaryDirectory() as out:
+            sizing = os.path.join(CASES, "sizing_example.json")
+            run = klayout("leaves.py", sizing=sizing, out=out)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            with open(sizing) as handle:
+                leaves = json.load(handle)["leaves"]
+            for name, entry in leaves.items():
+                with open(os.path.join(out, name + ".ports.json")) as handle:
+                    box = json.load(handle)["box"]
+                self.assertAlmostEqual(box[2], entry["width_um"], places=6, msg=name)
+
     def test_cmim_leaves_leave_the_strap_layers_free(self):
         with tempfile.TemporaryDirectory() as out:
             run = klayout("leaves.py", sizing=os.path.join(CASES, "sizing_cmim.json"), out=out)

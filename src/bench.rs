@@ -7,12 +7,13 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::matching::{self, MatchDesign};
 use crate::netlist::{self, RX_CELL};
 use crate::ngspice::{self, Corner};
-use crate::sizing::PATHS;
+use crate::sizer::bank::MatchDesign;
+use crate::sizer::matching;
+use crate::sizer::plan::PATHS;
+use crate::sizer::switched::{self, Complex};
 use crate::spec::plain;
-use crate::switched::{self, Complex};
 
 // --------------------------------------------------------------------------------------------------
 // Bench settings
@@ -326,7 +327,7 @@ pub fn method_check(corner: &Corner, run_folder: &Path) -> Result<Vec<MethodOutc
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::matching::{Bank, Cmim, CodeRow};
+    use crate::sizer::bank::{Bank, Cmim, CodeRow};
 
     fn design(codes: &[(f64, u32)]) -> MatchDesign {
         MatchDesign {
@@ -406,7 +407,7 @@ mod tests {
     fn the_smooth_lo_phases_hold_width_gap_edge_and_complement() {
         let (lo_hz, vdd) = (500e6, 1.2);
         let period = 1.0 / lo_hz;
-        let paths = PATHS as usize;
+        let paths = PATHS;
         let names: Vec<String> = (0..PATHS).map(|k| format!("v(lo{k})")).chain((0..PATHS).map(|k| format!("v(lob{k})"))).collect();
         let complements: String =
             (0..paths).map(|k| format!("let complement_offset_{k} = vecmax(abs(v(lo{k}) + v(lob{k}) - {vdd}))\nprint complement_offset_{k}\n")).collect();

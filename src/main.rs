@@ -5,25 +5,23 @@
 
 mod bench;
 mod files;
-mod gmid;
 mod kit;
 mod limits;
-mod matching;
 mod netlist;
 mod ngspice;
-mod predict;
 mod reduce;
 mod reduction;
 mod sitemap;
-mod sizing;
+mod sizer;
 mod spec;
 mod study;
-mod switch;
-mod switched;
 mod tiler;
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
+
+use sizer::sizing::{sizing_path, Sizing};
+use sizer::{matching, predict, size};
 
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
@@ -122,46 +120,11 @@ fn parse_arguments() -> Result<Arguments, String> {
     Ok(arguments)
 }
 
-fn sizing_path(out: &Path) -> PathBuf {
-    out.join("size").join("sizing.json")
-}
-
 fn run(arguments: &Arguments) -> Result<(), String> {
     match arguments.command.as_str() {
-        "size" => {
-            let design = spec::DesignSpec::load(&arguments.spec)?;
-            let limits = limits::Limits::load(&arguments.limits)?;
-            let size_folder = arguments.out.join("size");
-            let run_folder = size_folder.join("run");
-
-            // Tables
-            let mut lengths: Vec<f64> = gmid::SWEPT_LENGTHS_UM.to_vec();
-            lengths.extend([design.gm.input_l_um, design.gm.tail_l_um]);
-            lengths.sort_by(f64::total_cmp);
-            lengths.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
-            let gmid_tables = gmid::sweep_all(&limits.corners, &lengths, &run_folder, &size_folder.join("gmid"))?;
-            let fingers = (design.switch.nmos_fingers, design.switch.pmos_fingers);
-            let switch_tables = switch::sweep_all(&limits.corners, design.switch.l_um, fingers, &run_folder, &size_folder.join("switch"))?;
-            let rppd_fits = matching::sweep_rppd(&limits.corners, &run_folder)?;
-
-            // Sizes and predictions
-            let tables = sizing::Tables { gmid: &gmid_tables, switch: &switch_tables, rppd: &rppd_fits };
-            let sized = sizing::size(&design, &limits, &tables)?;
-            sized.sizing.check()?;
-            let text = serde_json::to_string_pretty(&sized.sizing).map_err(|error| error.to_string())? + "\n";
-            files::write(&size_folder.join("predictions.csv"), predict::to_csv(&sized.predictions).as_bytes())?;
-            files::write(&size_folder.join("vcm_study.csv"), sized.vcm_study.as_bytes())?;
-            files::write(&size_folder.join("gm_study.csv"), sized.gm_study.as_bytes())?;
-            files::write(&size_folder.join("rppd.csv"), matching::rppd_csv(&rppd_fits).as_bytes())?;
-            files::write(&size_folder.join("match.csv"), matching::match_csv(&sized.match_rows, design.source_ohm).as_bytes())?;
-            files::write(&size_folder.join("match_offsets.csv"), sized.match_offsets.as_bytes())?;
-            files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;
-            files::write(&size_folder.join("match_carry.csv"), sized.match_carry.as_bytes())?;
-            files::write(&size_folder.join("match_capacitors.csv"), sized.match_capacitors.as_bytes())?;
-            files::write(&sizing_path(&arguments.out), text.as_bytes())
-        }
+        "size" => size::run(&arguments.spec, &arguments.limits, &arguments.out),
         "check" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let predictions = predict::read_csv(&arguments.out.join("size").join("predictions.csv"))?;
             let run_folder = arguments.out.join("check").join("predictions");
@@ -182,7 +145,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             }
         }
         "netlist" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
 
             // All cells first, so that an error writes nothing
             let mut texts = Vec::new();
@@ -198,7 +161,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             Ok(())
         }
         "bench" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
             let deck = bench::match_deck(&load, limits.corner("tt")?, &bench::CHOSEN, None);
@@ -259,7 +222,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
         }
         "reduction-check" => {
             let design = spec::DesignSpec::load(&arguments.spec)?;
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let outcome = reduction::check(&sizing, limits.corner("tt")?, &arguments.out)?;
             print!("{}", reduction::report(&outcome.comparisons));
@@ -275,7 +238,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let allowance = design.matching.gate_fringe_f;
             println!(
                 "rf capacitance, one path on and {} off, Magic's less reduced: {:.4} pF against the allowance of {:.4} pF",
-                sizing::PATHS - 1,
+                sizer::plan::PATHS - 1,
                 admittance.difference_f() * 1e12,
                 allowance * 1e12
             );
@@ -298,7 +261,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             }
         }
         "step-study" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
             let netlists = arguments.out.join("netlist");
@@ -312,7 +275,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             Ok(())
         }
         "cost-study" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
             let folder = arguments.out.join("study").join("cost");
@@ -321,7 +284,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             Ok(())
         }
         "tile" => {
-            let sizing = sizing::Sizing::load(&sizing_path(&arguments.out))?;
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             tiler::tile_all(&sizing, &arguments.out.join("leaf"), &arguments.out).map(|_| ())
         }
         other => Err(format!("unknown command {other}")),

@@ -6,7 +6,8 @@
 use std::fmt::Write;
 
 use crate::sitemap;
-use crate::sizing::{CellPlan, Sizing, PATHS};
+use crate::sizer::plan::{CellPlan, PATHS};
+use crate::sizer::sizing::Sizing;
 
 /// Length in um as SPICE text (64u, 0.13u)
 pub fn um(value: f64) -> String {
@@ -149,7 +150,7 @@ mod tests {
     use super::*;
 
     use crate::sitemap::SiteMap;
-    use crate::sizing::{CellPlan, LeafSpec, Placement};
+    use crate::sizer::plan::{CellPlan, LeafSpec, Placement};
 
     fn passive(kind: &str, model: &str, w_um: f64, l_um: f64) -> LeafSpec {
         LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, width_um: 72.0 }

@@ -11,9 +11,10 @@ use crate::bench::OUTPUT_V;
 use crate::files;
 use crate::netlist;
 use crate::ngspice::{self, Corner};
-use crate::predict;
 use crate::reduce::{self, MAGIC_HEADER, REDUCED_HEADER};
-use crate::sizing::{Sizing, PATHS};
+use crate::sizer::plan::PATHS;
+use crate::sizer::predict;
+use crate::sizer::sizing::Sizing;
 use crate::spec::plain;
 
 // --------------------------------------------------------------------------------------------------

@@ -463,7 +463,6 @@ mod tests {
 
     use super::*;
     use crate::files;
-    use crate::tiler::array::{array_library, site_references};
 
     // small.json is written by write_small_case below (cargo test write_small_case -- --ignored), and the
     // other cases are copies of it broken in one way each, as their "about" lines say.
@@ -681,7 +680,7 @@ mod tests {
         fails(traded, "inner dummy (3, 1) has no mirror inner dummy");
     }
 
-    // Netlist and GDS
+    // Netlist
 
     #[test]
     fn the_netlist_wires_units_on_their_pair_and_dummies_to_vdd() {
@@ -692,23 +691,5 @@ mod tests {
         assert!(text.contains("\nXSITE_2_2 bb0 bb4 outp outn vb vdd gm_unit\n"));
         assert!(text.contains("\nXSITE_0_0 vdd vdd vdd vdd vdd vdd gm_unit\n"));
         assert!(text.ends_with("\n.ends hr_gm_array\n"));
-    }
-
-    #[test]
-    fn netlist_instances_gds_references_and_sites_agree() {
-        for map in [read_case("small.json").unwrap(), SiteMap::plan(12, 17).unwrap()] {
-            let text = array_netlist(&map);
-            let instances = text.lines().filter(|line| line.starts_with('X') && line.ends_with(" gm_unit")).count();
-            let references = site_references(&array_library(&map, 7.2, 9.6).unwrap()).unwrap();
-            assert_eq!((instances, references), (map.sites.len(), map.sites.len()));
-        }
-    }
-
-    #[test]
-    fn the_counts_differ_when_one_reference_is_lost() {
-        let map = SiteMap::plan(12, 17).unwrap();
-        let mut library = array_library(&map, 7.2, 9.6).unwrap();
-        library.structs[1].elems.remove(40);
-        assert_eq!(site_references(&library), Ok(76));
     }
 }

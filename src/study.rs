@@ -14,8 +14,8 @@ use crate::files;
 use crate::netlist;
 use crate::ngspice::{self, Corner};
 use crate::reduce;
+use crate::sizer::switched::Complex;
 use crate::spec::plain;
-use crate::switched::Complex;
 
 // --------------------------------------------------------------------------------------------------
 // Study settings

@@ -86,3 +86,19 @@ fn a_75_ohm_source_reaches_the_match_bench() {
     assert!(deck.contains("((zin_re_ohm - 75)^2 + zin_im_ohm^2) / ((zin_re_ohm + 75)^2 + zin_im_ohm^2)"));
     assert!(!deck.contains(" 50\n") && !deck.contains("- 50)"), "no 50 ohm left in the deck");
 }
+
+#[test]
+fn the_capacitor_study_runs_on_the_spec_s_own_band() {
+    let out = fresh_out("band_150_350_mhz");
+    let (ok, said) = size(&root().join("tests/cases/spec/band_150_350_mhz.toml"), &out);
+    assert!(ok, "{said}");
+    let study = std::fs::read_to_string(out.join("size/match_capacitors.csv")).unwrap();
+    let mut header = study.lines().next().unwrap().split(',');
+    assert_eq!(header.nth(3), Some("lo_hz"));
+    let mut points: Vec<&str> = study.lines().skip(1).map(|line| line.split(',').nth(3).unwrap()).collect();
+    points.sort();
+    points.dedup();
+    assert_eq!(points, ["150000000", "250000000", "350000000"]);
+    let rows = study.lines().count() - 1;
+    assert_eq!(rows, 3 * 9, "three LO points for each of the nine capacitor pairs");
+}

@@ -5,9 +5,9 @@
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef};
 
-use super::gds::{fixed_date, new_library};
 use crate::kit::{self, dbu};
 use crate::sitemap::{SiteMap, ARRAY_CELL, UNIT_CELL};
+use crate::tiler::gds::{fixed_date, new_library};
 
 /// Empty gm_unit and one reference to it per site of a checked map, site (c, r) at (c width, r height)
 pub fn array_library(map: &SiteMap, site_width_um: f64, site_height_um: f64) -> Result<GdsLibrary, String> {
@@ -58,6 +58,7 @@ pub fn site_references(library: &GdsLibrary) -> Result<usize, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sitemap::array_netlist;
     use gds21::GdsArrayRef;
 
     fn small() -> SiteMap {
@@ -111,5 +112,23 @@ mod tests {
         assert!(array_library(&small(), 429496.725, 9.6).is_ok());
         let error = array_library(&small(), 429496.73, 9.6).unwrap_err();
         assert!(error.contains("5 sites of 429496.73 um pass the GDS coordinate range"), "{error}");
+    }
+
+    #[test]
+    fn netlist_instances_gds_references_and_sites_agree() {
+        for map in [small(), SiteMap::plan(12, 17).unwrap()] {
+            let text = array_netlist(&map);
+            let instances = text.lines().filter(|line| line.starts_with('X') && line.ends_with(" gm_unit")).count();
+            let references = site_references(&array_library(&map, 7.2, 9.6).unwrap()).unwrap();
+            assert_eq!((instances, references), (map.sites.len(), map.sites.len()));
+        }
+    }
+
+    #[test]
+    fn the_counts_differ_when_one_reference_is_lost() {
+        let map = SiteMap::plan(12, 17).unwrap();
+        let mut library = array_library(&map, 7.2, 9.6).unwrap();
+        library.structs[1].elems.remove(40);
+        assert_eq!(site_references(&library), Ok(76));
     }
 }

@@ -9,8 +9,8 @@ use gds21::{
     GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 
-use super::{Leaf, Rect, Wiring};
 use crate::kit::{self, Layer};
+use crate::tiler::wiring::{Leaf, Rect, Wiring};
 
 /// KLayout's PCell bookkeeping, no geometry
 const CONTEXT_INFO: &str = "$$$CONTEXT_INFO$$$";

@@ -8,9 +8,9 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use super::{Rect, Wiring};
 use crate::kit;
-use crate::sizing::CellPlan;
+use crate::sizer::plan::CellPlan;
+use crate::tiler::wiring::{Rect, Wiring};
 
 fn dec(dbu: i32) -> LefDecimal {
     LefDecimal::new(dbu as i64, 3).normalize()

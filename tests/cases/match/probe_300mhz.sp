@@ -5,7 +5,7 @@
 
 * Run on 2026-12-19 with ngspice 45 at tt (PDK=ihp-sg13g2, the kit's .spiceinit beside it), it
 * printed zin_re_ohm = 46.57, zin_im_ohm = -17.36 and s11_db = -14.88. The cargo test
-* the_probe_network_reads_the_transistor_run in src/switched.rs holds the switched-network model
+* the_probe_network_reads_the_transistor_run in src/sizer/switched.rs holds the switched-network model
 * of the same elements to that run.
 
 * --------------------------------------------------------------------------------------------------

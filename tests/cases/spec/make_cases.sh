@@ -26,3 +26,4 @@ body() { sed '1,/^# ==*$/d' "$base"; }
 { banner unknown_key.toml "Design spec with an unknown key in [channel]"; body | sed 's/^bandwidth = "4 MHz"$/bandwidth = "4 MHz"\nbogus = 3/'; } > unknown_key.toml
 { banner negative_source.toml "Design spec with a negative source impedance"; body | sed 's/^impedance = "50 ohm"$/impedance = "-50 ohm"/'; } > negative_source.toml
 { banner source_75_ohm.toml "Design spec with a 75 ohm source"; body | sed 's/^impedance = "50 ohm"$/impedance = "75 ohm"/'; } > source_75_ohm.toml
+{ banner band_150_350_mhz.toml "Design spec with an LO band of 150 to 350 MHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "150 MHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "350 MHz"/'; } > band_150_350_mhz.toml

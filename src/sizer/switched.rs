@@ -6,6 +6,8 @@
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Sub};
 
+use crate::sizer::plan::PATHS;
+
 // --------------------------------------------------------------------------------------------------
 // Complex numbers
 // --------------------------------------------------------------------------------------------------
@@ -224,9 +226,6 @@ fn solve_complex(mut a: Vec<Vec<Complex>>, mut b: Vec<Complex>) -> Result<Vec<Co
 // --------------------------------------------------------------------------------------------------
 // Network
 // --------------------------------------------------------------------------------------------------
-
-/// Paths of the mixer, one LO phase each
-pub const PATHS: usize = crate::sizing::PATHS as usize;
 
 /// Trapezoid steps of an on window and of the gap between windows
 const ON_STEPS:  u32 = 64;

@@ -8,10 +8,11 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::files;
-use crate::gmid::{model, vector};
 use crate::limits::Limits;
 use crate::ngspice::{self, Corner};
-use crate::sizing::{Sizing, PATHS};
+use crate::sizer::gmid::{model, vector};
+use crate::sizer::plan::PATHS;
+use crate::sizer::sizing::Sizing;
 use crate::spec::plain;
 
 // --------------------------------------------------------------------------------------------------

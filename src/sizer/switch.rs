@@ -7,8 +7,8 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::files;
-use crate::gmid::{model, vector};
 use crate::ngspice::{self, Corner};
+use crate::sizer::gmid::{model, vector};
 use crate::spec::plain;
 
 // --------------------------------------------------------------------------------------------------
@@ -126,7 +126,7 @@ pub struct Figures {
     pub c_rf_f: f64,
 }
 
-pub fn figures(point: &Point, wn_um: f64, wp_um: f64, paths: u32) -> Figures {
+pub fn figures(point: &Point, wn_um: f64, wp_um: f64, paths: usize) -> Figures {
     let off = (paths - 1) as f64;
     Figures {
         ron_ohm: 1.0 / (wn_um / point.ron_n_ohm_um + wp_um / point.ron_p_ohm_um),

@@ -1,92 +1,30 @@
 // ==================================================================================================
-// sizing.rs
-// Device sizes and cell plans in sizing.json
+// size.rs
+// mako size: tables, device sizes, cell plans and sizing.json
 // ==================================================================================================
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
-
-use serde::{Deserialize, Serialize};
+use std::path::Path;
 
 use crate::files;
-use crate::gmid;
 use crate::kit;
 use crate::limits::Limits;
-use crate::matching::{self, Bank, Cmim, CodeRow, CornerElements, MatchDesign, RppdFit, ZinPrediction};
 use crate::ngspice::Corner;
-use crate::predict::Prediction;
 use crate::sitemap::SiteMap;
+use crate::sizer::bank::{self, Bank, Cmim, CodeRow, MatchDesign, RppdFit, BANK_LENGTH_UM, BANK_LSB_FINGERS, BIAS_WIDTH_UM, CMIM_WIDTH_UM};
+use crate::sizer::gmid;
+use crate::sizer::matching::{self, CornerElements, ZinPrediction};
+use crate::sizer::plan::{place, tracks, CellPlan, LeafSpec, PATHS};
+use crate::sizer::predict::{self, Prediction};
+use crate::sizer::sizing::{sizing_path, Sizing};
+use crate::sizer::switch;
+use crate::sizer::switched::Network;
 use crate::spec::{plain, DesignSpec};
-use crate::switch;
-use crate::switched::Network;
 
 // --------------------------------------------------------------------------------------------------
-// sizing.json
+// Leaves
 // --------------------------------------------------------------------------------------------------
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct LeafSpec {
-    /// nmos, pmos, ptap, ntap, cmim or rppd
-    pub kind: String,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub model: Option<String>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub w_finger_um: Option<f64>,
-    /// Width of a cmim or rppd
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub w_um: Option<f64>,
-    /// Gate length, or the length of a cmim or rppd
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub l_um: Option<f64>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub ng: Option<u32>,
-    /// Least width of the leaf, wider where its device needs it
-    pub width_um: f64,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct Placement {
-    pub leaf: String,
-    /// Netlist device name (MN becomes XMN) or tie name
-    pub instance: String,
-    /// Leaf port (g, s, d, b, plus, minus, a) to cell net
-    pub nets: BTreeMap<String, String>,
-    /// Substrate net of an nmos or rppd, well net of a pmos
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub body: Option<String>,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct CellPlan {
-    pub about: String,
-    pub ports: Vec<String>,
-    /// Bottom to top, all leaves of one width
-    pub stack: Vec<Placement>,
-    /// Metal3 tracks of each net (track k from x = 0.3 + 0.6 k um, 0.3 um wide)
-    pub tracks: BTreeMap<String, Vec<u32>>,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct Sizing {
-    pub generator: String,
-    pub kit: String,
-    pub vdd_v: f64,
-    /// Source impedance that the match and its bench are held to
-    pub source_ohm: f64,
-    /// Baseband and rf common mode
-    pub vcm_v: f64,
-    /// Tail current of one gm unit
-    pub unit_current_a: f64,
-    /// Supply left at the slow corner over vcm, the input's |Vgs| and the tail's saturation
-    pub gm_headroom_v: f64,
-    pub track_pitch_um: f64,
-    pub leaves: BTreeMap<String, LeafSpec>,
-    pub cells: BTreeMap<String, CellPlan>,
-    /// Sites of the gm array, dummies included
-    pub gm_array: SiteMap,
-    /// Capacitors, bias resistors, Rp bank and code table of the discharge match
-    pub matching: MatchDesign,
-}
 
 /// Device of a MOS leaf
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -124,19 +62,6 @@ fn passive_leaf(kind: &str, w_um: f64, l_um: f64, width_um: f64) -> LeafSpec {
     LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, width_um }
 }
 
-fn place(leaf: &str, instance: &str, nets: &[(&str, &str)], body: Option<&str>) -> Placement {
-    Placement {
-        leaf: leaf.into(),
-        instance: instance.into(),
-        nets: nets.iter().map(|(port, net)| (port.to_string(), net.to_string())).collect(),
-        body: body.map(str::to_string),
-    }
-}
-
-fn tracks(list: &[(&str, &[u32])]) -> BTreeMap<String, Vec<u32>> {
-    list.iter().map(|(net, numbers)| (net.to_string(), numbers.to_vec())).collect()
-}
-
 // --------------------------------------------------------------------------------------------------
 // Sizer
 // --------------------------------------------------------------------------------------------------
@@ -150,8 +75,6 @@ const RPPD_LEAF_MARGIN_UM: f64 = 1.0;
 const GM_TRACKS:     u32 = 8;
 /// The bias reference draws one unit's current
 const BIAS_UNITS:    u32 = 1;
-/// Paths whose switches meet at rf
-pub const PATHS:     u32 = 8;
 
 /// Input gm/ID values the gm study compares
 const GM_PER_ID_STUDY:      [f64; 6] = [8.0, 10.0, 12.0, 15.0, 18.0, 20.0];
@@ -417,7 +340,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
     let discharge = Cmim::for_capacitance(choice.discharge_f)?;
     let q_load = Cmim::single(spec.units_centre as f64 * input_gate_f(tables.gmid, typical, gm)?)?;
     let fit = |name: &str| tables.rppd.iter().find(|fit| fit.corner == name).ok_or(format!("no rppd fit at {name}"));
-    let bias_l_um = fit("tt")?.length_for(choice.bias_ohm, matching::BIAS_WIDTH_UM);
+    let bias_l_um = fit("tt")?.length_for(choice.bias_ohm, BIAS_WIDTH_UM);
 
     // Elements at each corner
     let mut elements = Vec::new();
@@ -426,7 +349,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         let point = table.at(spec.switch.vcm_v)?;
         let figures = switch::figures(&point, nmos.w_um(), pmos.w_um(), PATHS);
         let gate_f = input_gate_f(tables.gmid, corner, gm)?;
-        let mut baseband_f = [0.0; PATHS as usize];
+        let mut baseband_f = [0.0; PATHS];
         for (path, value) in baseband_f.iter_mut().enumerate() {
             // Paths 0 and 4 drive the centre group, 2 and 6 the Q channel's dummy load
             let load = match path % 4 {
@@ -444,7 +367,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
             switch_ohm: figures.ron_ohm,
             shunt_f: figures.c_rf_f + choice.rf_bus_f + choice.gate_fringe_f,
             baseband_f,
-            bias_ohm: rppd.ohm(matching::BIAS_WIDTH_UM, bias_l_um),
+            bias_ohm: rppd.ohm(BIAS_WIDTH_UM, bias_l_um),
             discharge_f: discharge.farad(corner),
             charge_switch_ohm: nmos_ohm,
             discharge_switch_ohm: point.ron_n_ohm_um / discharge_um,
@@ -460,13 +383,13 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
     let rpn_ratio = matching::rpn_ratio(typical_elements.network.rpn_f, typical_elements.network.discharge_f)?;
 
     // Bank and codes
-    let top_fingers = matching::BANK_LSB_FINGERS << (spec.rp_code_bits - 1);
+    let top_fingers = BANK_LSB_FINGERS << (spec.rp_code_bits - 1);
     check_finger(nmos.w_finger_um, top_fingers).map_err(|error| format!("Rp bank switch: {error}"))?;
     let template = Bank {
         bits: spec.rp_code_bits,
         unit_w_um: 0.0,
-        l_um: matching::BANK_LENGTH_UM,
-        lsb_fingers: matching::BANK_LSB_FINGERS,
+        l_um: BANK_LENGTH_UM,
+        lsb_fingers: BANK_LSB_FINGERS,
         finger_um: nmos.w_finger_um,
     };
     let frequencies = matching::table_frequencies(spec);
@@ -496,7 +419,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         sample,
         discharge,
         q_load,
-        bias_w_um: matching::BIAS_WIDTH_UM,
+        bias_w_um: BIAS_WIDTH_UM,
         bias_l_um,
         bank,
         rpn_ratio,
@@ -504,12 +427,12 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         codes,
     };
 
-    // Offsets and ripple at the bench's LO points
+    // Offsets, ripple and carry-over at the bench's LO points, capacitors over the spec's band
     let bench = limits.row_points("s11", "flo")?;
     let weights = matching::output_weights(spec.units_outer, spec.units_centre);
     let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &bench, &weights, spec.source_ohm)?;
     let carry = matching::carry_over(&elements, &bank, &design, &bench)?;
-    let capacitors = matching::capacitor_study(&elements, &design.sample, &bench, spec.source_ohm)?;
+    let capacitors = matching::capacitor_study(&elements, &design.sample, &matching::band_points(spec), spec.source_ohm)?;
     Ok(MatchSizing { design, rows, offsets, ripple, carry, capacitors, predictions })
 }
 
@@ -526,7 +449,7 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
         kit::mos_leaf_width_um(switch_n.ng, switch_n.l_um)
             .max(kit::mos_leaf_width_um(switch_p.ng, switch_p.l_um))
             .max(kit::track_width_um(PATH_TRACKS))
-            .max(matching::CMIM_WIDTH_UM + 2.0 * CMIM_LEAF_MARGIN_UM),
+            .max(CMIM_WIDTH_UM + 2.0 * CMIM_LEAF_MARGIN_UM),
     );
     let bank = &matched.design.bank;
     let bank_width = kit::to_pitch(
@@ -712,84 +635,41 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
 }
 
 // --------------------------------------------------------------------------------------------------
-// Reading and checking
+// mako size
 // --------------------------------------------------------------------------------------------------
 
-/// Ports of a leaf kind, in name order
-pub fn leaf_ports(kind: &str) -> &'static [&'static str] {
-    match kind {
-        "ptap" | "ntap" => &["b"],
-        "cmim" => &["minus", "plus"],
-        "rppd" => &["a", "b"],
-        _ => &["d", "g", "s"],
-    }
-}
+/// Tables swept at every corner, then the sizes, predictions and studies written to OUT/size
+pub fn run(spec_path: &Path, limits_path: &Path, out: &Path) -> Result<(), String> {
+    let design = DesignSpec::load(spec_path)?;
+    let limits = Limits::load(limits_path)?;
+    let size_folder = out.join("size");
+    let run_folder = size_folder.join("run");
 
-impl Sizing {
-    pub fn load(path: &std::path::Path) -> Result<Sizing, String> {
-        let text = files::read_text(path).map_err(|error| {
-            if path.exists() {
-                error
-            } else {
-                format!("{error} (mako size writes it)")
-            }
-        })?;
-        let sizing: Sizing =
-            serde_json::from_str(&text).map_err(|error| format!("{}: not a sizing file ({error})", path.display()))?;
-        sizing.check()?;
-        Ok(sizing)
-    }
+    // Tables
+    let mut lengths: Vec<f64> = gmid::SWEPT_LENGTHS_UM.to_vec();
+    lengths.extend([design.gm.input_l_um, design.gm.tail_l_um]);
+    lengths.sort_by(f64::total_cmp);
+    lengths.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    let gmid_tables = gmid::sweep_all(&limits.corners, &lengths, &run_folder, &size_folder.join("gmid"))?;
+    let fingers = (design.switch.nmos_fingers, design.switch.pmos_fingers);
+    let switch_tables = switch::sweep_all(&limits.corners, design.switch.l_um, fingers, &run_folder, &size_folder.join("switch"))?;
+    let rppd_fits = bank::sweep_rppd(&limits.corners, &run_folder)?;
 
-    /// Leaves, ports and sizes that every reader relies on
-    pub fn check(&self) -> Result<(), String> {
-        if self.kit != kit::KIT_NAME {
-            return Err(format!("sizing: kit '{}' is not {}", self.kit, kit::KIT_NAME));
-        }
-        for (name, leaf) in &self.leaves {
-            match leaf.kind.as_str() {
-                "nmos" | "pmos" => {
-                    if leaf.model.is_none() || leaf.w_finger_um.is_none() || leaf.l_um.is_none() || leaf.ng.is_none() {
-                        return Err(format!("sizing: leaf {name}: a MOS leaf needs model, w_finger_um, l_um and ng"));
-                    }
-                }
-                "cmim" | "rppd" => {
-                    if leaf.model.is_none() || leaf.w_um.is_none() || leaf.l_um.is_none() {
-                        return Err(format!("sizing: leaf {name}: a {} leaf needs model, w_um and l_um", leaf.kind));
-                    }
-                }
-                "ptap" | "ntap" => {}
-                other => return Err(format!("sizing: leaf {name}: unknown kind '{other}'")),
-            }
-        }
-        for (cell, plan) in &self.cells {
-            for placement in &plan.stack {
-                let leaf = self
-                    .leaves
-                    .get(&placement.leaf)
-                    .ok_or(format!("sizing: cell {cell}: unknown leaf '{}'", placement.leaf))?;
-                let want = leaf_ports(&leaf.kind);
-                let have: Vec<&str> = placement.nets.keys().map(String::as_str).collect();
-                if have != want {
-                    return Err(format!(
-                        "sizing: cell {cell}: {} has ports {}, not {}",
-                        placement.instance,
-                        have.join(" "),
-                        want.join(" ")
-                    ));
-                }
-                let has_body = matches!(leaf.kind.as_str(), "nmos" | "pmos" | "rppd");
-                if has_body && placement.body.is_none() {
-                    return Err(format!("sizing: cell {cell}: {} has no body net", placement.instance));
-                }
-            }
-            for port in &plan.ports {
-                if !plan.tracks.contains_key(port) {
-                    return Err(format!("sizing: cell {cell}: port {port} has no track"));
-                }
-            }
-        }
-        self.gm_array.check()
-    }
+    // Sizes and predictions
+    let tables = Tables { gmid: &gmid_tables, switch: &switch_tables, rppd: &rppd_fits };
+    let sized = size(&design, &limits, &tables)?;
+    sized.sizing.check()?;
+    let text = serde_json::to_string_pretty(&sized.sizing).map_err(|error| error.to_string())? + "\n";
+    files::write(&size_folder.join("predictions.csv"), predict::to_csv(&sized.predictions).as_bytes())?;
+    files::write(&size_folder.join("vcm_study.csv"), sized.vcm_study.as_bytes())?;
+    files::write(&size_folder.join("gm_study.csv"), sized.gm_study.as_bytes())?;
+    files::write(&size_folder.join("rppd.csv"), bank::rppd_csv(&rppd_fits).as_bytes())?;
+    files::write(&size_folder.join("match.csv"), matching::match_csv(&sized.match_rows, design.source_ohm).as_bytes())?;
+    files::write(&size_folder.join("match_offsets.csv"), sized.match_offsets.as_bytes())?;
+    files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;
+    files::write(&size_folder.join("match_carry.csv"), sized.match_carry.as_bytes())?;
+    files::write(&size_folder.join("match_capacitors.csv"), sized.match_capacitors.as_bytes())?;
+    files::write(&sizing_path(out), text.as_bytes())
 }
 
 #[cfg(test)]
@@ -833,36 +713,10 @@ mod tests {
             c_on_p_per_um: 0.0,
             c_off_p_per_um: 0.0,
         };
-        let spec = DesignSpec::from_toml(include_str!("../specs/rx_i.toml")).unwrap();
+        let spec = DesignSpec::from_toml(include_str!("../../specs/rx_i.toml")).unwrap();
         assert_eq!((spec.switch.ron_ohm, spec.switch.pmos_ratio), (10.0, 0.5));
         assert!((switch_width_um(&spec, &point) - 1.0 / (10.0 * (1.0 / 640.0 + 0.5 / 2560.0))).abs() < 1e-9);
         assert!((switch_width_um(&spec, &point) - 56.889).abs() < 1e-3);
-    }
-
-    fn tile_case() -> Sizing {
-        serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap()
-    }
-
-    #[test]
-    fn a_passive_leaf_needs_its_width_and_an_rppd_its_body() {
-        let mut sizing = tile_case();
-        let cap = LeafSpec { kind: "cmim".into(), model: Some("cap_cmim".into()), w_finger_um: None, w_um: Some(70.0), l_um: Some(71.43), ng: None, width_um: 72.0 };
-        sizing.leaves.insert("cap".into(), LeafSpec { w_um: None, ..cap.clone() });
-        assert_eq!(sizing.check().unwrap_err(), "sizing: leaf cap: a cmim leaf needs model, w_um and l_um");
-
-        sizing.leaves.insert("cap".into(), cap);
-        sizing.leaves.insert("res".into(), LeafSpec { kind: "rppd".into(), model: Some("rppd".into()), w_um: Some(0.5), l_um: Some(0.5), ..sizing.leaves["tap"].clone() });
-        let probe = sizing.cells.get_mut("probe").unwrap();
-        probe.stack.push(place("cap", "C1", &[("plus", "b"), ("minus", "vss")], None));
-        probe.stack.push(place("res", "R1", &[("a", "a"), ("b", "b")], Some("vss")));
-        assert_eq!(sizing.check(), Ok(()));
-
-        let probe = sizing.cells.get_mut("probe").unwrap();
-        probe.stack[3].body = None;
-        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: R1 has no body net");
-        let probe = sizing.cells.get_mut("probe").unwrap();
-        probe.stack[2].nets.remove("minus");
-        assert_eq!(sizing.check().unwrap_err(), "sizing: cell probe: C1 has ports plus, not minus plus");
     }
 
     #[test]

@@ -75,7 +75,9 @@ The repository is laid out as follows.
 
 | folder | holds |
 |---|---|
-| src/ | the Rust tool (spec, limits, kit, gm/ID and switch tables, sizing, the match model and bench, site map, predictions, netlist, and the tiler with its GDS and LEF writers) |
+| src/ | the Rust tool: spec, limits, kit, ngspice runner, match bench, site map, netlist, reducer and studies |
+| src/sizer/ | the sizer (`mako size`): gm/ID and switch tables, Rp bank and capacitors, switched network, match model, predictions and sizing.json, with no loop of imports among its modules |
+| src/tiler/ | the tiler (`mako tile`): leaf wiring, GDS and LEF writers and the gm array's site grid |
 | leaf/ | KLayout leaf tiles and their tests |
 | checks/ | own checks (KLayout LVS) and their tests |
 | study/ | study decks and their make rules |
