@@ -166,7 +166,9 @@ fn import_graph(root: &Path) -> Result<BTreeMap<String, BTreeSet<String>>, Strin
         let place = path.display().to_string();
         let code: String = text
             .lines()
-            .filter(|line| line.trim() != "use super::*;")
+            // An indented "use super::*;" is a test module's import of its own file; at the margin it
+            // would import the parent, so it stays in and fails as a super:: path.
+            .filter(|line| !(line.trim() == "use super::*;" && line.starts_with(char::is_whitespace)))
             .map(|line| line.split("//").next().unwrap_or(""))
             .collect::<Vec<_>>()
             .join("\n");
@@ -270,6 +272,8 @@ fn an_import_in_a_test_module_counts() {
 fn garbled_or_missing_trees_fail() {
     let super_path = loop_of(&case("super_path")).unwrap_err();
     assert!(super_path.contains("super:: other than"), "{super_path}");
+    let super_glob = loop_of(&case("super_glob")).unwrap_err();
+    assert!(super_glob.contains("super:: other than"), "{super_glob}");
     let open_brace = loop_of(&case("open_brace")).unwrap_err();
     assert!(open_brace.contains("never closed"), "{open_brace}");
     let no_main = loop_of(&case("no_main")).unwrap_err();
