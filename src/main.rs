@@ -152,7 +152,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             for (cell, plan) in &sizing.cells {
                 texts.push((cell.clone(), netlist::cell_netlist(cell, plan, &sizing)?));
             }
-            texts.push((sitemap::ARRAY_CELL.to_string(), sitemap::array_netlist(&sizing.gm_array)));
+            texts.push((sitemap::ARRAY_CELL.to_string(), netlist::array_netlist(&sizing)?));
             texts.push((netlist::RX_CELL.to_string(), netlist::rx_netlist(&sizing)?));
 
             for (cell, text) in texts {

@@ -21,10 +21,18 @@ pub fn um(value: f64) -> String {
     format!("{text}u")
 }
 
-pub fn cell_netlist(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<String, String> {
+fn banner(name: &str) -> String {
     let rule = format!("* {}", "=".repeat(98));
+    format!("{rule}\n* {name}.spice\n* Schematic written by mako netlist\n{rule}\n")
+}
+
+pub fn cell_netlist(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<String, String> {
+    Ok(banner(name) + &cell_subckt(name, plan, sizing)?)
+}
+
+/// One cell's subcircuit with its about and sizes lines
+fn cell_subckt(name: &str, plan: &CellPlan, sizing: &Sizing) -> Result<String, String> {
     let mut out = String::new();
-    writeln!(out, "{rule}\n* {name}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
     writeln!(out, "* {}", plan.about).unwrap();
     writeln!(out, "* Sizes from sizing.json ({})", sizing.generator).unwrap();
     writeln!(out, ".subckt {name} {}", plan.ports.join(" ")).unwrap();
@@ -104,14 +112,11 @@ pub fn reference_device(sizing: &Sizing) -> Result<String, String> {
     Ok(format!("sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)))
 }
 
-/// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference.
-/// The gm array has no layout yet, so its subcircuit is written here with rx_i.
+/// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference
 pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     let matching = &sizing.matching;
     let reference = reference_device(sizing)?;
-    let rule = format!("* {}", "=".repeat(98));
-    let mut out = String::new();
-    writeln!(out, "{rule}\n* {RX_CELL}.spice\n* Schematic written by mako netlist\n{rule}").unwrap();
+    let mut out = banner(RX_CELL);
     writeln!(out, "* I channel of the mixer-first receiver. vcm is {} V, so the bias resistors and the Rp bank", sizing.vcm_v).unwrap();
     writeln!(out, "* return to vss. Sizes from sizing.json ({})", sizing.generator).unwrap();
     writeln!(out, ".subckt {RX_CELL} {}", rx_ports(matching.bank.bits).join(" ")).unwrap();
@@ -138,7 +143,18 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     // gm array and the reference that sets its tails
     writeln!(out, "XARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd {}", sitemap::ARRAY_CELL).unwrap();
     writeln!(out, "XREF ibias ibias vdd vdd {reference}").unwrap();
-    writeln!(out, ".ends {RX_CELL}\n").unwrap();
+    writeln!(out, ".ends {RX_CELL}").unwrap();
+    Ok(out)
+}
+
+/// hr_gm_array with gm_unit and gm_dummy, so that the file stands alone
+pub fn array_netlist(sizing: &Sizing) -> Result<String, String> {
+    let mut out = banner(sitemap::ARRAY_CELL);
+    for cell in [sitemap::UNIT_CELL, sitemap::DUMMY_CELL] {
+        let plan = sizing.cells.get(cell).ok_or(format!("netlist: no cell plan {cell}"))?;
+        writeln!(out, "{}", cell_subckt(cell, plan, sizing)?).unwrap();
+    }
+    writeln!(out, "* {}", sizing.gm_array.about).unwrap();
     out.push_str(&sitemap::array_subckt(&sizing.gm_array));
     Ok(out)
 }
@@ -175,21 +191,47 @@ mod tests {
     }
 
     #[test]
-    fn rx_i_joins_each_path_to_its_opposite_phase_and_holds_the_array() {
+    fn rx_i_joins_each_path_to_its_opposite_phase_and_calls_the_array() {
         let mut sizing: Sizing = serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap();
         sizing.leaves.insert("gm_tail".into(), sizing.leaves["mos"].clone());
-        sizing.gm_array = SiteMap::plan(2, 3).unwrap();
         let text = rx_netlist(&sizing).unwrap();
         assert!(text.contains("\n.subckt rx_i rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 "), "{text}");
         assert!(text.contains(" rp3 ibias outp outn vdd vss\n"));
         assert!(text.contains("\nXPATH1 rf bb1 rpn lo1 lob1 lo5 vdd vss mixer_path\n"));
         assert!(text.contains("\nXPATH6 rf bb6 rpn lo6 lob6 lo2 vdd vss mixer_path\n"));
         assert!(text.contains("\nXARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd hr_gm_array\n"));
-        let sites = text.lines().filter(|line| line.starts_with("XSITE_")).count();
-        assert_eq!(sites, sizing.gm_array.sites.len());
-        assert!(text.trim_end().ends_with(".ends hr_gm_array"));
+        assert!(!text.contains(".subckt hr_gm_array"));
+        assert!(text.ends_with("\n.ends rx_i\n"));
         sizing.leaves.remove("gm_tail");
         assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: no leaf gm_tail");
+    }
+
+    #[test]
+    fn the_array_file_defines_its_unit_and_dummy() {
+        let mut sizing: Sizing = serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap();
+        sizing.gm_array = SiteMap::plan(2, 3).unwrap();
+        let part = |leaf: &str, instance: &str| Placement {
+            leaf: leaf.into(),
+            instance: instance.into(),
+            nets: [("g", "vdd"), ("s", "vdd"), ("d", "vdd")].iter().map(|(port, net)| (port.to_string(), net.to_string())).collect(),
+            body: Some("vdd".into()),
+        };
+        for (cell, ports) in [("gm_unit", vec!["inp", "inn", "outp", "outn", "vb", "vdd"]), ("gm_dummy", vec!["vdd"])] {
+            let plan = CellPlan {
+                about: cell.into(),
+                ports: ports.iter().map(|port| port.to_string()).collect(),
+                stack: vec![part("mos", "MT")],
+                tracks: BTreeMap::new(),
+            };
+            sizing.cells.insert(cell.into(), plan);
+        }
+        let text = array_netlist(&sizing).unwrap();
+        assert!(text.starts_with(&banner("hr_gm_array")));
+        let opened: Vec<&str> = text.lines().filter(|line| line.starts_with(".subckt")).collect();
+        assert_eq!(opened, [".subckt gm_unit inp inn outp outn vb vdd", ".subckt gm_dummy vdd", ".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd"]);
+        assert_eq!(text.lines().filter(|line| line.starts_with("XSITE_")).count(), 25);
+        sizing.cells.remove("gm_dummy");
+        assert_eq!(array_netlist(&sizing).unwrap_err(), "netlist: no cell plan gm_dummy");
     }
 
     #[test]

@@ -10,6 +10,7 @@ use serde::{Deserialize, Serialize};
 
 pub const ARRAY_CELL:  &str       = "hr_gm_array";
 pub const UNIT_CELL:   &str       = "gm_unit";
+pub const DUMMY_CELL:  &str       = "gm_dummy";
 pub const UNIT_PORTS:  [&str; 6]  = ["inp", "inn", "outp", "outn", "vb", "vdd"];
 pub const ARRAY_PORTS: [&str; 10] = ["bb0", "bb1", "bb3", "bb4", "bb5", "bb7", "outp", "outn", "vb", "vdd"];
 
@@ -441,20 +442,17 @@ impl SiteMap {
 // Netlist
 // --------------------------------------------------------------------------------------------------
 
-/// The array's subcircuit: one gm_unit per site, dummies with every port on vdd
+/// The array's subcircuit: a gm_unit on each unit site and a gm_dummy, tied to vdd inside, on each dummy site
 pub fn array_subckt(map: &SiteMap) -> String {
     let mut out = format!(".subckt {ARRAY_CELL} {}\n", ARRAY_PORTS.join(" "));
     for site in &map.sites {
-        writeln!(out, "{} {} {UNIT_CELL}", site.instance(), site.ties.nets().join(" ")).unwrap();
+        match site.role {
+            Role::Unit => writeln!(out, "{} {} {UNIT_CELL}", site.instance(), site.ties.nets().join(" ")).unwrap(),
+            Role::InnerDummy | Role::EdgeDummy => writeln!(out, "{} {} {DUMMY_CELL}", site.instance(), site.ties.vdd).unwrap(),
+        }
     }
     writeln!(out, ".ends {ARRAY_CELL}").unwrap();
     out
-}
-
-/// The array's schematic file
-pub fn array_netlist(map: &SiteMap) -> String {
-    let rule = format!("* {}", "=".repeat(98));
-    format!("{rule}\n* {ARRAY_CELL}.spice\n* Schematic written by mako netlist\n{rule}\n* {}\n{}", map.about, array_subckt(map))
 }
 
 #[cfg(test)]
@@ -683,13 +681,12 @@ mod tests {
     // Netlist
 
     #[test]
-    fn the_netlist_wires_units_on_their_pair_and_dummies_to_vdd() {
-        let text = array_netlist(&SiteMap::plan(2, 3).unwrap());
-        let rule = format!("* {}", "=".repeat(98));
-        assert!(text.starts_with(&format!("{rule}\n* hr_gm_array.spice\n* Schematic written by mako netlist\n{rule}\n")));
-        assert!(text.contains("\n.subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd\n"));
+    fn the_subcircuit_wires_units_on_their_pair_and_dummies_to_vdd() {
+        let text = array_subckt(&SiteMap::plan(2, 3).unwrap());
+        assert!(text.starts_with(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd\n"));
         assert!(text.contains("\nXSITE_2_2 bb0 bb4 outp outn vb vdd gm_unit\n"));
-        assert!(text.contains("\nXSITE_0_0 vdd vdd vdd vdd vdd vdd gm_unit\n"));
+        assert!(text.contains("\nXSITE_0_0 vdd gm_dummy\n"));
+        assert_eq!(text.lines().filter(|line| line.ends_with(" gm_dummy")).count(), 18);
         assert!(text.ends_with("\n.ends hr_gm_array\n"));
     }
 }

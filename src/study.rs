@@ -14,6 +14,7 @@ use crate::files;
 use crate::netlist;
 use crate::ngspice::{self, Corner};
 use crate::reduce;
+use crate::sitemap;
 use crate::sizer::switched::Complex;
 use crate::spec::plain;
 
@@ -422,16 +423,19 @@ fn dummy_site(line: &str) -> bool {
     words.len() > 2 && words[0].to_ascii_uppercase().starts_with("XSITE") && words[1..words.len() - 1].iter().all(|net| *net == "vdd")
 }
 
-/// rx_i's schematic from NETLISTS with the cells of STAND_IN_CELLS taken from CELLS
+/// rx_i's schematic and the array's from NETLISTS with the cells of STAND_IN_CELLS taken from CELLS
 pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandIn, String> {
-    let rx_path = netlists.join(format!("{}.spice", netlist::RX_CELL));
-    let rx_text = files::read_text(&rx_path)?;
+    let mut schematic = String::new();
+    for cell in [netlist::RX_CELL, sitemap::ARRAY_CELL] {
+        schematic += &files::read_text(&netlists.join(format!("{cell}.spice")))?;
+    }
     let mut text = String::new();
     let mut dummies_dropped = 0;
     let mut skipping = false;
-    for line in joined_lines(&rx_text) {
+    for line in joined_lines(&schematic) {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let opens_cell = words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && STAND_IN_CELLS.contains(&words[1]);
+        let taken = |cell: &str| STAND_IN_CELLS.contains(&cell) || (source.drop_dummies && cell == sitemap::DUMMY_CELL);
+        let opens_cell = words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && taken(words[1]);
         if opens_cell {
             skipping = true;
         }
@@ -705,7 +709,8 @@ mod tests {
         let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[1]).unwrap();
         assert_eq!((magic.mos_devices, magic.dummies_dropped), (12, 1));
         assert!(magic.text.contains("X4 tail vb vdd vdd sg13_lv_pmos w=9.49u l=1u\n"));
-        assert!(!magic.text.contains("XMT ") && !magic.text.contains("XSITE_0_0"));
+        assert!(!magic.text.contains("XMT ") && !magic.text.contains("XSITE_0_0") && !magic.text.contains("gm_dummy"));
+        assert!(schematic.text.contains("\nXSITE_0_0 vdd gm_dummy\n") && schematic.text.contains("\n.subckt gm_dummy vdd\n"));
         assert!(magic.text.contains("XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit\n"));
     }
 

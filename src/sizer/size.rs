@@ -11,11 +11,11 @@ use crate::files;
 use crate::kit;
 use crate::limits::Limits;
 use crate::ngspice::Corner;
-use crate::sitemap::SiteMap;
+use crate::sitemap::{self, SiteMap};
 use crate::sizer::bank::{self, Bank, Cmim, CodeRow, MatchDesign, RppdFit, BANK_LENGTH_UM, BANK_LSB_FINGERS, BIAS_WIDTH_UM, CMIM_WIDTH_UM};
 use crate::sizer::gmid;
 use crate::sizer::matching::{self, CornerElements, ZinPrediction};
-use crate::sizer::plan::{place, tracks, CellPlan, LeafSpec, PATHS};
+use crate::sizer::plan::{place, tracks, CellPlan, LeafSpec, Placement, PATHS};
 use crate::sizer::predict::{self, Prediction};
 use crate::sizer::sizing::{sizing_path, Sizing};
 use crate::sizer::switch;
@@ -479,6 +479,20 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
     })
 }
 
+/// Leaves of a gm site, bottom to top, with the nets on vb, tail, inp, inn, outp and outn
+fn gm_stack(nets: [&str; 6]) -> Vec<Placement> {
+    let [vb, tail, inp, inn, outp, outn] = nets;
+    vec![
+        place("gm_tap_n", "TAPWELL", &[("b", "vdd")], None),
+        place("gm_tail", "MT", &[("g", vb), ("s", "vdd"), ("d", tail)], Some("vdd")),
+        // Rising inp lowers the current of MINP, which drives outn, so the pair does not invert.
+        place("gm_in", "MINP", &[("g", inp), ("s", tail), ("d", outn)], Some("vdd")),
+        place("gm_in", "MINN", &[("g", inn), ("s", tail), ("d", outp)], Some("vdd")),
+        // A well tie at each end keeps every pmos within the 20 um of latch-up rule LU.a.
+        place("gm_tap_n", "TAPWELLTOP", &[("b", "vdd")], None),
+    ]
+}
+
 /// Stack widths of the cells
 struct Widths {
     switch: f64,
@@ -519,19 +533,11 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
         },
     );
     cells.insert(
-        "gm_unit".into(),
+        sitemap::UNIT_CELL.into(),
         CellPlan {
             about: "unit cell of the harmonic-recombining gm array: pmos differential pair on its own pmos tail".into(),
-            ports: ["inp", "inn", "outp", "outn", "vb", "vdd"].map(String::from).to_vec(),
-            stack: vec![
-                place("gm_tap_n", "TAPWELL", &[("b", "vdd")], None),
-                place("gm_tail", "MT", &[("g", "vb"), ("s", "vdd"), ("d", "tail")], Some("vdd")),
-                // Rising inp lowers the current of MINP, which drives outn, so the pair does not invert.
-                place("gm_in", "MINP", &[("g", "inp"), ("s", "tail"), ("d", "outn")], Some("vdd")),
-                place("gm_in", "MINN", &[("g", "inn"), ("s", "tail"), ("d", "outp")], Some("vdd")),
-                // A well tie at each end keeps every pmos within the 20 um of latch-up rule LU.a.
-                place("gm_tap_n", "TAPWELLTOP", &[("b", "vdd")], None),
-            ],
+            ports: sitemap::UNIT_PORTS.map(String::from).to_vec(),
+            stack: gm_stack(["vb", "tail", "inp", "inn", "outp", "outn"]),
             tracks: tracks(&[
                 ("vdd", &[0]),
                 ("vb", &[1]),
@@ -541,6 +547,17 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
                 ("inn", &[6]),
                 ("outp", &[7]),
             ]),
+        },
+    );
+
+    // The dummy holds the unit's devices with every terminal on vdd, and its straps on the unit's tracks.
+    cells.insert(
+        sitemap::DUMMY_CELL.into(),
+        CellPlan {
+            about: "dummy site of the gm array: the unit's devices with gate, source, drain and tail on vdd".into(),
+            ports: vec!["vdd".into()],
+            stack: gm_stack(["vdd"; 6]),
+            tracks: tracks(&[("vdd", &[0, 1, 2, 3, 4, 5, 6, 7])]),
         },
     );
 

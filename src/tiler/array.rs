@@ -58,7 +58,7 @@ pub fn site_references(library: &GdsLibrary) -> Result<usize, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sitemap::array_netlist;
+    use crate::sitemap::array_subckt;
     use gds21::GdsArrayRef;
 
     fn small() -> SiteMap {
@@ -117,8 +117,8 @@ mod tests {
     #[test]
     fn netlist_instances_gds_references_and_sites_agree() {
         for map in [small(), SiteMap::plan(12, 17).unwrap()] {
-            let text = array_netlist(&map);
-            let instances = text.lines().filter(|line| line.starts_with('X') && line.ends_with(" gm_unit")).count();
+            let text = array_subckt(&map);
+            let instances = text.lines().filter(|line| line.starts_with("XSITE_")).count();
             let references = site_references(&array_library(&map, 7.2, 9.6).unwrap()).unwrap();
             assert_eq!((instances, references), (map.sites.len(), map.sites.len()));
         }

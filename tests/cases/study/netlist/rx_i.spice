@@ -1,6 +1,6 @@
 * ==================================================================================================
 * rx_i.spice
-* rx_i case: one path, the bank, a unit and a dummy site
+* rx_i case: one path, the bank and the array
 * ==================================================================================================
 
 .subckt rx_i rf lo lob ibias outp outn vdd vss
@@ -10,8 +10,3 @@ XBIAS0 bb0 vss vss rppd w=0.5u l=38.65u b=0 m=1
 XARRAY bb0 bb0 outp outn ibias vdd hr_gm_array
 XREF ibias ibias vdd vdd sg13_lv_pmos w=47.45u l=1u ng=5 m=1
 .ends rx_i
-
-.subckt hr_gm_array bb0 bb4 outp outn vb vdd
-XSITE_0_0 vdd vdd vdd vdd vdd vdd gm_unit
-XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit
-.ends hr_gm_array

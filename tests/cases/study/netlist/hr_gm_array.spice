@@ -1,0 +1,21 @@
+* ==================================================================================================
+* hr_gm_array.spice
+* Array case: a unit and a dummy site, with its own gm_unit
+* ==================================================================================================
+
+.subckt gm_unit inp inn outp outn vb vdd
+XMT tail vb vdd vdd sg13_lv_pmos w=47.45u l=1u ng=5 m=1
+XMINP outn inp tail vdd sg13_lv_pmos w=57.96u l=0.5u ng=6 m=1
+XMINN outp inn tail vdd sg13_lv_pmos w=57.96u l=0.5u ng=6 m=1
+.ends gm_unit
+
+.subckt gm_dummy vdd
+XMT vdd vdd vdd vdd sg13_lv_pmos w=47.45u l=1u ng=5 m=1
+XMINP vdd vdd vdd vdd sg13_lv_pmos w=57.96u l=0.5u ng=6 m=1
+XMINN vdd vdd vdd vdd sg13_lv_pmos w=57.96u l=0.5u ng=6 m=1
+.ends gm_dummy
+
+.subckt hr_gm_array bb0 bb4 outp outn vb vdd
+XSITE_0_0 vdd gm_dummy
+XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit
+.ends hr_gm_array
