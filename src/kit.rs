@@ -57,7 +57,10 @@ pub const METAL3_PIN:  Layer = Layer { name: "Metal3.pin",  layer: 30,  datatype
 pub const METAL3_TEXT: Layer = Layer { name: "Metal3.text", layer: 30,  datatype: 25 };
 pub const VIA3:        Layer = Layer { name: "Via3",        layer: 49,  datatype: 0 };
 pub const METAL4:      Layer = Layer { name: "Metal4",      layer: 50,  datatype: 0 };
+pub const VIA4:        Layer = Layer { name: "Via4",        layer: 66,  datatype: 0 };
 pub const METAL5:      Layer = Layer { name: "Metal5",      layer: 67,  datatype: 0 };
+pub const METAL5_PIN:  Layer = Layer { name: "Metal5.pin",  layer: 67,  datatype: 2 };
+pub const METAL5_TEXT: Layer = Layer { name: "Metal5.text", layer: 67,  datatype: 25 };
 pub const TOPMETAL1:   Layer = Layer { name: "TopMetal1",   layer: 126, datatype: 0 };
 
 /// Leaf metals above the straps, each under an OBS of the outline where a leaf draws it
@@ -76,6 +79,7 @@ pub const VIA2_ENCL_UM:       f64 = 0.005;  // Section 5.20, Vn.c, on all sides
 pub const VIA3_UM:            f64 = 0.19;   // Section 5.20, V3.a
 pub const VIA3_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, V3.c1; Section 5.17, M4.c1
 pub const VIA3_ENCL_UM:       f64 = 0.005;  // Section 5.20, V3.c; Section 5.17, M4.c
+pub const VIA4_UM:            f64 = 0.19;   // Section 5.20, Vn.a
 
 /// Via from a Metal3 strap down or up to a leaf's port bar
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -78,7 +78,7 @@ pub fn merge(into: &mut GdsLibrary, structs: Vec<GdsStruct>) -> Result<(), Strin
     Ok(())
 }
 
-fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+pub fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
     let Rect { x0, y0, x1, y1 } = *rect;
     GdsBoundary {
         layer: layer.layer,
@@ -97,14 +97,28 @@ pub fn new_library(name: &str) -> GdsLibrary {
 
 pub fn cell_library(cell: &str, wiring: &Wiring, leaves: &BTreeMap<String, Leaf>) -> Result<GdsLibrary, String> {
     let mut lib = new_library(cell);
+    import_leaves(&mut lib, [wiring], leaves)?;
+    merge(&mut lib, vec![top_struct(cell, wiring)])?;
+    lib.set_all_dates(fixed_date());
+    Ok(lib)
+}
 
-    // Leaf structures
-    let used: BTreeSet<&str> = wiring.refs.iter().map(|(leaf, _)| leaf.as_str()).collect();
-    for name in &used {
-        merge(&mut lib, import_leaf(name, &leaves[*name].gds)?)?;
+/// Every leaf that the wirings place, each imported once
+pub fn import_leaves<'a>(
+    lib: &mut GdsLibrary,
+    wirings: impl IntoIterator<Item = &'a Wiring>,
+    leaves: &BTreeMap<String, Leaf>,
+) -> Result<(), String> {
+    let used: BTreeSet<&str> = wirings.into_iter().flat_map(|wiring| wiring.refs.iter().map(|(leaf, _)| leaf.as_str())).collect();
+    for name in used {
+        let leaf = leaves.get(name).ok_or(format!("tile: leaf {name} not loaded"))?;
+        merge(lib, import_leaf(name, &leaf.gds)?)?;
     }
+    Ok(())
+}
 
-    // Top cell
+/// Top structure of a tiled cell: leaf references, straps, vias, pins and labels
+pub fn top_struct(cell: &str, wiring: &Wiring) -> GdsStruct {
     let mut top = GdsStruct::new(cell);
     for (leaf, y) in &wiring.refs {
         top.elems.push(
@@ -120,21 +134,21 @@ pub fn cell_library(cell: &str, wiring: &Wiring, leaves: &BTreeMap<String, Leaf>
         top.elems.push(boundary(*layer, via));
     }
     for (net, strap) in &wiring.pins {
-        top.elems.push(boundary(kit::METAL3_PIN, strap));
-        top.elems.push(
-            GdsTextElem {
-                string: net.clone(),
-                layer: kit::METAL3_TEXT.layer,
-                texttype: kit::METAL3_TEXT.datatype,
-                xy: GdsPoint::new((strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2),
-                ..Default::default()
-            }
-            .into(),
-        );
+        top.elems.extend(pin(kit::METAL3_PIN, kit::METAL3_TEXT, net, strap));
     }
-    merge(&mut lib, vec![top])?;
-    lib.set_all_dates(fixed_date());
-    Ok(lib)
+    top
+}
+
+/// Pin shape and its label at the shape's centre
+pub fn pin(shape: Layer, text: Layer, net: &str, rect: &Rect) -> [GdsElement; 2] {
+    let label = GdsTextElem {
+        string: net.to_string(),
+        layer: text.layer,
+        texttype: text.datatype,
+        xy: GdsPoint::new((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2),
+        ..Default::default()
+    };
+    [boundary(shape, rect), label.into()]
 }
 
 #[cfg(test)]

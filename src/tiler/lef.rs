@@ -44,16 +44,36 @@ fn pin_use(net: &str) -> Option<LefPinUse> {
 /// metals, and on inner straps.
 pub fn cell_lef(cell: &str, plan: &CellPlan, wiring: &Wiring) -> Result<String, String> {
     let outline = Rect { x0: 0, y0: 0, x1: wiring.size.0, y1: wiring.size.1 };
+    let mut pins = Vec::new();
+    for port in &plan.ports {
+        let straps = wiring.straps.get(port).ok_or(format!("lef {cell}: port {port} has no strap"))?;
+        pins.push((port.clone(), kit::METAL3.name, straps.clone()));
+    }
+    let mut obs = vec![(kit::METAL1.name, vec![outline]), (kit::METAL2.name, vec![outline])];
+    let inner: Vec<Rect> = wiring
+        .straps
+        .iter()
+        .filter(|(net, _)| !plan.ports.contains(net))
+        .flat_map(|(_, s)| s.iter().copied())
+        .collect();
+    if !inner.is_empty() {
+        obs.push((kit::METAL3.name, inner));
+    }
+    obs.extend(wiring.upper_metals.iter().map(|metal| (metal.name, vec![outline])));
+    block_lef(cell, wiring.size, &pins, &obs)
+}
+
+/// A block macro: each pin's rectangles on its layer, then the OBS layers
+pub fn block_lef(cell: &str, size: (i32, i32), pins: &[(String, &str, Vec<Rect>)], obs: &[(&str, Vec<Rect>)]) -> Result<String, String> {
     let mut m = LefMacro::new(cell);
     m.class = Some(LefMacroClass::Block { tp: None });
     m.foreign = Some(LefForeign { cell_name: cell.into(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: None });
     m.origin = Some(LefPoint::new(dec(0), dec(0)));
-    m.size = Some((dec(outline.x1), dec(outline.y1)));
-    for port in &plan.ports {
-        let straps = wiring.straps.get(port).ok_or(format!("lef {cell}: port {port} has no strap"))?;
+    m.size = Some((dec(size.0), dec(size.1)));
+    for (port, metal, rects) in pins {
         let pin = LefPin {
             name: port.clone(),
-            ports: vec![LefPort { class: None, layers: vec![layer(kit::METAL3.name, straps)] }],
+            ports: vec![LefPort { class: None, layers: vec![layer(metal, rects)] }],
             direction: Some(LefPinDirection::Inout),
             use_: pin_use(port),
             shape: None,
@@ -68,18 +88,7 @@ pub fn cell_lef(cell: &str, plan: &CellPlan, wiring: &Wiring) -> Result<String, 
         };
         m.pins.push(pin);
     }
-    let mut obs = vec![layer(kit::METAL1.name, &[outline]), layer(kit::METAL2.name, &[outline])];
-    let inner: Vec<Rect> = wiring
-        .straps
-        .iter()
-        .filter(|(net, _)| !plan.ports.contains(net))
-        .flat_map(|(_, s)| s.iter().copied())
-        .collect();
-    if !inner.is_empty() {
-        obs.push(layer(kit::METAL3.name, &inner));
-    }
-    obs.extend(wiring.upper_metals.iter().map(|metal| layer(metal.name, &[outline])));
-    m.obs = obs;
+    m.obs = obs.iter().map(|(metal, rects)| layer(metal, rects)).collect();
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
     lib.units = Some(lef21::LefUnits {

@@ -3,8 +3,6 @@
 // Tiler: the GDS and LEF of every cell from its plan
 // ==================================================================================================
 
-// Only the site-count test builds the array grid until the tiler draws hr_gm_array.
-#[cfg(test)]
 pub mod array;
 pub mod gds;
 pub mod lef;
@@ -14,6 +12,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::files;
+use crate::sitemap::{ARRAY_CELL, DUMMY_CELL, UNIT_CELL};
 use crate::sizer::sizing::Sizing;
 use crate::tiler::wiring::{wire, Leaf};
 
@@ -30,14 +29,20 @@ pub fn tile_all(sizing: &Sizing, leaf_folder: &Path, out: &Path) -> Result<Vec<S
 
     // Every cell in memory first, so that an error writes nothing
     let mut views = Vec::new();
+    let mut wirings = BTreeMap::new();
     for (cell, plan) in &sizing.cells {
         let wiring = wire(cell, plan, &leaves)?;
         let library = gds::cell_library(cell, &wiring, &leaves)?;
-        let mut gds_bytes = Vec::new();
-        library.write(&mut gds_bytes).map_err(|_| format!("tile {cell}: the GDS writer refused the cell"))?;
-        let lef_text = lef::cell_lef(cell, plan, &wiring)?;
-        views.push((cell.clone(), gds_bytes, lef_text));
+        views.push((cell.clone(), gds_bytes(cell, &library)?, lef::cell_lef(cell, plan, &wiring)?));
+        wirings.insert(cell.as_str(), wiring);
     }
+
+    // gm array around its unit and dummy
+    let site = |cell: &str| wirings.get(cell).ok_or(format!("tile {ARRAY_CELL}: the sizing has no cell {cell}"));
+    let (unit, dummy) = (site(UNIT_CELL)?, site(DUMMY_CELL)?);
+    let layout = array::draw(&sizing.gm_array, unit, dummy)?;
+    let library = array::array_library(&layout, unit, dummy, &leaves)?;
+    views.push((ARRAY_CELL.to_string(), gds_bytes(ARRAY_CELL, &library)?, array::array_lef(&layout)?));
 
     let mut made = Vec::new();
     for (cell, gds_bytes, lef_text) in views {
@@ -46,6 +51,12 @@ pub fn tile_all(sizing: &Sizing, leaf_folder: &Path, out: &Path) -> Result<Vec<S
         made.push(cell);
     }
     Ok(made)
+}
+
+fn gds_bytes(cell: &str, library: &gds21::GdsLibrary) -> Result<Vec<u8>, String> {
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|_| format!("tile {cell}: the GDS writer refused the cell"))?;
+    Ok(bytes)
 }
 
 #[cfg(test)]
