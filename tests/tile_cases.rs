@@ -8,6 +8,8 @@ use std::process::Command;
 
 use gds21::{GdsBoundary, GdsLibrary, GdsPoint, GdsStruct, GdsUnits};
 
+const LEAVES: [&str; 3] = ["gm", "mos", "tap"];
+
 fn cases() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/tile")
 }
@@ -19,7 +21,7 @@ fn build_folder(name: &str) -> PathBuf {
     std::fs::create_dir_all(out.join("size")).unwrap();
     std::fs::create_dir_all(out.join("leaf")).unwrap();
     std::fs::copy(cases().join("sizing.json"), out.join("size/sizing.json")).unwrap();
-    for leaf in ["mos", "tap"] {
+    for leaf in LEAVES {
         let file = format!("{leaf}.ports.json");
         std::fs::copy(cases().join(&file), out.join("leaf").join(&file)).unwrap();
     }
@@ -58,15 +60,20 @@ fn wrote_nothing(out: &Path) -> bool {
 #[test]
 fn good_leaves_tile() {
     let out = build_folder("good");
-    for leaf in ["mos", "tap"] {
+    for leaf in LEAVES {
         std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
     }
     let (ok, said) = tile(&out);
     assert!(ok, "{said}");
-    let gds = GdsLibrary::open(out.join("gds/probe.gds")).unwrap();
-    let names: Vec<&str> = gds.structs.iter().map(|structure| structure.name.as_str()).collect();
-    assert_eq!(names, ["mos", "tap", "probe"]);
+    let names = |cell: &str| {
+        let gds = GdsLibrary::open(out.join(format!("gds/{cell}.gds"))).unwrap();
+        gds.structs.iter().map(|structure| structure.name.clone()).collect::<Vec<String>>()
+    };
+    assert_eq!(names("probe"), ["mos", "tap", "probe"]);
+    assert_eq!(names("hr_gm_array"), ["gm", "gm_unit", "gm_dummy", "hr_gm_array"]);
     assert!(std::fs::read_to_string(out.join("lef/probe.lef")).unwrap().contains("MACRO probe"));
+    let array_lef = std::fs::read_to_string(out.join("lef/hr_gm_array.lef")).unwrap();
+    assert_eq!(array_lef.matches("LAYER Metal5 ;").count(), 10);
 }
 
 /// Tiles with the given mos.gds (none when absent) and requires the one-line error on it.
@@ -75,7 +82,9 @@ fn mos_gds_fails(case: &str, mos_gds: Option<&[u8]>, reason: &str) {
     if let Some(bytes) = mos_gds {
         std::fs::write(out.join("leaf/mos.gds"), bytes).unwrap();
     }
-    std::fs::write(out.join("leaf/tap.gds"), leaf_gds("tap")).unwrap();
+    for leaf in ["gm", "tap"] {
+        std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
+    }
     let (ok, said) = tile(&out);
     let want = format!("mako: error: cannot read {}: {reason}\n", out.join("leaf/mos.gds").display());
     assert!(!ok && said == want, "{said}");
@@ -96,7 +105,7 @@ fn a_truncated_leaf_gds_fails_and_writes_nothing() {
 #[test]
 fn a_garbled_ports_file_fails_and_writes_nothing() {
     let out = build_folder("garbled_ports");
-    for leaf in ["mos", "tap"] {
+    for leaf in LEAVES {
         std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
     }
     let ports = out.join("leaf/mos.ports.json");
@@ -114,4 +123,19 @@ fn a_missing_sizing_names_its_maker() {
     let (ok, said) = tile(&out);
     let want = format!("cannot read {}: no such file (mako size writes it)", out.join("size/sizing.json").display());
     assert!(!ok && said.contains(&want), "{said}");
+}
+
+#[test]
+fn a_sizing_without_the_dummy_cell_fails_and_writes_nothing() {
+    let out = build_folder("no_dummy");
+    for leaf in LEAVES {
+        std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
+    }
+    let sizing = out.join("size/sizing.json");
+    let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sizing).unwrap()).unwrap();
+    value["cells"].as_object_mut().unwrap().remove("gm_dummy");
+    std::fs::write(&sizing, value.to_string()).unwrap();
+    let (ok, said) = tile(&out);
+    assert!(!ok && said.contains("tile hr_gm_array: the sizing has no cell gm_dummy"), "{said}");
+    assert!(wrote_nothing(&out));
 }
