@@ -1,0 +1,224 @@
+# ==================================================================================================
+# test_centroid.py
+# Tests of the centroid and guard-ring check
+# ==================================================================================================
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+REPO            = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHECKER         = os.path.join(REPO, "checks", "centroid.py")
+GENERATOR       = os.path.join(REPO, "tests", "cases", "centroid", "make_cases.py")
+SITE_MAPS       = os.path.join(REPO, "tests", "cases", "site_map")
+SMALL_MAP       = os.path.join(SITE_MAPS, "small.json")
+ARRAY_CELL      = "hr_gm_array"
+RING_TOP        = "ring_case"
+RING_OPTIONS    = ("--ring", "switch_ring", "--ring-around", "mixer_switch")
+CHECKER_LIMIT_S = 60
+
+CASES = ("clean", "group_a_moved", "group_b_moved", "group_c_moved", "edge_dummy_removed",
+         "nudge_4nm", "nudge_5nm", "nudge_6nm", "a_8nm_c_6nm", "a_6nm_c_8nm", "dummy_4nm", "dummy_6nm",
+         "off_grid_1500nm", "off_grid_1501nm", "mixed_pair", "swapped_pair", "mirrored_unit", "no_site",
+         "ring_closed", "ring_gap", "ring_other_net", "ring_cell_outside", "garbled")
+
+CLEAN_LINES = [
+    "group A: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm",
+    "group B: 3 units, centroid offset dx = 0.0 nm, dy = 0.0 nm",
+    "group C: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm",
+    "all sites: 25 sites, centroid offset dx = 0.0 nm, dy = 0.0 nm",
+    "worst offset: group A, 0.0 nm",
+]
+
+
+def run_checker(gds, top, sizing, *options):
+    command = [sys.executable, CHECKER, "--gds", gds, "--top", top, "--sizing", sizing, *options]
+    return subprocess.run(command, capture_output=True, text=True, timeout=CHECKER_LIMIT_S,
+                          stdin=subprocess.DEVNULL)
+
+
+class CentroidTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.work = tempfile.mkdtemp(prefix="centroid_test_")
+        cls.gds = os.path.join(cls.work, "gds")
+        made = subprocess.run([sys.executable, GENERATOR, cls.gds], capture_output=True, text=True,
+                              timeout=CHECKER_LIMIT_S)
+        for case in CASES:
+            if not os.path.isfile(os.path.join(cls.gds, case + ".gds")):
+                shutil.rmtree(cls.work, ignore_errors=True)
+                raise RuntimeError(f"make_cases.py drew no {case}.gds: {made.stdout}{made.stderr}")
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work, ignore_errors=True)
+
+    def check(self, case, *options, top=ARRAY_CELL, sizing=SMALL_MAP):
+        return run_checker(os.path.join(self.gds, case + ".gds"), top, sizing, *options)
+
+    def write_map(self, name, document):
+        path = os.path.join(self.work, name)
+        with open(path, "w") as handle:
+            json.dump(document, handle)
+        return path
+
+    def small_map(self):
+        with open(SMALL_MAP) as handle:
+            return json.load(handle)
+
+    def assertPasses(self, result, top=ARRAY_CELL):
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(result.stdout.splitlines()[-1], f"centroid {top} = pass")
+
+    def assertFails(self, result, reason_part, top=ARRAY_CELL):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        verdict = result.stdout.splitlines()[-1]
+        self.assertTrue(verdict.startswith(f"centroid {top} = FAIL ("), verdict)
+        self.assertIn(reason_part, verdict)
+
+    # ----------------------------------------------------------------------------------------------
+    # Array
+    # ----------------------------------------------------------------------------------------------
+
+    def test_clean_array_passes_with_each_group_printed(self):
+        result = self.check("clean")
+        self.assertPasses(result)
+        self.assertEqual(result.stdout.splitlines(), CLEAN_LINES + ["centroid hr_gm_array = pass"])
+
+    def test_map_inside_a_sizing_file_is_read(self):
+        sizing = self.write_map("sizing.json", {"generator": "test", "gm_array": self.small_map()})
+        self.assertPasses(self.check("clean", sizing=sizing))
+
+    def test_each_group_moved_by_one_site_fails_on_its_centroid(self):
+        for group in ("A", "B", "C"):
+            with self.subTest(group=group):
+                result = self.check(f"group_{group.lower()}_moved")
+                self.assertFails(result, "centroid more than 5 nm from the array centre: "
+                                         f"worst group {group} at 6000.0 nm")
+                self.assertIn(f"worst offset: group {group}, 6000.0 nm", result.stdout)
+
+    def test_removed_edge_dummy_beside_a_unit_fails(self):
+        self.assertFails(self.check("edge_dummy_removed"), "unit (1, 2) has no site on its left")
+
+    def test_group_centroid_6_nm_off_fails(self):
+        result = self.check("nudge_6nm")
+        self.assertFails(result, "worst group A at 6.0 nm")
+        self.assertIn("group A: 2 units, centroid offset dx = 6.0 nm, dy = 0.0 nm", result.stdout)
+
+    def test_group_centroid_4_nm_or_5_nm_off_passes(self):
+        for offset in (4, 5):
+            with self.subTest(offset=offset):
+                result = self.check(f"nudge_{offset}nm")
+                self.assertPasses(result)
+                self.assertIn(f"group A: 2 units, centroid offset dx = {offset}.0 nm, dy = 0.0 nm",
+                              result.stdout)
+
+    def test_all_sites_6_nm_off_fails_and_4_nm_off_passes(self):
+        result = self.check("dummy_6nm")
+        self.assertFails(result, "worst all sites at 6.0 nm")
+        self.assertIn("all sites: 25 sites, centroid offset dx = 6.0 nm, dy = 0.0 nm", result.stdout)
+        self.assertPasses(self.check("dummy_4nm"))
+
+    def test_larger_of_two_offsets_is_the_worst_in_both_orders(self):
+        for case, worst, other in (("a_8nm_c_6nm", "A", "C"), ("a_6nm_c_8nm", "C", "A")):
+            with self.subTest(case=case):
+                result = self.check(case)
+                self.assertFails(result, f"worst group {worst} at 8.0 nm, group {other} at 6.0 nm")
+                self.assertIn(f"worst offset: group {worst}, 8.0 nm", result.stdout)
+
+    def test_unit_on_a_wrong_gate_pair_fails(self):
+        for case, shown in (("mixed_pair", "inp on bb1, inn on bb4"),
+                            ("swapped_pair", "inp on bb5, inn on bb1")):
+            with self.subTest(case=case):
+                self.assertFails(self.check(case), f"unit (2, 1) has {shown}, which is no group's pair")
+
+    def test_counts_that_differ_from_the_map_fail(self):
+        for key, value, reason in (("units_outer", 4, "group A has 2 units, the site map 4"),
+                                   ("units_centre", 5, "group B has 3 units, the site map 5"),
+                                   ("columns", 7, "the array has 25 sites, the site map 7 x 5 = 35")):
+            with self.subTest(key=key):
+                site_map = dict(self.small_map(), **{key: value})
+                self.assertFails(self.check("clean", sizing=self.write_map(f"{key}.json", site_map)), reason)
+
+    def test_mirrored_unit_fails(self):
+        self.assertFails(self.check("mirrored_unit"), "gm_unit at (12, 8) um is rotated, mirrored or scaled")
+
+    def test_site_a_quarter_site_off_the_grid_is_placed_and_1_nm_more_fails(self):
+        self.assertNotIn("off its grid point", self.check("off_grid_1500nm").stdout)
+        self.assertFails(self.check("off_grid_1501nm"), "unit (2, 1) lies 1501.0, 0.0 nm off its grid point")
+
+    # ----------------------------------------------------------------------------------------------
+    # Ring
+    # ----------------------------------------------------------------------------------------------
+
+    def test_closed_ring_on_vss_around_the_switch_passes(self):
+        result = self.check("ring_closed", *RING_OPTIONS, top=RING_TOP)
+        self.assertPasses(result, top=RING_TOP)
+        self.assertEqual(result.stdout.splitlines()[-3:], [
+            "ring switch_ring: 1 placed, 1 piece with 1 hole, net vss",
+            "around mixer_switch: 1 of 1 inside the ring",
+            "centroid ring_case = pass"])
+
+    def test_ring_with_a_gap_fails(self):
+        self.assertFails(self.check("ring_gap", *RING_OPTIONS, top=RING_TOP),
+                         "the p+ tap of switch_ring is not one closed loop: 1 piece with 0 holes", top=RING_TOP)
+
+    def test_ring_on_another_net_fails(self):
+        self.assertFails(self.check("ring_other_net", *RING_OPTIONS, top=RING_TOP),
+                         "switch_ring at (45, 0) um is on net vdd, not vss", top=RING_TOP)
+
+    def test_cell_outside_the_ring_fails(self):
+        self.assertFails(self.check("ring_cell_outside", *RING_OPTIONS, top=RING_TOP),
+                         "mixer_switch at (67, 6) um lies outside the ring's hole", top=RING_TOP)
+
+    def test_ring_cell_absent_from_the_layout_fails(self):
+        self.assertFails(self.check("clean", *RING_OPTIONS), "the layout has no cell switch_ring")
+
+    def test_every_reason_is_printed_and_the_verdict_shows_four(self):
+        result = self.check("ring_closed", "--ring", "switch_ring", "--ring-around", "gm_unit",
+                            top=RING_TOP)
+        self.assertFails(result, "; +3 more)", top=RING_TOP)
+        self.assertEqual(sum(line.startswith("fail: gm_unit at") for line in result.stdout.splitlines()), 7)
+
+    def test_ring_around_without_ring_is_a_usage_error(self):
+        result = self.check("ring_closed", "--ring-around", "mixer_switch", top=RING_TOP)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("--ring-around needs --ring", result.stderr)
+
+    # ----------------------------------------------------------------------------------------------
+    # Inputs that cannot be judged
+    # ----------------------------------------------------------------------------------------------
+
+    def test_garbled_gds_fails(self):
+        result = self.check("garbled")
+        self.assertFails(result, "cannot read ")
+        self.assertIn("garbled.gds: Unexpected end-of-file", result.stdout)
+
+    def test_missing_gds_fails(self):
+        self.assertFails(self.check("absent"), "no GDS file ")
+
+    def test_file_that_is_not_a_gds_fails(self):
+        result = run_checker(SMALL_MAP, ARRAY_CELL, SMALL_MAP)
+        self.assertFails(result, "small.json is not a GDS file")
+
+    def test_missing_top_cell_fails(self):
+        self.assertFails(self.check("clean", top="rx_i"), "has no cell rx_i", top="rx_i")
+
+    def test_array_without_sites_fails(self):
+        self.assertFails(self.check("no_site"), "hr_gm_array holds no site")
+
+    def test_garbled_or_missing_site_map_fails(self):
+        self.assertFails(self.check("clean", sizing=os.path.join(SITE_MAPS, "garbled.json")), "is not JSON")
+        self.assertFails(self.check("clean", sizing=os.path.join(self.work, "absent.json")),
+                         "cannot read the sizing file")
+        without = {key: value for key, value in self.small_map().items() if key != "rows"}
+        self.assertFails(self.check("clean", sizing=self.write_map("no_rows.json", without)),
+                         "has no whole rows of 1 or more")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,374 @@
+# ==================================================================================================
+# make_cases.py
+# Synthetic gm arrays and guard rings for the centroid tests
+# ==================================================================================================
+
+import argparse
+import json
+import os
+import sys
+
+import klayout.db as db
+
+REPO     = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+SITE_MAP = os.path.join(REPO, "tests", "cases", "site_map", "small.json")
+
+# GDS layer and datatype
+ACTIV        = (1, 0)
+CONT         = (6, 0)
+PSD          = (14, 0)
+METAL1       = (8, 0)
+METAL1_PIN   = (8, 2)
+METAL1_LABEL = (8, 25)
+VIA1         = (19, 0)
+METAL2       = (10, 0)
+VIA2         = (29, 0)
+METAL3       = (30, 0)
+METAL3_PIN   = (30, 2)
+METAL3_LABEL = (30, 25)
+VIA3         = (49, 0)
+METAL4       = (50, 0)
+VIA4         = (66, 0)
+METAL5       = (67, 0)
+METAL5_PIN   = (67, 2)
+METAL5_LABEL = (67, 25)
+BOUNDARY     = (189, 0)
+
+UNIT_CELL   = "gm_unit"
+DUMMY_CELL  = "gm_dummy"
+ARRAY_CELL  = "hr_gm_array"
+RING_TOP    = "ring_case"
+RING_CELL   = "switch_ring"
+SWITCH_CELL = "mixer_switch"
+UNIT_PORTS  = ("inp", "inn", "outp", "outn", "vb", "vdd")
+ARRAY_NETS  = ("bb0", "bb1", "bb3", "bb4", "bb5", "bb7", "outp", "outn", "vb", "vdd")
+
+# Site and wiring geometry in nm (database unit 1 nm)
+SITE_WIDTH   = 6000
+SITE_HEIGHT  = 8000
+STRAP_WIDTH  = 300
+STRAP_PITCH  = 900
+STRAP_FIRST  = 600
+STRAP_MARGIN = 300
+BUS_HEIGHT   = 300
+BUS_PITCH    = 700
+BUS_FIRST    = 500
+VIA_SIDE     = 200
+SPINE_WIDTH  = 400
+SPINE_PITCH  = 800
+SPINE_GAP    = 1000
+PIN_LENGTH   = 1000
+
+# Ring geometry in nm
+RING_SIDE    = 16000
+RING_WIDTH   = 800
+RING_GAP     = 600
+PSD_MARGIN   = 100
+CONT_SIDE    = 160
+CONT_PITCH   = 2000
+PAD_SIDE     = 700
+SWITCH_SIDE  = 4000
+SWITCH_AT    = 6000
+RING_SPACE   = 6000
+
+
+def fail(message):
+    sys.stderr.write(f"make_cases.py: error: {message}\n")
+    sys.exit(2)
+
+
+# --------------------------------------------------------------------------------------------------
+# Stand-in cells
+# --------------------------------------------------------------------------------------------------
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def strap_centre(port):
+    return STRAP_FIRST + UNIT_PORTS.index(port) * STRAP_PITCH + STRAP_WIDTH // 2
+
+
+def bus_centre(row, net):
+    return row * SITE_HEIGHT + BUS_FIRST + ARRAY_NETS.index(net) * BUS_PITCH + BUS_HEIGHT // 2
+
+
+def draw_unit_cells(layout):
+    """gm_unit with six labelled Metal3 straps, and gm_dummy of the same size."""
+    unit = layout.create_cell(UNIT_CELL)
+    dummy = layout.create_cell(DUMMY_CELL)
+    for cell in (unit, dummy):
+        box(cell, BOUNDARY, 0, 0, SITE_WIDTH, SITE_HEIGHT)
+
+    # Straps stop short of the site edges, so that the straps of units stacked in one column stay apart.
+    for port in UNIT_PORTS:
+        left = strap_centre(port) - STRAP_WIDTH // 2
+        for layer in (METAL3, METAL3_PIN):
+            box(unit, layer, left, STRAP_MARGIN, left + STRAP_WIDTH, SITE_HEIGHT - STRAP_MARGIN)
+        label(unit, METAL3_LABEL, port, strap_centre(port), SITE_HEIGHT // 2)
+    return unit, dummy
+
+
+# --------------------------------------------------------------------------------------------------
+# Array
+# --------------------------------------------------------------------------------------------------
+
+def read_plan():
+    """Sites of the small map by (column, row): cell name and the unit's ties."""
+    try:
+        with open(SITE_MAP) as handle:
+            site_map = json.load(handle)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read the site map {SITE_MAP}: {error}")
+    plan = {}
+    for site in site_map["sites"]:
+        is_unit = site["role"] == "unit"
+        plan[(site["column"], site["row"])] = {
+            "role": site["role"],
+            "cell": UNIT_CELL if is_unit else DUMMY_CELL,
+            "group": site.get("group"),
+            "ties": dict(site["ties"]) if is_unit else None,
+            "nudge": (0, 0),
+            "mirrored": False,
+        }
+    return site_map["columns"], site_map["rows"], plan
+
+
+def draw_array(layout, top, columns, rows, plan):
+    """Sites, Metal4 buses, Via3 onto the unit straps, Metal5 spines with Via4 and pins."""
+    unit, dummy = draw_unit_cells(layout)
+    cells = {UNIT_CELL: unit, DUMMY_CELL: dummy}
+
+    # Sites
+    for (column, row), site in sorted(plan.items()):
+        x = column * SITE_WIDTH + site["nudge"][0]
+        y = row * SITE_HEIGHT + site["nudge"][1]
+        if site["mirrored"]:
+            # Mirrored about the x axis and lifted by one site, so that it still fills its site
+            trans = db.Trans(db.Trans.M0, x, y + SITE_HEIGHT)
+        else:
+            trans = db.Trans(x, y)
+        top.insert(db.CellInstArray(cells[site["cell"]].cell_index(), trans))
+
+    # Buses
+    spine_left = columns * SITE_WIDTH + SPINE_GAP
+    bus_right = spine_left + len(ARRAY_NETS) * SPINE_PITCH
+    for row in range(rows):
+        for net in ARRAY_NETS:
+            centre = bus_centre(row, net)
+            box(top, METAL4, 0, centre - BUS_HEIGHT // 2, bus_right, centre + BUS_HEIGHT // 2)
+
+    # Unit straps onto the buses. The vias stay on the site grid when a unit is nudged off it.
+    for (column, row), site in sorted(plan.items()):
+        for port, net in (site["ties"] or {}).items():
+            square(top, VIA3, column * SITE_WIDTH + strap_centre(port), bus_centre(row, net), VIA_SIDE)
+
+    # Spines and pins
+    top_edge = rows * SITE_HEIGHT
+    for index, net in enumerate(ARRAY_NETS):
+        left = spine_left + index * SPINE_PITCH
+        centre = left + SPINE_WIDTH // 2
+        box(top, METAL5, left, 0, left + SPINE_WIDTH, top_edge)
+        for row in range(rows):
+            square(top, VIA4, centre, bus_centre(row, net), VIA_SIDE)
+        box(top, METAL5_PIN, left, top_edge - PIN_LENGTH, left + SPINE_WIDTH, top_edge)
+        label(top, METAL5_LABEL, net, centre, top_edge - PIN_LENGTH // 2)
+    return bus_right
+
+
+def shifted_group(plan, group):
+    """The group one column to the right, the sites it lands on taking the sites it leaves."""
+    moved = {place: dict(site) for place, site in plan.items()}
+    members = {place for place, site in plan.items() if site["group"] == group}
+    targets = {(column + 1, row) for column, row in members}
+    for row in sorted({row for _, row in members}):
+        left = sorted(place for place in members - targets if place[1] == row)
+        landed = sorted(place for place in targets - members if place[1] == row)
+        for place in landed:
+            if place not in plan:
+                fail(f"group {group} cannot move one column: no site at {place}")
+        for vacated, displaced in zip(left, landed):
+            moved[vacated] = dict(plan[displaced])
+    for column, row in members:
+        moved[(column + 1, row)] = dict(plan[(column, row)])
+    return moved
+
+
+def units_of(plan, group):
+    return sorted(place for place, site in plan.items() if site["group"] == group)
+
+
+def inner_dummies(plan):
+    return sorted(place for place, site in plan.items() if site["role"] == "inner_dummy")
+
+
+def nudged(plan, nudges):
+    """Sites moved by (dx, dy) nm, each named by its (column, row)."""
+    moved = {place: dict(site) for place, site in plan.items()}
+    for place, offset in nudges.items():
+        moved[place]["nudge"] = offset
+    return moved
+
+
+def array_cases(columns, rows, plan):
+    """Each array case by file name: its site plan."""
+    cases = {"clean": plan}
+    for group in ("A", "B", "C"):
+        cases[f"group_{group.lower()}_moved"] = shifted_group(plan, group)
+
+    # Edge dummy (0, 2) beside the C unit at (1, 2)
+    removed = {place: site for place, site in plan.items() if place != (0, 2)}
+    if plan[(0, 2)]["cell"] != DUMMY_CELL or plan[(1, 2)]["cell"] != UNIT_CELL:
+        fail("the site map no longer has an edge dummy at (0, 2) beside a unit")
+    cases["edge_dummy_removed"] = removed
+
+    # Group A has two units, so moving one by 2 d moves its centroid by d.
+    first_a, first_c = units_of(plan, "A")[0], units_of(plan, "C")[0]
+    for offset in (4, 5, 6):
+        cases[f"nudge_{offset}nm"] = nudged(plan, {first_a: (2 * offset, 0)})
+    cases["a_8nm_c_6nm"] = nudged(plan, {first_a: (16, 0), first_c: (-12, 0)})
+    cases["a_6nm_c_8nm"] = nudged(plan, {first_a: (12, 0), first_c: (-16, 0)})
+
+    # An inner dummy moved by 25 d moves the centroid of all 25 sites by d and no group's.
+    if len(plan) != 25:
+        fail(f"the site map has {len(plan)} sites, where the dummy cases need 25")
+    for offset in (4, 6):
+        cases[f"dummy_{offset}nm"] = nudged(plan, {inner_dummies(plan)[0]: (25 * offset, 0)})
+
+    # A quarter of the 6 um site width off the grid, and 1 nm more
+    for offset in (1500, 1501):
+        cases[f"off_grid_{offset}nm"] = nudged(plan, {first_a: (offset, 0)})
+    cases["no_site"] = {}
+
+    # Wrong gate pairs on the first unit of group A
+    for name, pair in (("mixed_pair", ("bb1", "bb4")), ("swapped_pair", ("bb5", "bb1"))):
+        wrong = {place: dict(site) for place, site in plan.items()}
+        wrong[first_a]["ties"] = dict(plan[first_a]["ties"], inp=pair[0], inn=pair[1])
+        cases[name] = wrong
+
+    mirrored = {place: dict(site) for place, site in plan.items()}
+    mirrored[first_a]["mirrored"] = True
+    cases["mirrored_unit"] = mirrored
+    return cases
+
+
+# --------------------------------------------------------------------------------------------------
+# Ring
+# --------------------------------------------------------------------------------------------------
+
+def draw_ring_cell(layout, with_gap):
+    """A square p+ tap ring: Activ in pSD, contacts and a Metal1 loop."""
+    ring = layout.create_cell(RING_CELL)
+    outer, inner = RING_SIDE, RING_SIDE - RING_WIDTH
+    bands = [(0, 0, outer, RING_WIDTH), (0, inner, outer, outer),
+             (0, 0, RING_WIDTH, outer), (inner, 0, outer, outer)]
+    for x1, y1, x2, y2 in bands:
+        box(ring, METAL1, x1, y1, x2, y2)
+        box(ring, PSD, x1 - PSD_MARGIN, y1 - PSD_MARGIN, x2 + PSD_MARGIN, y2 + PSD_MARGIN)
+
+    # Activ, with the gap cut from the top band
+    middle = outer // 2
+    activ = [bands[0], bands[2], bands[3]]
+    if with_gap:
+        activ += [(0, inner, middle - RING_GAP // 2, outer), (middle + RING_GAP // 2, inner, outer, outer)]
+    else:
+        activ.append(bands[1])
+    for x1, y1, x2, y2 in activ:
+        box(ring, ACTIV, x1, y1, x2, y2)
+
+    # Contacts along the middle of each band
+    band_middle = RING_WIDTH // 2
+    for along in range(CONT_PITCH, outer - CONT_PITCH + 1, CONT_PITCH):
+        for x, y in ((along, band_middle), (along, outer - band_middle),
+                     (band_middle, along), (outer - band_middle, along)):
+            square(ring, CONT, x, y, CONT_SIDE)
+    return ring
+
+
+def draw_switch_cell(layout):
+    switch = layout.create_cell(SWITCH_CELL)
+    for layer in (METAL1, METAL1_PIN):
+        box(switch, layer, 0, 0, SWITCH_SIDE, SWITCH_SIDE)
+    label(switch, METAL1_LABEL, "rf", SWITCH_SIDE // 2, SWITCH_SIDE // 2)
+    return switch
+
+
+def draw_ring_case(path, columns, rows, plan, net="vss", with_gap=False, switch_inside=True):
+    """The clean array with a tap ring beside it around a stand-in switch, the ring tied to NET on Metal5."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(RING_TOP)
+    array_right = draw_array(layout, top, columns, rows, plan)
+
+    # Ring and switch
+    ring_x = array_right + RING_SPACE
+    ring = draw_ring_cell(layout, with_gap)
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans(ring_x, 0)))
+    switch = draw_switch_cell(layout)
+    switch_x = ring_x + (SWITCH_AT if switch_inside else RING_SIDE + RING_SPACE)
+    top.insert(db.CellInstArray(switch.cell_index(), db.Trans(switch_x, SWITCH_AT)))
+
+    # Via stack from the ring's left band up to a Metal5 pin
+    x, y = ring_x + RING_WIDTH // 2, RING_SIDE // 2
+    for via in (VIA1, VIA2, VIA3, VIA4):
+        square(top, via, x, y, VIA_SIDE)
+    for metal in (METAL2, METAL3, METAL4, METAL5, METAL5_PIN):
+        square(top, metal, x, y, PAD_SIDE)
+    label(top, METAL5_LABEL, net, x, y)
+    layout.write(path)
+
+
+# --------------------------------------------------------------------------------------------------
+# Files
+# --------------------------------------------------------------------------------------------------
+
+def draw_array_case(path, columns, rows, plan):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ARRAY_CELL)
+    draw_array(layout, top, columns, rows, plan)
+    layout.write(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Write the centroid check's GDS cases, drawn from the small site map, into FOLDER.",
+        epilog="Each array case holds the top cell hr_gm_array under a file name of its own (clean.gds, "
+               "group_a_moved.gds, ...). Each ring case holds the top cell ring_case, the clean array "
+               "beside a tap ring (ring_closed.gds, ...). garbled.gds is clean.gds cut in half.")
+    parser.add_argument("folder", metavar="FOLDER", help="output folder outside the repository")
+    folder = os.path.abspath(parser.parse_args().folder)
+
+    # GDS is never committed, so the cases are written outside the repository alone.
+    if os.path.commonpath([folder, REPO]) == REPO:
+        fail(f"{folder} lies inside the repository")
+    os.makedirs(folder, exist_ok=True)
+
+    # Array cases
+    columns, rows, plan = read_plan()
+    for name, case_plan in array_cases(columns, rows, plan).items():
+        draw_array_case(os.path.join(folder, name + ".gds"), columns, rows, case_plan)
+
+    # Ring cases
+    draw_ring_case(os.path.join(folder, "ring_closed.gds"), columns, rows, plan)
+    draw_ring_case(os.path.join(folder, "ring_gap.gds"), columns, rows, plan, with_gap=True)
+    draw_ring_case(os.path.join(folder, "ring_other_net.gds"), columns, rows, plan, net="vdd")
+    draw_ring_case(os.path.join(folder, "ring_cell_outside.gds"), columns, rows, plan, switch_inside=False)
+
+    # Garbled file
+    with open(os.path.join(folder, "clean.gds"), "rb") as handle:
+        whole = handle.read()
+    with open(os.path.join(folder, "garbled.gds"), "wb") as handle:
+        handle.write(whole[: len(whole) // 2])
+
+
+if __name__ == "__main__":
+    main()
