@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction study step-study cost-study signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method reduction study step-study cost-study signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -57,6 +57,10 @@ check-tests:
 lvs: all
 	$(PYTHON) checks/klayout_lvs.py --gds $(BUILD)/gds --netlist $(BUILD)/netlist --run-dir $(BUILD)/check/lvs $(CELLS)
 
+# Reads the built array only, so that the dummy_removed fault runs it on its own build.
+centroid:
+	$(PYTHON) checks/centroid.py --gds $(BUILD)/gds/hr_gm_array.gds --top hr_gm_array --sizing $(BUILD)/size/sizing.json
+
 predictions: netlist
 	$(MAKO) check --limits $(LIMITS) --out $(BUILD)
 
@@ -82,7 +86,7 @@ step-study: all
 cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
-check: check-tests lvs predictions method reduction study
+check: check-tests lvs centroid predictions method reduction study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off, what is read from its run, and the project test
