@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method reduction study step-study cost-study signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method reduction study step-study cost-study picture signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -87,6 +87,10 @@ cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
 check: check-tests lvs centroid predictions method reduction study
+
+# The datasheet's picture of the array, committed with this rule as its generator
+picture: tile
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/array_picture.py -rd gds=$(BUILD)/gds/hr_gm_array.gds -rd sizing=$(BUILD)/size/sizing.json -rd out=doc/array.png
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off, what is read from its run, and the project test
