@@ -6,10 +6,11 @@ Design review
 ===========
 
 The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), once
-more by reading the plan and the specification (C1 and C2), and after the cost change that brought the reduced
-extraction and the breakpoint-free LO sources (R19 to R23). Each finding is a case that fails in the plan as it
-stood. The table below gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Where the cover is "not built yet", the step of the order of work that builds it is named.
+more by reading the plan and the specification (C1 and C2), after the cost change that brought the reduced
+extraction and the breakpoint-free LO sources (R19 to R23), and while the gm array was drawn (R24 and R25).
+Each finding is a case that fails in the plan as it stood. The table below gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where the cover is "not built
+yet", the step of the order of work that builds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +180,8 @@ run that covers it. Where the cover is "not built yet", the step of the order of
      - The ledger counts the fault phase as wall time of its own, and the hrr bench moves to bins of 4, 8 and
        12 MHz in one 0.25 us window.
      - The ledger in the datasheet "mako-tiles cost of an LO cycle", Section 4, counts the fault phase apart
-       from the rows, on two of the eight cores. The hrr bench is not built yet (the array step).
+       from the rows, on two of the eight cores. The hrr bench reads bins of 4, 8 and 12 MHz in one 0.25 us
+       window and runs once on rx_i's schematic in ``make check`` (datasheet "mako-tiles gm array", Section 5).
    * - R22
      - With "c" extraction the rf and rpn buses' resistance, of the order of Rsw and Rp, is not seen, and 6 ohm
        more on one path moves its Rbb at 100 MHz by 13 %.
@@ -196,6 +198,22 @@ run that covers it. Where the cover is "not built yet", the step of the order of
        and off. One path on and seven off put 0.171 pF more on rf in Magic's form, and the check fails when
        that exceeds the design spec's gate_fringe of 0.18 pF, which S3 adds to Csh (datasheet "Layout of the
        array tiles", Section 4.1, and cargo test the_fringe_allowance_just_either_side).
+
+   * - R24
+     - A gm_unit's ports are full-height Metal3 straps, so units abutted in a column join their straps, and a
+       trial array read inp on bb0, bb1 and bb7 together in every unit.
+     - high
+     - The array's rows stand 0.83 um apart, which also keeps their wells 0.62 um apart (NW.b).
+     - signoff's lvs on hr_gm_array (231 devices and 10 ports match), and the centroid check reads every
+       unit's group from the nets on its gates (datasheet "mako-tiles gm array", Sections 2 and 3).
+   * - R25
+     - A dummy drawn as a gm_unit with its six ports on vdd keeps its tail floating, so its devices are not
+       shorted, the reducer keeps the 36 dummies' 108 devices in every extracted run, and the drawn tail
+       cannot be tied from outside the unit.
+     - medium
+     - Dummy sites are gm_dummy cells, the unit's leaves with gate, source, drain and tail on vdd inside.
+     - ``mako reduce`` on hr_gm_array keeps 123 of Magic's 1,309 devices and drops the 612 dummy fingers
+       (datasheet "mako-tiles gm array", Section 4).
 
 2. Hand figures
 ===============

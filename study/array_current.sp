@@ -40,7 +40,7 @@ Vb         vb         0           0.5
 * Circuit
 * --------------------------------------------------------------------------------------------------
 
-.include gm_unit.spice
+* hr_gm_array.spice defines gm_unit and gm_dummy too.
 .include hr_gm_array.spice
 
 Xunit      bb0  bb4  outp  outn  vb  vdd_unit  gm_unit

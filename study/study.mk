@@ -104,7 +104,7 @@ $(RUN_DIR)/gm_headroom_%.log: $(RUN_DIR)/gm_headroom_%.sp $(RUN_DIR)/.spiceinit 
 	$(run_operating_point)
 
 $(RUN_DIR)/array_current_%.log: last_figure := dummy_current_ua
-$(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/gm_unit.spice $(RUN_DIR)/hr_gm_array.spice
+$(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/hr_gm_array.spice
 	$(run_operating_point)
 
 # The log is kept only when ngspice named no error and printed the deck's last figure.

@@ -13,7 +13,7 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the sizer's predictions, the second simulation of the reduction, the match bench's method check and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the gm array's centroid check, the sizer's predictions, the second simulation of the reduction, the method checks, the hrr bench on rx_i's schematic and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
@@ -31,8 +31,9 @@ Two commands cover the daily work.
 
 | step | writes |
 |---|---|
-| leaf and LVS-gate tests | nothing kept |
+| leaf, LVS-gate and centroid-check tests | nothing kept |
 | checks/klayout_lvs.py | build/check/lvs |
+| checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit and the counts against the site map; fails on a miss |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
 | `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one; fails on a miss |
@@ -77,12 +78,13 @@ The repository is laid out as follows.
 |---|---|
 | src/ | the Rust tool: spec, limits, kit, ngspice runner, match bench, site map, netlist, reducer and studies |
 | src/sizer/ | the sizer (`mako size`): gm/ID and switch tables, Rp bank and capacitors, switched network, match model, predictions and sizing.json, with no loop of imports among its modules |
-| src/tiler/ | the tiler (`mako tile`): leaf wiring, GDS and LEF writers and the gm array's site grid |
+| src/tiler/ | the tiler (`mako tile`): leaf wiring, GDS and LEF writers and the gm array drawn from the site map |
 | leaf/ | KLayout leaf tiles and their tests |
-| checks/ | own checks (KLayout LVS) and their tests |
+| checks/ | own checks (KLayout LVS, the centroid and guard-ring check) and their tests |
 | study/ | study decks and their make rules |
 | specs/ | design specs |
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
 | tests/cases/ | inputs the project writes |
 | tests/fixtures/ | files taken from elsewhere |
-| doc/ | the design review, the layout, sizer, match and cost datasheets, and studies that each name their run |
+| tests/faults/ | deliberate test bugs as patches, which signoff's faults check plants in a copy |
+| doc/ | the design review, the layout, sizer, match, cost and gm array datasheets, and studies that each name their run |
