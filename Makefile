@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method reduction study step-study cost-study signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs predictions method hrr reduction study step-study cost-study signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -63,6 +63,13 @@ predictions: netlist
 method: $(MAKO)
 	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
 
+# The in-channel form on rx_i's schematic takes about ten minutes, so its two runs go side by side.
+HRR_JOBS ?= 2
+
+hrr: netlist
+	$(MAKO) hrr-method --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
+	$(MAKO) hrr-schematic --limits $(LIMITS) --out $(BUILD) --jobs $(HRR_JOBS)
+
 reduction: reduce
 	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
 
@@ -82,7 +89,7 @@ step-study: all
 cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
-check: check-tests lvs predictions method reduction study
+check: check-tests lvs predictions method hrr reduction study
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off, what is read from its run, and the project test

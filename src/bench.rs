@@ -64,7 +64,7 @@ pub enum Load<'a> {
 }
 
 impl Load<'_> {
-    fn source_ohm(&self) -> f64 {
+    pub fn source_ohm(&self) -> f64 {
         match self {
             Load::Channel { source_ohm, .. } => *source_ohm,
             Load::Known { .. } => METHOD_SOURCE_OHM,
@@ -143,30 +143,71 @@ pub fn window_suffix(settles_s: &[f64], settle_s: f64) -> String {
     }
 }
 
-/// DFT of rf's voltage and the source current at the tone over a coherent window after each settling
-fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
+pub fn nanoseconds(seconds: f64) -> String {
+    plain(seconds * 1e9) + "n"
+}
+
+/// Where the transient's grid and step limit are written
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Grid {
+    /// tran in the control block, from control values
+    Control,
+    /// A .tran card from parameters, run by the control block
+    Card,
+}
+
+/// .tran card of a Grid::Card deck
+pub fn tran_card(settings: &Settings, settles_s: &[f64], window_s: f64) -> String {
     let first = settles_s.iter().copied().fold(f64::INFINITY, f64::min);
     let last = settles_s.iter().copied().fold(0.0, f64::max);
-    let nanoseconds = |seconds: f64| plain(seconds * 1e9) + "n";
-    let source = plain(source_ohm);
+    format!(
+        ".tran {{period / {GRID_PER_CYCLE}}} {} {} {{period / {}}}\n",
+        nanoseconds(last + window_s),
+        nanoseconds(first),
+        settings.steps_per_cycle
+    )
+}
+
+/// Transient from the first settling to the last window's end, saving and then linearizing VECTORS
+pub fn transient(settings: &Settings, settles_s: &[f64], window_s: f64, vectors: &str, grid: Grid) -> String {
+    let first = settles_s.iter().copied().fold(f64::INFINITY, f64::min);
+    let last = settles_s.iter().copied().fold(0.0, f64::max);
     let mut out = String::new();
-    writeln!(out, "save v(rf) v(source)").unwrap();
+    writeln!(out, "save {vectors}").unwrap();
     if !settings.options.is_empty() {
         writeln!(out, "{}", settings.options).unwrap();
     }
-    writeln!(out, "let step_limit = 1 / (lo_hz * {})", settings.steps_per_cycle).unwrap();
-    writeln!(out, "let grid = 1 / (lo_hz * {GRID_PER_CYCLE})").unwrap();
-    writeln!(out, "tran $&grid {} {} $&step_limit", nanoseconds(last + WINDOW_S), nanoseconds(first)).unwrap();
-    writeln!(out, "let lo_cycles = {} * lo_hz", nanoseconds(last + WINDOW_S)).unwrap();
-    writeln!(out, "let points_per_cycle = length(time) / ({} * lo_hz)", nanoseconds(last + WINDOW_S - first)).unwrap();
+    match grid {
+        Grid::Control => {
+            writeln!(out, "let step_limit = 1 / (lo_hz * {})", settings.steps_per_cycle).unwrap();
+            writeln!(out, "let grid = 1 / (lo_hz * {GRID_PER_CYCLE})").unwrap();
+            writeln!(out, "tran $&grid {} {} $&step_limit", nanoseconds(last + window_s), nanoseconds(first)).unwrap();
+        }
+        Grid::Card => writeln!(out, "run").unwrap(),
+    }
+    writeln!(out, "let lo_cycles = {} * lo_hz", nanoseconds(last + window_s)).unwrap();
+    writeln!(out, "let points_per_cycle = length(time) / ({} * lo_hz)", nanoseconds(last + window_s - first)).unwrap();
     writeln!(out, "print lo_cycles\nprint points_per_cycle").unwrap();
-    writeln!(out, "\n* Coherent windows\nlinearize v(rf) v(source)").unwrap();
+    writeln!(out, "\n* Coherent windows\nlinearize {vectors}").unwrap();
+    out
+}
+
+/// Start of the window after SETTLE_S, in grid points from the first settling
+pub fn window_start(settles_s: &[f64], settle_s: f64) -> String {
+    let first = settles_s.iter().copied().fold(f64::INFINITY, f64::min);
+    format!("let start = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(settle_s - first))
+}
+
+/// DFT of rf's voltage and the source current at the tone over a coherent window after each settling
+fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
+    let source = plain(source_ohm);
+    let mut out = transient(settings, settles_s, WINDOW_S, "v(rf) v(source)", Grid::Control);
     writeln!(out, "let omega = 2 * pi * tone_hz").unwrap();
     writeln!(out, "let window_points = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(WINDOW_S)).unwrap();
     for settle in settles_s {
         let suffix = window_suffix(settles_s, *settle);
         writeln!(out, "\n* Tone bin after {}", nanoseconds(*settle)).unwrap();
-        writeln!(out, "let start = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(settle - first)).unwrap();
+        writeln!(out, "{}", window_start(settles_s, *settle)).unwrap();
         writeln!(out, "let t = time[start, start + window_points - 1]").unwrap();
         writeln!(out, "let v_rf = v(rf)[start, start + window_points - 1]").unwrap();
         writeln!(out, "let i_rf = (v(source)[start, start + window_points - 1] - v_rf) / {source}").unwrap();
@@ -188,16 +229,63 @@ fn analysis(settings: &Settings, settles_s: &[f64], source_ohm: f64) -> String {
     out
 }
 
+/// .param lines of a deck with its own LO and supply, a known load's or a standalone run's
+pub fn own_parameters(load: &Load, standalone: Option<&Standalone>) -> String {
+    let mut out = String::new();
+    if let Load::Known { lo_hz, vdd_v, .. } = load {
+        writeln!(out, ".param flo = {lo_hz:e}\n.param vdd = {}", plain(*vdd_v)).unwrap();
+    }
+    if let Some(run) = standalone {
+        writeln!(out, ".param flo = {:e}\n.param vdd = {}", run.lo_hz, plain(run.vdd_v)).unwrap();
+    }
+    out
+}
+
+/// Rp code from the code table and the bias of rx_i
+pub fn channel_sources(design: &MatchDesign, bias_a: f64) -> String {
+    let mut out = String::new();
+    writeln!(out, "* Rp code from the code table").unwrap();
+    writeln!(out, ".param code = {{{}}}", code_expression(design)).unwrap();
+    for k in 0..design.bank.bits {
+        let (high, low) = (1u32 << (k + 1), 1u32 << k);
+        writeln!(out, "VRP{k} rp{k} 0 {{vdd * (floor(code / {low}) - 2 * floor(code / {high}))}}").unwrap();
+    }
+    writeln!(out, "\n* Bias and outputs").unwrap();
+    writeln!(out, "IBIAS ibias 0 {}", plain(bias_a)).unwrap();
+    out
+}
+
+/// The next stage's hold on the outputs
+pub fn output_sources() -> String {
+    format!("VOUTP outp 0 {}\nVOUTN outn 0 {}\n", plain(OUTPUT_V), plain(OUTPUT_V))
+}
+
+/// rx_i between the bench's nets, vss on ground
+pub fn channel_call(bits: u32) -> String {
+    let ports: Vec<String> = netlist::rx_ports(bits).into_iter().map(|port| if port == "vss" { "0".into() } else { port }).collect();
+    format!("XDUT {} {RX_CELL}\n", ports.join(" "))
+}
+
+/// Deck text: for signoff when it drives rx_i without a standalone run, else with its own temperature,
+/// and with a standalone run's netlists and timing
+pub fn finish(deck: ngspice::Deck, load: &Load, corner: &Corner, standalone: Option<&Standalone>) -> String {
+    let mut analysis = deck.analysis;
+    let mut includes = corner.passive_libraries();
+    if let Some(run) = standalone {
+        analysis.push_str("rusage trantime tranpoints\n");
+        includes = run.includes.clone() + &includes;
+    }
+    let deck = ngspice::Deck { analysis, includes: &includes, ..deck };
+    match (load, standalone) {
+        (Load::Channel { .. }, None) => deck.bench_text(corner),
+        _ => deck.text(corner),
+    }
+}
+
 /// The match bench, on rx_i for signoff or standalone, or on a known load with its own parameters
 pub fn match_deck(load: &Load, corner: &Corner, settings: &Settings, standalone: Option<&Standalone>) -> String {
     let source_ohm = load.source_ohm();
-    let mut sources = String::new();
-    if let Load::Known { lo_hz, vdd_v, .. } = load {
-        writeln!(sources, ".param flo = {lo_hz:e}\n.param vdd = {}", plain(*vdd_v)).unwrap();
-    }
-    if let Some(run) = standalone {
-        writeln!(sources, ".param flo = {:e}\n.param vdd = {}", run.lo_hz, plain(run.vdd_v)).unwrap();
-    }
+    let mut sources = own_parameters(load, standalone);
     writeln!(sources, ".param period = {{1 / flo}}").unwrap();
     writeln!(sources, ".csparam lo_hz = {{flo}}").unwrap();
     writeln!(sources, ".csparam tone_hz = {{flo + {:e}}}", matching::TONE_OFFSET_HZ).unwrap();
@@ -209,40 +297,22 @@ pub fn match_deck(load: &Load, corner: &Corner, settings: &Settings, standalone:
 
     let circuit = match load {
         Load::Channel { design, bias_a, .. } => {
-            let bits = design.bank.bits;
-            writeln!(sources, "* Rp code from the code table").unwrap();
-            writeln!(sources, ".param code = {{{}}}", code_expression(design)).unwrap();
-            for k in 0..bits {
-                let (high, low) = (1u32 << (k + 1), 1u32 << k);
-                writeln!(sources, "VRP{k} rp{k} 0 {{vdd * (floor(code / {low}) - 2 * floor(code / {high}))}}").unwrap();
-            }
-            writeln!(sources, "\n* Bias and outputs").unwrap();
-            writeln!(sources, "IBIAS ibias 0 {}", plain(*bias_a)).unwrap();
-            writeln!(sources, "VOUTP outp 0 {}\nVOUTN outn 0 {}", plain(OUTPUT_V), plain(OUTPUT_V)).unwrap();
-            let ports: Vec<String> = netlist::rx_ports(bits).into_iter().map(|port| if port == "vss" { "0".into() } else { port }).collect();
-            format!("XDUT {} {RX_CELL}\n", ports.join(" "))
+            sources += &channel_sources(design, *bias_a);
+            sources += &output_sources();
+            channel_call(design.bank.bits)
         }
         Load::Known { circuit, .. } => circuit.clone(),
     };
     let settles = standalone.map_or(vec![settings.settle_s], |run| run.settles_s.clone());
-    let mut control = analysis(settings, &settles, source_ohm);
-    let mut includes = corner.passive_libraries();
-    if let Some(run) = standalone {
-        control.push_str("rusage trantime tranpoints\n");
-        includes = run.includes.clone() + &includes;
-    }
     let deck = ngspice::Deck {
         name: "match",
         about: "Input match of rx_i: Zin and S11 at a tone 4 MHz above the LO",
         sources,
         circuit,
-        analysis: control,
-        includes: &includes,
+        analysis: analysis(settings, &settles, source_ohm),
+        includes: "",
     };
-    match (load, standalone) {
-        (Load::Channel { .. }, None) => deck.bench_text(corner),
-        _ => deck.text(corner),
-    }
+    finish(deck, load, corner, standalone)
 }
 
 // --------------------------------------------------------------------------------------------------

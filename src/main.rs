@@ -5,6 +5,7 @@
 
 mod bench;
 mod files;
+mod hrr;
 mod kit;
 mod limits;
 mod netlist;
@@ -26,7 +27,7 @@ use sizer::{matching, predict, size};
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
-       mako step-study|cost-study [--limits FILE] [--out FOLDER] [--jobs N]
+       mako step-study|cost-study|hrr-schematic [--limits FILE] [--out FOLDER] [--jobs N]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -35,8 +36,17 @@ commands:
             match_ripple.csv, match_carry.csv and match_capacitors.csv
   netlist   write FOLDER/netlist/CELL.spice from sizing.json
   tile      write FOLDER/gds/CELL.gds and FOLDER/lef/CELL.lef from sizing.json and FOLDER/leaf
-  bench     write the match bench FOLDER/bench/match.sp from sizing.json
+  bench     write the match bench FOLDER/bench/match.sp and the hrr bench in its two forms,
+            hrr.sp and hrr_in_channel.sp, from sizing.json
   method    run the match bench on known loads in FOLDER/check/method; fails on a miss
+  hrr-method
+            run both forms of the hrr bench on an ideal mixer of three weightings at 300 MHz in
+            FOLDER/check/hrr/method and compare with the hand calculation (S4); writes
+            FOLDER/check/hrr/method.csv; fails on a miss
+  hrr-schematic
+            run both forms of the hrr bench on rx_i's schematic at tt and 300 MHz in
+            FOLDER/check/hrr/rx_i beside S4's figures; writes FOLDER/check/hrr/rx_i.csv; fails
+            when the short form reads a higher HRR3 or HRR5 than the in-channel form
   check     simulate each prediction in FOLDER/check/predictions and compare; fails on a miss
   match-check
             compare the predicted Zin (FOLDER/size/match.csv) with the match bench's schematic runs
@@ -61,7 +71,7 @@ options:
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
-  --jobs N        ngspice runs at once, one thread each (studies only, default 1)
+  --jobs N        ngspice runs at once, one thread each (studies and hrr-schematic, default 1)
 
 Every input is read and checked before anything is written.";
 
@@ -75,7 +85,21 @@ struct Arguments {
     jobs: usize,
 }
 
-const COMMANDS: [&str; 11] = ["size", "netlist", "tile", "bench", "method", "check", "match-check", "reduce", "reduction-check", "step-study", "cost-study"];
+const COMMANDS: [&str; 13] = [
+    "size",
+    "netlist",
+    "tile",
+    "bench",
+    "method",
+    "hrr-method",
+    "hrr-schematic",
+    "check",
+    "match-check",
+    "reduce",
+    "reduction-check",
+    "step-study",
+    "cost-study",
+];
 
 fn parse_arguments() -> Result<Arguments, String> {
     let mut words = std::env::args().skip(1);
@@ -164,8 +188,15 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
-            let deck = bench::match_deck(&load, limits.corner("tt")?, &bench::CHOSEN, None);
-            files::write(&arguments.out.join("bench").join("match.sp"), deck.as_bytes())
+            let corner = limits.corner("tt")?;
+            let mut decks = vec![("match".to_string(), bench::match_deck(&load, corner, &bench::CHOSEN, None))];
+            for plan in &hrr::FORMS {
+                decks.push((plan.name.to_string(), hrr::hrr_deck(&load, plan, corner, &bench::CHOSEN, None)));
+            }
+            for (name, deck) in decks {
+                files::write(&arguments.out.join("bench").join(format!("{name}.sp")), deck.as_bytes())?;
+            }
+            Ok(())
         }
         "method" => {
             let limits = limits::Limits::load(&arguments.limits)?;
@@ -192,6 +223,72 @@ fn run(arguments: &Arguments) -> Result<(), String> {
                 Ok(())
             } else {
                 Err(format!("the match bench missed its hand figure on {}", misses.join(", ")))
+            }
+        }
+        "hrr-method" => {
+            let design = spec::DesignSpec::load(&arguments.spec)?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let folder = arguments.out.join("check").join("hrr");
+            let outcomes = hrr::method_check(limits.corner("tt")?, design.rp_code_bits, &folder.join("method"))?;
+            let table = hrr::method_table(&outcomes);
+            print!("{table}");
+            files::write(&folder.join("method.csv"), hrr::method_csv(&outcomes).as_bytes())?;
+            let misses: Vec<String> = outcomes
+                .iter()
+                .filter(|outcome| !outcome.passes())
+                .map(|outcome| format!("{} ({})", outcome.name, outcome.misses().join(", ")))
+                .collect();
+            if misses.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the hrr bench missed the hand calculation on {}", misses.join(", ")))
+            }
+        }
+        "hrr-schematic" => {
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let corner = limits.corner("tt")?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let weights = sizer::weights::Weights::from_map(&sizing.gm_array);
+            let prediction = hrr::hand_figures(&weights, hrr::CHANNEL_LO_HZ);
+            let folder = arguments.out.join("check").join("hrr");
+
+            let started = std::time::Instant::now();
+            let runs = hrr::schematic_run(&load, corner, &arguments.out, &folder.join("rx_i"), arguments.jobs)?;
+            println!("form             gconv_ms  hrr3_db  hrr5_db  lo_cycles  analysis_s  s_per_cycle");
+            for run in &runs {
+                let figures = &run.figures;
+                println!(
+                    "{:<16} {:>8.4} {:>8.2} {:>8.2} {:>10.0} {:>11.1} {:>12.3}",
+                    run.form,
+                    figures.gconv_ms,
+                    figures.hrr3_db,
+                    figures.hrr5_db,
+                    run.lo_cycles,
+                    run.seconds,
+                    run.seconds_per_cycle()
+                );
+            }
+            let rectangle = sizer::weights::Window::Rectangle;
+            println!(
+                "S4 for {}: hrr3 {:.2} dB, hrr5 {:.2} dB with the bench's LO at {} MHz; {:.2} and {:.2} dB with T/8 windows",
+                weights.text(),
+                prediction.hrr3_db,
+                prediction.hrr5_db,
+                spec::plain(hrr::CHANNEL_LO_HZ / 1e6),
+                sizer::weights::rejection_db(&weights, &rectangle, 3),
+                sizer::weights::rejection_db(&weights, &rectangle, 5)
+            );
+            println!("batch of {} runs on {} jobs: {:.0} s", runs.len(), arguments.jobs, started.elapsed().as_secs_f64());
+            files::write(&folder.join("rx_i.csv"), hrr::channel_csv(&runs, &corner.name, &prediction).as_bytes())?;
+
+            let [short, in_channel] = [hrr::SHORT.name, hrr::IN_CHANNEL.name]
+                .map(|form| runs.iter().find(|run| run.form == form).map(|run| run.figures).ok_or(format!("no run of {form}")));
+            let above = hrr::short_above_in_channel(&short?, &in_channel?);
+            if above.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the short form reads a higher {} than the in-channel form", above.join(" and ")))
             }
         }
         "match-check" => {

@@ -102,7 +102,7 @@ fn lo_text(form: LoForm) -> &'static str {
 }
 
 /// A figure that rusage prints as "Label = number"
-fn labelled(log: &str, label: &str, place: &str) -> Result<f64, String> {
+pub fn labelled(log: &str, label: &str, place: &str) -> Result<f64, String> {
     for line in log.lines() {
         let Some((name, value)) = line.split_once('=') else { continue };
         if name.trim() != label {
@@ -139,29 +139,33 @@ pub fn read_log(path: &Path, settles_s: &[f64]) -> Result<Measured, String> {
     })
 }
 
-/// Every run, JOBS at a time, each in FOLDER/NAME; the log of each is read back from its file
-pub fn run_all(runs: &[(Run, String)], folder: &Path, jobs: usize) -> Result<Vec<Measured>, String> {
+/// Decks as (name, text), JOBS at a time, each in FOLDER/NAME; the outcome of each in order
+pub fn run_decks(decks: &[(String, String)], folder: &Path, jobs: usize) -> Vec<Result<(), String>> {
     let next = AtomicUsize::new(0);
-    let outcomes: Mutex<Vec<Option<Result<(), String>>>> = Mutex::new(vec![None; runs.len()]);
+    let outcomes: Mutex<Vec<Option<Result<(), String>>>> = Mutex::new(vec![None; decks.len()]);
     std::thread::scope(|scope| {
         for _ in 0..jobs.max(1) {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some((run, deck)) = runs.get(index) else { break };
-                let outcome = ngspice::run(&folder.join(&run.name), &run.name, deck).map(|_| ());
+                let Some((name, deck)) = decks.get(index) else { break };
+                let outcome = ngspice::run(&folder.join(name), name, deck).map(|_| ());
                 outcomes.lock().unwrap()[index] = Some(outcome);
             });
         }
     });
+    let names = decks.iter().map(|(name, _)| name);
+    outcomes.into_inner().unwrap().into_iter().zip(names).map(|(outcome, name)| outcome.unwrap_or(Err(format!("{name} never ran")))).collect()
+}
+
+/// Every run, JOBS at a time, each in FOLDER/NAME; the log of each is read back from its file
+pub fn run_all(runs: &[(Run, String)], folder: &Path, jobs: usize) -> Result<Vec<Measured>, String> {
+    let decks: Vec<(String, String)> = runs.iter().map(|(run, deck)| (run.name.clone(), deck.clone())).collect();
+    let outcomes = run_decks(&decks, folder, jobs);
 
     let mut measured = Vec::new();
     let mut failures = Vec::new();
-    for ((run, _), outcome) in runs.iter().zip(outcomes.into_inner().unwrap()) {
-        let read = match outcome {
-            Some(Ok(())) => read_log(&folder.join(&run.name).join(format!("{}.log", run.name)), &run.settles_s),
-            Some(Err(error)) => Err(error),
-            None => Err(format!("{} never ran", run.name)),
-        };
+    for ((run, _), outcome) in runs.iter().zip(outcomes) {
+        let read = outcome.and_then(|()| read_log(&folder.join(&run.name).join(format!("{}.log", run.name)), &run.settles_s));
         match read {
             Ok(figures) => measured.push(figures),
             Err(error) => failures.push(error),

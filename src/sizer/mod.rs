@@ -11,5 +11,6 @@ pub mod bank;
 pub mod sizing;
 pub mod switched;
 pub mod matching;
+pub mod weights;
 pub mod predict;
 pub mod size;
