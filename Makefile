@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method reduction study step-study cost-study picture signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method hrr reduction study step-study cost-study picture signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -67,6 +67,13 @@ predictions: netlist
 method: $(MAKO)
 	$(MAKO) method --limits $(LIMITS) --out $(BUILD)
 
+# The in-channel form on rx_i's schematic takes about four minutes, so the two forms run side by side.
+HRR_JOBS ?= 2
+
+hrr: netlist
+	$(MAKO) hrr-method --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
+	$(MAKO) hrr-schematic --limits $(LIMITS) --out $(BUILD) --jobs $(HRR_JOBS)
+
 reduction: reduce
 	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
 
@@ -86,7 +93,7 @@ step-study: all
 cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
-check: check-tests lvs centroid predictions method reduction study
+check: check-tests lvs centroid predictions method hrr reduction study
 
 # The datasheet's picture of the array, committed with this rule as its generator
 picture: tile
