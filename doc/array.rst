@@ -213,3 +213,193 @@ the devices whose four terminals are one net. The table below gives the devices 
 
 hr_gm_array.spice defines gm_unit and gm_dummy before the array, so it stands alone, and rx_i's schematic calls
 the array from it.
+
+5. Weights and harmonic rejection
+=================================
+
+5.1 Hand calculation (S4)
+-------------------------
+
+The I output is wB (bb0 - bb4) + wA (bb1 - bb5) + wC (bb7 - bb3), and path k is sampled an eighth of the period
+after path k - 1. With ideal switches, harmonic n of the LO therefore reaches the output as
+|wB + wA e^(-j n pi/4) + wC e^(j n pi/4)| times the n-th Fourier coefficient of one phase's window, and HRRn is
+the fundamental's product over the n-th. For a T/8 rectangle the coefficients give n sin(pi/8) / sin(n pi/8),
+1.24 for the third harmonic and 2.07 for the fifth. The bench's LO is a trapezoid with 20 ps edges, T/8 - 20 ps
+wide at 50 %, whose coefficient is that of its 50 % rectangle times sinc(n fLO 20 ps). With wA = wC = 12 and
+wB = 17, the weight sums are 33.97 for the fundamental and 0.0294 for the third and fifth harmonics. The table
+below gives the hand figures of src/sizer/weights.rs. Its unit tests hold the T/8 column to the worked sums
+above, and ``mako hrr-method`` prints the column of the bench's LO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Weights
+     - T/8 window, HRR3 / HRR5 (dB)
+     - Bench LO at 300 MHz, HRR3 / HRR5 (dB)
+     - Role
+   * - 12 : 17 : 12
+     - 63.13 / 67.57
+     - 62.95 / 66.88
+     - the array's weights
+   * - 1 : 1.5 : 1
+     - 32.51 / 36.95
+     - 32.33 / 36.26
+     - the method check of the plan
+   * - 1 : 1 : 1
+     - 17.20 / 21.63
+     - 17.02 / 20.95
+     - fails a bench that ignores the weights
+
+5.2 The hrr bench
+-----------------
+
+``mako bench`` writes build/bench/hrr.sp beside the match bench. Three tones of -40 dBm each come from one
+source of the design spec's resistance, at flo + 12 MHz, 3 flo + 4 MHz and 5 flo + 8 MHz, so the fundamental,
+the third and the fifth harmonic fall on the baseband bins of 12, 4 and 8 MHz of one coherent 0.25 us window.
+The fundamental takes the outermost bin, so baseband roll-off can only lower the HRR that the bench reads. The
+LO sources, the step limit of T/50, reltol 3e-3 and the 50 ns of settling are the match bench's. The bench
+reads the differential output current i(VOUTP) - i(VOUTN) at the three bins and prints hrr3_db and hrr5_db as
+the fundamental's amplitude over the harmonic's, gconv_ms as the fundamental's output current over its
+amplitude at rf, and lo_cycles. The in-channel form, build/bench/hrr_in_channel.sp, puts the tones on
+4/3, 8/3 and 4 MHz in one 0.75 us window. Neither is declared in signoff/baseband.toml yet, because the
+Monte Carlo rows on rx_i's schematic would take about 40 min on 8 cores.
+
+The window is sampled on a grid of T/400. ngspice writes a control variable with six digits, so at 300 MHz a
+grid built in the control block lies slightly off a multiple of the LO period, and products near the grid rate
+fold next to the bins. The hrr decks therefore set the grid in the .tran card, which ngspice keeps in full
+precision. The match bench builds its grid in the control block, as signed off, and keeps that error.
+
+5.3 Method check
+----------------
+
+``mako hrr-method`` runs both forms on an ideal-switch mixer with rx_i's ports at 300 MHz. Its input is a
+resistor of the source's value, so the tones' rf voltages are equal, and each path's current is v(rf) times
+v(lok) / vdd, an ideal switch that follows the bench's LO waveform exactly. The paths are weighted and summed
+onto outp and outn. Each case must read the hand HRR3, HRR5 and gconv within 0.5 dB. The table below gives the
+short form (run A-5). The in-channel form read the same within 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 27 27 27
+
+   * - Weights
+     - HRR3 hand / bench (dB)
+     - HRR5 hand / bench (dB)
+     - gconv hand / bench (mS)
+   * - 12 : 17 : 12
+     - 62.95 / 63.02
+     - 66.88 / 67.19
+     - 0.7898 / 0.7882
+   * - 1 : 1.5 : 1
+     - 32.33 / 32.39
+     - 36.26 / 36.50
+     - 0.0677 / 0.0676
+   * - 1 : 1 : 1
+     - 17.02 / 17.08
+     - 20.95 / 21.19
+     - 0.0561 / 0.0560
+
+HRR5 reads up to 0.31 dB high. That remainder comes from the T/50 step on the ideal mixer's unfiltered
+output: at T/200 the 12 : 17 : 12 case read 66.92 dB.
+
+5.4 rx_i's schematic
+--------------------
+
+``mako hrr-schematic`` runs both forms on rx_i's schematic at tt and 300 MHz, side by side on one thread each,
+and fails when the short form reads a higher HRR3 or HRR5 than the in-channel form. The table below is from
+run A-5, beside S4's 62.95 dB and 66.88 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Form
+     - gconv (mS)
+     - HRR3 (dB)
+     - HRR5 (dB)
+     - LO cycles
+     - Analysis (s)
+     - s an LO cycle
+   * - short
+     - 45.91
+     - 45.96
+     - 46.56
+     - 90
+     - 86.8
+     - 0.964
+   * - in-channel
+     - 46.87
+     - 49.28
+     - 49.51
+     - 240
+     - 226.3
+     - 0.943
+
+Both forms meet the 35 dB of the hrr3 and hrr5 rows on the schematic at this point, 14 to 17 dB under the
+ideal-device figure. The cause of that gap has not been studied. The bench's step and settling were chosen for
+Zin, and the HRR of rx_i moves with them by several dB. The table below gives the short form with its deck
+edited by hand (run A-6). At T/200 and 50 ns the short form read HRR3 0.03 dB above the in-channel form at the
+same settings, so the order that ``make check`` holds is not settled at a finer step. The hrr bench needs its
+own step and settling study before its figures stand in the signed-off rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Form
+     - Step
+     - Settling
+     - HRR3 / HRR5 (dB)
+   * - short
+     - T/50
+     - 50 ns
+     - 45.96 / 46.56
+   * - short
+     - T/50
+     - 150 ns
+     - 46.58 / 46.14
+   * - short
+     - T/200
+     - 50 ns
+     - 50.71 / 46.09
+   * - short
+     - T/200
+     - 150 ns
+     - 48.95 / 46.84
+   * - in-channel
+     - T/200
+     - 50 ns
+     - 50.68 / 49.60
+
+6. Runs
+=======
+
+The figures above come from the runs below, made on this machine (8 cores) on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Output
+   * - A-1
+     - ``make all`` and ``make picture`` at commit da401c0
+     - doc/array.png
+   * - A-2
+     - ``make all``, ``signoff run signoff/baseband.toml --only drawn`` and ``mako reduce`` at commit 85bc64e
+     - build/signoff/baseband/report.json and build/reduced/hr_gm_array.spice
+   * - A-3
+     - ``make centroid`` at commit b8ffbbb
+     - what the check printed
+   * - A-4
+     - ``signoff run signoff/baseband.toml --only faults`` at commit da401c0
+     - build/signoff/baseband/faults/dummy_removed/command.log
+   * - A-5
+     - ``make hrr`` (two jobs) at commit f529779
+     - build/check/hrr/method.csv and build/check/hrr/rx_i.csv
+   * - A-6
+     - the standalone decks of both forms at commit f529779 with their step limit and settling edited, run
+       with ngspice on rx_i's schematic at tt and 300 MHz; the edited decks are not kept
+     - the figures that ngspice printed

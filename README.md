@@ -23,7 +23,7 @@ Two commands cover the daily work.
 | leaf/leaves.py in KLayout | build/leaf/LEAF.gds and LEAF.ports.json, tiles of SG13_dev PCells |
 | `mako netlist` | build/netlist/CELL.spice |
 | `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
-| `mako bench` | build/bench/match.sp, the match bench that signoff runs on rx_i |
+| `mako bench` | build/bench/match.sp, the match bench that signoff runs on rx_i, and the hrr bench in its short and in-channel forms (hrr.sp, hrr_in_channel.sp), not declared yet |
 | `signoff extract` | build/extracted/CELL.spice, Magic's netlist of each drawn cell, one device a finger |
 | `mako reduce` | build/reduced/CELL.spice, Magic's netlist with its fingers merged and tied-off dummies dropped, which signoff simulates |
 
@@ -36,6 +36,7 @@ Two commands cover the daily work.
 | checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit and the counts against the site map; fails on a miss |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
+| `mako hrr-method`, `mako hrr-schematic` (`make hrr`) | build/check/hrr, both forms of the hrr bench on an ideal mixer against the hand HRR of three weightings (S4), then on rx_i's schematic at tt and 300 MHz; fails on a miss or when the short form reads a higher HRR than the in-channel form |
 | `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one; fails on a miss |
 | study/study.mk | build/study, the charge-injection and gm headroom studies |
 
