@@ -397,27 +397,13 @@ pub fn method_check(corner: &Corner, run_folder: &Path) -> Result<Vec<MethodOutc
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sizer::bank::{Bank, Cmim, CodeRow};
-
-    fn design(codes: &[(f64, u32)]) -> MatchDesign {
-        MatchDesign {
-            sample: Cmim::for_capacitance(10e-12).unwrap(),
-            discharge: Cmim::for_capacitance(20e-12).unwrap(),
-            q_load: Cmim::single(3e-12).unwrap(),
-            bias_w_um: 0.5,
-            bias_l_um: 38.6,
-            bank: Bank { bits: 4, unit_w_um: 4.7, l_um: 1.0, lsb_fingers: 4, finger_um: 5.46 },
-            rpn_ratio: 0.01,
-            mim_area_um2: 0.0,
-            codes: codes.iter().map(|&(lo_hz, code)| CodeRow { lo_hz, code }).collect(),
-        }
-    }
+    use crate::sizer::bank::example_design;
 
     #[test]
     fn the_code_expression_picks_the_nearest_row() {
-        let text = code_expression(&design(&[(100e6, 15), (125e6, 11), (150e6, 9)]));
+        let text = code_expression(&example_design(&[(100e6, 15), (125e6, 11), (150e6, 9)]));
         assert_eq!(text, "flo < 1.125e8 ? 15 : (flo < 1.375e8 ? 11 : (9))");
-        let merged = code_expression(&design(&[(100e6, 15), (125e6, 15), (150e6, 9), (175e6, 9)]));
+        let merged = code_expression(&example_design(&[(100e6, 15), (125e6, 15), (150e6, 9), (175e6, 9)]));
         assert_eq!(merged, "flo < 1.375e8 ? 15 : (9)");
     }
 
@@ -521,7 +507,7 @@ mod tests {
     #[test]
     fn the_channel_deck_names_rx_i_and_only_saves_what_it_measures() {
         let corner = Corner::new("tt", "tt", 1.2, 27.0);
-        let load = Load::Channel { design: &design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6, source_ohm: 50.0 };
+        let load = Load::Channel { design: &example_design(&[(100e6, 15), (500e6, 7)]), bias_a: 107e-6, source_ohm: 50.0 };
         let deck = match_deck(&load, &corner, &CHOSEN, None);
         assert!(deck.contains("XDUT rf lo0 lo1"), "{deck}");
         assert!(deck.contains(".options reltol=3e-3\nlet step_limit = 1 / (lo_hz * 50)\n"), "{deck}");

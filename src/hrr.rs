@@ -545,18 +545,7 @@ mod tests {
 
     #[test]
     fn the_signoff_deck_drives_rx_i_from_signoff_parameters() {
-        use crate::sizer::bank::{Bank, Cmim, CodeRow, MatchDesign};
-        let design = MatchDesign {
-            sample: Cmim::for_capacitance(10e-12).unwrap(),
-            discharge: Cmim::for_capacitance(20e-12).unwrap(),
-            q_load: Cmim::single(3e-12).unwrap(),
-            bias_w_um: 0.5,
-            bias_l_um: 38.6,
-            bank: Bank { bits: 4, unit_w_um: 4.7, l_um: 1.0, lsb_fingers: 4, finger_um: 5.46 },
-            rpn_ratio: 0.01,
-            mim_area_um2: 0.0,
-            codes: vec![CodeRow { lo_hz: 100e6, code: 15 }, CodeRow { lo_hz: 500e6, code: 7 }],
-        };
+        let design = crate::sizer::bank::example_design(&[(100e6, 15), (500e6, 7)]);
         let corner = Corner::new("tt", "tt", 1.2, 27.0);
         let load = Load::Channel { design: &design, bias_a: 107e-6, source_ohm: 75.0 };
         let deck = hrr_deck(&load, &SHORT, &corner, &CHOSEN, None);

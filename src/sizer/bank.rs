@@ -224,6 +224,22 @@ impl MatchDesign {
     }
 }
 
+/// A small design for the benches' tests, with the code table given
+#[cfg(test)]
+pub fn example_design(codes: &[(f64, u32)]) -> MatchDesign {
+    MatchDesign {
+        sample: Cmim::for_capacitance(10e-12).unwrap(),
+        discharge: Cmim::for_capacitance(20e-12).unwrap(),
+        q_load: Cmim::single(3e-12).unwrap(),
+        bias_w_um: 0.5,
+        bias_l_um: 38.6,
+        bank: Bank { bits: 4, unit_w_um: 4.7, l_um: 1.0, lsb_fingers: 4, finger_um: 5.46 },
+        rpn_ratio: 0.01,
+        mim_area_um2: 0.0,
+        codes: codes.iter().map(|&(lo_hz, code)| CodeRow { lo_hz, code }).collect(),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -280,17 +296,7 @@ mod tests {
 
     #[test]
     fn the_nearest_table_row_gives_the_code() {
-        let design = MatchDesign {
-            sample: Cmim::for_capacitance(10e-12).unwrap(),
-            discharge: Cmim::for_capacitance(20e-12).unwrap(),
-            q_load: Cmim::single(3e-12).unwrap(),
-            bias_w_um: 0.5,
-            bias_l_um: 38.6,
-            bank: bank(),
-            rpn_ratio: 0.01,
-            mim_area_um2: 0.0,
-            codes: vec![CodeRow { lo_hz: 100e6, code: 15 }, CodeRow { lo_hz: 125e6, code: 12 }],
-        };
+        let design = example_design(&[(100e6, 15), (125e6, 12)]);
         assert_eq!(design.code_at(100e6).unwrap(), 15);
         assert_eq!(design.code_at(112.4e6).unwrap(), 15);
         assert_eq!(design.code_at(112.6e6).unwrap(), 12);
