@@ -338,10 +338,10 @@ run A-5, beside S4's 62.95 dB and 66.88 dB.
 
 Both forms meet the 35 dB of the hrr3 and hrr5 rows on the schematic at this point, 14 to 17 dB under the
 ideal-device figure. The cause of that gap has not been studied. The bench's step and settling were chosen for
-Zin, and the HRR of rx_i moves with them by several dB. The table below gives the short form with its deck
-edited by hand (run A-6). At T/200 and 50 ns the short form read HRR3 0.03 dB above the in-channel form at the
-same settings, so the order that ``make check`` holds is not settled at a finer step. The hrr bench needs its
-own step and settling study before its figures stand in the signed-off rows.
+Zin, and the HRR of rx_i moves with them by several dB. The table below gives both forms with their step
+limit and settling changed in the deck (run A-6). At T/200 and 50 ns the short form read HRR3 0.03 dB above
+the in-channel form at the same settings, so the order that ``make check`` holds is not settled at a finer
+step. The hrr bench needs its own step and settling study before its figures stand in the signed-off rows.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 // ==================================================================================================
 // weights.rs
-// Harmonic rejection of the gm weights by hand
+// Closed-form harmonic rejection of the gm weights
 // ==================================================================================================
 
 use std::f64::consts::PI;
