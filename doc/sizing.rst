@@ -439,12 +439,13 @@ shown below, top row first (e edge dummy, d inner dummy).
    e d B A B C A C B d e
    e e e e e e e e e e e
 
-The means are taken in site steps. The tiled gm_unit is 8.4 um wide and 37.6 um tall (run S-5), so the
-balance in um waits for the drawn array. The swap search stops in a local minimum, where the groups' mean x2 differ by up
-to 0.22 and their mean xy by up to 0.33 site steps squared.
+The means are taken in site steps. The drawn array steps 8.4 um from column to column and 38.4 um from row to
+row (datasheet "mako-tiles gm array", Section 2), so a step of x weighs less than a step of y in um. The swap
+search stops in a local minimum, where the groups' mean x2 differ by up to 0.22 and their mean xy by up to 0.33
+site steps squared.
 
-The netlister writes hr_gm_array from the map with every dummy port on vdd. The study deck
-study/array_current.sp sets the tail bias of a lone gm_unit for 107 uA and feeds the whole array from the
+The netlister writes hr_gm_array from the map, each dummy site as a gm_dummy whose devices have every
+terminal on vdd. The study deck study/array_current.sp sets the tail bias of a lone gm_unit for 107 uA and feeds the whole array from the
 same bias, both inputs at vcm and both outputs at 0.3 V. The table below is from run S-4.
 
 .. list-table::
