@@ -336,6 +336,9 @@ run A-5, beside S4's 62.95 dB and 66.88 dB.
      - 226.3
      - 0.943
 
+In the fresh-clone CI run A-7 the same runs read the same figures, at 1.11 and 0.98 s an LO cycle beside
+the other checks, and the pair took 235 s of the run's 869 s.
+
 Both forms meet the 35 dB of the hrr3 and hrr5 rows on the schematic at this point, 14 to 17 dB under the
 ideal-device figure. The cause of that gap has not been studied. The bench's step and settling were chosen for
 Zin, and the HRR of rx_i moves with them by several dB. The table below gives both forms with their step
@@ -403,3 +406,6 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - the standalone decks of both forms at commit f529779 with their step limit and settling edited, run
        with ngspice on rx_i's schematic at tt and 300 MHz; the edited decks are not kept
      - the figures that ngspice printed
+   * - A-7
+     - ``bash .ci/run`` on a fresh clone of commit 81e9e0f, HOME empty, CI=true
+     - the figures and elapsed minutes that .ci/run prints
