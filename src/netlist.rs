@@ -112,7 +112,7 @@ pub fn reference_device(sizing: &Sizing) -> Result<String, String> {
     Ok(format!("sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)))
 }
 
-/// rx_i: 8 paths, the Rp bank, bias resistors, the Q phases' load, the gm array and its bias reference
+/// rx_i: 8 paths, the Rp bank, bias resistors, the gm array and its bias reference
 pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     let matching = &sizing.matching;
     let reference = reference_device(sizing)?;
@@ -134,23 +134,18 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
         writeln!(out, "XBIAS{k} bb{k} vss vss rppd w={} l={} b=0 m=1", um(matching.bias_w_um), um(matching.bias_l_um)).unwrap();
     }
 
-    // Load of the Q channel's phases, as the centre group's gates would be
-    for k in [2, 6] {
-        let load = &matching.q_load;
-        writeln!(out, "XQLOAD{k} bb{k} vss cap_cmim w={} l={} m={}", um(load.w_um), um(load.l_um), load.devices).unwrap();
-    }
-
-    // gm array and the reference that sets its tails
-    writeln!(out, "XARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd {}", sitemap::ARRAY_CELL).unwrap();
+    // gm array, whose gate loads hold bb2 and bb6 too, and the reference that sets its tails
+    let array_nets: Vec<&str> = sitemap::ARRAY_PORTS.iter().map(|&port| if port == "vb" { "ibias" } else { port }).collect();
+    writeln!(out, "XARRAY {} {}", array_nets.join(" "), sitemap::ARRAY_CELL).unwrap();
     writeln!(out, "XREF ibias ibias vdd vdd {reference}").unwrap();
     writeln!(out, ".ends {RX_CELL}").unwrap();
     Ok(out)
 }
 
-/// hr_gm_array with gm_unit and gm_dummy, so that the file stands alone
+/// hr_gm_array with gm_unit, gm_load and gm_dummy, so that the file stands alone
 pub fn array_netlist(sizing: &Sizing) -> Result<String, String> {
     let mut out = banner(sitemap::ARRAY_CELL);
-    for cell in [sitemap::UNIT_CELL, sitemap::DUMMY_CELL] {
+    for cell in [sitemap::UNIT_CELL, sitemap::LOAD_CELL, sitemap::DUMMY_CELL] {
         let plan = sizing.cells.get(cell).ok_or(format!("netlist: no cell plan {cell}"))?;
         writeln!(out, "{}", cell_subckt(cell, plan, sizing)?).unwrap();
     }
@@ -199,7 +194,8 @@ mod tests {
         assert!(text.contains(" rp3 ibias outp outn vdd vss\n"));
         assert!(text.contains("\nXPATH1 rf bb1 rpn lo1 lob1 lo5 vdd vss mixer_path\n"));
         assert!(text.contains("\nXPATH6 rf bb6 rpn lo6 lob6 lo2 vdd vss mixer_path\n"));
-        assert!(text.contains("\nXARRAY bb0 bb1 bb3 bb4 bb5 bb7 outp outn ibias vdd hr_gm_array\n"));
+        assert!(text.contains("\nXARRAY bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn ibias vdd hr_gm_array\n"));
+        assert!(!text.contains("cap_cmim"));
         assert!(!text.contains(".subckt hr_gm_array"));
         assert!(text.ends_with("\n.ends rx_i\n"));
         sizing.leaves.remove("gm_tail");
@@ -216,7 +212,7 @@ mod tests {
             nets: [("g", "vdd"), ("s", "vdd"), ("d", "vdd")].iter().map(|(port, net)| (port.to_string(), net.to_string())).collect(),
             body: Some("vdd".into()),
         };
-        for (cell, ports) in [("gm_unit", vec!["inp", "inn", "outp", "outn", "vb", "vdd"]), ("gm_dummy", vec!["vdd"])] {
+        for (cell, ports) in [("gm_unit", vec!["inp", "inn", "outp", "outn", "tail", "vb", "vdd"]), ("gm_load", vec!["inp", "inn", "vdd"]), ("gm_dummy", vec!["vdd"])] {
             let plan = CellPlan {
                 about: cell.into(),
                 ports: ports.iter().map(|port| port.to_string()).collect(),
@@ -228,7 +224,15 @@ mod tests {
         let text = array_netlist(&sizing).unwrap();
         assert!(text.starts_with(&banner("hr_gm_array")));
         let opened: Vec<&str> = text.lines().filter(|line| line.starts_with(".subckt")).collect();
-        assert_eq!(opened, [".subckt gm_unit inp inn outp outn vb vdd", ".subckt gm_dummy vdd", ".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd"]);
+        assert_eq!(
+            opened,
+            [
+                ".subckt gm_unit inp inn outp outn tail vb vdd",
+                ".subckt gm_load inp inn vdd",
+                ".subckt gm_dummy vdd",
+                ".subckt hr_gm_array bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn vb vdd"
+            ]
+        );
         assert_eq!(text.lines().filter(|line| line.starts_with("XSITE_")).count(), 25);
         sizing.cells.remove("gm_dummy");
         assert_eq!(array_netlist(&sizing).unwrap_err(), "netlist: no cell plan gm_dummy");

@@ -10,9 +10,11 @@ use serde::{Deserialize, Serialize};
 
 pub const ARRAY_CELL:  &str       = "hr_gm_array";
 pub const UNIT_CELL:   &str       = "gm_unit";
+pub const LOAD_CELL:   &str       = "gm_load";
 pub const DUMMY_CELL:  &str       = "gm_dummy";
-pub const UNIT_PORTS:  [&str; 6]  = ["inp", "inn", "outp", "outn", "vb", "vdd"];
-pub const ARRAY_PORTS: [&str; 10] = ["bb0", "bb1", "bb3", "bb4", "bb5", "bb7", "outp", "outn", "vb", "vdd"];
+pub const UNIT_PORTS:  [&str; 7]  = ["inp", "inn", "outp", "outn", "tail", "vb", "vdd"];
+pub const LOAD_PORTS:  [&str; 3]  = ["inp", "inn", "vdd"];
+pub const ARRAY_PORTS: [&str; 12] = ["bb0", "bb1", "bb2", "bb3", "bb4", "bb5", "bb6", "bb7", "outp", "outn", "vb", "vdd"];
 
 // A slip in the spec fails here instead of planning a grid of millions of sites.
 pub const MAX_UNITS:   u32        = 1023;
@@ -40,6 +42,24 @@ impl Group {
             Group::C => ["bb7", "bb3"],
         }
     }
+
+    /// Source node that the group's units share
+    pub fn tail(self) -> &'static str {
+        match self {
+            Group::A => "tail_a",
+            Group::B => "tail_b",
+            Group::C => "tail_c",
+        }
+    }
+}
+
+/// Pairs of bb nets that carry gate loads, the Q channel's pair last
+pub const LOAD_PAIRS: [[&str; 2]; 4] = [["bb0", "bb4"], ["bb1", "bb5"], ["bb7", "bb3"], ["bb2", "bb6"]];
+
+/// Loads on each pair of LOAD_PAIRS, so that every bb net carries as many gates as the largest group
+pub fn load_counts(units_outer: u32, units_centre: u32) -> [u32; 4] {
+    let most = units_outer.max(units_centre);
+    [most - units_centre, most - units_outer, most - units_outer, most]
 }
 
 impl fmt::Display for Group {
@@ -52,6 +72,7 @@ impl fmt::Display for Group {
 #[serde(rename_all = "snake_case")]
 pub enum Role {
     Unit,
+    Load,
     InnerDummy,
     EdgeDummy,
 }
@@ -64,6 +85,7 @@ pub struct Ties {
     pub inn: String,
     pub outp: String,
     pub outn: String,
+    pub tail: String,
     pub vb: String,
     pub vdd: String,
 }
@@ -76,20 +98,31 @@ impl Ties {
             inn: inn.into(),
             outp: "outp".into(),
             outn: "outn".into(),
+            tail: group.tail().into(),
             vb: "vb".into(),
             vdd: "vdd".into(),
         }
     }
 
+    /// Gates on the pair and every other port on vdd
+    fn load(pair: [&str; 2]) -> Ties {
+        Ties { inp: pair[0].into(), inn: pair[1].into(), ..Ties::dummy() }
+    }
+
     /// Every port on vdd, which holds the pmos tail off
     fn dummy() -> Ties {
         let vdd = || "vdd".to_string();
-        Ties { inp: vdd(), inn: vdd(), outp: vdd(), outn: vdd(), vb: vdd(), vdd: vdd() }
+        Ties { inp: vdd(), inn: vdd(), outp: vdd(), outn: vdd(), tail: vdd(), vb: vdd(), vdd: vdd() }
     }
 
     /// Nets in UNIT_PORTS order
-    pub fn nets(&self) -> [&str; 6] {
-        [&self.inp, &self.inn, &self.outp, &self.outn, &self.vb, &self.vdd]
+    pub fn nets(&self) -> [&str; 7] {
+        [&self.inp, &self.inn, &self.outp, &self.outn, &self.tail, &self.vb, &self.vdd]
+    }
+
+    /// Nets in LOAD_PORTS order
+    pub fn load_nets(&self) -> [&str; 3] {
+        [&self.inp, &self.inn, &self.vdd]
     }
 }
 
@@ -117,6 +150,7 @@ impl Site {
         match (self.role, self.group) {
             (Role::Unit, Some(group)) => format!("site {place} of group {group}"),
             (Role::Unit, None) => format!("unit {place}"),
+            (Role::Load, _) => format!("load {place}"),
             (Role::InnerDummy, _) => format!("inner dummy {place}"),
             (Role::EdgeDummy, _) => format!("edge dummy {place}"),
         }
@@ -126,7 +160,7 @@ impl Site {
     fn check(&self, on_ring: bool) -> Result<(), String> {
         let name = self.name();
         match (on_ring, self.role) {
-            (true, Role::EdgeDummy) | (false, Role::Unit | Role::InnerDummy) => {}
+            (true, Role::EdgeDummy | Role::Load) | (false, Role::Unit | Role::InnerDummy) => {}
             (true, _) => return Err(format!("site map: {name} lies on the edge ring")),
             (false, _) => return Err(format!("site map: {name} lies inside the edge ring")),
         }
@@ -141,6 +175,13 @@ impl Site {
                 Ties::unit(group)
             }
             (_, Some(group)) => return Err(format!("site map: {name} is in group {group}")),
+            (Role::Load, None) => {
+                let have = self.phase_pair.as_ref().map(|have| [have[0].as_str(), have[1].as_str()]);
+                match have.and_then(|have| LOAD_PAIRS.into_iter().find(|pair| *pair == have)) {
+                    Some(pair) => Ties::load(pair),
+                    None => return Err(format!("site map: {name} is not on a load pair")),
+                }
+            }
             (_, None) => {
                 if self.phase_pair.is_some() {
                     return Err(format!("site map: {name} has a phase pair"));
@@ -220,18 +261,32 @@ fn inner_grid(units: u32) -> (u32, u32) {
     best
 }
 
-/// Group of each pair from the centre out, the group furthest behind its share first
-fn interleave(totals: [u32; 3]) -> Vec<Group> {
-    let mut handed = [0; 3];
+/// Class of each place when places are handed out in turn, the class furthest behind its share first
+fn spread(totals: &[u32]) -> Vec<usize> {
+    let mut handed = vec![0; totals.len()];
     let mut order = Vec::new();
-    while let Some(next) = (0..3)
-        .filter(|&g| handed[g] < totals[g])
-        .min_by(|&g, &h| (handed[g] * totals[h]).cmp(&(handed[h] * totals[g])))
+    while let Some(next) = (0..totals.len())
+        .filter(|&k| handed[k] < totals[k])
+        .min_by(|&k, &j| (handed[k] * totals[j]).cmp(&(handed[j] * totals[k])))
     {
         handed[next] += 1;
-        order.push(Group::ALL[next]);
+        order.push(next);
     }
     order
+}
+
+/// Group of each pair from the centre out, the group furthest behind its share first
+fn interleave(totals: [u32; 3]) -> Vec<Group> {
+    spread(&totals).into_iter().map(|k| Group::ALL[k]).collect()
+}
+
+/// Sites of the edge ring other than its corners, counter-clockwise from the bottom left
+fn ring_sides(columns: u32, rows: u32) -> Vec<(u32, u32)> {
+    let mut sides: Vec<(u32, u32)> = (1..columns - 1).map(|column| (column, 0)).collect();
+    sides.extend((1..rows - 1).map(|row| (columns - 1, row)));
+    sides.extend((1..columns - 1).rev().map(|column| (column, rows - 1)));
+    sides.extend((1..rows - 1).rev().map(|row| (0, row)));
+    sides
 }
 
 /// Spread between groups of the mean x2, y2 and xy of their sites, in site steps; B holds the centre too
@@ -328,18 +383,36 @@ impl SiteMap {
             owner.insert((columns - 1 - column, rows - 1 - row), group);
         }
 
+        // Loads spread along the sides of the ring, with its spare sites as one more class
+        let sides = ring_sides(columns, rows);
+        let counts = load_counts(units_outer, units_centre);
+        let loads: u32 = counts.iter().sum();
+        if loads as usize > sides.len() {
+            return Err(format!("site map: {loads} loads do not fit the {} sites along the edge ring", sides.len()));
+        }
+        let mut classes = counts.to_vec();
+        classes.push(sides.len() as u32 - loads);
+        let mut load_pair = BTreeMap::new();
+        for (&place, class) in sides.iter().zip(spread(&classes)) {
+            if let Some(pair) = LOAD_PAIRS.get(class) {
+                load_pair.insert(place, *pair);
+            }
+        }
+
         // Sites row by row
         let mut sites = Vec::new();
         for row in 0..rows {
             for column in 0..columns {
                 let on_ring = column == 0 || row == 0 || column == columns - 1 || row == rows - 1;
                 let group = owner.get(&(column, row)).copied();
-                let (role, ties) = match group {
-                    Some(group) => (Role::Unit, Ties::unit(group)),
-                    None if on_ring => (Role::EdgeDummy, Ties::dummy()),
-                    None => (Role::InnerDummy, Ties::dummy()),
+                let load = load_pair.get(&(column, row)).copied();
+                let (role, ties, phase_pair) = match (group, load) {
+                    (Some(group), _) => (Role::Unit, Ties::unit(group), Some(group.phase_pair())),
+                    (None, Some(pair)) => (Role::Load, Ties::load(pair), Some(pair)),
+                    (None, None) if on_ring => (Role::EdgeDummy, Ties::dummy(), None),
+                    (None, None) => (Role::InnerDummy, Ties::dummy(), None),
                 };
-                let phase_pair = group.map(|group| group.phase_pair().map(String::from));
+                let phase_pair = phase_pair.map(|pair| pair.map(String::from));
                 sites.push(Site { column, row, role, group, phase_pair, ties });
             }
         }
@@ -419,13 +492,22 @@ impl SiteMap {
                 return Err(format!("site map: group {group} has {have} units, not {want}"));
             }
         }
+        // Loads of each pair
+        for (pair, want) in LOAD_PAIRS.iter().zip(load_counts(self.units_outer, self.units_centre)) {
+            let on_pair = |site: &&Site| site.role == Role::Load && site.phase_pair.as_ref().is_some_and(|have| have == pair);
+            let have = self.sites.iter().filter(on_pair).count();
+            if have != want as usize {
+                return Err(format!("site map: pair {} {} has {have} loads, not {want}", pair[0], pair[1]));
+            }
+        }
+
         let centre = at[&(columns / 2, rows / 2)];
         if centre.group != Some(Group::B) {
             return Err(format!("site map: {} holds the centre, not group B", centre.name()));
         }
 
         // Point symmetry
-        for site in self.sites.iter().filter(|site| site.role != Role::EdgeDummy) {
+        for site in self.sites.iter().filter(|site| !matches!(site.role, Role::EdgeDummy | Role::Load)) {
             let mirror = at[&(columns - 1 - site.column, rows - 1 - site.row)];
             if (mirror.role, mirror.group) != (site.role, site.group) {
                 return Err(match site.group {
@@ -442,12 +524,14 @@ impl SiteMap {
 // Netlist
 // --------------------------------------------------------------------------------------------------
 
-/// The array's subcircuit: a gm_unit on each unit site and a gm_dummy, tied to vdd inside, on each dummy site
+/// The array's subcircuit: a gm_unit on each unit site, a gm_load on each load site and a gm_dummy,
+/// tied to vdd inside, on each dummy site
 pub fn array_subckt(map: &SiteMap) -> String {
     let mut out = format!(".subckt {ARRAY_CELL} {}\n", ARRAY_PORTS.join(" "));
     for site in &map.sites {
         match site.role {
             Role::Unit => writeln!(out, "{} {} {UNIT_CELL}", site.instance(), site.ties.nets().join(" ")).unwrap(),
+            Role::Load => writeln!(out, "{} {} {LOAD_CELL}", site.instance(), site.ties.load_nets().join(" ")).unwrap(),
             Role::InnerDummy | Role::EdgeDummy => writeln!(out, "{} {} {DUMMY_CELL}", site.instance(), site.ties.vdd).unwrap(),
         }
     }
@@ -501,7 +585,7 @@ mod tests {
     fn the_small_case_passes_and_is_what_the_planner_writes() {
         let map = read_case("small.json").unwrap();
         assert_eq!((map.columns, map.rows, map.sites.len()), (5, 5, 25));
-        assert_eq!((count(&map, Role::InnerDummy), count(&map, Role::EdgeDummy)), (2, 16));
+        assert_eq!((count(&map, Role::InnerDummy), count(&map, Role::EdgeDummy), count(&map, Role::Load)), (2, 11, 5));
         assert_eq!(std::fs::read_to_string(case("small.json")).unwrap(), small_text());
     }
 
@@ -532,7 +616,10 @@ mod tests {
         let map = SiteMap::plan(12, 17).unwrap();
         assert_eq!((map.columns - 2, map.rows - 2), (9, 5));
         assert_eq!(map.sites.len(), 77);
-        assert_eq!((count(&map, Role::EdgeDummy), count(&map, Role::InnerDummy)), (32, 4));
+        assert_eq!((count(&map, Role::EdgeDummy), count(&map, Role::InnerDummy), count(&map, Role::Load)), (5, 4, 27));
+        for corner in [(0, 0), (10, 0), (0, 6), (10, 6)] {
+            assert_eq!(site(&map, corner.0, corner.1).role, Role::EdgeDummy);
+        }
         assert_eq!(site(&map, 5, 3).group, Some(Group::B));
         for corner in [(1, 1), (9, 1), (1, 5), (9, 5)] {
             assert_eq!(site(&map, corner.0, corner.1).role, Role::InnerDummy);
@@ -588,10 +675,7 @@ mod tests {
 
     #[test]
     fn the_grid_grows_one_unit_past_a_full_grid() {
-        let shape = |units: u32| {
-            let map = SiteMap::plan((units - 1) / 4 * 2, units - (units - 1) / 4 * 4).unwrap();
-            (map.columns - 2, map.rows - 2)
-        };
+        let shape = inner_grid;
         assert_eq!(shape(5), (3, 3));
         assert_eq!(shape(7), (3, 3));
         assert_eq!(shape(9), (3, 3));
@@ -606,7 +690,7 @@ mod tests {
         assert!(SiteMap::plan(3, 3).unwrap_err().contains("units_outer 3 is odd"));
         assert!(SiteMap::plan(2, 0).unwrap_err().contains("units_centre 0 is even"));
         assert!(SiteMap::plan(2, 4).unwrap_err().contains("units_centre 4 is even"));
-        assert!(SiteMap::plan(340, 343).unwrap().check().is_ok());
+        assert_eq!(check_counts(340, 343), Ok(1023));
         assert_eq!(SiteMap::plan(340, 345).unwrap_err(), "site map: 1025 units is more than 1023");
         assert!(SiteMap::plan(u32::MAX - 1, u32::MAX).unwrap_err().contains("is more than 1023"));
     }
@@ -683,10 +767,13 @@ mod tests {
     #[test]
     fn the_subcircuit_wires_units_on_their_pair_and_dummies_to_vdd() {
         let text = array_subckt(&SiteMap::plan(2, 3).unwrap());
-        assert!(text.starts_with(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd\n"));
-        assert!(text.contains("\nXSITE_2_2 bb0 bb4 outp outn vb vdd gm_unit\n"));
+        assert!(text.starts_with(".subckt hr_gm_array bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn vb vdd\n"));
+        assert!(text.contains("\nXSITE_2_2 bb0 bb4 outp outn tail_b vb vdd gm_unit\n"));
+        assert!(text.contains("\nXSITE_2_1 bb1 bb5 outp outn tail_a vb vdd gm_unit\n"));
+        assert!(text.contains("\nXSITE_3_4 bb2 bb6 vdd gm_load\n"));
         assert!(text.contains("\nXSITE_0_0 vdd gm_dummy\n"));
-        assert_eq!(text.lines().filter(|line| line.ends_with(" gm_dummy")).count(), 18);
+        assert_eq!(text.lines().filter(|line| line.ends_with(" gm_load")).count(), 5);
+        assert_eq!(text.lines().filter(|line| line.ends_with(" gm_dummy")).count(), 13);
         assert!(text.ends_with("\n.ends hr_gm_array\n"));
     }
 }

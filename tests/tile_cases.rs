@@ -70,10 +70,11 @@ fn good_leaves_tile() {
         gds.structs.iter().map(|structure| structure.name.clone()).collect::<Vec<String>>()
     };
     assert_eq!(names("probe"), ["mos", "tap", "probe"]);
-    assert_eq!(names("hr_gm_array"), ["gm", "gm_unit", "gm_dummy", "hr_gm_array"]);
+    assert_eq!(names("hr_gm_array"), ["gm", "gm_unit", "gm_load", "gm_dummy", "hr_gm_array"]);
     assert!(std::fs::read_to_string(out.join("lef/probe.lef")).unwrap().contains("MACRO probe"));
     let array_lef = std::fs::read_to_string(out.join("lef/hr_gm_array.lef")).unwrap();
-    assert_eq!(array_lef.matches("LAYER Metal5 ;").count(), 10);
+    let pins = &array_lef[..array_lef.find("OBS").unwrap()];
+    assert_eq!(pins.matches("LAYER Metal5 ;").count(), 12);
 }
 
 /// Tiles with the given mos.gds (none when absent) and requires the one-line error on it.
@@ -126,16 +127,18 @@ fn a_missing_sizing_names_its_maker() {
 }
 
 #[test]
-fn a_sizing_without_the_dummy_cell_fails_and_writes_nothing() {
-    let out = build_folder("no_dummy");
-    for leaf in LEAVES {
-        std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
+fn a_sizing_without_the_dummy_or_the_load_cell_fails_and_writes_nothing() {
+    for cell in ["gm_dummy", "gm_load"] {
+        let out = build_folder(&format!("no_{cell}"));
+        for leaf in LEAVES {
+            std::fs::write(out.join(format!("leaf/{leaf}.gds")), leaf_gds(leaf)).unwrap();
+        }
+        let sizing = out.join("size/sizing.json");
+        let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sizing).unwrap()).unwrap();
+        value["cells"].as_object_mut().unwrap().remove(cell);
+        std::fs::write(&sizing, value.to_string()).unwrap();
+        let (ok, said) = tile(&out);
+        assert!(!ok && said.contains(&format!("tile hr_gm_array: the sizing has no cell {cell}")), "{said}");
+        assert!(wrote_nothing(&out));
     }
-    let sizing = out.join("size/sizing.json");
-    let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sizing).unwrap()).unwrap();
-    value["cells"].as_object_mut().unwrap().remove("gm_dummy");
-    std::fs::write(&sizing, value.to_string()).unwrap();
-    let (ok, said) = tile(&out);
-    assert!(!ok && said.contains("tile hr_gm_array: the sizing has no cell gm_dummy"), "{said}");
-    assert!(wrote_nothing(&out));
 }

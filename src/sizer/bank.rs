@@ -130,12 +130,6 @@ impl Cmim {
         Self::of_width(farad, CMIM_WIDTH_UM)
     }
 
-    /// One square-ish device for a small capacitance
-    pub fn single(farad: f64) -> Result<Cmim, String> {
-        let side = (farad / kit::CMIM_F_PER_UM2).sqrt();
-        Self::of_width(farad, (side / kit::DRAW_GRID_UM).round() * kit::DRAW_GRID_UM)
-    }
-
     fn of_width(farad: f64, w_um: f64) -> Result<Cmim, String> {
         let area = farad / kit::CMIM_F_PER_UM2;
         let devices = (area / CMIM_MAX_AREA_UM2 - 1e-9).ceil().max(1.0) as u32;
@@ -201,14 +195,12 @@ pub struct CodeRow {
 pub struct MatchDesign {
     pub sample: Cmim,
     pub discharge: Cmim,
-    /// Gate load of the Q-channel phases, bb2 and bb6
-    pub q_load: Cmim,
     pub bias_w_um: f64,
     pub bias_l_um: f64,
     pub bank: Bank,
     /// rpn capacitance over Cp at the typical corner
     pub rpn_ratio: f64,
-    /// MIM of the eight paths and the Q phases' load
+    /// MIM of the eight paths
     pub mim_area_um2: f64,
     pub codes: Vec<CodeRow>,
 }
@@ -230,7 +222,6 @@ pub fn example_design(codes: &[(f64, u32)]) -> MatchDesign {
     MatchDesign {
         sample: Cmim::for_capacitance(10e-12).unwrap(),
         discharge: Cmim::for_capacitance(20e-12).unwrap(),
-        q_load: Cmim::single(3e-12).unwrap(),
         bias_w_um: 0.5,
         bias_l_um: 38.6,
         bank: Bank { bits: 4, unit_w_um: 4.7, l_um: 1.0, lsb_fingers: 4, finger_um: 5.46 },

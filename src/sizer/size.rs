@@ -83,6 +83,12 @@ const BOLTZMANN:            f64 = 1.380649e-23;
 const THERMAL_NOISE_FACTOR: f64 = 2.0 / 3.0;
 /// DC block reactance at the lowest LO, as a fraction of the source impedance
 const DC_BLOCK_REACTANCE:   f64 = 0.4;
+// A load device's finger against the unit input's. The load's channel sits at vdd, in strong
+// inversion, where the unit's input is in moderate inversion and its source partly follows the gate,
+// so a load finger of the unit's width carries about 1.9 units' gate load in the transient. The
+// ratio centres the load-equality check's tt, ss and ff runs at 300 MHz (datasheet "mako-tiles gm
+// array", Section 6); the AC figure at the DC point cannot show it.
+const LOAD_FINGER_RATIO:    f64 = 0.5145;
 
 /// Largest relative error of each prediction
 pub const GM_TOLERANCE:          f64 = 0.05;
@@ -222,14 +228,17 @@ fn size_gm(spec: &DesignSpec, limits: &Limits, tables: &[gmid::Table]) -> Result
             });
         }
     }
-    Ok((GmDesign { unit_current_a, input, tail, headroom_v, study }, predictions))
+    let load = MosSize { w_finger_um: nearest_grid(input.w_finger_um * LOAD_FINGER_RATIO), ..input };
+    check_finger(load.w_finger_um, load.ng).map_err(|error| format!("gm load: {error}"))?;
+    Ok((GmDesign { unit_current_a, input, tail, load, headroom_v, study }, predictions))
 }
 
-/// gm unit of the design
+/// gm unit of the design, and the gate load that evens out the bb nets
 struct GmDesign {
     unit_current_a: f64,
     input: MosSize,
     tail: MosSize,
+    load: MosSize,
     headroom_v: f64,
     study: String,
 }
@@ -335,10 +344,8 @@ fn input_gate_f(tables: &[gmid::Table], corner: &Corner, gm: &GmDesign) -> Resul
 
 fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSize, pmos: &MosSize, gm: &GmDesign) -> Result<MatchSizing, String> {
     let choice = &spec.matching;
-    let typical = limits.corner("tt")?;
     let sample = Cmim::for_capacitance(choice.sample_f)?;
     let discharge = Cmim::for_capacitance(choice.discharge_f)?;
-    let q_load = Cmim::single(spec.units_centre as f64 * input_gate_f(tables.gmid, typical, gm)?)?;
     let fit = |name: &str| tables.rppd.iter().find(|fit| fit.corner == name).ok_or(format!("no rppd fit at {name}"));
     let bias_l_um = fit("tt")?.length_for(choice.bias_ohm, BIAS_WIDTH_UM);
 
@@ -349,16 +356,9 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         let point = table.at(spec.switch.vcm_v)?;
         let figures = switch::figures(&point, nmos.w_um(), pmos.w_um(), PATHS);
         let gate_f = input_gate_f(tables.gmid, corner, gm)?;
-        let mut baseband_f = [0.0; PATHS];
-        for (path, value) in baseband_f.iter_mut().enumerate() {
-            // Paths 0 and 4 drive the centre group, 2 and 6 the Q channel's dummy load
-            let load = match path % 4 {
-                0 => spec.units_centre as f64 * gate_f,
-                2 => q_load.farad(corner),
-                _ => spec.units_outer as f64 * gate_f,
-            };
-            *value = sample.farad(corner) + load;
-        }
+        // The gate loads give every path the gates of the largest group.
+        let gates = spec.units_centre.max(spec.units_outer) as f64;
+        let baseband_f = [sample.farad(corner) + gates * gate_f; PATHS];
         let rppd = fit(&corner.name)?.clone();
         let nmos_ohm = point.ron_n_ohm_um / nmos.w_um();
         let discharge_um = nmos.w_finger_um * choice.discharge_fingers as f64;
@@ -414,11 +414,10 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         codes.push(CodeRow { lo_hz, code });
         rows.extend(matching::predict(&elements, &bank, code, lo_hz)?);
     }
-    let mim_area_um2 = matching::mim_area(PATHS as f64 * (sample.area_um2() + discharge.area_um2()) + 2.0 * q_load.area_um2())?;
+    let mim_area_um2 = matching::mim_area(PATHS as f64 * (sample.area_um2() + discharge.area_um2()))?;
     let design = MatchDesign {
         sample,
         discharge,
-        q_load,
         bias_w_um: BIAS_WIDTH_UM,
         bias_l_um,
         bank,
@@ -479,15 +478,15 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &Tables) -> Result<Sized
     })
 }
 
-/// Leaves of a gm site, bottom to top, with the nets on vb, tail, inp, inn, outp and outn
-fn gm_stack(nets: [&str; 6]) -> Vec<Placement> {
+/// Leaves of a gm site, bottom to top, with its input leaf and the nets on vb, tail, inp, inn, outp and outn
+fn gm_stack(input: &str, nets: [&str; 6]) -> Vec<Placement> {
     let [vb, tail, inp, inn, outp, outn] = nets;
     vec![
         place("gm_tap_n", "TAPWELL", &[("b", "vdd")], None),
         place("gm_tail", "MT", &[("g", vb), ("s", "vdd"), ("d", tail)], Some("vdd")),
         // Rising inp lowers the current of MINP, which drives outn, so the pair does not invert.
-        place("gm_in", "MINP", &[("g", inp), ("s", tail), ("d", outn)], Some("vdd")),
-        place("gm_in", "MINN", &[("g", inn), ("s", tail), ("d", outp)], Some("vdd")),
+        place(input, "MINP", &[("g", inp), ("s", tail), ("d", outn)], Some("vdd")),
+        place(input, "MINN", &[("g", inn), ("s", tail), ("d", outp)], Some("vdd")),
         // A well tie at each end keeps every pmos within the 20 um of latch-up rule LU.a.
         place("gm_tap_n", "TAPWELLTOP", &[("b", "vdd")], None),
     ]
@@ -509,6 +508,7 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
     leaves.insert("sw_tap_n".into(), tap_leaf("ntap", switch_width));
     leaves.insert("gm_in".into(), mos_leaf("pmos", &gm.input, gm_width));
     leaves.insert("gm_tail".into(), mos_leaf("pmos", &gm.tail, gm_width));
+    leaves.insert("gm_load".into(), mos_leaf("pmos", &gm.load, gm_width));
     leaves.insert("gm_tap_n".into(), tap_leaf("ntap", gm_width));
     let mut cells = BTreeMap::new();
     cells.insert(
@@ -535,9 +535,9 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
     cells.insert(
         sitemap::UNIT_CELL.into(),
         CellPlan {
-            about: "unit cell of the harmonic-recombining gm array: pmos differential pair on its own pmos tail".into(),
+            about: "unit cell of the harmonic-recombining gm array: pmos differential pair and pmos tail on the group's tail node".into(),
             ports: sitemap::UNIT_PORTS.map(String::from).to_vec(),
-            stack: gm_stack(["vb", "tail", "inp", "inn", "outp", "outn"]),
+            stack: gm_stack("gm_in", ["vb", "tail", "inp", "inn", "outp", "outn"]),
             tracks: tracks(&[
                 ("vdd", &[0]),
                 ("vb", &[1]),
@@ -556,8 +556,20 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
         CellPlan {
             about: "dummy site of the gm array: the unit's devices with gate, source, drain and tail on vdd".into(),
             ports: vec!["vdd".into()],
-            stack: gm_stack(["vdd"; 6]),
+            stack: gm_stack("gm_in", ["vdd"; 6]),
             tracks: tracks(&[("vdd", &[0, 1, 2, 3, 4, 5, 6, 7])]),
+        },
+    );
+
+    // The load holds the tail tied off and two load devices with source, drain and body on vdd, which
+    // draw no current and keep the channel under the gate in strong inversion.
+    cells.insert(
+        sitemap::LOAD_CELL.into(),
+        CellPlan {
+            about: "gate load of the gm array: two pmos gates on one bb pair with their channel on vdd".into(),
+            ports: sitemap::LOAD_PORTS.map(String::from).to_vec(),
+            stack: gm_stack("gm_load", ["vdd", "vdd", "inp", "inn", "vdd", "vdd"]),
+            tracks: tracks(&[("vdd", &[0, 1, 2, 3, 5, 7]), ("inp", &[4]), ("inn", &[6])]),
         },
     );
 

@@ -12,7 +12,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::files;
-use crate::sitemap::{ARRAY_CELL, DUMMY_CELL, UNIT_CELL};
+use crate::sitemap::{ARRAY_CELL, DUMMY_CELL, LOAD_CELL, UNIT_CELL};
 use crate::sizer::sizing::Sizing;
 use crate::tiler::wiring::{wire, Leaf};
 
@@ -37,11 +37,11 @@ pub fn tile_all(sizing: &Sizing, leaf_folder: &Path, out: &Path) -> Result<Vec<S
         wirings.insert(cell.as_str(), wiring);
     }
 
-    // gm array around its unit and dummy
+    // gm array around its unit, load and dummy
     let site = |cell: &str| wirings.get(cell).ok_or(format!("tile {ARRAY_CELL}: the sizing has no cell {cell}"));
-    let (unit, dummy) = (site(UNIT_CELL)?, site(DUMMY_CELL)?);
-    let layout = array::draw(&sizing.gm_array, unit, dummy)?;
-    let library = array::array_library(&layout, unit, dummy, &leaves)?;
+    let cells = array::SiteCells { unit: site(UNIT_CELL)?, load: site(LOAD_CELL)?, dummy: site(DUMMY_CELL)? };
+    let layout = array::draw(&sizing.gm_array, &cells)?;
+    let library = array::array_library(&layout, &cells, &leaves)?;
     views.push((ARRAY_CELL.to_string(), gds_bytes(ARRAY_CELL, &library)?, array::array_lef(&layout)?));
 
     let mut made = Vec::new();
