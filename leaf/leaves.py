@@ -215,7 +215,14 @@ def parse_leaf(name, entry, pitch_nm):
                           "active area)" % (where, MIN_W_FINGER_NM / 1000.0))
     if length < MIN_L_NM:
         raise SizingError("%s: l_um must be >= %.2f um" % (where, MIN_L_NM / 1000.0))
-    spec.update(model=model, finger_width=finger_width, length=length, ng=ng)
+
+    # A taller outline leaves the device where it is and grows the box, wells and implant above it.
+    outline = finger_width
+    if "outline_finger_um" in entry:
+        outline = to_nm(number(entry, "outline_finger_um", where), 10, where + " outline_finger_um")
+        if outline < finger_width:
+            raise SizingError("%s: outline_finger_um must be >= w_finger_um" % where)
+    spec.update(model=model, finger_width=finger_width, length=length, ng=ng, outline=outline)
     return spec
 
 
@@ -374,7 +381,7 @@ def build_mos(spec):
     m1_gate_bottom = cont_bottom - M1_ENDCAP_CONT
     m1_gate_top = cont_bottom + CONT_SIZE + M1_ENDCAP_CONT
     activ_bottom = max(m1_gate_top + M1_SPACE, MOS_ACTIV_EDGE)
-    height = activ_bottom + finger_width + MOS_ACTIV_EDGE
+    height = activ_bottom + spec["outline"] + MOS_ACTIV_EDGE
     activ_left = ((width - activ_width) // 2) // GRID_NM * GRID_NM
 
     # Device

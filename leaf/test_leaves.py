@@ -14,9 +14,10 @@ import xml.etree.ElementTree as ElementTree
 HERE  = os.path.dirname(os.path.abspath(__file__))
 ROOT  = os.path.dirname(HERE)
 CASES = os.path.join(ROOT, "tests", "cases", "leaf")
-GOOD  = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes", "sizing_cmim", "sizing_rppd"]
+GOOD  = ["sizing_example", "sizing_ng3", "sizing_w10", "sizing_extremes", "sizing_cmim", "sizing_rppd", "sizing_outline"]
 BAD   = ["bad_garbled", "bad_missing_key", "bad_unknown_kind", "bad_cmim_missing_key", "bad_cmim_too_wide",
-         "bad_cmim_area", "bad_cmim_narrow", "bad_rppd_garbled", "bad_rppd_missing_key", "bad_rppd_too_wide", "bad_rppd_too_short"]
+         "bad_cmim_area", "bad_cmim_narrow", "bad_rppd_garbled", "bad_rppd_missing_key", "bad_rppd_too_wide", "bad_rppd_too_short",
+         "bad_outline_short"]
 
 # Ports and bar layer of each leaf kind
 PORTS_OF  = {"ptap": ["b"], "ntap": ["b"], "cmim": ["minus", "plus"], "rppd": ["a", "b"]}
@@ -154,6 +155,16 @@ class GoodSizings(unittest.TestCase):
                     box = json.load(handle)["box"]
                 self.assertAlmostEqual(box[2], entry["width_um"], places=6, msg=name)
 
+    def test_a_leaf_in_another_outline_is_as_tall_as_it(self):
+        with tempfile.TemporaryDirectory() as out:
+            run = klayout("leaves.py", sizing=os.path.join(CASES, "sizing_outline.json"), out=out)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            boxes = {}
+            for name in ("gm_in", "gm_gate"):
+                with open(os.path.join(out, name + ".ports.json")) as handle:
+                    boxes[name] = json.load(handle)["box"]
+            self.assertEqual(boxes["gm_gate"], boxes["gm_in"])
+
     def test_cmim_leaves_leave_the_strap_layers_free(self):
         with tempfile.TemporaryDirectory() as out:
             run = klayout("leaves.py", sizing=os.path.join(CASES, "sizing_cmim.json"), out=out)
@@ -187,7 +198,7 @@ class Abutment(unittest.TestCase):
         return gds
 
     def test_stacks_are_drc_clean(self):
-        for case in ("sizing_extremes", "sizing_cmim", "sizing_rppd"):
+        for case in ("sizing_extremes", "sizing_cmim", "sizing_rppd", "sizing_outline"):
             with self.subTest(case=case), tempfile.TemporaryDirectory() as out:
                 gds = self.build_stack(out, case)
                 count, rules = drc_items(gds, "stack_test", os.path.join(out, "drc"))

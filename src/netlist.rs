@@ -164,7 +164,7 @@ mod tests {
     use crate::sizer::plan::{CellPlan, LeafSpec, Placement};
 
     fn passive(kind: &str, model: &str, w_um: f64, l_um: f64) -> LeafSpec {
-        LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, width_um: 72.0 }
+        LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, outline_finger_um: None, width_um: 72.0 }
     }
 
     fn one_device(leaf: LeafSpec, nets: &[(&str, &str)], body: Option<&str>) -> Result<String, String> {

@@ -96,7 +96,7 @@ VOUTN outn 0 {out}
 }
 
 fn unit_circuit(sizing: &Sizing) -> Result<String, String> {
-    Ok(format!("XREF vb vb vdd vdd {}\nXDUT inp inn outp outn vb vunit gm_unit\n", netlist::reference_device(sizing)?))
+    Ok(format!("XREF vb vb vdd vdd {}\nXDUT inp inn outp outn tail vb vunit gm_unit\n", netlist::reference_device(sizing)?))
 }
 
 /// Drain currents of the pair and the tail at the operating point, and the differential gm

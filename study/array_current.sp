@@ -23,9 +23,11 @@ Varray     vdd        vdd_array   0
 * baseband inputs at the common mode
 Vbb0       bb0        0           {vcm}
 Vbb1       bb1        0           {vcm}
+Vbb2       bb2        0           {vcm}
 Vbb3       bb3        0           {vcm}
 Vbb4       bb4        0           {vcm}
 Vbb5       bb5        0           {vcm}
+Vbb6       bb6        0           {vcm}
 Vbb7       bb7        0           {vcm}
 
 * outputs held
@@ -40,11 +42,11 @@ Vb         vb         0           0.5
 * Circuit
 * --------------------------------------------------------------------------------------------------
 
-* hr_gm_array.spice defines gm_unit and gm_dummy too.
+* hr_gm_array.spice defines gm_unit, gm_load and gm_dummy too.
 .include hr_gm_array.spice
 
-Xunit      bb0  bb4  outp  outn  vb  vdd_unit  gm_unit
-Xarray     bb0  bb1  bb3  bb4  bb5  bb7  outp  outn  vb  vdd_array  hr_gm_array
+Xunit      bb0  bb4  outp  outn  tail  vb  vdd_unit  gm_unit
+Xarray     bb0  bb1  bb2  bb3  bb4  bb5  bb6  bb7  outp  outn  vb  vdd_array  hr_gm_array
 
 * --------------------------------------------------------------------------------------------------
 * Analysis
@@ -69,8 +71,8 @@ op
 let unit_current_ua   = i(Vunit) * 1e6
 let array_current_ma  = i(Varray) * 1e3
 let unit_equivalents  = i(Varray) / i(Vunit)
-let dummy_current_ua  = (i(Varray) - units * i(Vunit)) * 1e6
-print unit_current_ua array_current_ma unit_equivalents dummy_current_ua
+let load_dummy_current_ua  = (i(Varray) - units * i(Vunit)) * 1e6
+print unit_current_ua array_current_ma unit_equivalents load_dummy_current_ua
 .endc
 
 * --------------------------------------------------------------------------------------------------

@@ -36,7 +36,7 @@ Vb       vb        0         0.5
 
 .include gm_unit.spice
 
-Xunit    inp  inn  outp  outn  vb  vdd_unit  gm_unit
+Xunit    inp  inn  outp  outn  tail  vb  vdd_unit  gm_unit
 
 * --------------------------------------------------------------------------------------------------
 * Analysis

@@ -103,7 +103,7 @@ $(RUN_DIR)/gm_headroom_%.log: last_figure := input_margin_v
 $(RUN_DIR)/gm_headroom_%.log: $(RUN_DIR)/gm_headroom_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/gm_unit.spice
 	$(run_operating_point)
 
-$(RUN_DIR)/array_current_%.log: last_figure := dummy_current_ua
+$(RUN_DIR)/array_current_%.log: last_figure := load_dummy_current_ua
 $(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/hr_gm_array.spice
 	$(run_operating_point)
 
@@ -133,7 +133,7 @@ $(RUN_DIR)/headroom_summary.txt: figures := vb_bias|unit_current_ua|tail_[a-z_]+
 $(RUN_DIR)/headroom_summary.txt: $(foreach run,$(HEADROOM_RUNS),$(RUN_DIR)/$(run).log)
 	$(summarize)
 
-$(RUN_DIR)/array_summary.txt: figures := unit_current_ua|array_current_ma|unit_equivalents|dummy_current_ua
+$(RUN_DIR)/array_summary.txt: figures := unit_current_ua|array_current_ma|unit_equivalents|load_dummy_current_ua
 $(RUN_DIR)/array_summary.txt: $(foreach run,$(ARRAY_RUNS),$(RUN_DIR)/$(run).log)
 	$(summarize)
 

@@ -30,6 +30,9 @@ pub struct LeafSpec {
     pub l_um: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub ng: Option<u32>,
+    /// Finger width that sets a MOS leaf's height, above its own where the leaf must match another
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub outline_finger_um: Option<f64>,
     /// Least width of the leaf, wider where its device needs it
     pub width_um: f64,
 }

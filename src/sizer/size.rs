@@ -48,18 +48,19 @@ fn mos_leaf(kind: &str, size: &MosSize, width_um: f64) -> LeafSpec {
         w_um: None,
         l_um: Some(size.l_um),
         ng: Some(size.ng),
+        outline_finger_um: None,
         width_um,
     }
 }
 
 fn tap_leaf(kind: &str, width_um: f64) -> LeafSpec {
-    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, w_um: None, l_um: None, ng: None, width_um }
+    LeafSpec { kind: kind.into(), model: None, w_finger_um: None, w_um: None, l_um: None, ng: None, outline_finger_um: None, width_um }
 }
 
 /// cmim or rppd leaf of one device
 fn passive_leaf(kind: &str, w_um: f64, l_um: f64, width_um: f64) -> LeafSpec {
     let model = if kind == "cmim" { "cap_cmim" } else { "rppd" };
-    LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, width_um }
+    LeafSpec { kind: kind.into(), model: Some(model.into()), w_finger_um: None, w_um: Some(w_um), l_um: Some(l_um), ng: None, outline_finger_um: None, width_um }
 }
 
 // --------------------------------------------------------------------------------------------------
@@ -508,7 +509,9 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
     leaves.insert("sw_tap_n".into(), tap_leaf("ntap", switch_width));
     leaves.insert("gm_in".into(), mos_leaf("pmos", &gm.input, gm_width));
     leaves.insert("gm_tail".into(), mos_leaf("pmos", &gm.tail, gm_width));
-    leaves.insert("gm_gate".into(), mos_leaf("pmos", &gm.load, gm_width));
+    // The load leaf is as tall as the input leaf, so that a load site has the unit's outline and wells.
+    let gate = mos_leaf("pmos", &gm.load, gm_width);
+    leaves.insert("gm_gate".into(), LeafSpec { outline_finger_um: Some(gm.input.w_finger_um), ..gate });
     leaves.insert("gm_tap_n".into(), tap_leaf("ntap", gm_width));
     let mut cells = BTreeMap::new();
     cells.insert(

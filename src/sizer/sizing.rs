@@ -120,7 +120,7 @@ mod tests {
     #[test]
     fn a_passive_leaf_needs_its_width_and_an_rppd_its_body() {
         let mut sizing = tile_case();
-        let cap = LeafSpec { kind: "cmim".into(), model: Some("cap_cmim".into()), w_finger_um: None, w_um: Some(70.0), l_um: Some(71.43), ng: None, width_um: 72.0 };
+        let cap = LeafSpec { kind: "cmim".into(), model: Some("cap_cmim".into()), w_finger_um: None, w_um: Some(70.0), l_um: Some(71.43), ng: None, outline_finger_um: None, width_um: 72.0 };
         sizing.leaves.insert("cap".into(), LeafSpec { w_um: None, ..cap.clone() });
         assert_eq!(sizing.check().unwrap_err(), "sizing: leaf cap: a cmim leaf needs model, w_um and l_um");
 
