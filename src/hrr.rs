@@ -76,9 +76,22 @@ fn amplitude(name: &str, vector: &str, hertz: &str) -> String {
     format!("let {name} = 2 * sqrt(mean({vector} * cos(2 * pi * {hertz} * t))^2 + mean({vector} * sin(2 * pi * {hertz} * t))^2)\n")
 }
 
-/// DFT of the differential output current at the three bins and of rf at the fundamental tone
+/// Control line of a bin's phase over the window in degrees, of the phasor X with x = Re(X exp(j omega t))
+fn phase(name: &str, vector: &str, hertz: &str) -> String {
+    format!("let {name} = 180 / pi * ph(mean({vector} * cos(2 * pi * {hertz} * t)) - j(mean({vector} * sin(2 * pi * {hertz} * t))))\n")
+}
+
+/// Node of path K's baseband net inside the DUT
+pub fn baseband_node(k: usize) -> String {
+    format!("v(xdut.bb{k})")
+}
+
+/// DFT of the differential output current at the three bins, of rf at the fundamental tone, and the phase
+/// of every bb net at the third's and the fifth's bins
 fn analysis(plan: &TonePlan, settings: &Settings, settles_s: &[f64]) -> String {
-    let mut out = bench::transient(settings, settles_s, plan.window_s, "v(rf) i(voutp) i(voutn)", Grid::Card);
+    let nodes: Vec<String> = (0..PATHS).map(baseband_node).collect();
+    let vectors = format!("v(rf) i(voutp) i(voutn) {}", nodes.join(" "));
+    let mut out = bench::transient(settings, settles_s, plan.window_s, &vectors, Grid::Card);
     writeln!(out, "let window_points = floor({GRID_PER_CYCLE} * {} * lo_hz + 0.5)", nanoseconds(plan.window_s)).unwrap();
     let [first, third, fifth] = plan.bins_hz.map(|hertz| format!("{hertz:e}"));
     for settle in settles_s {
@@ -96,6 +109,16 @@ fn analysis(plan: &TonePlan, settings: &Settings, settles_s: &[f64]) -> String {
         writeln!(out, "let hrr3_db{suffix} = 20 * log10(out_fundamental / out_third)").unwrap();
         writeln!(out, "let hrr5_db{suffix} = 20 * log10(out_fundamental / out_fifth)").unwrap();
         writeln!(out, "print gconv_ms{suffix}\nprint hrr3_db{suffix}\nprint hrr5_db{suffix}").unwrap();
+
+        writeln!(out, "\n* bb phases after {}", nanoseconds(*settle)).unwrap();
+        for (k, node) in nodes.iter().enumerate() {
+            writeln!(out, "let bb{k} = {node}[start, start + window_points - 1]").unwrap();
+            for (bin, hertz) in [("third", &third), ("fifth", &fifth)] {
+                let name = format!("bb{k}_{bin}_deg{suffix}");
+                out += &phase(&name, &format!("bb{k}"), hertz);
+                writeln!(out, "print {name}").unwrap();
+            }
+        }
     }
     out
 }
@@ -158,17 +181,44 @@ fn weight(weights: &Weights, group: Group) -> f64 {
     }
 }
 
+/// A series resistor and a capacitor to vss on each bb net of the ideal mixer
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathLoads {
+    pub series_ohm: f64,
+    pub farads:     [f64; PATHS],
+}
+
 /// Behavioural mixer with rx_i's ports and its call, the Rp code and bias ports on ground
 pub fn ideal_mixer(weights: &Weights, input_ohm: f64, bits: u32) -> String {
+    mixer_text(weights, input_ohm, bits, None)
+}
+
+/// The ideal mixer with each path's product filtered by its own RC before the readout
+#[cfg(test)]
+pub fn loaded_mixer(weights: &Weights, input_ohm: f64, bits: u32, loads: &PathLoads) -> String {
+    mixer_text(weights, input_ohm, bits, Some(loads))
+}
+
+fn mixer_text(weights: &Weights, input_ohm: f64, bits: u32, loads: Option<&PathLoads>) -> String {
     let ports = netlist::rx_ports(bits);
     let mut out = String::new();
     writeln!(out, "* Ideal switches into ideal transconductors of weights {}", weights.text()).unwrap();
+    if let Some(loads) = loads {
+        writeln!(out, "* Each product through {} ohm into its bb net's capacitor", plain(loads.series_ohm)).unwrap();
+    }
     writeln!(out, ".subckt {IDEAL_CELL} {}", ports.join(" ")).unwrap();
     writeln!(out, "RIN rf vss {}", plain(input_ohm)).unwrap();
 
     // Each path passes rf in proportion to its phase, so the LO's own edges shape the window.
     for k in 0..PATHS {
-        writeln!(out, "BPATH{k} bb{k} vss v = v(rf, vss) * v(lo{k}, vss) / v(vdd, vss)").unwrap();
+        match loads {
+            None => writeln!(out, "BPATH{k} bb{k} vss v = v(rf, vss) * v(lo{k}, vss) / v(vdd, vss)").unwrap(),
+            Some(loads) => {
+                writeln!(out, "BPATH{k} product{k} vss v = v(rf, vss) * v(lo{k}, vss) / v(vdd, vss)").unwrap();
+                writeln!(out, "RLOAD{k} product{k} bb{k} {}", plain(loads.series_ohm)).unwrap();
+                writeln!(out, "CLOAD{k} bb{k} vss {:e}", loads.farads[k]).unwrap();
+            }
+        }
     }
 
     // Groups onto the outputs, as gm_unit's inp drives outn
@@ -569,10 +619,40 @@ mod tests {
         assert!(deck.contains("VTONE5 fifth 0 sin(0 0.00632 {5 * flo + 2.6666666666666665e6})\n"), "{deck}");
         assert!(deck.contains(".tran {period / 400} 800n 50n {period / 50}\n"), "{deck}");
         assert!(deck.contains(".options reltol=3e-3\nrun\nlet lo_cycles = 800n * lo_hz\n"), "{deck}");
-        assert!(deck.contains("save v(rf) i(voutp) i(voutn)\n"));
+        let bb = "v(xdut.bb0) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(xdut.bb6) v(xdut.bb7)";
+        assert!(deck.contains(&format!("save v(rf) i(voutp) i(voutn) {bb}\n")), "{deck}");
+        assert!(deck.contains(&format!("linearize v(rf) i(voutp) i(voutn) {bb}\n")));
         assert!(deck.contains("let window_points = floor(400 * 750n * lo_hz + 0.5)\n"));
         assert!(deck.contains("VOUTP outp 0 0.3\n"));
         assert!(deck.contains(".param flo = 3e8\n") && deck.contains(".temp 27\n"));
         assert!(deck.contains("let hrr5_db = 20 * log10(out_fundamental / out_fifth)\nprint gconv_ms\nprint hrr3_db\nprint hrr5_db\n"));
+        assert!(deck.contains("let bb7 = v(xdut.bb7)[start, start + window_points - 1]\n"));
+        assert!(deck.contains(
+            "let bb7_fifth_deg = 180 / pi * ph(mean(bb7 * cos(2 * pi * 2.6666666666666665e6 * t)) - j(mean(bb7 * sin(2 * pi * 2.6666666666666665e6 * t))))\nprint bb7_fifth_deg\n"
+        ));
+        assert!(deck.contains("let bb0_third_deg = 180 / pi * ph(mean(bb0 * cos(2 * pi * 1.3333333333333333e6 * t))"));
+    }
+
+    #[test]
+    fn a_standalone_run_of_several_windows_suffixes_the_bb_phases() {
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
+        let load = Load::Known { circuit: ideal_mixer(&Weights::new(1.0, 1.5, 1.0), 50.0, 4), lo_hz: 300e6, vdd_v: 1.2 };
+        let standalone = Standalone { lo_hz: 300e6, vdd_v: 1.2, includes: String::new(), settles_s: vec![50e-9, 150e-9] };
+        let deck = hrr_deck(&load, &SHORT, &corner, &CHOSEN, Some(&standalone));
+        for figure in ["hrr5_db_150", "bb3_fifth_deg_50", "bb3_fifth_deg_150", "bb6_third_deg_150"] {
+            assert!(deck.contains(&format!("\nprint {figure}\n")), "{figure}");
+        }
+        assert!(!deck.contains("print bb3_fifth_deg\n"));
+    }
+
+    #[test]
+    fn the_loaded_mixer_puts_its_own_rc_on_each_bb_net() {
+        let mut farads = [10e-12; PATHS];
+        farads[3] = 11e-12;
+        let text = loaded_mixer(&Weights::new(12.0, 17.0, 12.0), 50.0, 4, &PathLoads { series_ohm: 1e3, farads });
+        assert!(text.contains("BPATH3 product3 vss v = v(rf, vss) * v(lo3, vss) / v(vdd, vss)\nRLOAD3 product3 bb3 1000\nCLOAD3 bb3 vss 1.1e-11\n"), "{text}");
+        assert!(text.contains("CLOAD4 bb4 vss 1e-11\n"));
+        assert!(text.contains("BOUTP outp vss i = 1e-4 * (12 * v(bb5, vss) + 17 * v(bb4, vss) + 12 * v(bb3, vss))\n"));
+        assert!(!ideal_mixer(&Weights::new(12.0, 17.0, 12.0), 50.0, 4).contains("LOAD"));
     }
 }
