@@ -8,6 +8,7 @@ mod files;
 mod hrr;
 mod kit;
 mod limits;
+mod loads;
 mod netlist;
 mod ngspice;
 mod reduce;
@@ -28,6 +29,8 @@ const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
        mako step-study|cost-study|hrr-schematic [--limits FILE] [--out FOLDER] [--jobs N]
+       mako load-check LOG...
+       mako load-schematic [--corners LIST] [--limits FILE] [--out FOLDER] [--jobs N]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -47,6 +50,15 @@ commands:
             run both forms of the hrr bench on rx_i's schematic at tt and 300 MHz in
             FOLDER/check/hrr/rx_i beside S4's figures; writes FOLDER/check/hrr/rx_i.csv; fails
             when the short form reads a higher HRR3 or HRR5 than the in-channel form
+  load-check
+            read each bb net's phase at the third's and the fifth's bins from each hrr LOG,
+            take out the ideal progression of n x 45 degrees a path and print every net's
+            deviation from the circular mean; fails when a net is more than 0.1 degree off at
+            the fifth's bin, or when a LOG is missing or lacks a net
+  load-schematic
+            run the short form of the hrr bench on rx_i's schematic at T/800 and 300 MHz, one run
+            a corner in FOLDER/check/loads/CORNER, apply load-check to the window after 150 ns of
+            each and print how far the deviations moved from the window after 50 ns
   check     simulate each prediction in FOLDER/check/predictions and compare; fails on a miss
   match-check
             compare the predicted Zin (FOLDER/size/match.csv) with the match bench's schematic runs
@@ -71,7 +83,9 @@ options:
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
-  --jobs N        ngspice runs at once, one thread each (studies and hrr-schematic, default 1)
+  --jobs N        ngspice runs at once, one thread each (studies, hrr-schematic and
+                  load-schematic, default 1)
+  --corners LIST  corners of the limits, comma-separated (load-schematic, default tt,ss,ff)
 
 Every input is read and checked before anything is written.";
 
@@ -82,10 +96,12 @@ struct Arguments {
     out: PathBuf,
     values: Option<PathBuf>,
     cells: Vec<String>,
+    logs: Vec<PathBuf>,
+    corners: Vec<String>,
     jobs: usize,
 }
 
-const COMMANDS: [&str; 13] = [
+const COMMANDS: [&str; 15] = [
     "size",
     "netlist",
     "tile",
@@ -93,6 +109,8 @@ const COMMANDS: [&str; 13] = [
     "method",
     "hrr-method",
     "hrr-schematic",
+    "load-check",
+    "load-schematic",
     "check",
     "match-check",
     "reduce",
@@ -114,11 +132,25 @@ fn parse_arguments() -> Result<Arguments, String> {
         out: "build".into(),
         values: None,
         cells: Vec::new(),
+        logs: Vec::new(),
+        corners: loads::CORNERS.map(String::from).to_vec(),
         jobs: 1,
     };
     while let Some(option) = words.next() {
         if arguments.command == "reduce" && !option.starts_with('-') {
             arguments.cells.push(option);
+            continue;
+        }
+        if arguments.command == "load-check" && !option.starts_with('-') {
+            arguments.logs.push(option.into());
+            continue;
+        }
+        if option == "--corners" {
+            let text = words.next().ok_or("--corners needs a value")?;
+            arguments.corners = text.split(',').map(|name| name.trim().to_string()).collect();
+            if arguments.corners.iter().any(String::is_empty) {
+                return Err(format!("--corners {text} names an empty corner"));
+            }
             continue;
         }
         if option == "--jobs" {
@@ -140,6 +172,9 @@ fn parse_arguments() -> Result<Arguments, String> {
     }
     if arguments.command == "reduce" && arguments.cells.is_empty() {
         return Err("reduce needs at least one CELL".into());
+    }
+    if arguments.command == "load-check" && arguments.logs.is_empty() {
+        return Err("load-check needs at least one LOG".into());
     }
     Ok(arguments)
 }
@@ -289,6 +324,57 @@ fn run(arguments: &Arguments) -> Result<(), String> {
                 Ok(())
             } else {
                 Err(format!("the short form reads a higher {} than the in-channel form", above.join(" and ")))
+            }
+        }
+        "load-check" => {
+            let outcomes = arguments.logs.iter().map(|log| loads::Outcome::read(log)).collect::<Result<Vec<_>, String>>()?;
+            for outcome in &outcomes {
+                println!("{}", loads::table(outcome));
+            }
+            let misses: Vec<String> =
+                outcomes.iter().filter(|outcome| !outcome.passes()).map(|outcome| format!("{} (bb{})", outcome.name, outcome.worst().0)).collect();
+            if misses.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the bb nets' phases missed {} deg of the mean progression in {}", loads::TOLERANCE_DEG, misses.join(", ")))
+            }
+        }
+        "load-schematic" => {
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let corners = arguments.corners.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>, String>>()?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let folder = arguments.out.join("check").join("loads");
+
+            let started = std::time::Instant::now();
+            let runs = loads::schematic_run(&load, &corners, &arguments.out, &folder, arguments.jobs)?;
+            let mut failures = Vec::new();
+            for (corner, run) in corners.iter().zip(&runs) {
+                match run {
+                    Ok(run) => {
+                        println!("{} at {} MHz, analysis {:.1} s", run.corner, spec::plain(hrr::CHANNEL_LO_HZ / 1e6), run.seconds);
+                        print!("{}", loads::table(&run.outcome));
+                        println!(
+                            "the deviations moved by up to {:.3} deg from the window after {} to the one after {}\n",
+                            run.settling_deg(),
+                            bench::nanoseconds(loads::EARLY_SETTLE_S),
+                            bench::nanoseconds(loads::SETTINGS.settle_s)
+                        );
+                        if !run.outcome.passes() {
+                            failures.push(format!("{} (bb{})", corner.name, run.outcome.worst().0));
+                        }
+                    }
+                    Err(error) => {
+                        eprintln!("{}: {error}", corner.name);
+                        failures.push(format!("{} (no figures)", corner.name));
+                    }
+                }
+            }
+            println!("batch of {} runs on {} jobs: {:.0} s", runs.len(), arguments.jobs, started.elapsed().as_secs_f64());
+            if failures.is_empty() {
+                Ok(())
+            } else {
+                Err(format!("the load-equality check failed at {}", failures.join(", ")))
             }
         }
         "match-check" => {
