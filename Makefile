@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method hrr reduction study step-study cost-study picture signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method hrr loads reduction study step-study cost-study picture signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -73,6 +73,12 @@ HRR_JOBS ?= 2
 hrr: netlist
 	$(MAKO) hrr-method --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
 	$(MAKO) hrr-schematic --limits $(LIMITS) --out $(BUILD) --jobs $(HRR_JOBS)
+
+# The load-equality runs on rx_i's schematic take several minutes a corner, so neither check nor test runs them.
+LOAD_JOBS ?= 3
+
+loads: netlist
+	$(MAKO) load-schematic --limits $(LIMITS) --out $(BUILD) --jobs $(LOAD_JOBS)
 
 reduction: reduce
 	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)

@@ -18,18 +18,17 @@ use crate::study;
 // --------------------------------------------------------------------------------------------------
 
 /// Every net's phase at the fifth's bin within this of the mean progression
-pub const TOLERANCE_DEG: f64 = 0.1;
+pub const TOLERANCE_DEG: f64             = 0.1;
 /// Phase step of the LO from one path to the next, times the harmonic
-pub const PATH_STEP_DEG: f64 = 360.0 / PATHS as f64;
+pub const PATH_STEP_DEG: f64             = 360.0 / PATHS as f64;
 /// Bins of the hrr bench's bb phases and the LO harmonic that lands on each
 pub const BINS:          [(&str, u32); 2] = [("third", 3), ("fifth", 5)];
 
-/// The hrr bench's step and tolerance. The settling is 150 ns until the bench's own study shows less.
-pub const SETTINGS: Settings = Settings { lo: LoForm::Pulse, steps_per_cycle: 800, settle_s: 150e-9, options: ".options reltol=3e-3" };
-/// A window after 50 ns rides along in the run on rx_i, to show how far the phases still move
-pub const EARLY_SETTLE_S: f64 = 50e-9;
-
-pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
+/// Step and tolerance of the converged hrr bench. The settling is 150 ns until the bench's own study
+/// shows less, and a window after 50 ns rides along in the run on rx_i to show how far the phases move.
+pub const SETTINGS:       Settings  = Settings { lo: LoForm::Pulse, steps_per_cycle: 800, settle_s: 150e-9, options: ".options reltol=3e-3" };
+pub const EARLY_SETTLE_S: f64       = 50e-9;
+pub const CORNERS:        [&str; 3] = ["tt", "ss", "ff"];
 
 // --------------------------------------------------------------------------------------------------
 // Phases
@@ -45,8 +44,9 @@ pub fn wrap_deg(angle: f64) -> f64 {
     }
 }
 
-/// Phase of path K against path 0 with ideal, equal paths. A tone above the n-th harmonic reaches path
-/// k + 1 one eighth of an LO period later, so its bin phasor leads by n x 45 degrees.
+/// Phase of path K against path 0 with ideal, equal paths. Path k + 1 samples an eighth of an LO period
+/// after path k, when a tone above the n-th harmonic has turned n x 45 degrees further, so the bin phasor
+/// leads by that much. The ideal mixer's run in the tests holds this sense.
 pub fn ideal_deg(harmonic: u32, k: usize) -> f64 {
     f64::from(harmonic) * k as f64 * PATH_STEP_DEG
 }
@@ -208,38 +208,10 @@ mod tests {
 
     use crate::hrr::{ideal_mixer, loaded_mixer, PathLoads, SHORT};
     use crate::sizer::weights::Weights;
+    use std::f64::consts::PI;
 
-    #[test]
-    fn ideal_runs() {
-        let corner = Corner::new("tt", "tt", 1.2, 27.0);
-        let weights = Weights::new(12.0, 17.0, 12.0);
-        let mut farads = [10e-12; PATHS];
-        let equal = PathLoads { series_ohm: 1e3, farads };
-        farads[3] += 1e-12;
-        let heavier = PathLoads { series_ohm: 1e3, farads };
-        let circuits = [
-            ("ideal", ideal_mixer(&weights, 50.0, 4)),
-            ("equal", loaded_mixer(&weights, 50.0, 4, &equal)),
-            ("heavier", loaded_mixer(&weights, 50.0, 4, &heavier)),
-        ];
-        let decks: Vec<(String, String)> = circuits
-            .iter()
-            .map(|(name, circuit)| {
-                let load = Load::Known { circuit: circuit.clone(), lo_hz: 300e6, vdd_v: 1.2 };
-                (name.to_string(), hrr::hrr_deck(&load, &SHORT, &corner, &SETTINGS, None))
-            })
-            .collect();
-        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/unit_runs/loads");
-        let outcomes = study::run_decks(&decks, &folder, 3);
-        for ((name, _), outcome) in decks.iter().zip(outcomes) {
-            outcome.unwrap();
-            let log = files::read_text(&folder.join(name).join(format!("{name}.log"))).unwrap();
-            let third = read_bin(&log, "third", "", name).unwrap();
-            let fifth = read_bin(&log, "fifth", "", name).unwrap();
-            eprintln!("{name} third {third:?}\nfifth {fifth:?}");
-            let outcome = Outcome::from_log(name, &log, "").unwrap();
-            eprintln!("{}", table(&outcome));
-        }
+    fn close(have: &[f64], want: &[f64], within: f64) -> bool {
+        have.len() == want.len() && have.iter().zip(want).all(|(have, want)| (have - want).abs() <= within)
     }
 
     #[test]
@@ -249,5 +221,136 @@ mod tests {
         assert_eq!(wrap_deg(190.0), -170.0);
         assert_eq!(wrap_deg(-190.0), 170.0);
         assert!((wrap_deg(5.0 * 7.0 * 45.0) - 135.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn only_the_leading_progression_has_a_mean() {
+        // Against the reverse sense the residuals turn by 2n x 45 degrees a path and cancel
+        for harmonic in [3, 5] {
+            let leading: [f64; PATHS] = std::array::from_fn(|k| wrap_deg(40.0 + ideal_deg(harmonic, k)));
+            assert!(close(&deviations(&leading, harmonic).unwrap(), &[0.0; PATHS], 1e-9), "{harmonic}");
+            let lagging: [f64; PATHS] = std::array::from_fn(|k| wrap_deg(40.0 - ideal_deg(harmonic, k)));
+            assert!(deviations(&lagging, harmonic).unwrap_err().contains("no mean"), "{harmonic}");
+        }
+        assert_eq!(deviations(&[0.0; PATHS], 5).unwrap_err(), "the residual phases at harmonic 5 cancel, so they have no mean");
+    }
+
+    #[test]
+    fn just_inside_and_just_past_the_tolerance_on_either_side() {
+        let inside = Outcome::read(&case("inside.txt")).unwrap();
+        assert!(inside.passes());
+        assert!(close(&inside.fifth_deg, &[0.0, 0.0, 0.0, 0.099, 0.0, 0.0, 0.0, -0.099], 1e-9), "{inside:?}");
+        assert!(close(&inside.third_deg, &[0.5, 0.0, 0.0, 0.0, -0.5, 0.0, 0.0, 0.0], 1e-9), "the third is printed, not held");
+
+        // One net 0.002 degree past its pair moves the mean by 0.00025 degree
+        let high = Outcome::read(&case("past_high.txt")).unwrap();
+        assert_eq!(high.misses(), [3]);
+        assert!((high.fifth_deg[3] - 0.10075).abs() < 1e-6 && (high.fifth_deg[7] + 0.09925).abs() < 1e-6, "{high:?}");
+        let low = Outcome::read(&case("past_low.txt")).unwrap();
+        assert_eq!(low.misses(), [7]);
+        assert!((low.fifth_deg[7] + 0.10075).abs() < 1e-6, "{low:?}");
+        assert!(table(&low).ends_with("worst at the fifth's bin: bb7 at -0.101 deg against 0.1 deg, MISS\n"), "{}", table(&low));
+        let rows: Vec<String> = table(&inside).lines().map(String::from).collect();
+        assert!(rows[2].starts_with("bb0        +0.500") && rows[5].ends_with("+0.099") && rows[9].ends_with("-0.099"), "{rows:?}");
+        assert!(rows[10].ends_with("against 0.1 deg, pass"), "{rows:?}");
+    }
+
+    #[test]
+    fn the_worst_net_is_found_in_both_orders() {
+        // 0.3 and -0.4 degree move the mean by -0.0125 degree
+        let five = Outcome::read(&case("worst_bb5.txt")).unwrap();
+        assert_eq!(five.worst().0, 5);
+        assert!((five.worst().1 + 0.3875).abs() < 1e-4, "{five:?}");
+        let two = Outcome::read(&case("worst_bb2.txt")).unwrap();
+        assert_eq!(two.worst().0, 2);
+        assert!((two.worst().1 + 0.3875).abs() < 1e-4, "{two:?}");
+        assert_eq!((five.misses(), two.misses()), (vec![2, 5], vec![2, 5]));
+    }
+
+    #[test]
+    fn phases_that_wrap_across_180_degrees_keep_their_mean() {
+        let wrap = Outcome::read(&case("wrap.txt")).unwrap();
+        assert!(close(&wrap.third_deg, &[0.0, 0.0, 0.06, 0.0, 0.0, 0.0, -0.06, 0.0], 1e-9), "{wrap:?}");
+        assert!(close(&wrap.fifth_deg, &[0.0, 0.08, 0.0, 0.0, 0.0, -0.08, 0.0, 0.0], 1e-9), "{wrap:?}");
+        assert!(wrap.passes());
+    }
+
+    #[test]
+    fn a_missing_log_a_garbled_line_or_a_missing_net_fails() {
+        let missing = Outcome::read(&case("no_such.txt")).unwrap_err();
+        assert!(missing.ends_with("no_such.txt: no such file"), "{missing}");
+        let garbled = Outcome::read(&case("garbled.txt")).unwrap_err();
+        assert!(garbled.ends_with("garbled.txt: 'bb3_fifth_deg = -7.6x5000e+01' is not a number"), "{garbled}");
+        let short = Outcome::read(&case("no_bb6_fifth.txt")).unwrap_err();
+        assert!(short.ends_with("no_bb6_fifth.txt: ngspice printed no bb6_fifth_deg"), "{short}");
+        let windows = Outcome::from_log("t", &files::read_text(&case("inside.txt")).unwrap(), "_150").unwrap_err();
+        assert_eq!(windows, "t: ngspice printed no bb0_third_deg_150");
+    }
+
+    #[test]
+    fn a_run_log_needs_both_windows_and_its_time() {
+        let error = read_run("tt", &case("inside.txt")).unwrap_err();
+        assert!(error.ends_with("inside.txt: ngspice printed no bb0_third_deg_150"), "{error}");
+        let missing = read_run("tt", &log_path(&case("no_such"), "tt")).unwrap_err();
+        assert!(missing.ends_with("tt.log: no such file"), "{missing}");
+    }
+
+    /// Lag of an RC low-pass at HERTZ with extra capacitance, against its lag without, in degrees
+    fn extra_lag_deg(hertz: f64, ohm: f64, farads: f64, extra: f64) -> f64 {
+        let omega = 2.0 * PI * hertz;
+        ((omega * ohm * (farads + extra)).atan() - (omega * ohm * farads).atan()).to_degrees()
+    }
+
+    /// Deviations when net LOADED alone lags by LAG_DEG: the circular mean moves by a little under an eighth of it
+    fn hand_deviations(loaded: usize, lag_deg: f64) -> [f64; PATHS] {
+        let lag = lag_deg.to_radians();
+        let mean = (-lag.sin()).atan2(PATHS as f64 - 1.0 + lag.cos()).to_degrees();
+        std::array::from_fn(|k| if k == loaded { -lag_deg - mean } else { -mean })
+    }
+
+    #[test]
+    fn the_ideal_mixer_leads_by_n_times_45_degrees_and_an_extra_capacitor_lags_as_by_hand() {
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
+        let weights = Weights::new(12.0, 17.0, 12.0);
+        let (ohm, farads, extra, loaded) = (1e3, 10e-12, 1e-12, 3);
+        let mut heavier = PathLoads { series_ohm: ohm, farads: [farads; PATHS] };
+        heavier.farads[loaded] += extra;
+        let circuits = [
+            ("ideal", ideal_mixer(&weights, 50.0, 4)),
+            ("equal", loaded_mixer(&weights, 50.0, 4, &PathLoads { series_ohm: ohm, farads: [farads; PATHS] })),
+            ("heavier", loaded_mixer(&weights, 50.0, 4, &heavier)),
+        ];
+        let decks: Vec<(String, String)> = circuits
+            .iter()
+            .map(|(name, circuit)| {
+                let load = Load::Known { circuit: circuit.clone(), lo_hz: hrr::CHANNEL_LO_HZ, vdd_v: corner.vdd_v };
+                (name.to_string(), hrr::hrr_deck(&load, &SHORT, &corner, &SETTINGS, None))
+            })
+            .collect();
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/unit_runs/loads");
+        for outcome in study::run_decks(&decks, &folder, decks.len()) {
+            outcome.unwrap();
+        }
+        let log = |name: &str| files::read_text(&log_path(&folder, name)).unwrap();
+
+        // From path k to k + 1 the third's bin leads by 135 degrees and the fifth's by 225, never the reverse
+        let ideal = log("ideal");
+        for (bin, step) in [("third", 135.0), ("fifth", -135.0)] {
+            let phases = read_bin(&ideal, bin, "", "ideal").unwrap();
+            let steps: Vec<f64> = phases.windows(2).map(|pair| wrap_deg(pair[1] - pair[0])).collect();
+            assert!(close(&steps, &[step; PATHS - 1], 0.01), "{bin}: {steps:?}");
+        }
+        for name in ["ideal", "equal"] {
+            let outcome = Outcome::from_log(name, &log(name), "").unwrap();
+            assert!(close(&outcome.third_deg, &[0.0; PATHS], 0.002) && close(&outcome.fifth_deg, &[0.0; PATHS], 0.002), "{outcome:?}");
+        }
+
+        // 1 pF on 10 pF behind 1 kohm lags bb3 by 1.35 degrees at 4 MHz and 2.25 at 8 MHz
+        let outcome = Outcome::from_log("heavier", &log("heavier"), "").unwrap();
+        let [third, fifth] = [1, 2].map(|index| hand_deviations(loaded, extra_lag_deg(SHORT.bins_hz[index], ohm, farads, extra)));
+        assert!((fifth[loaded] + 1.970).abs() < 0.001 && (third[loaded] + 1.178).abs() < 0.001, "{third:?} {fifth:?}");
+        assert!(close(&outcome.third_deg, &third, 0.005), "{outcome:?} against {third:?}");
+        assert!(close(&outcome.fifth_deg, &fifth, 0.005), "{outcome:?} against {fifth:?}");
+        assert_eq!((outcome.worst().0, outcome.misses().len()), (loaded, PATHS));
     }
 }

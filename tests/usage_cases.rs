@@ -45,3 +45,23 @@ fn match_check_needs_its_values_file() {
     assert_eq!(code, Some(2));
     assert!(stderr.contains("no_values.csv"), "{stderr}");
 }
+
+#[test]
+fn load_check_passes_inside_its_tolerance_and_fails_past_it_or_without_a_log() {
+    let case = |name: &str| std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/loads").join(name).display().to_string();
+    let (code, stdout, _) = mako(&["load-check", &case("inside.txt")]);
+    assert_eq!(code, Some(0), "{stdout}");
+    assert!(stdout.contains("against 0.1 deg, pass"), "{stdout}");
+
+    let (code, stdout, stderr) = mako(&["load-check", &case("inside.txt"), &case("past_high.txt")]);
+    assert_eq!(code, Some(2));
+    assert!(stdout.contains("inside.txt\n") && stdout.contains("bb3 at +0.101 deg against 0.1 deg, MISS"), "{stdout}");
+    assert!(stderr.ends_with("past_high.txt (bb3)\n"), "{stderr}");
+
+    let (code, stdout, stderr) = mako(&["load-check", &case("inside.txt"), &case("no_such.txt")]);
+    assert_eq!(code, Some(2));
+    assert!(stdout.is_empty() && stderr.contains("no_such.txt: no such file"), "{stderr}");
+    let (code, _, stderr) = mako(&["load-check"]);
+    assert_eq!(code, Some(2));
+    assert!(stderr.starts_with("mako: error: load-check needs at least one LOG\n"), "{stderr}");
+}
