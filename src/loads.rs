@@ -60,6 +60,25 @@ pub fn read_bin(log: &str, bin: &str, suffix: &str, place: &str) -> Result<[f64;
     Ok(phases)
 }
 
+/// Suffix of the last window that a log prints, the one after the longest settling; empty for a run of
+/// one window
+pub fn last_window(log: &str) -> String {
+    let mut last: Option<(f64, String)> = None;
+    for line in log.lines() {
+        let Some((name, _)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if name == "bb0_fifth_deg" {
+            return String::new();
+        }
+        let Some(settle) = name.strip_prefix("bb0_fifth_deg_").and_then(|text| text.parse::<f64>().ok()) else { continue };
+        match &last {
+            Some((longest, _)) if settle <= *longest => {}
+            _ => last = Some((settle, name["bb0_fifth_deg".len()..].to_string())),
+        }
+    }
+    last.map(|(_, suffix)| suffix).unwrap_or_default()
+}
+
 /// Each net's deviation from the circular mean of the phases less the ideal progression
 pub fn deviations(phases_deg: &[f64; PATHS], harmonic: u32) -> Result<[f64; PATHS], String> {
     let residuals: Vec<f64> = phases_deg.iter().enumerate().map(|(k, phase)| (phase - ideal_deg(harmonic, k)).to_radians()).collect();
@@ -94,8 +113,10 @@ impl Outcome {
         Ok(Outcome { name: name.into(), third_deg: third?, fifth_deg: fifth? })
     }
 
+    /// The last window of the log at PATH
     pub fn read(path: &Path) -> Result<Outcome, String> {
-        Outcome::from_log(&path.display().to_string(), &files::read_text(path)?, "")
+        let log = files::read_text(path)?;
+        Outcome::from_log(&path.display().to_string(), &log, &last_window(&log))
     }
 
     /// Net of the largest deviation at the fifth's bin, the first of equals
@@ -285,6 +306,22 @@ mod tests {
         assert!(short.ends_with("no_bb6_fifth.txt: ngspice printed no bb6_fifth_deg"), "{short}");
         let windows = Outcome::from_log("t", &files::read_text(&case("inside.txt")).unwrap(), "_150").unwrap_err();
         assert_eq!(windows, "t: ngspice printed no bb0_third_deg_150");
+    }
+
+    #[test]
+    fn the_last_window_of_a_log_is_checked() {
+        let log = files::read_text(&case("two_windows.txt")).unwrap();
+        assert_eq!(last_window(&log), "_150");
+        assert_eq!(last_window(&files::read_text(&case("inside.txt")).unwrap()), "");
+        assert_eq!(last_window("bb0_fifth_deg_62.5 = 1\nbb0_fifth_deg_150 = 1\nbb0_fifth_deg_50 = 1\n"), "_150");
+        let outcome = Outcome::read(&case("two_windows.txt")).unwrap();
+        assert!(outcome.passes() && (outcome.fifth_deg[3] - 0.05).abs() < 1e-9, "{outcome:?}");
+
+        // 0.3 degree on bb3 alone reads 0.2625 after the mean moves, then 0.05
+        let run = read_run("tt", &case("two_windows.txt")).unwrap();
+        assert!(!run.early.passes() && run.outcome.passes());
+        assert!((run.settling_deg() - 0.2125).abs() < 1e-4, "{}", run.settling_deg());
+        assert_eq!(run.seconds, 512.3);
     }
 
     #[test]

@@ -51,10 +51,10 @@ commands:
             FOLDER/check/hrr/rx_i beside S4's figures; writes FOLDER/check/hrr/rx_i.csv; fails
             when the short form reads a higher HRR3 or HRR5 than the in-channel form
   load-check
-            read each bb net's phase at the third's and the fifth's bins from each hrr LOG,
-            take out the ideal progression of n x 45 degrees a path and print every net's
-            deviation from the circular mean; fails when a net is more than 0.1 degree off at
-            the fifth's bin, or when a LOG is missing or lacks a net
+            read each bb net's phase at the third's and the fifth's bins from the last window
+            of each hrr LOG, take out the ideal progression of n x 45 degrees a path and print
+            every net's deviation from the circular mean; fails when a net is more than 0.1
+            degree off at the fifth's bin, or when a LOG is missing or lacks a net
   load-schematic
             run the short form of the hrr bench on rx_i's schematic at T/800 and 300 MHz, one run
             a corner in FOLDER/check/loads/CORNER, apply load-check to the window after 150 ns of

@@ -26,7 +26,7 @@ def phases(offset, harmonic, deviations):
     return [wrap(offset + harmonic * 45.0 * k + deviations.get(k, 0.0)) for k in range(PATHS)]
 
 
-def log(third, fifth, drop=None, garble=None):
+def log(windows, drop=None, garble=None):
     lines = [
         "Circuit: * hrr.sp",
         "lo_cycles = 1.200000e+02",
@@ -35,21 +35,27 @@ def log(third, fifth, drop=None, garble=None):
         "hrr3_db = 4.596000e+01",
         "hrr5_db = 4.656000e+01",
     ]
-    for k in range(PATHS):
-        for bin_name, values in (("third", third), ("fifth", fifth)):
-            name = f"bb{k}_{bin_name}_deg"
-            if name == drop:
-                continue
-            value = f"{values[k]:.6e}"
-            if name == garble:
-                value = value[:4] + "x" + value[5:]
-            lines.append(f"{name} = {value}")
+    for suffix, third, fifth in windows:
+        for k in range(PATHS):
+            for bin_name, values in (("third", third), ("fifth", fifth)):
+                name = f"bb{k}_{bin_name}_deg{suffix}"
+                if name == drop:
+                    continue
+                value = f"{values[k]:.6e}"
+                if name == garble:
+                    value = value[:4] + "x" + value[5:]
+                lines.append(f"{name} = {value}")
     lines += ["Transient analysis time = 512.3", "Transient timepoints = 104650"]
     return "\n".join(lines) + "\n"
 
 
-def case(third_deviations, fifth_deviations, third_offset=THIRD_OFFSET, fifth_offset=FIFTH_OFFSET, **damage):
-    return log(phases(third_offset, 3, third_deviations), phases(fifth_offset, 5, fifth_deviations), **damage)
+def window(third_deviations, fifth_deviations, suffix="", third_offset=THIRD_OFFSET, fifth_offset=FIFTH_OFFSET):
+    return (suffix, phases(third_offset, 3, third_deviations), phases(fifth_offset, 5, fifth_deviations))
+
+
+def case(third_deviations, fifth_deviations, **options):
+    damage = {key: options.pop(key) for key in ("drop", "garble") if key in options}
+    return log([window(third_deviations, fifth_deviations, **options)], **damage)
 
 
 # The third's bin is not held, so 0.5 degree there passes
@@ -62,6 +68,7 @@ CASES = {
     "wrap.txt":         case({2: 0.06, 6: -0.06}, {1: 0.08, 5: -0.08}, third_offset=-179.97, fifth_offset=179.95),
     "no_bb6_fifth.txt": case({}, {}, drop="bb6_fifth_deg"),
     "garbled.txt":      case({}, {}, garble="bb3_fifth_deg"),
+    "two_windows.txt":  log([window({}, {3: 0.3}, "_50"), window({}, {3: 0.05, 7: -0.05}, "_150")]),
 }
 
 for name, text in CASES.items():
