@@ -9,8 +9,9 @@ use std::path::{Path, PathBuf};
 use crate::bench::{self, Load, LoForm, Settings, Standalone};
 use crate::files;
 use crate::hrr;
-use crate::ngspice::Corner;
+use crate::ngspice::{self, Corner};
 use crate::sizer::plan::PATHS;
+use crate::spec::plain;
 use crate::study;
 
 // --------------------------------------------------------------------------------------------------
@@ -166,6 +167,8 @@ pub struct CornerRun {
     pub corner:  String,
     pub outcome: Outcome,
     pub early:   Outcome,
+    /// The bench's own figures in the checked window
+    pub figures: hrr::Figures,
     /// ngspice's transient analysis time
     pub seconds: f64,
 }
@@ -188,10 +191,13 @@ pub fn read_run(corner: &str, path: &Path) -> Result<CornerRun, String> {
     let log = files::read_text(path)?;
     let place = path.display().to_string();
     let [early, outcome] = settles_s().map(|settle| Outcome::from_log(&place, &log, &bench::window_suffix(&settles_s(), settle)));
+    let suffix = bench::window_suffix(&settles_s(), SETTINGS.settle_s);
+    let figure = |name: &str| ngspice::figure(&log, &format!("{name}{suffix}"), &place);
     Ok(CornerRun {
         corner:  corner.into(),
         outcome: outcome?,
         early:   early?,
+        figures: hrr::Figures { gconv_ms: figure("gconv_ms")?, hrr3_db: figure("hrr3_db")?, hrr5_db: figure("hrr5_db")? },
         seconds: study::labelled(&log, "Transient analysis time", &place)?,
     })
 }
@@ -201,9 +207,18 @@ pub fn log_path(folder: &Path, corner: &str) -> PathBuf {
     folder.join(corner).join(format!("{corner}.log"))
 }
 
-/// The short form on rx_i's schematic at hrr::CHANNEL_LO_HZ, one run a corner in FOLDER/CORNER, JOBS at a
-/// time; the outcome of each corner in order
-pub fn schematic_run(load: &Load, corners: &[&Corner], build: &Path, folder: &Path, jobs: usize) -> Result<Vec<Result<CornerRun, String>>, String> {
+/// Run name of a corner at LO_HZ: the corner alone at hrr::CHANNEL_LO_HZ
+pub fn run_name(corner: &str, lo_hz: f64) -> String {
+    if lo_hz == hrr::CHANNEL_LO_HZ {
+        corner.to_string()
+    } else {
+        format!("{corner}_{}", plain(lo_hz / 1e6))
+    }
+}
+
+/// The short form on rx_i's schematic at LO_HZ, one run a corner in FOLDER/RUN, JOBS at a time; the
+/// outcome of each corner in order
+pub fn schematic_run(load: &Load, corners: &[&Corner], lo_hz: f64, build: &Path, folder: &Path, jobs: usize) -> Result<Vec<Result<CornerRun, String>>, String> {
     let netlists = build.join("netlist");
     let stand_in = study::stand_in(&netlists, &netlists, &study::SOURCES[0])?;
     let path = folder.join("netlists").join("rx_i_schematic.spice");
@@ -212,11 +227,12 @@ pub fn schematic_run(load: &Load, corners: &[&Corner], build: &Path, folder: &Pa
 
     let mut decks = Vec::new();
     for corner in corners {
-        let standalone = Standalone { lo_hz: hrr::CHANNEL_LO_HZ, vdd_v: corner.vdd_v, includes: includes.clone(), settles_s: settles_s().to_vec() };
-        decks.push((corner.name.clone(), hrr::hrr_deck(load, &hrr::SHORT, corner, &SETTINGS, Some(&standalone))));
+        let standalone = Standalone { lo_hz, vdd_v: corner.vdd_v, includes: includes.clone(), settles_s: settles_s().to_vec() };
+        decks.push((run_name(&corner.name, lo_hz), hrr::hrr_deck(load, &hrr::SHORT, corner, &SETTINGS, Some(&standalone))));
     }
     let outcomes = study::run_decks(&decks, folder, jobs);
-    Ok(corners.iter().zip(outcomes).map(|(corner, outcome)| outcome.and_then(|()| read_run(&corner.name, &log_path(folder, &corner.name)))).collect())
+    let read = |corner: &Corner| read_run(&corner.name, &log_path(folder, &run_name(&corner.name, lo_hz)));
+    Ok(corners.iter().zip(outcomes).map(|(corner, outcome)| outcome.and_then(|()| read(corner))).collect())
 }
 
 #[cfg(test)]

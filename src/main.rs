@@ -30,7 +30,7 @@ usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
        mako step-study|cost-study|hrr-schematic [--limits FILE] [--out FOLDER] [--jobs N]
        mako load-check LOG...
-       mako load-schematic [--corners LIST] [--limits FILE] [--out FOLDER] [--jobs N]
+       mako load-schematic [--corners LIST] [--lo MHZ] [--limits FILE] [--out FOLDER] [--jobs N]
 
 commands:
   size      sweep the gm/ID, switch and rppd tables with ngspice, size the cells and write
@@ -56,8 +56,8 @@ commands:
             every net's deviation from the circular mean; fails when a net is more than 0.1
             degree off at the fifth's bin, or when a LOG is missing or lacks a net
   load-schematic
-            run the short form of the hrr bench on rx_i's schematic at T/800 and 300 MHz, one run
-            a corner in FOLDER/check/loads/CORNER, apply load-check to the window after 150 ns of
+            run the short form of the hrr bench on rx_i's schematic at T/800 and 300 MHz (--lo), one
+            run a corner in FOLDER/check/loads/CORNER (CORNER_MHZ off 300 MHz), apply load-check to the window after 150 ns of
             each and print how far the deviations moved from the window after 50 ns
   check     simulate each prediction in FOLDER/check/predictions and compare; fails on a miss
   match-check
@@ -86,6 +86,7 @@ options:
   --jobs N        ngspice runs at once, one thread each (studies, hrr-schematic and
                   load-schematic, default 1)
   --corners LIST  corners of the limits, comma-separated (load-schematic, default tt,ss,ff)
+  --lo MHZ        LO frequency of the runs (load-schematic, default 300)
 
 Every input is read and checked before anything is written.";
 
@@ -98,6 +99,7 @@ struct Arguments {
     cells: Vec<String>,
     logs: Vec<PathBuf>,
     corners: Vec<String>,
+    lo_hz: f64,
     jobs: usize,
 }
 
@@ -134,6 +136,7 @@ fn parse_arguments() -> Result<Arguments, String> {
         cells: Vec::new(),
         logs: Vec::new(),
         corners: loads::CORNERS.map(String::from).to_vec(),
+        lo_hz: hrr::CHANNEL_LO_HZ,
         jobs: 1,
     };
     while let Some(option) = words.next() {
@@ -151,6 +154,12 @@ fn parse_arguments() -> Result<Arguments, String> {
             if arguments.corners.iter().any(String::is_empty) {
                 return Err(format!("--corners {text} names an empty corner"));
             }
+            continue;
+        }
+        if option == "--lo" {
+            let text = words.next().ok_or("--lo needs a value")?;
+            let mhz: f64 = text.parse().ok().filter(|mhz: &f64| mhz.is_finite() && *mhz > 0.0).ok_or(format!("--lo {text} is not a frequency in MHz"))?;
+            arguments.lo_hz = mhz * 1e6;
             continue;
         }
         if option == "--jobs" {
@@ -347,12 +356,14 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let folder = arguments.out.join("check").join("loads");
 
             let started = std::time::Instant::now();
-            let runs = loads::schematic_run(&load, &corners, &arguments.out, &folder, arguments.jobs)?;
+            let runs = loads::schematic_run(&load, &corners, arguments.lo_hz, &arguments.out, &folder, arguments.jobs)?;
             let mut failures = Vec::new();
             for (corner, run) in corners.iter().zip(&runs) {
                 match run {
                     Ok(run) => {
-                        println!("{} at {} MHz, analysis {:.1} s", run.corner, spec::plain(hrr::CHANNEL_LO_HZ / 1e6), run.seconds);
+                        println!("{} at {} MHz, analysis {:.1} s", run.corner, spec::plain(arguments.lo_hz / 1e6), run.seconds);
+                        let figures = &run.figures;
+                        println!("gconv {:.2} mS, hrr3 {:.2} dB, hrr5 {:.2} dB", figures.gconv_ms, figures.hrr3_db, figures.hrr5_db);
                         print!("{}", loads::table(&run.outcome));
                         println!(
                             "the deviations moved by up to {:.3} deg from the window after {} to the one after {}\n",
