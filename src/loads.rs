@@ -338,6 +338,7 @@ mod tests {
         assert!(!run.early.passes() && run.outcome.passes());
         assert!((run.settling_deg() - 0.2125).abs() < 1e-4, "{}", run.settling_deg());
         assert_eq!(run.seconds, 512.3);
+        assert_eq!((run.figures.gconv_ms, run.figures.hrr3_db, run.figures.hrr5_db), (45.91, 45.96, 46.56));
     }
 
     #[test]

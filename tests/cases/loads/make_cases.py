@@ -31,11 +31,9 @@ def log(windows, drop=None, garble=None):
         "Circuit: * hrr.sp",
         "lo_cycles = 1.200000e+02",
         "points_per_cycle = 8.720000e+02",
-        "gconv_ms = 4.591000e+01",
-        "hrr3_db = 4.596000e+01",
-        "hrr5_db = 4.656000e+01",
     ]
     for suffix, third, fifth in windows:
+        lines += [f"gconv_ms{suffix} = 4.591000e+01", f"hrr3_db{suffix} = 4.596000e+01", f"hrr5_db{suffix} = 4.656000e+01"]
         for k in range(PATHS):
             for bin_name, values in (("third", third), ("fifth", fifth)):
                 name = f"bb{k}_{bin_name}_deg{suffix}"
