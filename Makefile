@@ -88,7 +88,7 @@ MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
 include study/study.mk
 
 study: netlist
-	$(MAKE) charge_study headroom_study array_study
+	$(MAKE) charge_study headroom_study array_study supply_study
 
 # The match bench's step and cost studies take about an hour on 5 cores, so neither check nor test runs them.
 STUDY_JOBS ?= 5

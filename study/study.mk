@@ -1,6 +1,6 @@
 # ==================================================================================================
 # study.mk
-# Charge injection, gm headroom and array current runs
+# Charge injection, gm headroom, array current and supply runs
 # ==================================================================================================
 
 # --------------------------------------------------------------------------------------------------
@@ -14,6 +14,7 @@ RUN_DIR       ?= build/study
 MIXER_SWITCH  ?= build/netlist/mixer_switch.spice
 GM_UNIT       ?= build/netlist/gm_unit.spice
 GM_ARRAY      ?= build/netlist/hr_gm_array.spice
+NETLISTS      ?= build/netlist
 SIZING        ?= build/size/sizing.json
 SPICEINIT     ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NGSPICE       ?= ngspice
@@ -24,6 +25,8 @@ CHARGE_RUNS     := $(foreach deck,$(CHARGE_DECKS),$(foreach corner,$(CORNERS),$(
                    $(foreach deck,$(CHARGE_DECKS),$(deck)_tt_vcm200)
 HEADROOM_RUNS   := $(foreach corner,$(CORNERS),gm_headroom_$(corner))
 ARRAY_RUNS      := $(foreach corner,$(CORNERS),array_current_$(corner))
+SUPPLY_RUNS     := rx_supply_tt
+RX_CELLS        := mixer_switch mixer_path rp_bank rx_i
 
 # corner edits
 set_model       = -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(1)/'
@@ -40,8 +43,8 @@ corner_ff  := $(call set_model,ff) $(call set_vdd,1.32) $(call set_temperature,-
 # Runs
 # --------------------------------------------------------------------------------------------------
 
-.PHONY: charge_study headroom_study array_study study_clean
-.SECONDARY: $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS),$(RUN_DIR)/$(run).sp)
+.PHONY: charge_study headroom_study array_study supply_study study_clean
+.SECONDARY: $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS) $(SUPPLY_RUNS),$(RUN_DIR)/$(run).sp)
 
 $(RUN_DIR):
 	mkdir -p $@
@@ -56,6 +59,9 @@ $(RUN_DIR)/gm_unit.spice: $(GM_UNIT) | $(RUN_DIR)
 	cp $< $@
 
 $(RUN_DIR)/hr_gm_array.spice: $(GM_ARRAY) | $(RUN_DIR)
+	cp $< $@
+
+$(addprefix $(RUN_DIR)/,$(addsuffix .spice,$(RX_CELLS))): $(RUN_DIR)/%.spice: $(NETLISTS)/%.spice | $(RUN_DIR)
 	cp $< $@
 
 # unit current and unit count of the sizing
@@ -99,12 +105,20 @@ $(RUN_DIR)/gm_headroom_%.sp: $(STUDY_DIR)gm_headroom.sp $(RUN_DIR)/design.sh
 $(RUN_DIR)/array_current_%.sp: $(STUDY_DIR)array_current.sp $(RUN_DIR)/design.sh
 	. $(RUN_DIR)/design.sh && sed $(corner_$*) $(set_design) $< > $@
 
+$(RUN_DIR)/rx_supply_tt.sp: $(STUDY_DIR)rx_supply.sp $(RUN_DIR)/design.sh
+	. $(RUN_DIR)/design.sh && sed $(corner_tt) $(set_design) $< > $@
+
 $(RUN_DIR)/gm_headroom_%.log: last_figure := input_margin_v
 $(RUN_DIR)/gm_headroom_%.log: $(RUN_DIR)/gm_headroom_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/gm_unit.spice
 	$(run_operating_point)
 
 $(RUN_DIR)/array_current_%.log: last_figure := load_dummy_current_ua
 $(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/hr_gm_array.spice
+	$(run_operating_point)
+
+$(RUN_DIR)/rx_supply_%.log: last_figure := output_current_ma
+$(RUN_DIR)/rx_supply_%.log: $(RUN_DIR)/rx_supply_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/hr_gm_array.spice \
+                            $(addprefix $(RUN_DIR)/,$(addsuffix .spice,$(RX_CELLS)))
 	$(run_operating_point)
 
 # The log is kept only when ngspice named no error and printed the deck's last figure.
@@ -125,6 +139,9 @@ headroom_study: $(RUN_DIR)/headroom_summary.txt
 array_study: $(RUN_DIR)/array_summary.txt
 	cat $<
 
+supply_study: $(RUN_DIR)/supply_summary.txt
+	cat $<
+
 $(RUN_DIR)/charge_summary.txt: figures := bb_shift_mv|bb_shift_previous_mv|settle_change_pct|bb_pp_mv|run_seconds
 $(RUN_DIR)/charge_summary.txt: $(foreach run,$(CHARGE_RUNS),$(RUN_DIR)/$(run).log)
 	$(summarize)
@@ -137,6 +154,10 @@ $(RUN_DIR)/array_summary.txt: figures := unit_current_ua|array_current_ma|unit_e
 $(RUN_DIR)/array_summary.txt: $(foreach run,$(ARRAY_RUNS),$(RUN_DIR)/$(run).log)
 	$(summarize)
 
+$(RUN_DIR)/supply_summary.txt: figures := supply_current_ma|unit_equivalents|output_current_ma
+$(RUN_DIR)/supply_summary.txt: $(foreach run,$(SUPPLY_RUNS),$(RUN_DIR)/$(run).log)
+	$(summarize)
+
 define summarize
 for log in $^; do \
   echo "run = $$(basename $$log .log)"; \
@@ -146,5 +167,6 @@ done > $@
 endef
 
 study_clean:
-	rm -f $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
-	      $(RUN_DIR)/design.sh $(RUN_DIR)/charge_summary.txt $(RUN_DIR)/headroom_summary.txt $(RUN_DIR)/array_summary.txt
+	rm -f $(foreach run,$(CHARGE_RUNS) $(HEADROOM_RUNS) $(ARRAY_RUNS) $(SUPPLY_RUNS),$(RUN_DIR)/$(run).sp $(RUN_DIR)/$(run).log $(RUN_DIR)/$(run).log.partial) \
+	      $(RUN_DIR)/design.sh $(RUN_DIR)/charge_summary.txt $(RUN_DIR)/headroom_summary.txt $(RUN_DIR)/array_summary.txt \
+	      $(RUN_DIR)/supply_summary.txt
