@@ -508,7 +508,7 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
     leaves.insert("sw_tap_n".into(), tap_leaf("ntap", switch_width));
     leaves.insert("gm_in".into(), mos_leaf("pmos", &gm.input, gm_width));
     leaves.insert("gm_tail".into(), mos_leaf("pmos", &gm.tail, gm_width));
-    leaves.insert("gm_load".into(), mos_leaf("pmos", &gm.load, gm_width));
+    leaves.insert("gm_gate".into(), mos_leaf("pmos", &gm.load, gm_width));
     leaves.insert("gm_tap_n".into(), tap_leaf("ntap", gm_width));
     let mut cells = BTreeMap::new();
     cells.insert(
@@ -568,7 +568,7 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
         CellPlan {
             about: "gate load of the gm array: two pmos gates on one bb pair with their channel on vdd".into(),
             ports: sitemap::LOAD_PORTS.map(String::from).to_vec(),
-            stack: gm_stack("gm_load", ["vdd", "vdd", "inp", "inn", "vdd", "vdd"]),
+            stack: gm_stack("gm_gate", ["vdd", "vdd", "inp", "inn", "vdd", "vdd"]),
             tracks: tracks(&[("vdd", &[0, 1, 2, 3, 5, 7]), ("inp", &[4]), ("inn", &[6])]),
         },
     );
