@@ -35,24 +35,31 @@ METAL5_LABEL = (67, 25)
 BOUNDARY     = (189, 0)
 
 UNIT_CELL   = "gm_unit"
+LOAD_CELL   = "gm_load"
 DUMMY_CELL  = "gm_dummy"
 ARRAY_CELL  = "hr_gm_array"
 RING_TOP    = "ring_case"
 RING_CELL   = "switch_ring"
 SWITCH_CELL = "mixer_switch"
-UNIT_PORTS  = ("inp", "inn", "outp", "outn", "vb", "vdd")
-ARRAY_NETS  = ("bb0", "bb1", "bb3", "bb4", "bb5", "bb7", "outp", "outn", "vb", "vdd")
+UNIT_PORTS  = ("inp", "inn", "outp", "outn", "tail", "vb", "vdd")
+LOAD_PORTS  = ("inp", "inn", "vdd")
+TAIL_NETS   = ("tail_a", "tail_b", "tail_c")
 
-# Site and wiring geometry in nm (database unit 1 nm)
+# Buses bottom to top, the load's nets first, as the tiler orders them for the shorter load
+ARRAY_NETS  = ("vdd", "bb0", "bb4", "bb1", "bb5", "bb7", "bb3", "bb2", "bb6", "vb", *TAIL_NETS, "outp", "outn")
+
+# Site and wiring geometry in nm (database unit 1 nm). The straps' pitch keeps a site nudged a quarter
+# site (1.5 um) clear of the next site's straps.
 SITE_WIDTH   = 6000
 SITE_HEIGHT  = 8000
+LOAD_HEIGHT  = 6000
 STRAP_WIDTH  = 300
-STRAP_PITCH  = 900
+STRAP_PITCH  = 650
 STRAP_FIRST  = 600
 STRAP_MARGIN = 300
 BUS_HEIGHT   = 300
-BUS_PITCH    = 700
-BUS_FIRST    = 500
+BUS_PITCH    = 480
+BUS_FIRST    = 400
 VIA_SIDE     = 200
 SPINE_WIDTH  = 400
 SPINE_PITCH  = 800
@@ -101,20 +108,28 @@ def bus_centre(row, net):
     return row * SITE_HEIGHT + BUS_FIRST + ARRAY_NETS.index(net) * BUS_PITCH + BUS_HEIGHT // 2
 
 
-def draw_unit_cells(layout):
-    """gm_unit with six labelled Metal3 straps, and gm_dummy of the same size."""
+def draw_straps(cell, ports, labels, height):
+    # Straps stop short of the site edges, so that the straps of units stacked in one column stay apart.
+    for port in ports:
+        left = strap_centre(port) - STRAP_WIDTH // 2
+        for layer in (METAL3, METAL3_PIN):
+            box(cell, layer, left, STRAP_MARGIN, left + STRAP_WIDTH, height - STRAP_MARGIN)
+        if port in labels:
+            label(cell, METAL3_LABEL, port, strap_centre(port), height // 2)
+
+
+def draw_site_cells(layout, load_height=LOAD_HEIGHT, load_labels=LOAD_PORTS):
+    """gm_unit with seven labelled Metal3 straps, gm_dummy of the same size, and the shorter gm_load
+    with its straps on the unit's tracks."""
     unit = layout.create_cell(UNIT_CELL)
+    load = layout.create_cell(LOAD_CELL)
     dummy = layout.create_cell(DUMMY_CELL)
     for cell in (unit, dummy):
         box(cell, BOUNDARY, 0, 0, SITE_WIDTH, SITE_HEIGHT)
-
-    # Straps stop short of the site edges, so that the straps of units stacked in one column stay apart.
-    for port in UNIT_PORTS:
-        left = strap_centre(port) - STRAP_WIDTH // 2
-        for layer in (METAL3, METAL3_PIN):
-            box(unit, layer, left, STRAP_MARGIN, left + STRAP_WIDTH, SITE_HEIGHT - STRAP_MARGIN)
-        label(unit, METAL3_LABEL, port, strap_centre(port), SITE_HEIGHT // 2)
-    return unit, dummy
+    box(load, BOUNDARY, 0, 0, SITE_WIDTH, load_height)
+    draw_straps(unit, UNIT_PORTS, UNIT_PORTS, SITE_HEIGHT)
+    draw_straps(load, LOAD_PORTS, load_labels, load_height)
+    return {UNIT_CELL: unit, LOAD_CELL: load, DUMMY_CELL: dummy}
 
 
 # --------------------------------------------------------------------------------------------------
@@ -122,30 +137,30 @@ def draw_unit_cells(layout):
 # --------------------------------------------------------------------------------------------------
 
 def read_plan():
-    """Sites of the small map by (column, row): cell name and the unit's ties."""
+    """Sites of the small map by (column, row): cell name and the ties of a unit or load."""
     try:
         with open(SITE_MAP) as handle:
             site_map = json.load(handle)
     except (OSError, ValueError) as error:
         fail(f"cannot read the site map {SITE_MAP}: {error}")
+    cells = {"unit": (UNIT_CELL, UNIT_PORTS), "load": (LOAD_CELL, LOAD_PORTS)}
     plan = {}
     for site in site_map["sites"]:
-        is_unit = site["role"] == "unit"
+        cell, ports = cells.get(site["role"], (DUMMY_CELL, ()))
         plan[(site["column"], site["row"])] = {
             "role": site["role"],
-            "cell": UNIT_CELL if is_unit else DUMMY_CELL,
+            "cell": cell,
             "group": site.get("group"),
-            "ties": dict(site["ties"]) if is_unit else None,
+            "ties": {port: site["ties"][port] for port in ports} or None,
             "nudge": (0, 0),
             "mirrored": False,
         }
     return site_map["columns"], site_map["rows"], plan
 
 
-def draw_array(layout, top, columns, rows, plan):
-    """Sites, Metal4 buses, Via3 onto the unit straps, Metal5 spines with Via4 and pins."""
-    unit, dummy = draw_unit_cells(layout)
-    cells = {UNIT_CELL: unit, DUMMY_CELL: dummy}
+def draw_array(layout, top, columns, rows, plan, **load_cell):
+    """Sites, Metal4 buses, Via3 onto the unit and load straps, Metal5 spines with Via4 and pins."""
+    cells = draw_site_cells(layout, **load_cell)
 
     # Sites
     for (column, row), site in sorted(plan.items()):
@@ -158,20 +173,23 @@ def draw_array(layout, top, columns, rows, plan):
             trans = db.Trans(x, y)
         top.insert(db.CellInstArray(cells[site["cell"]].cell_index(), trans))
 
-    # Buses
+    # Buses, reaching any site drawn past the spines
     spine_left = columns * SITE_WIDTH + SPINE_GAP
     bus_right = spine_left + len(ARRAY_NETS) * SPINE_PITCH
+    site_right = max(((column + 1) * SITE_WIDTH + site["nudge"][0] for (column, _), site in plan.items()),
+                     default=0)
     for row in range(rows):
         for net in ARRAY_NETS:
             centre = bus_centre(row, net)
-            box(top, METAL4, 0, centre - BUS_HEIGHT // 2, bus_right, centre + BUS_HEIGHT // 2)
+            box(top, METAL4, 0, centre - BUS_HEIGHT // 2, max(bus_right, site_right), centre + BUS_HEIGHT // 2)
 
-    # Unit straps onto the buses. The vias stay on the site grid when a unit is nudged off it.
+    # Straps onto the buses. The vias follow a nudged site, so that it keeps its nets.
     for (column, row), site in sorted(plan.items()):
         for port, net in (site["ties"] or {}).items():
-            square(top, VIA3, column * SITE_WIDTH + strap_centre(port), bus_centre(row, net), VIA_SIDE)
+            x = column * SITE_WIDTH + site["nudge"][0] + strap_centre(port)
+            square(top, VIA3, x, bus_centre(row, net), VIA_SIDE)
 
-    # Spines and pins
+    # Spines and pins. The tail spines join each group's rows and carry no pin, as in the tiler.
     top_edge = rows * SITE_HEIGHT
     for index, net in enumerate(ARRAY_NETS):
         left = spine_left + index * SPINE_PITCH
@@ -179,8 +197,9 @@ def draw_array(layout, top, columns, rows, plan):
         box(top, METAL5, left, 0, left + SPINE_WIDTH, top_edge)
         for row in range(rows):
             square(top, VIA4, centre, bus_centre(row, net), VIA_SIDE)
-        box(top, METAL5_PIN, left, top_edge - PIN_LENGTH, left + SPINE_WIDTH, top_edge)
-        label(top, METAL5_LABEL, net, centre, top_edge - PIN_LENGTH // 2)
+        if net not in TAIL_NETS:
+            box(top, METAL5_PIN, left, top_edge - PIN_LENGTH, left + SPINE_WIDTH, top_edge)
+            label(top, METAL5_LABEL, net, centre, top_edge - PIN_LENGTH // 2)
     return bus_right
 
 
@@ -215,6 +234,17 @@ def nudged(plan, nudges):
     moved = {place: dict(site) for place, site in plan.items()}
     for place, offset in nudges.items():
         moved[place]["nudge"] = offset
+    return moved
+
+
+def copied(plan):
+    return {place: dict(site) for place, site in plan.items()}
+
+
+def traded(plan, first, second):
+    """The sites at two places swapped."""
+    moved = copied(plan)
+    moved[first], moved[second] = dict(plan[second]), dict(plan[first])
     return moved
 
 
@@ -258,6 +288,46 @@ def array_cases(columns, rows, plan):
     mirrored[first_a]["mirrored"] = True
     cases["mirrored_unit"] = mirrored
     return cases
+
+
+def load_cases(columns, plan):
+    """Each load case by file name: its site plan."""
+    cases = {}
+    load, dummy, unit = (1, 0), (0, 1), (1, 1)
+    ties = plan[load]["ties"] or {}
+    if (ties.get("inp"), ties.get("inn")) != ("bb1", "bb5") or plan[dummy]["role"] != "edge_dummy" \
+            or plan[unit]["role"] != "unit":
+        fail("the site map no longer has a load on bb1 bb5 at (1, 0) beside edge dummy (0, 1) and unit (1, 1)")
+
+    # Five copies of the (bb1, bb5) load in row 2, 17 sites (102 um) right of the array and wired to
+    # bb1 and bb5, so that a check grouping by gate nets would count them in group A.
+    far = copied(plan)
+    for step in range(5):
+        far[(columns + 17 + step, 2)] = dict(plan[load])
+    cases["loads_far"] = far
+
+    cases["load_on_dummy_site"] = traded(plan, load, dummy)
+    cases["load_on_unit_site"] = traded(plan, load, unit)
+    cases["load_missing"] = {place: site for place, site in plan.items() if place != load}
+
+    # Gates moved to another pair, and the pair in the other order
+    for name, gates in (("load_wrong_pair", ("bb7", "bb3")), ("load_reversed_pair", ("bb5", "bb1"))):
+        wrong = copied(plan)
+        wrong[load]["ties"] = dict(plan[load]["ties"], inp=gates[0], inn=gates[1])
+        cases[name] = wrong
+
+    # A quarter of the 6 um site width off the grid, and 1 nm more
+    for offset in (1500, 1501):
+        cases[f"load_off_grid_{offset}nm"] = nudged(plan, {load: (offset, 0)})
+    return cases
+
+
+# Clean arrays drawn with another gm_load: as tall as a site, 1 nm taller, and without its inn label
+LOAD_CELL_CASES = {
+    "load_full_height": {"load_height": SITE_HEIGHT},
+    "load_1nm_taller":  {"load_height": SITE_HEIGHT + 1},
+    "load_unlabelled":  {"load_labels": ("inp", "vdd")},
+}
 
 
 # --------------------------------------------------------------------------------------------------
@@ -330,11 +400,11 @@ def draw_ring_case(path, columns, rows, plan, net="vss", with_gap=False, switch_
 # Files
 # --------------------------------------------------------------------------------------------------
 
-def draw_array_case(path, columns, rows, plan):
+def draw_array_case(path, columns, rows, plan, **load_cell):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(ARRAY_CELL)
-    draw_array(layout, top, columns, rows, plan)
+    draw_array(layout, top, columns, rows, plan, **load_cell)
     layout.write(path)
 
 
@@ -354,8 +424,11 @@ def main():
 
     # Array cases
     columns, rows, plan = read_plan()
-    for name, case_plan in array_cases(columns, rows, plan).items():
+    cases = dict(array_cases(columns, rows, plan), **load_cases(columns, plan))
+    for name, case_plan in cases.items():
         draw_array_case(os.path.join(folder, name + ".gds"), columns, rows, case_plan)
+    for name, load_cell in LOAD_CELL_CASES.items():
+        draw_array_case(os.path.join(folder, name + ".gds"), columns, rows, plan, **load_cell)
 
     # Ring cases
     draw_ring_case(os.path.join(folder, "ring_closed.gds"), columns, rows, plan)
