@@ -7,18 +7,22 @@ import argparse
 import json
 import os
 import sys
+from collections import Counter
 from fractions import Fraction
 
 import klayout.db as db
 
 UNIT_CELL   = "gm_unit"
+LOAD_CELL   = "gm_load"
 DUMMY_CELL  = "gm_dummy"
 GATE_PORTS  = ("inp", "inn")
 GROUPS      = ("A", "B", "C")
 PAIR_GROUPS = {("bb1", "bb5"): "A", ("bb0", "bb4"): "B", ("bb7", "bb3"): "C"}
+LOAD_PAIRS  = (("bb0", "bb4"), ("bb1", "bb5"), ("bb7", "bb3"), ("bb2", "bb6"))
 RING_NET    = "vss"
 LIMIT_NM    = 5
 MAP_KEYS    = ("columns", "rows", "units_outer", "units_centre")
+MAP_ROLES   = {"unit": "a unit", "load": "a load", "inner_dummy": "an inner dummy", "edge_dummy": "an edge dummy"}
 
 # A GDS file opens with its HEADER record: length 6, record type 0x00, data type 0x02.
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -49,7 +53,7 @@ class CheckFailure(Exception):
 
 
 class Site:
-    """One reference to gm_unit or gm_dummy in the top cell."""
+    """One reference to gm_unit, gm_load or gm_dummy in the top cell, with the site box it fills."""
 
     def __init__(self, cell_name, trans, box):
         self.cell_name = cell_name
@@ -58,14 +62,19 @@ class Site:
         self.column = None
         self.row = None
         self.group = None
+        self.pair = None
 
     @property
     def is_unit(self):
         return self.cell_name == UNIT_CELL
 
     @property
+    def is_load(self):
+        return self.cell_name == LOAD_CELL
+
+    @property
     def point(self):
-        """Centre of the reference's bounding box, in database units."""
+        """Centre of the site box, in database units."""
         return (Fraction(self.box.left + self.box.right, 2), Fraction(self.box.bottom + self.box.top, 2))
 
     @property
@@ -73,7 +82,7 @@ class Site:
         return (self.trans.disp.x, self.trans.disp.y, self.trans.is_mirror(), round(self.trans.angle))
 
     def name(self):
-        kind = "unit" if self.is_unit else "dummy"
+        kind = "unit" if self.is_unit else "load" if self.is_load else "dummy"
         return f"{kind} ({self.column}, {self.row})"
 
 
@@ -98,7 +107,7 @@ def read_gds(path):
 
 
 def read_site_map(path):
-    """Columns, rows and unit counts of the gm array, from sizing.json or a bare site map."""
+    """Columns, rows, unit counts and sites of the gm array, from sizing.json or a bare site map."""
     try:
         with open(path) as handle:
             document = json.load(handle)
@@ -121,7 +130,39 @@ def read_site_map(path):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise CheckFailure(f"gm_array in {path} has no whole {key} of 1 or more")
         counts[key] = value
+
+    entries = site_map.get("sites")
+    if not isinstance(entries, list) or not entries:
+        raise CheckFailure(f"gm_array in {path} has no list of sites")
+    places = {}
+    for index, entry in enumerate(entries):
+        place, role, pair = map_site(f"site {index} of gm_array in {path}", entry)
+        if place in places:
+            raise CheckFailure(f"gm_array in {path} gives site {place_text(place)} twice")
+        places[place] = (role, pair)
+    counts["sites"] = places
     return counts
+
+
+def map_site(where, entry):
+    """Place, role and load pair of one site of the map."""
+    if not isinstance(entry, dict):
+        raise CheckFailure(f"{where} is not an object")
+    place = []
+    for key in ("column", "row"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise CheckFailure(f"{where} has no whole {key} of 0 or more")
+        place.append(value)
+    role = entry.get("role")
+    if role not in MAP_ROLES:
+        raise CheckFailure(f"{where} has role {role!r}, not one of {', '.join(MAP_ROLES)}")
+    if role != "load":
+        return tuple(place), role, None
+    pair = entry.get("phase_pair")
+    if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) and net for net in pair):
+        raise CheckFailure(f"{where} is a load without a phase_pair of two nets")
+    return tuple(place), role, tuple(pair)
 
 
 def layer_index(layout, layer):
@@ -156,28 +197,52 @@ def counted(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
+def place_text(place):
+    return f"({place[0]}, {place[1]})"
+
+
+def pair_text(pair):
+    return "(" + ", ".join(net or "unlabelled" for net in pair) + ")"
+
+
 # --------------------------------------------------------------------------------------------------
 # Sites and grid
 # --------------------------------------------------------------------------------------------------
+
+def site_cell(layout, top, name):
+    cell = layout.cell(name)
+    if cell is None:
+        return None
+    if cell.bbox().empty():
+        raise CheckFailure(f"{name} is empty")
+    for parent in cell.each_parent_cell():
+        if parent != top.cell_index():
+            raise CheckFailure(f"{name} is placed in {layout.cell(parent).name}, not in {top.name}")
+    return cell
+
 
 def find_sites(layout, top, reasons):
     # Site cells
     site_cells = {}
     for name in (UNIT_CELL, DUMMY_CELL):
-        cell = layout.cell(name)
-        if cell is None:
-            continue
-        if cell.bbox().empty():
-            raise CheckFailure(f"{name} is empty")
-        for parent in cell.each_parent_cell():
-            if parent != top.cell_index():
-                raise CheckFailure(f"{name} is placed in {layout.cell(parent).name}, not in {top.name}")
-        site_cells[cell.cell_index()] = cell
+        cell = site_cell(layout, top, name)
+        if cell is not None:
+            site_cells[cell.cell_index()] = cell
     sizes = {(cell.bbox().width(), cell.bbox().height()) for cell in site_cells.values()}
     if len(sizes) > 1:
         shown = ", ".join(f"{cell.name} {cell.dbbox().width():g} x {cell.dbbox().height():g} um"
                           for cell in site_cells.values())
         raise CheckFailure(f"the site cells differ in size: {shown}")
+
+    # A load is shorter than a site and drawn from the site's origin. Every reference is taken as the
+    # box of a whole site, so that the grid and centroids see sites, not the load's own extent.
+    site_box = next(iter(site_cells.values())).bbox() if site_cells else None
+    load = site_cell(layout, top, LOAD_CELL)
+    if load is not None and site_box is not None:
+        if not load.bbox().inside(site_box):
+            raise CheckFailure(f"{LOAD_CELL} spans {load.dbbox()} um, outside the site box "
+                               f"{site_box.to_dtype(layout.dbu)} um")
+        site_cells[load.cell_index()] = load
 
     # References in the top
     sites = []
@@ -186,13 +251,13 @@ def find_sites(layout, top, reasons):
         if cell is None:
             continue
         for trans in instance.cell_inst.each_cplx_trans():
-            site = Site(cell.name, trans, cell.bbox().transformed(trans))
+            site = Site(cell.name, trans, site_box.transformed(trans))
             if trans.angle != 0 or trans.is_mirror() or trans.mag != 1:
                 corner = site.box.p1 * layout.dbu
                 reasons.append(f"{cell.name} at ({corner.x:g}, {corner.y:g}) um "
                                "is rotated, mirrored or scaled")
             sites.append(site)
-    if not sites:
+    if not any(not site.is_load for site in sites):
         raise CheckFailure(f"{top.name} holds no site ({UNIT_CELL} or {DUMMY_CELL} reference)")
     return sites
 
@@ -220,13 +285,21 @@ def axis_indices(positions, size):
 def place_on_grid(layout, sites, reasons):
     """Column and row of every site, and a map from (column, row) to site."""
     width, height = sites[0].box.width(), sites[0].box.height()
-    x_start, x_pitch, columns = axis_indices([site.box.left for site in sites], width)
-    y_start, y_pitch, rows = axis_indices([site.box.bottom for site in sites], height)
+
+    # The grid comes from the units and dummies alone and the loads are placed on it, so that a load
+    # far off the array cannot move the grid's origin and renumber every site.
+    frame = [site for site in sites if not site.is_load]
+    x_start, x_pitch, columns = axis_indices([site.box.left for site in frame], width)
+    y_start, y_pitch, rows = axis_indices([site.box.bottom for site in frame], height)
     nm = nm_per_unit(layout)
 
     at = {}
     for site in sites:
-        site.column, site.row = columns[site.box.left], rows[site.box.bottom]
+        if site.is_load:
+            site.column = round(Fraction(site.box.left - x_start, x_pitch))
+            site.row = round(Fraction(site.box.bottom - y_start, y_pitch))
+        else:
+            site.column, site.row = columns[site.box.left], rows[site.box.bottom]
         off_x = site.box.left - (x_start + site.column * x_pitch)
         off_y = site.box.bottom - (y_start + site.row * y_pitch)
         if abs(off_x) > width * GRID_SLACK or abs(off_y) > height * GRID_SLACK:
@@ -239,11 +312,25 @@ def place_on_grid(layout, sites, reasons):
 
 
 # --------------------------------------------------------------------------------------------------
-# Groups from the gate nets
+# Groups and load pairs from the gate nets
 # --------------------------------------------------------------------------------------------------
 
+def gate_pins(netlist, cell_name):
+    """Pin of each gate port of a site cell. A label inside the cell names the cell's own net, so
+    the net that the site joins is read on the other side of the pin, in the top."""
+    circuit = netlist.circuit_by_name(cell_name)
+    pins = {}
+    for port in GATE_PORTS:
+        nets = [net for net in circuit.each_net() if net.name == port] if circuit else []
+        if len(nets) != 1:
+            raise CheckFailure(f"{cell_name} has {len(nets)} nets labelled {port} on its metals, not one")
+        pin_refs = list(nets[0].each_pin())
+        pins[port] = pin_refs[0].pin_id() if pin_refs else None
+    return pins
+
+
 def read_groups(layout, top, sites, reasons):
-    """Each unit's group, from the top-level nets that its inp and inn straps reach."""
+    """Each unit's group and each load's pair, from the top-level nets that their inp and inn straps reach."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.include_floating_subcircuits = True
     metals = [l2n.make_polygon_layer(layer_index(layout, metal), f"metal{index}")
@@ -255,36 +342,34 @@ def read_groups(layout, top, sites, reasons):
     l2n.extract_netlist()
     netlist = l2n.netlist()
 
-    # Pins of the gate nets. A label inside gm_unit names the unit's own net, so the group is read
-    # from the net on the other side of the pin, in the top.
-    unit_circuit = netlist.circuit_by_name(UNIT_CELL)
-    pins = {}
-    for port in GATE_PORTS:
-        nets = [net for net in unit_circuit.each_net() if net.name == port] if unit_circuit else []
-        if len(nets) != 1:
-            raise CheckFailure(f"{UNIT_CELL} has {len(nets)} nets labelled {port} on its metals, not one")
-        pin_refs = list(nets[0].each_pin())
-        pins[port] = pin_refs[0].pin_id() if pin_refs else None
+    # Gate pins of each cell in use
+    gated = [site for site in sites if site.is_unit or site.is_load]
+    pins = {name: gate_pins(netlist, name) for name in sorted({site.cell_name for site in gated})}
 
-    # Unit references in the top circuit
+    # Unit and load references in the top circuit
     top_circuit = netlist.circuit_by_name(top.name)
     placed = {}
     for subcircuit in top_circuit.each_subcircuit() if top_circuit else []:
-        if subcircuit.circuit_ref().name == UNIT_CELL:
+        name = subcircuit.circuit_ref().name
+        if name in pins:
             trans = subcircuit.trans
             key = (round(trans.disp.x / layout.dbu), round(trans.disp.y / layout.dbu),
                    trans.is_mirror(), round(trans.angle))
-            placed.setdefault(key, subcircuit)
+            placed.setdefault((name, key), subcircuit)
 
-    for site in (site for site in sites if site.is_unit):
-        subcircuit = placed.get(site.key)
+    for site in gated:
+        subcircuit = placed.get((site.cell_name, site.key))
         if subcircuit is None:
             reasons.append(f"{site.name()} is missing from the extracted netlist")
             continue
         names = []
         for port in GATE_PORTS:
-            net = subcircuit.net_for_pin(pins[port]) if pins[port] is not None else None
+            pin = pins[site.cell_name][port]
+            net = subcircuit.net_for_pin(pin) if pin is not None else None
             names.append(net.name if net is not None and net.name else "")
+        if site.is_load:
+            site.pair = tuple(names)
+            continue
         site.group = PAIR_GROUPS.get(tuple(names))
         if site.group is None:
             shown = ", ".join(f"{port} on {name or 'no labelled net'}"
@@ -318,10 +403,12 @@ def judge_array(layout, sites, at, counts, reasons):
             if (site.column + step_x, site.row + step_y) not in at:
                 reasons.append(f"{site.name()} has no site {side}")
 
-    # Array centre from the bounding box of all sites
+    # Array centre from the bounding box of the units and dummies, so that a misplaced load moves the
+    # centroid of all sites but no group's
     bounds = db.Box()
     for site in sites:
-        bounds += site.box
+        if not site.is_load:
+            bounds += site.box
     centre = (Fraction(bounds.left + bounds.right, 2), Fraction(bounds.bottom + bounds.top, 2))
 
     # Centroid offsets
@@ -345,6 +432,52 @@ def judge_array(layout, sites, at, counts, reasons):
     beyond = [f"{name} at {square ** 0.5:.1f} nm" for name, square in offsets if square > LIMIT_NM ** 2]
     if beyond:
         reasons.append(f"centroid more than {LIMIT_NM} nm from the array centre: worst {', '.join(beyond)}")
+    return lines
+
+
+# --------------------------------------------------------------------------------------------------
+# Loads against the site map
+# --------------------------------------------------------------------------------------------------
+
+def judge_loads(sites, counts, reasons):
+    """Report lines of the loads on each pair."""
+    lines = []
+    places = counts["sites"]
+    loads = sorted((site for site in sites if site.is_load), key=lambda site: (site.row, site.column))
+
+    # Each drawn load on a load site of its own pair
+    for site in (site for site in loads if site.pair is not None):
+        name = f"{site.name()} on {pair_text(site.pair)}"
+        inside = 0 <= site.column < counts["columns"] and 0 <= site.row < counts["rows"]
+        role, pair = places.get((site.column, site.row), (None, None))
+        if role is None and not inside:
+            reasons.append(f"{name} lies outside the {counts['columns']} x {counts['rows']} grid of the site map")
+        elif role is None:
+            reasons.append(f"{name} lies on no site of the site map")
+        elif role != "load":
+            reasons.append(f"{name} sits on {MAP_ROLES[role]} site of the site map")
+        elif pair != site.pair:
+            reasons.append(f"{name} sits on a load site of {pair_text(pair)}")
+
+    # A load on every load site of the map
+    held = {}
+    for site in sites:
+        held.setdefault((site.column, site.row), []).append(site)
+    for place, (role, pair) in sorted(places.items(), key=lambda item: (item[0][1], item[0][0])):
+        here = held.get(place, [])
+        if role == "load" and not any(site.is_load for site in here):
+            what = here[0].cell_name if here else "no site"
+            reasons.append(f"load site {place_text(place)} of the site map, on {pair_text(pair)}, holds {what}")
+
+    # Loads on each pair
+    drawn = Counter(site.pair for site in loads if site.pair is not None)
+    planned = Counter(pair for role, pair in places.values() if role == "load")
+    pairs = list(LOAD_PAIRS) + sorted((set(drawn) | set(planned)) - set(LOAD_PAIRS))
+    for pair in pairs:
+        lines.append(f"loads on {pair_text(pair)}: {drawn[pair]}, the site map {planned[pair]}")
+        if drawn[pair] != planned[pair]:
+            reasons.append(f"pair {pair_text(pair)} has {counted(drawn[pair], 'load')}, "
+                           f"the site map {planned[pair]}")
     return lines
 
 
@@ -487,7 +620,10 @@ def check(options):
     sites = find_sites(layout, top, reasons)
     at = place_on_grid(layout, sites, reasons)
     read_groups(layout, top, sites, reasons)
-    lines = judge_array(layout, sites, at, counts, reasons)
+
+    # Loads are judged first, so that the verdict names a misplaced load ahead of the centroid it moves.
+    load_lines = judge_loads(sites, counts, reasons)
+    lines = judge_array(layout, sites, at, counts, reasons) + load_lines
     if options.ring:
         lines += judge_ring(layout, top, options.ring, options.ring_around, reasons)
     return lines, reasons
@@ -505,16 +641,18 @@ def main(argv=None):
         description="Common-centroid check of the gm array cell, with an optional guard-ring check.",
         usage="%(prog)s --gds GDS --top CELL --sizing JSON [--ring CELL [--ring-around CELL ...]]",
         epilog="Example: python3 checks/centroid.py --gds build/gds/hr_gm_array.gds --top hr_gm_array "
-               "--sizing build/size/sizing.json. The sites are the gm_unit and gm_dummy references in the "
-               "top cell. A unit's group comes from the top-level nets on its inp and inn straps: "
-               "A (bb1, bb5), B (bb0, bb4), C (bb7, bb3). The check fails when a group's centroid or "
-               f"the centroid of all sites lies more than {LIMIT_NM} nm from the centre of the sites' "
-               "bounding box, when a unit has no site on one of its four sides, or when the counts "
+               "--sizing build/size/sizing.json. The sites are the gm_unit, gm_load and gm_dummy references "
+               "in the top cell. A unit's group comes from the top-level nets on its inp and inn straps: "
+               "A (bb1, bb5), B (bb0, bb4), C (bb7, bb3). A load's pair is read the same way, and a load "
+               "counts in no group. The check fails when a group's centroid or "
+               f"the centroid of all sites lies more than {LIMIT_NM} nm from the centre of the units' and "
+               "dummies' bounding box, when a unit has no site on one of its four sides, when a load is not on a "
+               "load site of its own pair in the site map or a load site holds no load, or when the counts "
                "differ from the site map. With --ring, every placement of that cell must hold one "
                "closed loop of Activ inside pSD on net vss, and every placement of each --ring-around "
-               "cell must lie inside the loop's hole. It prints each group's count and centroid offset, "
-               "then 'centroid CELL = pass' or 'centroid CELL = FAIL (reason)'. It exits with 1 on a "
-               "failure and with 2 on a usage error.")
+               "cell must lie inside the loop's hole. It prints each group's count and centroid offset "
+               "and the loads on each pair, then 'centroid CELL = pass' or 'centroid CELL = FAIL (reason)'. "
+               "It exits with 1 on a failure and with 2 on a usage error.")
     parser.add_argument("--gds", required=True, help="GDS file holding the array")
     parser.add_argument("--top", required=True, metavar="CELL", help="array cell, whose references are the sites")
     parser.add_argument("--sizing", required=True, metavar="JSON",

@@ -24,6 +24,9 @@ CHECKER_LIMIT_S = 60
 CASES = ("clean", "group_a_moved", "group_b_moved", "group_c_moved", "edge_dummy_removed",
          "nudge_4nm", "nudge_5nm", "nudge_6nm", "a_8nm_c_6nm", "a_6nm_c_8nm", "dummy_4nm", "dummy_6nm",
          "off_grid_1500nm", "off_grid_1501nm", "mixed_pair", "swapped_pair", "mirrored_unit", "no_site",
+         "loads_far", "load_on_dummy_site", "load_on_unit_site", "load_missing", "load_wrong_pair",
+         "load_reversed_pair", "load_off_grid_1500nm", "load_off_grid_1501nm", "load_full_height",
+         "load_1nm_taller", "load_unlabelled",
          "ring_closed", "ring_gap", "ring_other_net", "ring_cell_outside", "garbled")
 
 CLEAN_LINES = [
@@ -32,6 +35,10 @@ CLEAN_LINES = [
     "group C: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm",
     "all sites: 25 sites, centroid offset dx = 0.0 nm, dy = 0.0 nm",
     "worst offset: group A, 0.0 nm",
+    "loads on (bb0, bb4): 0, the site map 0",
+    "loads on (bb1, bb5): 1, the site map 1",
+    "loads on (bb7, bb3): 1, the site map 1",
+    "loads on (bb2, bb6): 3, the site map 3",
 ]
 
 
@@ -79,6 +86,16 @@ class CentroidTest(unittest.TestCase):
         verdict = result.stdout.splitlines()[-1]
         self.assertTrue(verdict.startswith(f"centroid {top} = FAIL ("), verdict)
         self.assertIn(reason_part, verdict)
+
+    def assertFailsWith(self, result, *reasons):
+        """Fails, each reason on a line of its own or, when it is the only one, in the verdict."""
+        self.assertFails(result, "")
+        shown = [line[len("fail: "):] for line in result.stdout.splitlines() if line.startswith("fail: ")]
+        if not shown:
+            shown = [result.stdout.splitlines()[-1][len(f"centroid {ARRAY_CELL} = FAIL ("):-1]]
+        for reason in reasons:
+            self.assertIn(reason, shown, result.stdout)
+        return shown
 
     # ----------------------------------------------------------------------------------------------
     # Array
@@ -152,6 +169,118 @@ class CentroidTest(unittest.TestCase):
         self.assertFails(self.check("off_grid_1501nm"), "unit (2, 1) lies 1501.0, 0.0 nm off its grid point")
 
     # ----------------------------------------------------------------------------------------------
+    # Loads
+    # ----------------------------------------------------------------------------------------------
+
+    def test_loads_on_group_a_pair_far_off_the_grid_fail_as_loads_and_leave_group_a(self):
+        result = self.check("loads_far")
+        reasons = self.assertFailsWith(result, *(
+            f"load ({column}, 2) on (bb1, bb5) lies outside the 5 x 5 grid of the site map"
+            for column in range(22, 27)), "pair (bb1, bb5) has 6 loads, the site map 1")
+        self.assertIn("group A: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm", result.stdout.splitlines())
+        self.assertFalse([reason for reason in reasons if "group A" in reason], reasons)
+        self.assertTrue(result.stdout.splitlines()[-1].startswith(
+            "centroid hr_gm_array = FAIL (load (22, 2) on (bb1, bb5) lies outside"))
+
+    def test_load_traded_with_an_edge_dummy_fails_on_both_sites(self):
+        reasons = self.assertFailsWith(self.check("load_on_dummy_site"),
+                                       "load (0, 1) on (bb1, bb5) sits on an edge dummy site of the site map",
+                                       "load site (1, 0) of the site map, on (bb1, bb5), holds gm_dummy")
+        self.assertEqual(len(reasons), 2, reasons)
+
+    def test_load_traded_with_a_unit_fails(self):
+        self.assertFailsWith(self.check("load_on_unit_site"),
+                             "load (1, 1) on (bb1, bb5) sits on a unit site of the site map",
+                             "load site (1, 0) of the site map, on (bb1, bb5), holds gm_unit")
+
+    def test_missing_load_fails(self):
+        self.assertFailsWith(self.check("load_missing"),
+                             "load site (1, 0) of the site map, on (bb1, bb5), holds no site",
+                             "pair (bb1, bb5) has 0 loads, the site map 1",
+                             "the array has 24 sites, the site map 5 x 5 = 25")
+
+    def test_load_on_another_pair_or_its_pair_reversed_fails(self):
+        for case, pair, counts in (
+                ("load_wrong_pair", "(bb7, bb3)", ["pair (bb7, bb3) has 2 loads, the site map 1"]),
+                ("load_reversed_pair", "(bb5, bb1)", ["pair (bb5, bb1) has 1 load, the site map 0"])):
+            with self.subTest(case=case):
+                result = self.check(case)
+                reasons = self.assertFailsWith(result,
+                                               f"load (1, 0) on {pair} sits on a load site of (bb1, bb5)",
+                                               "pair (bb1, bb5) has 0 loads, the site map 1", *counts)
+                self.assertEqual(len(reasons), 3, reasons)
+                self.assertIn("group A: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm", result.stdout)
+
+    def test_load_a_quarter_site_off_the_grid_is_placed_and_1_nm_more_fails(self):
+        # Either nudge moves the centroid of all 25 sites by 60 nm, which fails on its own.
+        result = self.check("load_off_grid_1500nm")
+        self.assertFailsWith(result, "centroid more than 5 nm from the array centre: worst all sites at 60.0 nm")
+        self.assertNotIn("load", result.stdout.splitlines()[-1])
+        self.assertIn("loads on (bb1, bb5): 1, the site map 1", result.stdout)
+        self.assertFailsWith(self.check("load_off_grid_1501nm"),
+                             "load (1, 0) lies 1501.0, 0.0 nm off its grid point")
+
+    def test_load_as_tall_as_a_site_passes_and_1_nm_taller_fails(self):
+        self.assertPasses(self.check("load_full_height"))
+        self.assertFailsWith(self.check("load_1nm_taller"),
+                             "gm_load spans (0,0;6,8.001) um, outside the site box (0,0;6,8) um")
+
+    def test_load_without_an_inn_label_fails(self):
+        self.assertFailsWith(self.check("load_unlabelled"),
+                             "gm_load has 0 nets labelled inn on its metals, not one")
+
+    def test_load_counts_one_over_or_under_the_map_fail(self):
+        def changed(name, place, **site):
+            document = self.small_map()
+            entry = next(entry for entry in document["sites"] if (entry["column"], entry["row"]) == place)
+            entry.pop("phase_pair", None)
+            entry.update(site)
+            return self.write_map(name, document)
+
+        one_more = changed("one_more.json", (0, 1), role="load", phase_pair=["bb1", "bb5"])
+        self.assertFailsWith(self.check("clean", sizing=one_more),
+                             "load site (0, 1) of the site map, on (bb1, bb5), holds gm_dummy",
+                             "pair (bb1, bb5) has 1 load, the site map 2")
+        one_fewer = changed("one_fewer.json", (1, 0), role="edge_dummy")
+        self.assertFailsWith(self.check("clean", sizing=one_fewer),
+                             "load (1, 0) on (bb1, bb5) sits on an edge dummy site of the site map",
+                             "pair (bb1, bb5) has 1 load, the site map 0")
+
+    def test_load_on_a_place_the_map_leaves_out_fails(self):
+        document = self.small_map()
+        document["sites"] = [entry for entry in document["sites"] if (entry["column"], entry["row"]) != (1, 0)]
+        self.assertFailsWith(self.check("clean", sizing=self.write_map("gap.json", document)),
+                             "load (1, 0) on (bb1, bb5) lies on no site of the site map",
+                             "pair (bb1, bb5) has 1 load, the site map 0")
+
+    def test_garbled_sites_in_the_map_fail(self):
+        def broken(index, **site):
+            document = self.small_map()
+            entry = document["sites"][index]
+            for key, value in site.items():
+                if value is None:
+                    entry.pop(key, None)
+                else:
+                    entry[key] = value
+            return document
+
+        without_sites = {key: value for key, value in self.small_map().items() if key != "sites"}
+        cases = (("no_sites", without_sites, "gm_array in {path} has no list of sites"),
+                 ("no_pair", broken(1, phase_pair=None), "site 1 of gm_array in {path} is a load without a "
+                                                         "phase_pair of two nets"),
+                 ("short_pair", broken(1, phase_pair=["bb1"]), "site 1 of gm_array in {path} is a load "
+                                                               "without a phase_pair of two nets"),
+                 ("odd_role", broken(1, role="gate"), "site 1 of gm_array in {path} has role 'gate', not one of "
+                                                     "unit, load, inner_dummy, edge_dummy"),
+                 ("text_column", broken(1, column="1"), "site 1 of gm_array in {path} has no whole column "
+                                                        "of 0 or more"),
+                 ("twice", broken(1, column=0), "gm_array in {path} gives site (0, 0) twice"))
+        for name, document, reason in cases:
+            with self.subTest(case=name):
+                path = self.write_map(name + ".json", document)
+                self.assertFailsWith(self.check("clean", sizing=path), reason.format(path=path))
+
+    # ----------------------------------------------------------------------------------------------
     # Ring
     # ----------------------------------------------------------------------------------------------
 
@@ -169,11 +298,11 @@ class CentroidTest(unittest.TestCase):
 
     def test_ring_on_another_net_fails(self):
         self.assertFails(self.check("ring_other_net", *RING_OPTIONS, top=RING_TOP),
-                         "switch_ring at (45, 0) um is on net vdd, not vss", top=RING_TOP)
+                         "switch_ring at (49, 0) um is on net vdd, not vss", top=RING_TOP)
 
     def test_cell_outside_the_ring_fails(self):
         self.assertFails(self.check("ring_cell_outside", *RING_OPTIONS, top=RING_TOP),
-                         "mixer_switch at (67, 6) um lies outside the ring's hole", top=RING_TOP)
+                         "mixer_switch at (71, 6) um lies outside the ring's hole", top=RING_TOP)
 
     def test_ring_cell_absent_from_the_layout_fails(self):
         self.assertFails(self.check("clean", *RING_OPTIONS), "the layout has no cell switch_ring")
