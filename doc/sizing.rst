@@ -423,30 +423,45 @@ that the specification names.
 7. The gm site map
 ==================
 
-The sizer plans the gm array as a 9 x 5 grid of unit sites inside a ring of edge dummies, 11 x 7 sites in
-all: 41 units, 4 inner dummies and 32 edge dummies. Group B holds the centre site, and every group and the
-inner dummies are point-symmetric about it, so each group's centroid lies on the centre. Mirror pairs are
-then swapped between groups while that evens out the groups' mean x2, y2 and xy. The map from run S-1 is
-shown below, top row first (e edge dummy, d inner dummy).
+The sizer plans the gm array as a 9 x 5 grid of unit sites inside a ring of edge sites, 11 x 7 sites in all:
+41 units, 4 inner dummies, 27 gate loads and 5 edge dummies. Group B holds the centre site, and every group and
+the inner dummies are point-symmetric about it, so each group's centroid lies on the centre. Mirror pairs are
+then swapped between groups while that evens out the groups' mean x2, y2 and xy. The map from run S-6 is
+shown below, top row first (e edge dummy, d inner dummy, and each load by the digits of its pair: 15 on bb1
+and bb5, 73 on bb7 and bb3, 26 on bb2 and bb6).
 
 .. code-block:: text
 
-   e e e e e e e e e e e
-   e d B C A C B A B d e
-   e B A C B A C A B C e
-   e A C B B B B B C A e
-   e C B A C A B C A B e
-   e d B A B C A C B d e
-   e e e e e e e e e e e
+    e 26 26 26 73 15 26 26 26 26  e
+   15  d  B  C  A  C  B  A  B  d 73
+   73  B  A  C  B  A  C  A  B  C 15
+   26  A  C  B  B  B  B  B  C  A 26
+   26  C  B  A  C  A  B  C  A  B 26
+   26  d  B  A  B  C  A  C  B  d 26
+    e 15 73 26  e 26 26 26 15 73  e
 
 The means are taken in site steps. The drawn array steps 8.4 um from column to column and 38.4 um from row to
 row (datasheet "mako-tiles gm array", Section 2), so a step of x weighs less than a step of y in um. The swap
 search stops in a local minimum, where the groups' mean x2 differ by up to 0.22 and their mean xy by up to 0.33
 site steps squared.
 
+The units of one group share one tail node (tail_a, tail_b and tail_c), so each group is one differential pair
+split into units for matching. Every bb net carries the gates of 17 units' worth: bb0 and bb4 their 17 units
+of group B, bb1, bb3, bb5 and bb7 their 12 units and 5 loads, and bb2 and bb6, which drive only the Q channel,
+17 loads. The loads are handed out along the sides of the ring, each pair's in turn and the one spare site
+last, and the four corners stay edge dummies. A load site is a gm_load, the unit's leaves with the tail device
+tied off and two gm_gate devices, whose gates are on the pair and whose source, drain and body are on vdd.
+gm_gate has the input's length and fingers (6 of 0.5 um), and its finger is 0.5145 of the input's, 4.97 um
+against 9.66 um. Its leaf keeps the input leaf's outline, so a load site has the unit's wells and height. The
+ratio is not a capacitance ratio that the tables give. The load's channel sits in strong inversion at vdd,
+while the unit's input is in moderate inversion and its source follows the gate in part, so a load finger of
+the input's width carried about 1.9 units' gate load in the hrr bench. The ratio was set from probe runs at
+tt, ss and ff and checked by the load-equality runs (datasheet "mako-tiles gm array", Section 6).
+
 The netlister writes hr_gm_array from the map, each dummy site as a gm_dummy whose devices have every
-terminal on vdd. The study deck study/array_current.sp sets the tail bias of a lone gm_unit for 107 uA and feeds the whole array from the
-same bias, both inputs at vcm and both outputs at 0.3 V. The table below is from run S-4.
+terminal on vdd and each load site as a gm_load on its pair. The study deck study/array_current.sp sets the
+tail bias of a lone gm_unit for 107 uA and feeds the whole array from the same bias, every bb net at vcm and
+both outputs at 0.3 V. The table below is from run S-7.
 
 .. list-table::
    :header-rows: 1
@@ -457,26 +472,30 @@ same bias, both inputs at vcm and both outputs at 0.3 V. The table below is from
      - Array over one unit
      - Array less 41 units
    * - tt
-     - 4.385 mA
-     - 41.000
-     - 18 pA
+     - 4.386 mA
+     - 41.001
+     - 72 nA
    * - ss
      - 4.387 mA
      - 41.000
-     - -12 pA
+     - 19 nA
    * - ff
      - 4.386 mA
-     - 41.000
-     - 178 pA
+     - 41.002
+     - 199 nA
 
-The 36 dummies draw nothing that the runs can resolve, so the array's current is that of its 41 units. With
-the bias reference the units draw 42 x 107 uA = 4.49 mA, inside the 5 mA row.
+The loads and dummies draw under 0.2 uA, the gate current of the loads' 54 devices with 1.2 V across their
+oxide, so the array's current is that of its 41 units. study/rx_supply.sp holds rx_i's schematic at its
+operating point at tt with every switch off and the outputs at 0.3 V (run S-7). rx_i then draws 4.511 mA from
+vdd, 42.16 times the unit current: 41 units, the bias reference and 17 uA more, of which 4.404 mA leave
+through the outputs. That is inside the 5 mA row.
 
 8. Runs
 =======
 
 The figures above come from the runs below, made on this machine (8 cores, ngspice with the kit's PSP
-models) on 2026-12-19 from commit 55db425. Each command rewrites its folder under build/.
+models), S-1 to S-5 on 2026-12-19 from commit 55db425 and S-6 and S-7 on 2026-12-20 at the commits given. Each
+command rewrites its folder under build/.
 
 .. list-table::
    :header-rows: 1
@@ -500,3 +519,9 @@ models) on 2026-12-19 from commit 55db425. Each command rewrites its folder unde
    * - S-5
      - ``make tile``
      - build/gds/gm_unit.gds
+   * - S-6
+     - ``make size`` at commit 5aa4fbb
+     - build/size/sizing.json
+   * - S-7
+     - ``make study`` (array_study and supply_study) at commit 12acc2c
+     - build/study/array_summary.txt and build/study/supply_summary.txt

@@ -26,7 +26,7 @@ CHARGE_RUNS     := $(foreach deck,$(CHARGE_DECKS),$(foreach corner,$(CORNERS),$(
 HEADROOM_RUNS   := $(foreach corner,$(CORNERS),gm_headroom_$(corner))
 ARRAY_RUNS      := $(foreach corner,$(CORNERS),array_current_$(corner))
 SUPPLY_RUNS     := rx_supply_tt
-RX_CELLS        := mixer_switch mixer_path rp_bank rx_i
+RX_CELLS        := mixer_path rp_bank rx_i
 
 # corner edits
 set_model       = -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(1)/'
@@ -117,8 +117,8 @@ $(RUN_DIR)/array_current_%.log: $(RUN_DIR)/array_current_%.sp $(RUN_DIR)/.spicei
 	$(run_operating_point)
 
 $(RUN_DIR)/rx_supply_%.log: last_figure := output_current_ma
-$(RUN_DIR)/rx_supply_%.log: $(RUN_DIR)/rx_supply_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/hr_gm_array.spice \
-                            $(addprefix $(RUN_DIR)/,$(addsuffix .spice,$(RX_CELLS)))
+$(RUN_DIR)/rx_supply_%.log: $(RUN_DIR)/rx_supply_%.sp $(RUN_DIR)/.spiceinit $(RUN_DIR)/mixer_switch.spice \
+                            $(RUN_DIR)/hr_gm_array.spice $(addprefix $(RUN_DIR)/,$(addsuffix .spice,$(RX_CELLS)))
 	$(run_operating_point)
 
 # The log is kept only when ngspice named no error and printed the deck's last figure.
