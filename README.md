@@ -33,12 +33,12 @@ Two commands cover the daily work.
 |---|---|
 | leaf, LVS-gate and centroid-check tests | nothing kept |
 | checks/klayout_lvs.py | build/check/lvs |
-| checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit and the counts against the site map; fails on a miss |
+| checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit, each gate load on its site and pair, and the counts against the site map; fails on a miss |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
 | `mako hrr-method`, `mako hrr-schematic` (`make hrr`) | build/check/hrr, both forms of the hrr bench on an ideal mixer against the hand HRR of three weightings (S4), then on rx_i's schematic at tt and 300 MHz; fails on a miss or when the short form reads a higher HRR than the in-channel form |
 | `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one; fails on a miss |
-| study/study.mk | build/study, the charge-injection and gm headroom studies |
+| study/study.mk | build/study, the charge-injection, gm headroom, array-current and supply studies |
 
 `make after` reads what `signoff run` wrote and simulates nothing.
 
@@ -49,6 +49,11 @@ Two commands cover the daily work.
 `make step-study` and `make cost-study` run the match bench's step, settling and cost studies (`mako step-study`,
 `mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
 match and cost datasheets with their runs.
+
+`make loads` runs the load-equality check on rx_i's schematic (`mako load-schematic`): the hrr bench at T/800 at
+tt, ss and ff and 300 MHz, each bb net's phase at the fifth's bin held within 0.1 degree of the mean progression
+(`mako load-check` on any hrr log). It takes about 10 min a corner on 3 cores, so no test runs it, and its
+figures stand in the gm array datasheet with their runs.
 
 `mako --help` lists the commands of the tool and their options.
 
