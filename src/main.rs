@@ -54,7 +54,8 @@ commands:
   reduce    merge the finger devices of Magic's FOLDER/extracted/CELL.spice into
             FOLDER/reduced/CELL.spice, dropping tied-off dummies; fails if a total changes
   reduction-check
-            simulate gm_unit and mixer_path from Magic's netlist and the reduced one in
+            simulate gm_unit and mixer_path from Magic's netlist and the reduced one, and the gm
+            array's groups from Magic's netlist, the reduced one and the schematic, in
             FOLDER/check/reduction and compare; fails on a miss
   step-study
             run the match bench on rx_i's schematic at tt, 100 and 500 MHz, with the pulse and the
@@ -71,7 +72,8 @@ options:
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
-  --jobs N        ngspice runs at once, one thread each (studies and hrr-schematic, default 1)
+  --jobs N        ngspice runs at once, one thread each (studies, hrr-schematic and the array runs of
+                  reduction-check, default 1)
 
 Every input is read and checked before anything is written.";
 
@@ -321,7 +323,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let design = spec::DesignSpec::load(&arguments.spec)?;
             let sizing = Sizing::load(&sizing_path(&arguments.out))?;
             let limits = limits::Limits::load(&arguments.limits)?;
-            let outcome = reduction::check(&sizing, limits.corner("tt")?, &arguments.out)?;
+            let outcome = reduction::check(&sizing, limits.corner("tt")?, &arguments.out, arguments.jobs)?;
             print!("{}", reduction::report(&outcome.comparisons));
             let admittance = &outcome.admittance;
             for (form, (conductance, capacitance)) in admittance.forms() {
@@ -341,20 +343,58 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             );
             let (magic, reduced) = outcome.mean_offsets;
             println!("mean offset over {} samples: Magic's {:.1} uV, reduced {:.1} uV", reduction::SAMPLES, magic * 1e6, reduced * 1e6);
+            let array = &outcome.array;
+            if let Some(role) = array.roles.first() {
+                let kit = &role.figures.kit;
+                println!(
+                    "kit mismatch of the array's devices ({}): delvto {} mV um, factuo {} % um, dw {} nm, dl {} nm",
+                    limits.corner("tt")?.with_mismatch().mos_section(),
+                    kit.delvto_v_um * 1e3,
+                    kit.factuo_um * 1e2,
+                    kit.dw_m * 1e9,
+                    kit.dl_m * 1e9
+                );
+            }
+            for spread in &array.groups {
+                println!(
+                    "group {}: {} units, {} devices reduced; gm {:.4} mS; sigma {:.4} % merged, {:.4} % per unit, ratio {:.3}; \
+                     by hand {:.4} % and {:.4} %, ratio {:.3}; {:+.1} % off it",
+                    spread.group,
+                    spread.units,
+                    spread.reduced_devices,
+                    spread.merged.mean * 1e3,
+                    spread.merged.relative() * 100.0,
+                    spread.per_unit.relative() * 100.0,
+                    spread.measured_ratio(),
+                    spread.hand_merged * 100.0,
+                    spread.hand_per_unit * 100.0,
+                    spread.hand_ratio(),
+                    spread.ratio_error() * 100.0
+                );
+            }
             for (name, seconds) in &outcome.runs {
                 println!("run {name}: {seconds:.1} s");
             }
+            println!("array runs: {} on {} jobs in {:.0} s", array.runs, arguments.jobs, array.seconds);
             if let Some(worst) = reduction::worst(&outcome.comparisons) {
                 println!("worst: {} at {:.3} % against {} %", worst.name, worst.error() * 100.0, worst.tolerance * 100.0);
             }
-            let mut misses: Vec<&str> = outcome.comparisons.iter().filter(|one| !one.passes()).map(|one| one.name.as_str()).collect();
-            if !admittance.within(allowance) {
-                misses.push("the rf gate fringe, which exceeds match.gate_fringe");
+            if let Some(worst) = reduction::worst_group(&array.groups) {
+                println!("worst group: {} at {:+.1} % from the hand ratio against {} %", worst.group, worst.ratio_error() * 100.0, reduction::RATIO_TOLERANCE * 100.0);
             }
-            if misses.is_empty() {
+            let mut misses: Vec<String> = outcome.comparisons.iter().filter(|one| !one.passes()).map(|one| one.name.clone()).collect();
+            if !admittance.within(allowance) {
+                misses.push("the rf gate fringe, which exceeds match.gate_fringe".into());
+            }
+            let mut failures = Vec::new();
+            if !misses.is_empty() {
+                failures.push(format!("the reduced netlists missed Magic's on {}", misses.join(", ")));
+            }
+            failures.extend(array.groups.iter().flat_map(|spread| spread.misses()));
+            if failures.is_empty() {
                 Ok(())
             } else {
-                Err(format!("the reduced netlists missed Magic's on {}", misses.join(", ")))
+                Err(failures.join("; "))
             }
         }
         "step-study" => {

@@ -21,7 +21,8 @@ pub fn um(value: f64) -> String {
     format!("{text}u")
 }
 
-fn banner(name: &str) -> String {
+/// Ruled title of every netlist that mako netlist writes
+pub fn banner(name: &str) -> String {
     let rule = format!("* {}", "=".repeat(98));
     format!("{rule}\n* {name}.spice\n* Schematic written by mako netlist\n{rule}\n")
 }
