@@ -74,8 +74,11 @@ hrr: netlist
 	$(MAKO) hrr-method --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
 	$(MAKO) hrr-schematic --limits $(LIMITS) --out $(BUILD) --jobs $(HRR_JOBS)
 
+# The array's 400 samples on the schematic take about 10 minutes of one thread, so they run side by side.
+REDUCTION_JOBS ?= 3
+
 reduction: reduce
-	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD)
+	$(MAKO) reduction-check --spec $(SPEC) --limits $(LIMITS) --out $(BUILD) --jobs $(REDUCTION_JOBS)
 
 RUN_DIR      := $(BUILD)/study
 MIXER_SWITCH := $(BUILD)/netlist/mixer_switch.spice
