@@ -46,6 +46,8 @@ pub const COST_LO_HZ:        f64 = 500e6;
 pub const S11_LO_HZ:         f64 = 300e6;
 /// Cells that the stand-ins take from another netlist
 pub const STAND_IN_CELLS:    [&str; 3] = ["gm_unit", "mixer_path", "rp_bank"];
+/// Cells of the merged stand-in, whose array is the reduced one with every group merged
+pub const MERGED_CELLS:      [&str; 3] = ["mixer_path", "rp_bank", "hr_gm_array"];
 /// Kit devices that are not MOS
 pub const KIT_PASSIVES:      [&str; 4] = ["rppd", "rsil", "rhigh", "cap_cmim"];
 
@@ -380,12 +382,22 @@ pub struct Source {
     /// What the first line of each cell's file must say after "* CELL, "
     pub header: Option<&'static str>,
     pub drop_dummies: bool,
+    /// Cells taken from the folder in place of the schematic's
+    pub cells: &'static [&'static str],
 }
 
-pub const SOURCES: [Source; 3] = [
-    Source { name: "schematic", folder: "netlist", header: None, drop_dummies: false },
-    Source { name: "magic", folder: "extracted", header: Some(reduce::MAGIC_HEADER), drop_dummies: true },
-    Source { name: "reduced", folder: "reduced", header: Some(reduce::REDUCED_HEADER), drop_dummies: true },
+impl Source {
+    /// The array comes whole from the folder, so none of the schematic's array file is kept
+    pub fn whole_array(&self) -> bool {
+        self.cells.contains(&sitemap::ARRAY_CELL)
+    }
+}
+
+pub const SOURCES: [Source; 4] = [
+    Source { name: "schematic", folder: "netlist",   header: None,                          drop_dummies: false, cells: &STAND_IN_CELLS },
+    Source { name: "magic",     folder: "extracted", header: Some(reduce::MAGIC_HEADER),   drop_dummies: true,  cells: &STAND_IN_CELLS },
+    Source { name: "reduced",   folder: "reduced",   header: Some(reduce::REDUCED_HEADER), drop_dummies: true,  cells: &STAND_IN_CELLS },
+    Source { name: "merged",    folder: "reduced",   header: Some(reduce::REDUCED_HEADER), drop_dummies: true,  cells: &MERGED_CELLS },
 ];
 
 /// rx_i with its cells from one source, as one file
@@ -427,18 +439,19 @@ fn dummy_site(line: &str) -> bool {
     words.len() > 2 && words[0].to_ascii_uppercase().starts_with("XSITE") && words[1..words.len() - 1].iter().all(|net| *net == "vdd")
 }
 
-/// rx_i's schematic and the array's from NETLISTS with the cells of STAND_IN_CELLS taken from CELLS
+/// rx_i's schematic and, unless the source has its own, the array's from NETLISTS, with the source's cells
+/// taken from CELLS
 pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandIn, String> {
-    let mut schematic = String::new();
-    for cell in [netlist::RX_CELL, sitemap::ARRAY_CELL] {
-        schematic += &files::read_text(&netlists.join(format!("{cell}.spice")))?;
+    let mut schematic = files::read_text(&netlists.join(format!("{}.spice", netlist::RX_CELL)))?;
+    if !source.whole_array() {
+        schematic += &files::read_text(&netlists.join(format!("{}.spice", sitemap::ARRAY_CELL)))?;
     }
     let mut text = String::new();
     let mut dummies_dropped = 0;
     let mut skipping = false;
     for line in joined_lines(&schematic) {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let taken = |cell: &str| STAND_IN_CELLS.contains(&cell) || (source.drop_dummies && cell == sitemap::DUMMY_CELL);
+        let taken = |cell: &str| source.cells.contains(&cell) || (source.drop_dummies && cell == sitemap::DUMMY_CELL);
         let opens_cell = words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && taken(words[1]);
         if opens_cell {
             skipping = true;
@@ -455,7 +468,7 @@ pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandI
     }
 
     // Cells
-    for cell in STAND_IN_CELLS {
+    for &cell in source.cells {
         let path = cells.join(format!("{cell}.spice"));
         let place = path.display().to_string();
         let cell_text = files::read_text(&path)?;
@@ -473,7 +486,8 @@ pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandI
 
     let mos_devices = count_mos(&text, netlist::RX_CELL)?;
     let rule = "=".repeat(98);
-    let banner = format!("* {rule}\n* rx_i_{}.spice\n* rx_i with its cells from {}\n* {rule}\n", source.name, source.folder);
+    let contents = if source.whole_array() { "cells and array" } else { "cells" };
+    let banner = format!("* {rule}\n* rx_i_{}.spice\n* rx_i with its {contents} from {}\n* {rule}\n", source.name, source.folder);
     Ok(StandIn { text: banner + &text, dummies_dropped, mos_devices })
 }
 
@@ -708,12 +722,14 @@ mod tests {
 
     #[test]
     fn the_stand_in_takes_the_cells_and_drops_the_dummies() {
+        // The case array holds a unit, a load and a dummy site of three devices each
         let schematic = stand_in(&case("netlist"), &case("netlist"), &SOURCES[0]).unwrap();
-        assert_eq!((schematic.mos_devices, schematic.dummies_dropped), (10, 0));
+        assert_eq!((schematic.mos_devices, schematic.dummies_dropped), (13, 0));
         let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[1]).unwrap();
-        assert_eq!((magic.mos_devices, magic.dummies_dropped), (12, 1));
+        assert_eq!((magic.mos_devices, magic.dummies_dropped), (15, 1));
         assert!(magic.text.contains("X4 tail vb vdd vdd sg13_lv_pmos w=9.49u l=1u\n"));
-        assert!(!magic.text.contains("XMT ") && !magic.text.contains("XSITE_0_0") && !magic.text.contains("gm_dummy"));
+        assert!(!magic.text.contains("XMT tail") && !magic.text.contains("XSITE_0_0") && !magic.text.contains("gm_dummy"));
+        assert!(magic.text.contains("\n.subckt gm_load inp inn vdd\n") && magic.text.contains("XSITE_2_0 bb0 bb4 vdd gm_load\n"));
         assert!(schematic.text.contains("\nXSITE_0_0 vdd gm_dummy\n") && schematic.text.contains("\n.subckt gm_dummy vdd\n"));
         assert!(magic.text.contains("XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit\n"));
     }
@@ -726,6 +742,37 @@ mod tests {
         assert!(swapped.contains("ports inn inp outp outn vb vdd differ from the schematic's inp inn"), "{swapped}");
         let header = stand_in(&case("netlist"), &case("extracted"), &SOURCES[2]).unwrap_err();
         assert!(header.contains("line 1 is not '* gm_unit, reduced by mako reduce"), "{header}");
+    }
+
+    #[test]
+    fn the_merged_stand_in_takes_the_array_whole_from_the_reduced_folder() {
+        let merged = stand_in(&case("netlist"), &case("reduced"), &SOURCES[3]).unwrap();
+        assert_eq!((merged.mos_devices, merged.dummies_dropped), (8, 0));
+        assert!(merged.text.contains("\n* hr_gm_array, reduced by mako reduce from Magic's extraction\n"));
+        assert!(merged.text.contains("\nX4 vdd bb0 vdd vdd sg13_lv_pmos w=59.64u"), "the merged load device");
+        assert_eq!(merged.text.matches(".subckt hr_gm_array ").count(), 1);
+        for cell in ["gm_unit", "gm_load", "gm_dummy"] {
+            assert!(!merged.text.contains(cell), "{cell} is left in");
+        }
+        assert!(!merged.text.contains("XSITE") && merged.text.contains("* rx_i with its cells and array from reduced\n"));
+
+        // The unmerged stand-in from the same folder keeps the schematic's array with the reduced gm_unit
+        let reduced = stand_in(&case("netlist"), &case("reduced"), &SOURCES[2]).unwrap();
+        assert_eq!((reduced.mos_devices, reduced.dummies_dropped), (10, 1));
+        assert!(reduced.text.contains("XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit\n") && reduced.text.contains("\n.subckt gm_load inp inn vdd\n"));
+        assert!(!reduced.text.contains("X4 vdd bb0 vdd vdd"));
+    }
+
+    #[test]
+    fn a_merged_array_with_other_ports_or_without_the_reduced_header_or_missing_fails() {
+        let ports = stand_in(&case("netlist"), &case("merged_ports"), &SOURCES[3]).unwrap_err();
+        assert!(ports.contains("merged_ports/hr_gm_array.spice: ports bb4 bb0 outp outn vb vdd differ from the schematic's bb0 bb4"), "{ports}");
+        let header = stand_in(&case("netlist"), &case("merged_header"), &SOURCES[3]).unwrap_err();
+        assert!(header.ends_with("merged_header/hr_gm_array.spice: line 1 is not '* hr_gm_array, reduced by mako reduce from Magic's extraction'"), "{header}");
+        let missing = stand_in(&case("netlist"), &case("merged_missing"), &SOURCES[3]).unwrap_err();
+        assert!(missing.ends_with("merged_missing/hr_gm_array.spice: no such file"), "{missing}");
+        let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[3]).unwrap_err();
+        assert!(magic.contains("line 1 is not '* mixer_path, reduced by mako reduce"), "{magic}");
     }
 
     #[test]
