@@ -4,6 +4,7 @@
 // ==================================================================================================
 
 mod bench;
+mod cost;
 mod files;
 mod hrr;
 mod kit;
@@ -76,8 +77,10 @@ commands:
             the choice against the pulse LO at T/200 after 150 ns
   cost-study
             run the match bench at tt on rx_i's schematic and on stand-ins from Magic's and the
-            reduced cell netlists, at 500 MHz with the reference and the chosen settings and at
-            300 MHz with the chosen, in one batch; writes FOLDER/study/cost/cost.csv
+            reduced cell netlists and with the reduced array merged a group, at 500 MHz with the
+            reference and the chosen settings and at 300 MHz with the chosen, and the hrr bench at
+            T/800 and 500 MHz on the reduced and the merged stand-ins, in one batch; writes
+            FOLDER/study/cost/cost.csv
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
@@ -512,8 +515,10 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
             let folder = arguments.out.join("study").join("cost");
-            let rows = study::cost_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
-            print!("{}", study::cost_csv(&rows));
+            let started = std::time::Instant::now();
+            let rows = cost::cost_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
+            print!("{}", cost::cost_csv(&rows));
+            println!("batch of {} runs, {} at once, in {:.1} min", rows.len(), arguments.jobs, started.elapsed().as_secs_f64() / 60.0);
             Ok(())
         }
         "tile" => {

@@ -1,6 +1,6 @@
 // ==================================================================================================
 // study.rs
-// Step, settling and cost studies of the match bench
+// Step and settling studies, and rx_i's stand-ins
 // ==================================================================================================
 
 use std::collections::BTreeMap;
@@ -41,9 +41,6 @@ pub const TOLERANCE_OPTIONS: [&str; 6] = [
 pub const ZIN_TOLERANCE:     f64 = 0.01;
 pub const S11_TOLERANCE_DB:  f64 = 0.1;
 
-/// LO of the cost study and of its S11 runs
-pub const COST_LO_HZ:        f64 = 500e6;
-pub const S11_LO_HZ:         f64 = 300e6;
 /// Cells that the stand-ins take from another netlist
 pub const STAND_IN_CELLS:    [&str; 3] = ["gm_unit", "mixer_path", "rp_bank"];
 /// Cells of the merged stand-in, whose array is the reduced one with every group merged
@@ -96,7 +93,7 @@ pub fn step_text(steps_per_cycle: u32) -> String {
     format!("T/{steps_per_cycle}")
 }
 
-fn lo_text(form: LoForm) -> &'static str {
+pub fn lo_text(form: LoForm) -> &'static str {
     match form {
         LoForm::Pulse => "pulse",
         LoForm::Smooth => "smooth",
@@ -531,117 +528,6 @@ pub fn count_mos(text: &str, top: &str) -> Result<usize, String> {
     count(top, &calls, 0)
 }
 
-// --------------------------------------------------------------------------------------------------
-// Cost study
-// --------------------------------------------------------------------------------------------------
-
-/// One run of the cost study
-#[derive(Debug, Clone)]
-pub struct CostRow {
-    pub netlist: String,
-    pub lo_hz: f64,
-    pub settings: Settings,
-    pub mos_devices: usize,
-    pub measured: Measured,
-    /// Seconds a cycle over the schematic's reference run, at the cost LO only
-    pub ratio: Option<f64>,
-}
-
-/// Ratios of seconds a cycle to the schematic's reference run at the cost LO
-pub fn add_ratios(rows: &mut [CostRow]) -> Result<(), String> {
-    let base = rows
-        .iter()
-        .find(|row| row.netlist == SOURCES[0].name && row.lo_hz == COST_LO_HZ && row.settings == bench::REFERENCE)
-        .map(|row| row.measured.seconds_per_cycle())
-        .ok_or("no reference run of the schematic at the cost LO")?;
-    for row in rows.iter_mut() {
-        row.ratio = (row.lo_hz == COST_LO_HZ).then(|| row.measured.seconds_per_cycle() / base);
-    }
-    Ok(())
-}
-
-pub fn cost_csv(rows: &[CostRow]) -> String {
-    let mut out = String::from(
-        "netlist,lo_mhz,lo,step,settle_ns,options,mos_devices,analysis_s,lo_cycles,seconds_per_cycle,points_per_cycle,ratio,s11_db,zin_re_ohm,zin_im_ohm\n",
-    );
-    for row in rows {
-        let window = &row.measured.windows[0];
-        writeln!(
-            out,
-            "{},{},{},{},{},{},{},{:.1},{:.0},{:.3},{:.1},{},{:.3},{:.3},{:.3}",
-            row.netlist,
-            megahertz(row.lo_hz),
-            lo_text(row.settings.lo),
-            step_text(row.settings.steps_per_cycle),
-            plain(row.settings.settle_s * 1e9),
-            row.settings.options,
-            row.mos_devices,
-            row.measured.seconds,
-            row.measured.lo_cycles,
-            row.measured.seconds_per_cycle(),
-            row.measured.points_per_cycle,
-            row.ratio.map_or(String::new(), |ratio| format!("{ratio:.3}")),
-            window.s11_db,
-            window.zin.re,
-            window.zin.im
-        )
-        .unwrap();
-    }
-    out
-}
-
-/// Every netlist with the reference and the chosen settings at the cost LO, and its S11 with the chosen, in one batch
-pub fn cost_study(load: &Load, corner: &Corner, build: &Path, folder: &Path, jobs: usize) -> Result<Vec<CostRow>, String> {
-    let netlists = build.join("netlist");
-    let mut stand_ins = Vec::new();
-    for source in &SOURCES {
-        let stand_in = stand_in(&netlists, &build.join(source.folder), source)?;
-        let path = folder.join("netlists").join(format!("rx_i_{}.spice", source.name));
-        files::write(&path, stand_in.text.as_bytes())?;
-        println!("{}: {} MOS after flattening, {} dummy sites left out", path.display(), stand_in.mos_devices, stand_in.dummies_dropped);
-        stand_ins.push((source, stand_in.mos_devices, include_lines(&[path])?));
-    }
-
-    // Longest runs first, so that the batch ends soon after them
-    let (schematic, magic, reduced) = (0, 1, 2);
-    let plan = [
-        (magic, bench::REFERENCE, COST_LO_HZ),
-        (magic, bench::CHOSEN, COST_LO_HZ),
-        (schematic, bench::REFERENCE, COST_LO_HZ),
-        (reduced, bench::REFERENCE, COST_LO_HZ),
-        (schematic, bench::CHOSEN, COST_LO_HZ),
-        (reduced, bench::CHOSEN, COST_LO_HZ),
-        (magic, bench::CHOSEN, S11_LO_HZ),
-        (schematic, bench::CHOSEN, S11_LO_HZ),
-        (reduced, bench::CHOSEN, S11_LO_HZ),
-    ];
-    let mut runs = Vec::new();
-    for (index, settings, lo_hz) in &plan {
-        let (source, _, includes) = &stand_ins[*index];
-        let kind = if *settings == bench::REFERENCE { "reference" } else { "chosen" };
-        let name = format!("{}_{kind}_{}mhz", source.name, megahertz(*lo_hz));
-        let run = Run { name, lo_hz: *lo_hz, settings: settings.clone(), settles_s: vec![settings.settle_s] };
-        let deck = channel_deck(load, corner, &run, includes);
-        runs.push((run, deck));
-    }
-    let measured = run_all(&runs, folder, jobs)?;
-
-    let mut rows: Vec<(usize, CostRow)> = plan
-        .iter()
-        .zip(runs.iter().zip(measured))
-        .map(|((index, settings, lo_hz), ((_, _), figures))| {
-            let (source, mos_devices, _) = &stand_ins[*index];
-            let row = CostRow { netlist: source.name.into(), lo_hz: *lo_hz, settings: settings.clone(), mos_devices: *mos_devices, measured: figures, ratio: None };
-            (*index, row)
-        })
-        .collect();
-    rows.sort_by(|(a, a_row), (b, b_row)| a.cmp(b).then(b_row.lo_hz.total_cmp(&a_row.lo_hz)));
-    let mut rows: Vec<CostRow> = rows.into_iter().map(|(_, row)| row).collect();
-    add_ratios(&mut rows)?;
-    files::write(&folder.join("cost.csv"), cost_csv(&rows).as_bytes())?;
-    Ok(rows)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -773,36 +659,5 @@ mod tests {
         assert!(missing.ends_with("merged_missing/hr_gm_array.spice: no such file"), "{missing}");
         let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[3]).unwrap_err();
         assert!(magic.contains("line 1 is not '* mixer_path, reduced by mako reduce"), "{magic}");
-    }
-
-    #[test]
-    fn the_cost_a_cycle_and_its_ratio() {
-        // 468 s over 200 cycles is 2.34 s a cycle; 234 s over 200 is half of it; 300 MHz gets no ratio
-        let measured = |seconds: f64, lo_cycles: f64| Measured {
-            seconds,
-            timepoints: 0.0,
-            lo_cycles,
-            points_per_cycle: 100.0,
-            windows: vec![Window { settle_s: 150e-9, zin: Complex::real(50.0), s11_db: -40.0 }],
-        };
-        let cost = |netlist: &str, lo_hz: f64, settings: Settings, figures: Measured| CostRow {
-            netlist: netlist.into(),
-            lo_hz,
-            settings,
-            mos_devices: 0,
-            measured: figures,
-            ratio: None,
-        };
-        let mut rows = vec![
-            cost("reduced", COST_LO_HZ, smooth(100, ""), measured(234.0, 200.0)),
-            cost("schematic", COST_LO_HZ, bench::REFERENCE, measured(468.0, 200.0)),
-            cost("reduced", S11_LO_HZ, smooth(100, ""), measured(60.0, 120.0)),
-        ];
-        add_ratios(&mut rows).unwrap();
-        assert!((rows[1].measured.seconds_per_cycle() - 2.34).abs() < 1e-12);
-        assert!((rows[0].ratio.unwrap() - 0.5).abs() < 1e-12);
-        assert_eq!(rows[2].ratio, None);
-        assert!((rows[2].measured.seconds_per_cycle() - 0.5).abs() < 1e-12);
-        assert!(add_ratios(&mut rows[..1]).unwrap_err().contains("no reference run of the schematic"));
     }
 }
