@@ -1331,7 +1331,7 @@ mod tests {
 
     fn array_sizing() -> Sizing {
         let mut sizing = sizing();
-        let tail = LeafSpec { kind: "pmos".into(), model: Some("sg13_lv_pmos".into()), w_finger_um: Some(9.49), w_um: None, l_um: Some(1.0), ng: Some(5), width_um: 8.4 };
+        let tail = LeafSpec { kind: "pmos".into(), model: Some("sg13_lv_pmos".into()), w_finger_um: Some(9.49), w_um: None, l_um: Some(1.0), ng: Some(5), outline_finger_um: None, width_um: 8.4 };
         sizing.leaves.insert("gm_tail".into(), tail);
         sizing.unit_current_a = 107e-6;
         sizing
