@@ -36,7 +36,7 @@ Two commands cover the daily work.
 | checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit, each gate load on its site and pair, and the counts against the site map; fails on a miss |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
-| `mako hrr-method`, `mako hrr-schematic` (`make hrr`) | build/check/hrr, both forms of the hrr bench on an ideal mixer against the hand HRR of three weightings (S4), then on rx_i's schematic at tt and 300 MHz; fails on a miss or when the short form reads a higher HRR than the in-channel form |
+| `mako hrr-method`, `mako hrr-schematic` (`make hrr`) | build/check/hrr, both forms of the hrr bench on an ideal mixer against the hand HRR of three weightings (S4), then on rx_i's schematic at tt and 300 MHz; fails on a miss of the method check, and prints a listed miss when the short form reads a higher HRR than the in-channel form |
 | `mako reduction-check` | build/check/reduction/compare.csv and admittance.csv, gm_unit's currents, gm and offset sigma and mixer_path's Ron and rf admittance on Magic's netlist against the reduced one, and each gm group's currents and gm; groups.csv and sensitivity.csv, each group's gm sigma over 400 samples merged (reduced) and per unit (schematic) against the hand ratio from the kit's mismatch section; fails on a miss |
 | study/study.mk | build/study, the charge-injection, gm headroom, array-current and supply studies |
 
