@@ -9,7 +9,7 @@ import sys
 import pya
 
 ARRAY_CELL = "hr_gm_array"
-SITE_CELLS = ("gm_unit", "gm_dummy")
+SITE_CELLS = ("gm_unit", "gm_load", "gm_dummy")
 IMAGE_W    = 480
 IMAGE_H    = 1300
 
@@ -18,6 +18,7 @@ ROLES = {
     "A":     ((1000, 0), 0x2f6fbf),
     "B":     ((1001, 0), 0xd0702a),
     "C":     ((1002, 0), 0x3a9a4a),
+    "load":  ((1004, 0), 0xe8c84a),
     "dummy": ((1003, 0), 0xb8b8b8),
 }
 
@@ -51,7 +52,7 @@ except (OSError, ValueError, KeyError) as error:
     fail("%s: no site map (%s)" % (sizing, error))
 role_at = {}
 for site in site_map["sites"]:
-    role = site.get("group") if site["role"] == "unit" else "dummy"
+    role = {"unit": site.get("group"), "load": "load"}.get(site["role"], "dummy")
     role_at[(site["column"], site["row"])] = role
 
 # Sites of the drawn array
