@@ -1272,42 +1272,13 @@ mod tests {
     // renamed, mako reduce's reduction of it, and the schematic with a tail port on gm_unit. Written by
     // write_group_case below from a build of the unjoined array (make all, then
     // cargo test --release write_group_case -- --ignored).
-    const JOINED_NOTE: &str = "* Tails of each group joined on one net by write_group_case in reduction.rs";
+    const COPIED_NOTE: &str = "* Copied from a build by write_group_case in reduction.rs";
 
-    fn tail_net(group: Group) -> String {
-        format!("tail_{}", letter(group))
-    }
-
-    fn join_magic_tails(text: &str) -> String {
-        let mut renamed = BTreeMap::new();
-        for device in read_devices(text, "magic").unwrap() {
-            let Some(&group) = Group::ALL.iter().find(|group| group.phase_pair().contains(&device.gate.as_str())) else { continue };
-            let tail = if OUTPUTS.contains(&device.drain.as_str()) { device.source } else { device.drain };
-            assert_eq!(renamed.insert(tail.clone(), tail_net(group)).unwrap_or(tail_net(group)), tail_net(group), "{tail}");
-        }
-        let mut lines: Vec<String> = text
-            .lines()
-            .map(|line| line.split(' ').map(|word| renamed.get(word).cloned().unwrap_or(word.to_string())).collect::<Vec<_>>().join(" "))
-            .collect();
-        lines.insert(1, JOINED_NOTE.into());
-        lines.join("\n") + "\n"
-    }
-
-    fn join_schematic_tails(text: &str) -> String {
-        let banner = netlist::banner(sitemap::ARRAY_CELL);
-        let mut out = banner.clone() + JOINED_NOTE + "\n";
-        for line in text.strip_prefix(&banner).unwrap().lines() {
-            let words = words_of(line);
-            if words.len() > 2 && words[0] == ".subckt" && words[1] == sitemap::UNIT_CELL {
-                writeln!(out, "{line} tail").unwrap();
-            } else if words.first().is_some_and(|first| first.starts_with("XSITE")) && words.last() == Some(&sitemap::UNIT_CELL) {
-                let group = Group::ALL.into_iter().find(|group| group.phase_pair()[0] == words[1]).unwrap();
-                writeln!(out, "{} {} {}", words[..words.len() - 1].join(" "), tail_net(group), sitemap::UNIT_CELL).unwrap();
-            } else {
-                writeln!(out, "{line}").unwrap();
-            }
-        }
-        out
+    /// TEXT with the note after its first LINES lines
+    fn noted(text: &str, lines: usize) -> String {
+        let mut out: Vec<&str> = text.lines().collect();
+        out.insert(lines, COPIED_NOTE);
+        out.join("\n") + "\n"
     }
 
     #[test]
@@ -1315,9 +1286,10 @@ mod tests {
     fn write_group_case() {
         let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
         let file = format!("{}.spice", sitemap::ARRAY_CELL);
-        let magic = join_magic_tails(&files::read_text(&build.join("extracted").join(&file)).unwrap());
-        let reduced = reduce::reduce(sitemap::ARRAY_CELL, &magic, "joined").unwrap().text;
-        let schematic = join_schematic_tails(&files::read_text(&build.join("netlist").join(&file)).unwrap());
+        let magic = noted(&files::read_text(&build.join("extracted").join(&file)).unwrap(), 1);
+        let reduced = reduce::reduce(sitemap::ARRAY_CELL, &magic, "copied").unwrap().text;
+        let banner_lines = netlist::banner(sitemap::ARRAY_CELL).lines().count();
+        let schematic = noted(&files::read_text(&build.join("netlist").join(&file)).unwrap(), banner_lines);
         for (folder, text) in [("extracted", magic), ("reduced", reduced), ("netlist", schematic)] {
             files::write(&case("groups").join(folder).join(&file), text.as_bytes()).unwrap();
         }
@@ -1331,7 +1303,7 @@ mod tests {
 
     fn array_sizing() -> Sizing {
         let mut sizing = sizing();
-        let tail = LeafSpec { kind: "pmos".into(), model: Some("sg13_lv_pmos".into()), w_finger_um: Some(9.49), w_um: None, l_um: Some(1.0), ng: Some(5), width_um: 8.4 };
+        let tail = LeafSpec { kind: "pmos".into(), model: Some("sg13_lv_pmos".into()), w_finger_um: Some(9.49), w_um: None, l_um: Some(1.0), ng: Some(5), outline_finger_um: None, width_um: 8.4 };
         sizing.leaves.insert("gm_tail".into(), tail);
         sizing.unit_current_a = 107e-6;
         sizing
@@ -1472,9 +1444,11 @@ mod tests {
         assert!(deck.contains("\nVHOLDbb2 bb2 common 0\nVHOLDbb6 bb6 common 0\n"), "{deck}");
 
         let fail = |text: &str| array_ports(text, "array").unwrap_err();
-        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vdd\n"), "array: hr_gm_array has no port vb");
-        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd tail_a\n"), "array: port tail_a of hr_gm_array is none that the testbench drives");
-        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd bb1\n"), "array: port bb1 of hr_gm_array is given twice");
+        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn vdd\n"), "array: hr_gm_array has no port vb");
+        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb3 bb4 bb5 bb7 outp outn vb vdd\n"), "array: hr_gm_array has no port bb2");
+        let tail = ".subckt hr_gm_array bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn vb vdd tail_a\n";
+        assert_eq!(fail(tail), "array: port tail_a of hr_gm_array is none that the testbench drives");
+        assert_eq!(fail(".subckt hr_gm_array bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn vb vdd bb1\n"), "array: port bb1 of hr_gm_array is given twice");
         assert_eq!(fail(".subckt gm_unit inp inn outp outn vb vdd\n"), "array: no .subckt hr_gm_array");
         assert_eq!(fail(".subckt hr_gm_array bb0\n.subckt hr_gm_array bb1\n"), "array: 2 lines open .subckt hr_gm_array");
     }
