@@ -7,7 +7,8 @@ Design review
 
 The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), once
 more by reading the plan and the specification (C1 and C2), after the cost change that brought the reduced
-extraction and the breakpoint-free LO sources (R19 to R23), and while the gm array was drawn (R24 and R25).
+extraction and the breakpoint-free LO sources (R19 to R23), while the gm array was drawn (R24 and R25), and
+after the hrr change that brought equal loads, the shared tails and the converged hrr bench (R26 to R31).
 Each finding is a case that fails in the plan as it stood. The table below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where the cover is "not built
 yet", the step of the order of work that builds it is named.
@@ -214,6 +215,59 @@ yet", the step of the order of work that builds it is named.
      - Dummy sites are gm_dummy cells, the unit's leaves with gate, source, drain and tail on vdd inside.
      - ``mako reduce`` on hr_gm_array keeps 123 of Magic's 1,309 devices and drops the 612 dummy fingers
        (datasheet "mako-tiles gm array", Section 4).
+   * - R26
+     - The ledger priced c from one batch beside ratios to another batch's schematic run, and charged the hrr
+       bench the match bench's 50 ns of settling, so 40 hrr samples at 4 c took 38.7 min.
+     - high
+     - The ledger keeps one batch's figures, holds with every cost 1.5 times higher, charges hrr 150 ns until
+       its own check shows less, and leans on the array merged a group.
+     - The cost batch on the merged and unmerged reduced stand-ins, the schematic's reference and the hrr
+       bench at T/800 (datasheet "mako-tiles cost of an LO cycle", Sections 3 and 4). The fresh-clone CI time
+       once hrr is declared is not measured yet (the step that declares hrr).
+   * - R27
+     - 27 live load units, each a gm_unit with its own tail, would add 66 % to the array's current and 81
+       devices to every extracted run.
+     - high
+     - The loads are gm_gate devices with their channel on vdd, drawing no current, whose devices on one net
+       share their terminals; the units of a group share one tail node.
+     - ``mako reduce`` takes hr_gm_array from 1,309 devices to 15, three a group and one a loaded net
+       (datasheet "mako-tiles gm array", Section 4). The array draws 41.00 units' current at tt, ss and ff,
+       and rx_i 4.511 mA at tt (datasheet "mako-tiles sizer", Section 7). The group case of
+       ``make reduction`` (Section 6.5 of the gm array datasheet).
+   * - R28
+     - A 0.125 us window holds 12.5 LO cycles at 100 MHz, so the LO-rate residue leaks into the third's bin
+       about 10 dB above a balanced design's residual.
+     - high
+     - A shorter window must hold whole cycles at every LO point, 0.1 us with bins at 10, 20 and 30 MHz, and
+       its hold is shown at 100 MHz too.
+     - Not built yet (the converged hrr bench's step study and tone plan).
+   * - R29
+     - centroid.py grouped units by the nets on their gates, so load copies on (bb1, bb5) placed away from the
+       array would join group A and fail a correct layout.
+     - medium
+     - The loads are their own cell, gm_load, and site role, and the check holds each load to a load site of
+       the site map on the same pair.
+     - The centroid check's cases: loads copied far outside the grid fail as misplaced loads and leave group
+       A's centroid at 0.0 nm; a load traded with a dummy or a unit, on another pair or missing fails
+       (checks/test_centroid.py, datasheet "mako-tiles gm array", Section 3).
+   * - R30
+     - A converged hrr run of rx_i's schematic at 500 MHz takes 10 to 14 min on one thread, past the five
+       minutes for own checks.
+     - medium
+     - The hrr bench prints each bb net's bin phase, and the load-equality check reads them from signoff's
+       values in ``make after``; schematic corners go to the datasheet's own run.
+     - The bench prints the phases and ``mako load-check`` reads them from any hrr log. Its schematic runs
+       (``make loads``, 14 to 22 min a run here) run by hand, outside ``make check`` (datasheet "mako-tiles
+       gm array", Section 6.4). Reading them from signoff's values waits for the step that declares hrr.
+   * - R31
+     - The kit draws dw and dl once a device instance, unscaled by its area, so a merged 12-unit group draws its
+       geometric mismatch once where its units drew it 12 times; a 400-sample check against Magic's per-finger
+       netlist would fail without saying which way it errs.
+     - high
+     - The merge stays as a conservative reduction. The reduction check holds each group's gm sigma merged at
+       or above the per-unit one, with the ratio within 15 % of the hand ratio from the kit's parameters.
+     - The group case of ``make reduction`` on 400 fixed-seed samples of the array (datasheet "mako-tiles gm
+       array", Section 6.5), with cases either side of each limit in cargo test.
 
 2. Hand figures
 ===============

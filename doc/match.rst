@@ -45,12 +45,9 @@ return to vss and rx_i has no DC block. The element values below are those of ``
    * - Bias resistor, each bb to vss
      - rppd 0.5 x 38.65 um
      - 20 kohm at tt
-   * - Load of bb2 and bb6
-     - cmim 50.33 x 50.335 um
-     - 3.8 pF, the gate capacitance of the 17 centre-group inputs
    * - MIM of rx_i
-     - 8 x (Cs + Cp) and the two loads
-     - 0.165 mm2, inside the 0.25 mm2 budget
+     - 8 x (Cs + Cp)
+     - 0.160 mm2, inside the 0.25 mm2 budget
 
 Cs and Cp come from the design spec ([match]), and the sizer picks the bank. Its capacitor study
 (match_capacitors.csv, run M-1) gives the best worst-corner S11 at the design spec's lowest, middle and highest LO
@@ -102,8 +99,9 @@ At 100 MHz the charge that Cp removes each period sets a floor of 1 / (Cp fLO) u
 (500 ohm for 20 pF), so a smaller Cp loses the match there, and the best bank resistance lies at the low end of
 the search (1 ohm). A larger Cp loses it at 500 MHz. More Cs adds reactance at the 4 MHz channel edge. Cs of
 6 pF matches 0.3 to 0.6 dB better than 10 pF, and 10 pF is kept because Cs is also the baseband pole that filters
-out-of-band tones (the paper's abstract). Phases 2 and 6 drive only the Q channel, which is not built, so their bb
-nodes carry a MIM load equal to the gate capacitance that the centre group puts on bb0 and bb4.
+out-of-band tones (the paper's abstract). Phases 2 and 6 drive only the Q channel, which is not built. Their bb
+nodes carry gate loads in the gm array, so that every bb node carries the gates of 17 units, and S3 counts
+those gates on every path (datasheet "mako-tiles gm array", Section 6).
 
 The ports of the two cells are listed below.
 
