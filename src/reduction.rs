@@ -115,23 +115,26 @@ fn unit_circuit(sizing: &Sizing) -> Result<String, String> {
     Ok(format!("XREF vb vb vdd vdd {}\nXDUT inp inn outp outn tail vb vunit gm_unit\n", netlist::reference_device(sizing)?))
 }
 
-/// Drain currents of the pair and the tail at the operating point, and the differential gm
-pub fn unit_deck(name: &str, corner: &Corner, sizing: &Sizing, netlist: &Path) -> Result<String, String> {
-    let analysis = format!(
+/// Drain currents at the operating point, the lines of MORE, and the differential gm
+fn gm_analysis(more: &str) -> String {
+    format!(
         "\
 op
 let id_outp = i(VOUTP)
 let id_outn = i(VOUTN)
-let id_tail = -i(VUNIT)
 print id_outp
 print id_outn
-print id_tail
-ac lin 1 {frequency} {frequency}
+{more}ac lin 1 {frequency} {frequency}
 let gm_diff = abs(i(VOUTP) - i(VOUTN))
 print gm_diff
 ",
         frequency = plain(GM_HZ)
-    );
+    )
+}
+
+/// Drain currents of the pair and the tail at the operating point, and the differential gm
+pub fn unit_deck(name: &str, corner: &Corner, sizing: &Sizing, netlist: &Path) -> Result<String, String> {
+    let analysis = gm_analysis("let id_tail = -i(VUNIT)\nprint id_tail\n");
     let deck = ngspice::Deck {
         name,
         about: "DC currents and differential gm of one gm_unit",
@@ -549,19 +552,7 @@ fn array_circuit(sizing: &Sizing, ports: &[String]) -> Result<String, String> {
 
 /// Drain currents and differential gm of GROUP, with the other groups' pairs at vdd
 pub fn group_deck(name: &str, corner: &Corner, sizing: &Sizing, netlist: &Path, ports: &[String], group: Group) -> Result<String, String> {
-    let analysis = format!(
-        "\
-op
-let id_outp = i(VOUTP)
-let id_outn = i(VOUTN)
-print id_outp
-print id_outn
-ac lin 1 {frequency} {frequency}
-let gm_diff = abs(i(VOUTP) - i(VOUTN))
-print gm_diff
-",
-        frequency = plain(GM_HZ)
-    );
+    let analysis = gm_analysis("");
     let deck = ngspice::Deck {
         name,
         about: &format!("DC currents and differential gm of group {group} of the gm array"),
