@@ -58,9 +58,9 @@ save all @n.xunit.xmt.nsg13_lv_pmos[vdss] @n.xunit.xminp.nsg13_lv_pmos[vdss] @n.
 op
 
 * margins over saturation
-let tail_vsd_v      = v(vdd_unit) - v(xunit.tail)
+let tail_vsd_v      = v(vdd_unit) - v(tail)
 let tail_vdsat_v    = abs(@n.xunit.xmt.nsg13_lv_pmos[vdss])
-let input_vsd_v     = v(xunit.tail) - v(outn)
+let input_vsd_v     = v(tail) - v(outn)
 let input_vdsat_v   = abs(@n.xunit.xminp.nsg13_lv_pmos[vdss])
 let tail_margin_v   = tail_vsd_v - tail_vdsat_v
 let input_margin_v  = input_vsd_v - input_vdsat_v
