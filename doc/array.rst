@@ -384,11 +384,13 @@ and the loads, beside S4's 62.95 dB and 66.88 dB.
      - 1.666
 
 The short form reads HRR3 2.5 dB above the in-channel form, the reverse of the order that its tone plan
-implies. This stands as a listed miss, which ``make hrr`` prints and which fails nothing. The match bench's step
-does not hold HRR near 55 dB (the hrr bench's own step study is the next step of the order of work), and with
-the loads in place rx_i's residual lies near that numerical floor. Before the loads, the same runs read 45.96
-and 49.28 dB (run A-5), and the order held. At T/800 with reltol 3e-3 and 150 ns of settling the short form
-read 56.74 dB and 66.18 dB (run L-2) and the in-channel form %INCHANNEL% (run L-5).
+implies. This stands as a listed miss, which ``make hrr`` prints and which fails nothing. Before the loads, the
+same runs read 45.96 and 49.28 dB (run A-5), and the order held. The match bench's step does not hold HRR near
+55 dB, but the order does not hold at a finer step either. At T/800 with reltol 3e-3 and 150 ns of settling
+the short form read 56.74 and 66.18 dB (run L-2) and the in-channel form 56.22 and 58.48 dB (run L-5), so the
+short form reads HRR3 0.5 dB and HRR5 7.7 dB higher. The fundamental on the outermost bin keeps the baseband
+roll-off from raising the HRR read, but the residual itself moves with the tones' offsets from the LO
+harmonics, and its cause has not been studied. The hrr bench's own step study takes this order up.
 
 6. Equal loads
 ==============
@@ -565,7 +567,58 @@ bb2 and bb6 (run P-1), which the check does not read.
      - 57.97
      - 63.58
 
-%GROUPS%
+6.5 A merged group under mismatch
+---------------------------------
+
+The reduction merges each group into three devices, a tail and two input devices. The kit's mismatch section
+(mos_tt_mismatch) scales delvto (2.2 mV um) and factuo (0.33 % um) with the device's area, but draws dl (2 nm)
+once a device instance and dw (4 nm) on an instance's total width. One merged device for 12 units therefore
+draws its length mismatch once, where 12 unit devices averaged 12 draws. ``make reduction`` holds each merged
+group's currents and gm to Magic's per-finger netlist, and then runs 400 fixed-seed samples of the array alone
+at tt on the merged netlist and on the schematic, where each unit has its own devices. It fails when a
+group's gm sigma merged lies under the per-unit one, or when their ratio lies more than 15 % from the hand
+ratio. The hand ratio comes from the kit's parameters and the sensitivities of the group's gm to each of them
+in a nominal run with each parameter moved, and the length draw of the tails is about 90 % of a merged
+group's variance. The table below is from run A-13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 16 16 16 16
+
+   * - Group
+     - Units
+     - gm (mS)
+     - Sigma merged
+     - Sigma per unit
+     - Ratio read
+     - Ratio by hand
+   * - A
+     - 12
+     - 9.178
+     - 0.144 %
+     - 0.069 %
+     - 2.09
+     - 2.41
+   * - B
+     - 17
+     - 13.004
+     - 0.151 %
+     - 0.051 %
+     - 2.95
+     - 2.83
+   * - C
+     - 12
+     - 9.179
+     - 0.155 %
+     - 0.063 %
+     - 2.45
+     - 2.41
+
+Each merged group's currents and gm agreed with Magic's netlist to every printed digit. A merged group reads
+its gm sigma 2.1 to 3.0 times the per-unit one, so the Monte Carlo rows that signoff simulates on the reduced
+netlist are conservative by about that factor in the groups' gm spread. Group A's ratio lies 13.3 % under the
+hand figure, inside the 15 %, where each sigma of 400 samples spreads about 3.5 %.
+
 7. Runs
 =======
 
@@ -629,7 +682,8 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - build/check/loads/tt_500
    * - L-5
      - the in-channel deck of run A-12 with its .tran card set to T/800 and a window after 150 ns, run with
-       ngspice on the same schematic at tt and 300 MHz; the edited deck is not kept
+       ngspice on the same schematic at tt and 300 MHz beside runs A-13 and C-4 (1,748 s of analysis); the
+       edited deck is not kept
      - the figures that ngspice printed
    * - P-1
      - probe decks of a merged-group stand-in of rx_i's schematic with each load form, at T/800, written by a
