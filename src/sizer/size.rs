@@ -87,8 +87,8 @@ const DC_BLOCK_REACTANCE:   f64 = 0.4;
 // A load device's finger against the unit input's. The load's channel sits at vdd, in strong
 // inversion, where the unit's input is in moderate inversion and its source partly follows the gate,
 // so a load finger of the unit's width carries about 1.9 units' gate load in the transient. The
-// ratio centres the load-equality check's tt, ss and ff runs at 300 MHz (datasheet "mako-tiles gm
-// array", Section 6); the AC figure at the DC point cannot show it.
+// ratio, set from probe runs, centres the load-equality check's tt, ss and ff runs at 300 MHz
+// (datasheet "mako-tiles gm array", Section 6.2); the AC figure at the DC point cannot show it.
 const LOAD_FINGER_RATIO:    f64 = 0.5145;
 
 /// Largest relative error of each prediction

@@ -21,8 +21,8 @@ use crate::tiler::wiring::{Leaf, Rect, Wiring};
 // NW.b (0.62 um).
 pub const ROW_GAP_UM:     f64 = 0.83;
 
-// Metal4 buses across each row, bottom to top from the row's foot. The load's nets come first,
-// since the load cell is shorter than the unit.
+// Metal4 buses across each row, bottom to top from the row's foot. The load's nets come lowest, where a
+// load cell shorter than the unit still reaches them.
 pub const BUS_FIRST_UM:   f64 = 3.0;
 pub const BUS_PITCH_UM:   f64 = 2.2;
 pub const BUS_W_UM:       f64 = 1.0;
