@@ -682,9 +682,13 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
      - build/check/loads/tt_500
    * - L-5
      - the in-channel deck of run A-12 with its .tran card set to T/800 and a window after 150 ns, run with
-       ngspice on the same schematic at tt and 300 MHz beside runs A-13 and C-4 (1,748 s of analysis); the
-       edited deck is not kept
+       ngspice on the same schematic at tt and 300 MHz beside other runs, run C-4 of the cost datasheet among
+       them (1,748 s of analysis); the edited deck is not kept
      - the figures that ngspice printed
+   * - A-13
+     - ``bash .ci/run`` on a fresh clone of commit 873293b, HOME empty, CI=true (27 min, beside run C-4);
+       ``make reduction`` within it
+     - the figures that .ci/run prints
    * - P-1
      - probe decks of a merged-group stand-in of rx_i's schematic with each load form, at T/800, written by a
        script outside the repository and not kept, at tt, ss and ff and 300 MHz
