@@ -205,7 +205,7 @@ ring will surround.
 
 The fault dummy_removed plants a patch that drops the spare edge dummy at (4, 0), below a unit, from the site
 map and takes out the map's own neighbour and grid rules, so that the hole reaches the GDS. signoff's faults
-check remakes the array in the fault's copy and runs ``make centroid`` there. Run on a copy by hand (run A-11),
+check remakes the array in the fault's copy and runs ``make centroid`` there. Run on a copy outside signoff (run A-11),
 the check printed that the array has 76 sites where the map has 77, that unit (4, 1) has no site below it, and
 that the centroid of all sites lies 1519.8 nm from the centre. LVS alone would not see the hole, since both
 tools drop shorted dummies.
@@ -470,7 +470,7 @@ hold 0.099 degree on either side to a pass and 0.101 to a miss, find the worst n
 across +-180 degrees and fail a missing log, a garbled line and a missing net.
 
 The check was compared with a hand figure on the ideal mixer with 1 kohm and 10 pF on every bb net and 1 pF more
-on bb3 (cargo test, T/800, 300 MHz). By hand, bb3 lags by 1.346 degrees at 4 MHz and 2.252 at 8 MHz, which
+on bb3 (cargo test, T/800, 300 MHz). In closed form bb3 lags by 1.346 degrees at 4 MHz and 2.252 at 8 MHz, which
 gives deviations of -1.178 and -1.971 degrees on bb3 and +0.168 and +0.282 on the others. The check read the
 same within 0.005 degree, and within 0.0005 degree of zero with equal loads.
 
@@ -591,7 +591,7 @@ group's variance. The table below is from run A-13.
      - Sigma merged
      - Sigma per unit
      - Ratio read
-     - Ratio by hand
+     - Ratio from the kit
    * - A
      - 12
      - 9.178

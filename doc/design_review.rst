@@ -257,7 +257,7 @@ yet", the step of the order of work that builds it is named.
      - The hrr bench prints each bb net's bin phase, and the load-equality check reads them from signoff's
        values in ``make after``; schematic corners go to the datasheet's own run.
      - The bench prints the phases and ``mako load-check`` reads them from any hrr log. Its schematic runs
-       (``make loads``, 14 to 22 min a run here) run by hand, outside ``make check`` (datasheet "mako-tiles
+       (``make loads``, 14 to 22 min a run here) run on their own, outside ``make check`` (datasheet "mako-tiles
        gm array", Section 6.4). Reading them from signoff's values waits for the step that declares hrr.
    * - R31
      - The kit draws dw and dl once a device instance, unscaled by its area, so a merged 12-unit group draws its

@@ -460,7 +460,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             for spread in &array.groups {
                 println!(
                     "group {}: {} units, {} devices reduced; gm {:.4} mS; sigma {:.4} % merged, {:.4} % per unit, ratio {:.3}; \
-                     by hand {:.4} % and {:.4} %, ratio {:.3}; {:+.1} % off it",
+                     from the kit {:.4} % and {:.4} %, ratio {:.3}; {:+.1} % off it",
                     spread.group,
                     spread.units,
                     spread.reduced_devices,

@@ -756,7 +756,7 @@ pub struct GroupSpread {
     pub reduced_devices: usize,
     pub merged: Spread,
     pub per_unit: Spread,
-    /// Relative gm sigma by hand, merged and per unit
+    /// Relative gm sigma from the kit's parameters, merged and per unit
     pub hand_merged: f64,
     pub hand_per_unit: f64,
 }
