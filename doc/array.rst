@@ -205,10 +205,10 @@ ring will surround.
 
 The fault dummy_removed plants a patch that drops the spare edge dummy at (4, 0), below a unit, from the site
 map and takes out the map's own neighbour and grid rules, so that the hole reaches the GDS. signoff's faults
-check remakes the array in the fault's copy and runs ``make centroid`` there. Run on a copy outside signoff (run A-11),
-the check printed that the array has 76 sites where the map has 77, that unit (4, 1) has no site below it, and
-that the centroid of all sites lies 1519.8 nm from the centre. LVS alone would not see the hole, since both
-tools drop shorted dummies.
+check remakes the array in the fault's copy and runs ``make centroid`` there, and it caught the fault in run
+A-13. Run on a copy outside signoff (run A-11), the check printed that the array has 76 sites where the map has
+77, that unit (4, 1) has no site below it, and that the centroid of all sites lies 1519.8 nm from the centre.
+LVS alone would not see the hole, since both tools drop shorted dummies.
 
 4. Sign-off and reduction
 =========================
