@@ -234,7 +234,7 @@ def find_sites(layout, top, reasons):
                           for cell in site_cells.values())
         raise CheckFailure(f"the site cells differ in size: {shown}")
 
-    # A load is shorter than a site and drawn from the site's origin. Every reference is taken as the
+    # A load may be shorter than a site and is drawn from the site's origin. Every reference is taken as the
     # box of a whole site, so that the grid and centroids see sites, not the load's own extent.
     site_box = next(iter(site_cells.values())).bbox() if site_cells else None
     load = site_cell(layout, top, LOAD_CELL)
