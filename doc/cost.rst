@@ -361,9 +361,11 @@ cores for c of 0.36 s or less, and the 2-core rows and faults end within 50 minu
 ``release:budget:ci_time`` stays in signoff/pending with these figures.
 
 The .ci/run of today runs only the match bench, on rx_i's schematic, since rx_i is not drawn. On a fresh clone
-it took 9 min (528 s) on 8 cores, of which the spec check of ``signoff run``, the nine match runs, took 195 s
-(run C-3). Before the chosen settings and the one match pass, the fresh-clone runs of commits 715c082 and
-8054536 took 31 and 27 min.
+it took 25 min (1,528 s) on 8 cores with the machine otherwise idle, of which the spec check of ``signoff run``,
+the nine match runs, took 255 s (run C-5). The own checks have grown: the hrr bench on rx_i's schematic, which
+now holds the loads, took 347 s of ``make check`` on two jobs, and the reduction check with its 400 samples of
+the array 4.7 min on three. Earlier fresh-clone runs took 9 min (run C-3, before the gm array) and 14 min (before the
+loads).
 
 5. Runs
 =======
@@ -394,3 +396,6 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
        of wall time. Five runs of the batch ran at once until the last short run ended after 26 min, and
        Magic's reference ran on alone for the last 22 min, beside other work on the machine
      - build/study/cost/cost.csv and build/study/cost/netlists
+   * - C-5
+     - ``bash .ci/run`` on a fresh clone of commit 1b55ab7, HOME empty, CI=true
+     - the figures and elapsed minutes that .ci/run prints
