@@ -13,7 +13,7 @@ use crate::sizer::bank::MatchDesign;
 use crate::sizer::matching;
 use crate::sizer::plan::PATHS;
 use crate::sizer::switched::{self, Complex};
-use crate::spec::plain;
+use crate::spec::{self, plain};
 
 // --------------------------------------------------------------------------------------------------
 // Bench settings
@@ -100,10 +100,28 @@ fn code_expression(design: &MatchDesign) -> String {
     expression
 }
 
+/// The code table's highest LO, refused where the LO pulse keeps no flat top
+pub fn check_pulse(design: &MatchDesign) -> Result<(), String> {
+    let top_hz = design.codes.iter().map(|row| row.lo_hz).fold(f64::NAN, f64::max);
+    if !top_hz.is_finite() || top_hz <= 0.0 {
+        return Err("bench: the sizing's code table holds no LO".into());
+    }
+    let top_s = spec::lo_pulse_top_s(top_hz);
+    if top_s > 0.0 {
+        return Ok(());
+    }
+    Err(format!(
+        "bench: at the band's top, {}, the LO pulse (T/8 less two {} edges) is {} wide, and it must be positive",
+        spec::quantity(top_hz, "Hz"),
+        spec::picoseconds(spec::LO_EDGE_S),
+        spec::picoseconds(top_s)
+    ))
+}
+
 /// LO phases and their complements. Each phase fills one eighth of the period, so neighbours never
 /// overlap, and is T/8 - 20 ps wide at 50 %.
 pub fn lo_sources(form: LoForm) -> String {
-    let edge_ps = matching::LO_EDGE_S * 1e12;
+    let edge_ps = spec::LO_EDGE_S * 1e12;
     let mut out = String::new();
     match form {
         LoForm::Pulse => {
@@ -408,6 +426,18 @@ mod tests {
     }
 
     #[test]
+    fn the_pulse_just_inside_and_just_past_its_top_closing() {
+        // T/8 is 40 ps at 3.125 GHz, the two edges take all of it
+        assert!(check_pulse(&example_design(&[(100e6, 15), (3.12e9, 1)])).is_ok());
+        let past = check_pulse(&example_design(&[(100e6, 15), (3.13e9, 1)])).unwrap_err();
+        assert_eq!(past, "bench: at the band's top, 3.13 GHz, the LO pulse (T/8 less two 20 ps edges) is -0.06 ps wide, and it must be positive");
+        let reversed = check_pulse(&example_design(&[(3.13e9, 1), (100e6, 15)])).unwrap_err();
+        assert!(reversed.contains("at the band's top, 3.13 GHz"), "{reversed}");
+        assert!(check_pulse(&example_design(&[])).unwrap_err().contains("holds no LO"));
+        assert!(check_pulse(&example_design(&[(f64::NAN, 1)])).unwrap_err().contains("holds no LO"));
+    }
+
+    #[test]
     fn the_hand_figures_of_the_known_loads() {
         // 100 ohm reflects 1/3, -9.54 dB; 30 ohm and 10 pF at 304 MHz is 30 - j52.35 ohm, -4.64 dB
         let tone = METHOD_LO_HZ + matching::TONE_OFFSET_HZ;
@@ -487,10 +517,10 @@ mod tests {
         for (k, wave) in waves.iter().take(paths).enumerate() {
             let rise = crossing(&times, wave, vdd / 2.0, true, period - period / 16.0);
             let width = crossing(&times, wave, vdd / 2.0, false, rise) - rise;
-            assert!((width - (period / 8.0 - matching::LO_EDGE_S)).abs() < 0.1e-12, "lo{k} is {width:e} s wide at 50 %");
-            let ten = crossing(&times, wave, 0.1 * vdd, true, rise - 2.0 * matching::LO_EDGE_S);
+            assert!((width - (period / 8.0 - spec::LO_EDGE_S)).abs() < 0.1e-12, "lo{k} is {width:e} s wide at 50 %");
+            let ten = crossing(&times, wave, 0.1 * vdd, true, rise - 2.0 * spec::LO_EDGE_S);
             let edge = crossing(&times, wave, 0.9 * vdd, true, ten) - ten;
-            assert!((edge - matching::LO_EDGE_S).abs() < 0.2e-12, "lo{k} edge {edge:e} s");
+            assert!((edge - spec::LO_EDGE_S).abs() < 0.2e-12, "lo{k} edge {edge:e} s");
         }
 
         // No two phases above 50 %, complements exact

@@ -11,10 +11,9 @@ use crate::files;
 use crate::netlist;
 use crate::ngspice::{self, Corner};
 use crate::sitemap::Group;
-use crate::sizer::matching;
 use crate::sizer::plan::PATHS;
 use crate::sizer::weights::{self, Weights, Window};
-use crate::spec::plain;
+use crate::spec::{self, plain};
 use crate::study;
 
 // --------------------------------------------------------------------------------------------------
@@ -261,7 +260,7 @@ pub fn read_figures(log: &str, place: &str) -> Result<Figures, String> {
 
 /// S4 at LO_HZ with the bench's LO; gconv for the ideal mixer's unit of weight
 pub fn hand_figures(weights: &Weights, lo_hz: f64) -> Figures {
-    let window = Window::Trapezoid { lo_hz, edge_s: matching::LO_EDGE_S };
+    let window = Window::Trapezoid { lo_hz, edge_s: spec::LO_EDGE_S };
     Figures {
         gconv_ms: 1e3 * weights::conversion_s(weights, &window, IDEAL_UNIT_S),
         hrr3_db:  weights::rejection_db(weights, &window, 3),

@@ -89,30 +89,6 @@ impl Limits {
         number(table, "max", &place)
     }
 
-    /// Values a row is measured at, from its at = { KEY = [...] }
-    pub fn row_points(&self, row: &str, key: &str) -> Result<Vec<f64>, String> {
-        let table = self.rows.iter().find(|table| table.get("name").and_then(|v| v.as_str()) == Some(row));
-        let table = table.ok_or(format!("limits: no row {row}"))?;
-        let place = format!("limits: row {row}");
-        let at = match table.get("at") {
-            Some(toml::Value::Table(at)) => at,
-            _ => return Err(format!("{place}: no at table")),
-        };
-        let values = match at.get(key) {
-            Some(toml::Value::Array(values)) => values.clone(),
-            Some(value) => vec![value.clone()],
-            None => return Err(format!("{place}: at has no {key}")),
-        };
-        values
-            .iter()
-            .map(|value| match value {
-                toml::Value::Float(number) => Ok(*number),
-                toml::Value::Integer(number) => Ok(*number as f64),
-                _ => Err(format!("{place}: at.{key} holds a value that is not a number")),
-            })
-            .collect()
-    }
-
     pub fn corner(&self, name: &str) -> Result<&Corner, String> {
         self.corners.iter().find(|corner| corner.name == name).ok_or(format!("limits: no corner {name}"))
     }
@@ -133,10 +109,6 @@ mod tests {
         assert_eq!((limits.corner("ss").unwrap().res.as_str(), limits.corner("ff").unwrap().cap.as_str()), ("wcs", "bcs"));
         assert_eq!(limits.corner("tt").unwrap().res, "typ");
         assert_eq!(limits.row_max("supply_current", "mA").unwrap(), 5.0);
-        assert_eq!(limits.row_points("s11", "flo").unwrap(), [100e6, 300e6, 500e6]);
-        assert_eq!(limits.row_points("supply_current", "vdd").unwrap(), [1.2]);
-        assert_eq!(limits.row_points("s11", "vdd").unwrap_err(), "limits: row s11: at has no vdd");
-        assert_eq!(limits.row_points("area", "flo").unwrap_err(), "limits: row area: no at table");
     }
 
     #[test]

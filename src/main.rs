@@ -234,6 +234,7 @@ fn run(arguments: &Arguments) -> Result<(), String> {
         }
         "bench" => {
             let sizing = Sizing::load(&sizing_path(&arguments.out))?;
+            bench::check_pulse(&sizing.matching)?;
             let limits = limits::Limits::load(&arguments.limits)?;
             let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
             let corner = limits.corner("tt")?;
@@ -400,6 +401,9 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let limits = limits::Limits::load(&arguments.limits)?;
             let values = files::read_text(&values_path)?;
             let measured = matching::read_values(&values, &values_path.display().to_string())?;
+
+            // Predictions of a refused sizing lie beside no sizing.json and are not compared.
+            Sizing::load(&sizing_path(&arguments.out))?;
             let predicted_path = arguments.out.join("size").join("match.csv");
             let predicted = matching::read_match_csv(&files::read_text(&predicted_path)?, &predicted_path.display().to_string())?;
             let comparisons = matching::compare(&measured, &predicted)?;

@@ -8,6 +8,7 @@ use std::path::Path;
 
 use crate::files;
 use crate::kit;
+use crate::sizer::plan::PATHS;
 
 // --------------------------------------------------------------------------------------------------
 // Spec contents
@@ -109,6 +110,9 @@ const TABLES: [(&str, &[&str]); 10] = [
 /// Common modes the switch study sweeps
 pub const VCM_MAX_V: f64 = 0.35;
 
+/// Edge of every LO phase, 10 to 90 %, in the match bench and in the sizer's switched model
+pub const LO_EDGE_S: f64 = 20e-12;
+
 /// Binding rows that the sizer may aim at
 pub const KNOWN_ROWS: [&str; 7] = ["s11", "hrr3", "hrr3_mc", "hrr5", "hrr5_mc", "ripple", "supply_current"];
 
@@ -136,7 +140,7 @@ fn prefix_scale(prefix: &str) -> Option<f64> {
 pub fn parse_quantity(key: &str, text: &str, unit: &str) -> Result<f64, SpecError> {
     let text = text.trim();
     let Some(split) = text.find(char::is_whitespace) else {
-        return err(key, format!("'{text}' has no unit (write it as a number, a space and a {unit} unit)"));
+        return err(key, format!("'{text}' has no unit (write a number, a space and the unit, as in '1 {unit}')"));
     };
     let (number, suffix) = text.split_at(split);
     let suffix = suffix.trim();
@@ -151,7 +155,18 @@ pub fn parse_quantity(key: &str, text: &str, unit: &str) -> Result<f64, SpecErro
     let Some(scale) = suffix.strip_suffix(unit).and_then(prefix_scale) else {
         return err(key, format!("unit '{suffix}' is wrong here (this key takes {unit})"));
     };
-    Ok(value * scale)
+
+    // Rust reads a number too small to hold as 0 without an error, so a non-zero digit must survive.
+    let scaled = value * scale;
+    let digits = number.split(['e', 'E']).next().unwrap_or("");
+    let written_nonzero = digits.chars().any(|c| c.is_ascii_digit() && c != '0');
+    if !scaled.is_finite() {
+        return err(key, format!("'{text}' is too large to hold"));
+    }
+    if written_nonzero && !scaled.is_normal() {
+        return err(key, format!("'{text}' underflows: it is below 2.2e-308 {unit}, the least number held in full"));
+    }
+    Ok(scaled)
 }
 
 /// Up to six significant digits, no exponent, no trailing zeros
@@ -221,6 +236,45 @@ fn length_in_range(key: &str, value_um: f64, low_um: f64, high_um: f64) -> Resul
         return err(key, format!("{} um is out of range {} to {} um", plain(value_um), plain(low_um), plain(high_um)));
     }
     Ok(value_um)
+}
+
+// --------------------------------------------------------------------------------------------------
+// Band reach
+// --------------------------------------------------------------------------------------------------
+
+/// Flat top of the bench's LO pulse: an eighth of the period less its two edges
+pub fn lo_pulse_top_s(lo_hz: f64) -> f64 {
+    1.0 / (PATHS as f64 * lo_hz) - 2.0 * LO_EDGE_S
+}
+
+/// Highest LO served: the lower of the frequencies where the pulse's top and the switched model's
+/// window (an eighth of the period less one edge) close
+pub fn band_reach_hz() -> f64 {
+    let pulse_hz = 1.0 / (PATHS as f64 * 2.0 * LO_EDGE_S);
+    let model_hz = 1.0 / (PATHS as f64 * LO_EDGE_S);
+    pulse_hz.min(model_hz)
+}
+
+/// Picoseconds to the hundredth, as written in a message
+pub fn picoseconds(seconds: f64) -> String {
+    format!("{} ps", plain((seconds * 1e14).round() / 100.0))
+}
+
+fn within_reach(key: &str, lo_hz: f64) -> Result<f64, SpecError> {
+    let reach_hz = band_reach_hz();
+    if lo_hz < reach_hz {
+        return Ok(lo_hz);
+    }
+    err(
+        key,
+        format!(
+            "{} is past the reach of {} (the bench's LO pulse, T/8 less two {} edges, has a top of {} there)",
+            quantity(lo_hz, "Hz"),
+            quantity(reach_hz, "Hz"),
+            picoseconds(LO_EDGE_S),
+            picoseconds(lo_pulse_top_s(lo_hz))
+        ),
+    )
 }
 
 // --------------------------------------------------------------------------------------------------
@@ -373,6 +427,7 @@ impl DesignSpec {
                 ),
             );
         }
+        within_reach("band.lo_max", lo_max_hz)?;
         let source_ohm = in_range("source.impedance", reader.quantity("source", "impedance", "ohm")?, 1.0, 1e3, "ohm")?;
         let vdd_v = in_range("supply.vdd", reader.quantity("supply", "vdd", "V")?, kit::LV_VDD_MIN_V, kit::LV_VDD_MAX_V, "V")?;
         let channel_bandwidth_hz = reader.quantity("channel", "bandwidth", "Hz")?;
@@ -486,6 +541,25 @@ mod tests {
     }
 
     #[test]
+    fn quantities_too_small_or_too_large_to_hold_fail_as_written() {
+        let tiny = parse_quantity("source.impedance", "1e-400 ohm", "ohm").unwrap_err();
+        assert_eq!(tiny.to_string(), "source.impedance: '1e-400 ohm' underflows: it is below 2.2e-308 ohm, the least number held in full");
+        assert!(parse_quantity("k", "-1e-400 ohm", "ohm").unwrap_err().message.contains("underflows"));
+        assert!(parse_quantity("k", "1e-300 fF", "F").unwrap_err().message.contains("underflows"));
+        assert!(parse_quantity("k", "1e-290 fF", "F").is_ok());
+        assert_eq!(parse_quantity("k", "0 ohm", "ohm").unwrap(), 0.0);
+        assert_eq!(parse_quantity("k", "0.000e-400 ohm", "ohm").unwrap(), 0.0);
+        assert_eq!(parse_quantity("k", "1e300 GHz", "Hz").unwrap_err().message, "'1e300 GHz' is too large to hold");
+        assert!(parse_quantity("k", "1e400 Hz", "Hz").unwrap_err().message.contains("not a finite number"));
+    }
+
+    #[test]
+    fn a_number_without_its_unit_is_told_how_to_write_it() {
+        let bare = parse_quantity("source.impedance", "50", "ohm").unwrap_err();
+        assert_eq!(bare.message, "'50' has no unit (write a number, a space and the unit, as in '1 ohm')");
+    }
+
+    #[test]
     fn numbers_print_as_a_designer_writes_them() {
         assert_eq!(plain(1.07), "1.07");
         assert_eq!(plain(-50.0), "-50");
@@ -570,6 +644,21 @@ mod limit_tests {
         fails_on(with("lo_min = \"100 MHz\"", "lo_min = \"500 MHz\""), "band.lo_max");
         let high = fails_on(with("lo_max = \"500 MHz\"", "lo_max = \"20 GHz\""), "band.lo_max");
         assert_eq!(high, "band.lo_max: 20 GHz is out of range 1 MHz to 10 GHz");
+    }
+
+    #[test]
+    fn lo_band_just_inside_and_just_past_its_reach() {
+        assert_eq!(band_reach_hz(), 3.125e9);
+        assert!(with("lo_max = \"500 MHz\"", "lo_max = \"3.12 GHz\"").is_ok());
+        let past = fails_on(with("lo_max = \"500 MHz\"", "lo_max = \"3.13 GHz\""), "band.lo_max");
+        assert_eq!(
+            past,
+            "band.lo_max: 3.13 GHz is past the reach of 3.125 GHz (the bench's LO pulse, T/8 less two 20 ps edges, has a top of -0.06 ps there)"
+        );
+        let closed = fails_on(with("lo_max = \"500 MHz\"", "lo_max = \"3.125 GHz\""), "band.lo_max");
+        assert!(closed.contains("has a top of 0 ps there"), "{closed}");
+        let far = fails_on(with("lo_min = \"100 MHz\"\nlo_max = \"500 MHz\"", "lo_min = \"5 GHz\"\nlo_max = \"10 GHz\""), "band.lo_max");
+        assert!(far.starts_with("band.lo_max: 10 GHz is past the reach of 3.125 GHz"), "{far}");
     }
 
     #[test]

@@ -10,14 +10,13 @@ use crate::ngspice::Corner;
 use crate::sizer::bank::{Bank, Cmim, MatchDesign, RppdFit, BANK_WIDTH_HIGH_UM, BANK_WIDTH_LOW_UM, BANK_WIDTH_STEP_UM};
 use crate::sizer::plan::PATHS;
 use crate::sizer::switched::{self, Complex, Network};
-use crate::spec::{plain, DesignSpec};
+use crate::spec::{self, plain, DesignSpec};
 
 // --------------------------------------------------------------------------------------------------
 // Constants
 // --------------------------------------------------------------------------------------------------
 
-/// LO of the match bench: edges and the tone's offset above the LO
-pub const LO_EDGE_S:      f64 = 20e-12;
+/// Tone of the match bench, above the LO
 pub const TONE_OFFSET_HZ: f64 = 4e6;
 
 /// Code table step over the LO band
@@ -156,6 +155,67 @@ pub fn table_frequencies(spec: &DesignSpec) -> Vec<f64> {
         frequencies.push(spec.lo_max_hz);
     }
     frequencies
+}
+
+/// Refusal of a match whose predicted S11 misses the limit anywhere: each corner's missed LOs as runs
+/// of the code table, and the worst point
+pub fn check_s11(rows: &[ZinPrediction], source_ohm: f64, s11_max_db: f64) -> Result<(), String> {
+    if rows.is_empty() {
+        return Err("match: no predictions to hold to the s11 limit".into());
+    }
+    let mut corners: Vec<&str> = Vec::new();
+    let mut worst: Option<(&ZinPrediction, f64)> = None;
+    let mut missed = 0;
+    for row in rows {
+        let s11 = switched::s11_db(row.zin, source_ohm);
+        if !s11.is_finite() {
+            return Err(format!("match: the predicted S11 at {} {} is not a number", row.corner, spec::quantity(row.lo_hz, "Hz")));
+        }
+        if !corners.contains(&row.corner.as_str()) {
+            corners.push(&row.corner);
+        }
+        if s11 > s11_max_db {
+            missed += 1;
+            if worst.map_or(true, |(_, value)| s11 > value) {
+                worst = Some((row, s11));
+            }
+        }
+    }
+    let Some((worst_row, worst_db)) = worst else {
+        return Ok(());
+    };
+
+    // Runs of neighbouring table rows, corner by corner
+    let mut runs = Vec::new();
+    for corner in corners {
+        let mut points: Vec<(f64, bool)> = rows
+            .iter()
+            .filter(|row| row.corner == corner)
+            .map(|row| (row.lo_hz, switched::s11_db(row.zin, source_ohm) > s11_max_db))
+            .collect();
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let mut start: Option<f64> = None;
+        for (i, &(lo_hz, misses)) in points.iter().enumerate() {
+            if misses && start.is_none() {
+                start = Some(lo_hz);
+            }
+            let run_ends = misses && points.get(i + 1).map_or(true, |next| !next.1);
+            if let (true, Some(low)) = (run_ends, start) {
+                let span = if low == lo_hz { spec::quantity(low, "Hz") } else { spec::range(low, lo_hz, "Hz") };
+                runs.push(format!("{corner} {span}"));
+                start = None;
+            }
+        }
+    }
+    Err(format!(
+        "match: the predicted S11 misses the limit of {} dB at {missed} of {} points ({}), worst {:.2} dB at {} {}",
+        plain(s11_max_db),
+        rows.len(),
+        runs.join(", "),
+        worst_db,
+        worst_row.corner,
+        spec::quantity(worst_row.lo_hz, "Hz")
+    ))
 }
 
 /// Worst |Gamma| over the corners at one LO and code
@@ -680,7 +740,7 @@ zin_im,ss flo=100000000.0,-20,ohm,schematic
             discharge_switch_ohm: 14.4,
             bank_ohm: 1.0,
             rpn_f: 0.24e-12,
-            edge_s: LO_EDGE_S,
+            edge_s: spec::LO_EDGE_S,
         };
         CornerElements { corner: Corner::new(corner, corner, 1.2, 27.0), network, rppd: fit(257.0), ron_n_ohm_um: 640.0 }
     }
@@ -731,6 +791,45 @@ zin_im,ss flo=100000000.0,-20,ohm,schematic
         let frequencies = table_frequencies(&spec);
         assert_eq!(frequencies.len(), 17);
         assert_eq!((frequencies[0], frequencies[16]), (100e6, 500e6));
+    }
+
+    /// Real Zin above 50 ohm whose S11 is the given figure
+    fn at_s11(corner: &str, lo_hz: f64, s11_db: f64) -> ZinPrediction {
+        let gamma = 10f64.powf(s11_db / 20.0);
+        predicted(corner, lo_hz, Complex::new(50.0 * (1.0 + gamma) / (1.0 - gamma), 0.0))
+    }
+
+    #[test]
+    fn s11_just_inside_and_just_past_the_limit() {
+        let inside = [at_s11("tt", 300e6, -10.01), at_s11("ss", 300e6, -25.0)];
+        assert_eq!(check_s11(&inside, 50.0, -10.0), Ok(()));
+        let past = [at_s11("tt", 300e6, -9.99), at_s11("ss", 300e6, -25.0)];
+        let error = check_s11(&past, 50.0, -10.0).unwrap_err();
+        assert_eq!(error, "match: the predicted S11 misses the limit of -10 dB at 1 of 2 points (tt 300 MHz), worst -9.99 dB at tt 300 MHz");
+    }
+
+    #[test]
+    fn s11_misses_run_by_corner_and_the_worst_in_either_order() {
+        let rows = [
+            at_s11("tt", 100e6, -9.0),
+            at_s11("tt", 125e6, -8.0),
+            at_s11("tt", 150e6, -12.0),
+            at_s11("tt", 175e6, -9.5),
+            at_s11("ss", 100e6, -11.0),
+            at_s11("ss", 125e6, -5.0),
+        ];
+        let error = check_s11(&rows, 50.0, -10.0).unwrap_err();
+        assert!(error.contains("at 4 of 6 points (tt 100 to 125 MHz, tt 175 MHz, ss 125 MHz), worst -5.00 dB at ss 125 MHz"), "{error}");
+        let reversed: Vec<ZinPrediction> = rows.iter().rev().cloned().collect();
+        let error = check_s11(&reversed, 50.0, -10.0).unwrap_err();
+        assert!(error.contains("(ss 125 MHz, tt 100 to 125 MHz, tt 175 MHz), worst -5.00 dB at ss 125 MHz"), "{error}");
+    }
+
+    #[test]
+    fn s11_check_of_no_rows_or_a_garbled_zin_fails() {
+        assert!(check_s11(&[], 50.0, -10.0).unwrap_err().contains("no predictions"));
+        let garbled = [predicted("tt", 300e6, Complex::new(f64::NAN, 0.0))];
+        assert_eq!(check_s11(&garbled, 50.0, -10.0).unwrap_err(), "match: the predicted S11 at tt 300 MHz is not a number");
     }
 
     #[test]

@@ -20,7 +20,7 @@ use crate::sizer::predict::{self, Prediction};
 use crate::sizer::sizing::{sizing_path, Sizing};
 use crate::sizer::switch;
 use crate::sizer::switched::Network;
-use crate::spec::{plain, DesignSpec};
+use crate::spec::{self, plain, DesignSpec};
 
 // --------------------------------------------------------------------------------------------------
 // Leaves
@@ -374,7 +374,7 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
             discharge_switch_ohm: point.ron_n_ohm_um / discharge_um,
             bank_ohm: 1.0,
             rpn_f: discharge_um * (point.c_on_n_per_um + (PATHS - 1) as f64 * point.c_off_n_per_um),
-            edge_s: matching::LO_EDGE_S,
+            edge_s: spec::LO_EDGE_S,
         };
         elements.push(CornerElements { corner: corner.clone(), network, rppd, ron_n_ohm_um: point.ron_n_ohm_um });
     }
@@ -427,12 +427,12 @@ fn size_match(spec: &DesignSpec, limits: &Limits, tables: &Tables, nmos: &MosSiz
         codes,
     };
 
-    // Offsets, ripple and carry-over at the bench's LO points, capacitors over the spec's band
-    let bench = limits.row_points("s11", "flo")?;
+    // Offsets, ripple, carry-over and capacitors at the band's ends and middle
+    let points = matching::band_points(spec);
     let weights = matching::output_weights(spec.units_outer, spec.units_centre);
-    let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &bench, &weights, spec.source_ohm)?;
-    let carry = matching::carry_over(&elements, &bank, &design, &bench)?;
-    let capacitors = matching::capacitor_study(&elements, &design.sample, &matching::band_points(spec), spec.source_ohm)?;
+    let (offsets, ripple) = matching::offset_study(&elements, &bank, &design, &points, &weights, spec.source_ohm)?;
+    let carry = matching::carry_over(&elements, &bank, &design, &points)?;
+    let capacitors = matching::capacitor_study(&elements, &design.sample, &points, spec.source_ohm)?;
     Ok(MatchSizing { design, rows, offsets, ripple, carry, capacitors, predictions })
 }
 
@@ -670,8 +670,11 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
 // mako size
 // --------------------------------------------------------------------------------------------------
 
-/// Tables swept at every corner, then the sizes, predictions and studies written to OUT/size
+/// Tables swept at every corner, then the sizes, predictions and studies written to OUT/size, and
+/// sizing.json last, only when the predicted match meets the s11 limit
 pub fn run(spec_path: &Path, limits_path: &Path, out: &Path) -> Result<(), String> {
+    // An earlier run's design goes first, so that a refusal leaves none for the next step.
+    files::remove_if_present(&sizing_path(out))?;
     let design = DesignSpec::load(spec_path)?;
     let limits = Limits::load(limits_path)?;
     let size_folder = out.join("size");
@@ -689,7 +692,7 @@ pub fn run(spec_path: &Path, limits_path: &Path, out: &Path) -> Result<(), Strin
 
     // Sizes and predictions
     let tables = Tables { gmid: &gmid_tables, switch: &switch_tables, rppd: &rppd_fits };
-    let sized = size(&design, &limits, &tables)?;
+    let sized = size(&design, &limits, &tables).map_err(|error| format!("{}: {error}", spec_path.display()))?;
     sized.sizing.check()?;
     let text = serde_json::to_string_pretty(&sized.sizing).map_err(|error| error.to_string())? + "\n";
     files::write(&size_folder.join("predictions.csv"), predict::to_csv(&sized.predictions).as_bytes())?;
@@ -701,6 +704,11 @@ pub fn run(spec_path: &Path, limits_path: &Path, out: &Path) -> Result<(), Strin
     files::write(&size_folder.join("match_ripple.csv"), sized.match_ripple.as_bytes())?;
     files::write(&size_folder.join("match_carry.csv"), sized.match_carry.as_bytes())?;
     files::write(&size_folder.join("match_capacitors.csv"), sized.match_capacitors.as_bytes())?;
+
+    // Match held to the specification
+    let s11_max_db = limits.row_max("s11", "dB")?;
+    matching::check_s11(&sized.match_rows, design.source_ohm, s11_max_db)
+        .map_err(|error| format!("{}: {error}; the tables are in {}, and no sizing.json was written", spec_path.display(), size_folder.display()))?;
     files::write(&sizing_path(out), text.as_bytes())
 }
 

@@ -7,6 +7,7 @@ use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Sub};
 
 use crate::sizer::plan::PATHS;
+use crate::spec;
 
 // --------------------------------------------------------------------------------------------------
 // Complex numbers
@@ -350,7 +351,11 @@ impl Network {
     fn segments(&self, lo_hz: f64) -> Result<Vec<Segment>, String> {
         let window = 1.0 / (lo_hz * PATHS as f64);
         if self.edge_s >= window {
-            return Err(format!("switched network: a {} s edge leaves no window at {lo_hz} Hz", self.edge_s));
+            return Err(format!(
+                "switched network: a {} edge leaves no window at {}",
+                spec::picoseconds(self.edge_s),
+                spec::quantity(lo_hz, "Hz")
+            ));
         }
         let mut segments = Vec::new();
         for phase in 0..PATHS {

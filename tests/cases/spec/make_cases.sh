@@ -27,3 +27,11 @@ body() { sed '1,/^# ==*$/d' "$base"; }
 { banner negative_source.toml "Design spec with a negative source impedance"; body | sed 's/^impedance = "50 ohm"$/impedance = "-50 ohm"/'; } > negative_source.toml
 { banner source_75_ohm.toml "Design spec with a 75 ohm source"; body | sed 's/^impedance = "50 ohm"$/impedance = "75 ohm"/'; } > source_75_ohm.toml
 { banner band_150_350_mhz.toml "Design spec with an LO band of 150 to 350 MHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "150 MHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "350 MHz"/'; } > band_150_350_mhz.toml
+{ banner band_2_4_ghz.toml "Design spec with an LO band of 2 to 4 GHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "2 GHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "4 GHz"/'; } > band_2_4_ghz.toml
+{ banner band_5_10_ghz.toml "Design spec with an LO band of 5 to 10 GHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "5 GHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "10 GHz"/'; } > band_5_10_ghz.toml
+{ banner band_past_reach.toml "Design spec with lo_max just past the band's reach"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "3 GHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "3.13 GHz"/'; } > band_past_reach.toml
+{ banner band_inside_reach.toml "Design spec with lo_max just inside the band's reach"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "3 GHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "3.12 GHz"/'; } > band_inside_reach.toml
+{ banner band_1_2_ghz.toml "Design spec with an LO band of 1 to 2 GHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "1 GHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "2 GHz"/'; } > band_1_2_ghz.toml
+{ banner band_150_450_mhz.toml "Design spec with an LO band of 150 to 450 MHz"; body | sed -e 's/^lo_min = "100 MHz"$/lo_min = "150 MHz"/' -e 's/^lo_max = "500 MHz"$/lo_max = "450 MHz"/'; } > band_150_450_mhz.toml
+{ banner source_underflow.toml "Design spec with a source impedance of 1e-400 ohm"; body | sed 's/^impedance = "50 ohm"$/impedance = "1e-400 ohm"/'; } > source_underflow.toml
+{ banner source_no_unit.toml "Design spec with a source impedance written without its unit"; body | sed 's/^impedance = "50 ohm"$/impedance = "50"/'; } > source_no_unit.toml
