@@ -328,7 +328,8 @@ hand (cargo test an_unloaded_path_holds_the_window_average).
 5. Ripple, baseband pole and rpn's charge carry-over
 ====================================================
 
-The same model gives the baseband output, the bb nodes summed with the I channel's weights (17 on bb0, 12 on
+The offset, ripple, carry-over and capacitor studies run at the spec's lowest, middle and highest LO, which
+for rx_i are the bench's 100, 300 and 500 MHz. The same model gives the baseband output, the bb nodes summed with the I channel's weights (17 on bb0, 12 on
 bb1 and bb7, and their negatives on bb4, bb5 and bb3), at the offset from the LO. Over offsets of -4 to 4 MHz in
 0.5 MHz steps it predicts a ripple of 0.08 to 0.19 dB and a baseband pole (3 dB below the gain at the LO) of 22
 to 34 MHz, above 25 MHz at ff and 100 MHz, where the search stops at a quarter of the LO (run M-1,

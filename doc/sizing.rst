@@ -66,6 +66,38 @@ The sizer writes the files below.
    * - size/sizing.json
      - leaves, cell plans, vcm, unit current, headroom, the gm site map and the match section
 
+A spec that the design cannot serve is refused with its file and key named, and no sizing.json is left for a
+later step. The spec reader refuses an lo_max of 3.125 GHz or more, where the bench's LO pulse (T/8 less two
+20 ps edges) keeps no flat top. The switched model's window, T/8 less one edge, closes only at 6.25 GHz.
+``mako size`` removes an earlier sizing.json before it reads the spec, and writes sizing.json last, only when
+the predicted S11 in match.csv meets the limits' s11 row at every LO of the code table and at every corner.
+On a miss it keeps the tables for reading, names each corner's missed LOs and the worst point, and exits
+non-zero. ``mako bench`` refuses a sizing whose code table reaches an LO where the pulse has no top, and
+``mako match-check`` compares no predictions that lie beside no sizing.json. The cases below are in
+tests/cases/spec/ (run S-8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Outcome
+   * - band_past_reach (3 to 3.13 GHz)
+     - refused at reading: the pulse's top is -0.06 ps at 3.13 GHz
+   * - band_inside_reach (3 to 3.12 GHz)
+     - read, then refused by ``mako size``: S11 misses at 18 of 18 points, worst -4.23 dB at ss 3.12 GHz
+   * - band_1_2_ghz (1 to 2 GHz)
+     - refused by ``mako size``: S11 misses at 54 of 123 points (tt 1.65 to 2 GHz, ss 1.4 to 2 GHz, ff 1.675
+       to 2 GHz), worst -7.46 dB at ss 2 GHz
+   * - band_2_4_ghz, band_5_10_ghz
+     - refused at reading, past the reach
+   * - band_150_450_mhz (150 to 450 MHz)
+     - sized, with the offset, ripple, carry-over and capacitor studies at 150, 300 and 450 MHz
+   * - source_underflow (1e-400 ohm)
+     - refused at reading: the number underflows
+   * - a sizing whose code table ends at 3.2 GHz
+     - refused by ``mako bench``: the pulse is -0.94 ps wide there
+
 2. gm/ID tables (S1)
 ====================
 
@@ -494,7 +526,7 @@ through the outputs. That is inside the 5 mA row.
 =======
 
 The figures above come from the runs below, made on this machine (8 cores, ngspice with the kit's PSP
-models), S-1 to S-5 on 2026-12-19 from commit 55db425 and S-6 and S-7 on 2026-12-20 at the commits given. Each
+models), S-1 to S-5 on 2026-12-19 from commit 55db425 and S-6 to S-8 on 2026-12-20 at the commits given. Each
 command rewrites its folder under build/.
 
 .. list-table::
@@ -525,3 +557,6 @@ command rewrites its folder under build/.
    * - S-7
      - ``make study`` (array_study and supply_study) at commit 12acc2c
      - build/study/array_summary.txt and build/study/supply_summary.txt
+   * - S-8
+     - ``cargo test --release --test spec_cases`` at commit 9b9dd0b
+     - target/tmp/spec_cases, one folder a case

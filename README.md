@@ -19,7 +19,7 @@ Two commands cover the daily work.
 
 | step | writes |
 |---|---|
-| `mako size` | build/size/sizing.json, predictions.csv, the Rp code table and Zin predictions (match.csv) and the studies, from gm/ID, switch and rppd tables swept with ngspice in build/size/run |
+| `mako size` | build/size/sizing.json, predictions.csv, the Rp code table and Zin predictions (match.csv) and the studies, from gm/ID, switch and rppd tables swept with ngspice in build/size/run. A band past 3.125 GHz is refused at reading, and a predicted S11 over the limit leaves the tables but no sizing.json |
 | leaf/leaves.py in KLayout | build/leaf/LEAF.gds and LEAF.ports.json, tiles of SG13_dev PCells |
 | `mako netlist` | build/netlist/CELL.spice |
 | `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
