@@ -163,43 +163,38 @@ pub fn check_s11(rows: &[ZinPrediction], source_ohm: f64, s11_max_db: f64) -> Re
     if rows.is_empty() {
         return Err("match: no predictions to hold to the s11 limit".into());
     }
-    let mut corners: Vec<&str> = Vec::new();
-    let mut worst: Option<(&ZinPrediction, f64)> = None;
-    let mut missed = 0;
+    let mut figures = Vec::new();
     for row in rows {
         let s11 = switched::s11_db(row.zin, source_ohm);
         if !s11.is_finite() {
             return Err(format!("match: the predicted S11 at {} {} is not a number", row.corner, spec::quantity(row.lo_hz, "Hz")));
         }
-        if !corners.contains(&row.corner.as_str()) {
-            corners.push(&row.corner);
-        }
-        if s11 > s11_max_db {
-            missed += 1;
-            if worst.map_or(true, |(_, value)| s11 > value) {
-                worst = Some((row, s11));
-            }
-        }
+        figures.push((row, s11));
     }
-    let Some((worst_row, worst_db)) = worst else {
+    let misses: Vec<&(&ZinPrediction, f64)> = figures.iter().filter(|(_, s11)| *s11 > s11_max_db).collect();
+    // The first of equal worsts is named, since min_by keeps the first of equals.
+    let Some((worst_row, worst_db)) = misses.iter().min_by(|a, b| b.1.total_cmp(&a.1)) else {
         return Ok(());
     };
 
-    // Runs of neighbouring table rows, corner by corner
+    // Runs of neighbouring table rows, corner by corner in the order met
+    let mut corners: Vec<&str> = Vec::new();
+    for (row, _) in &figures {
+        if !corners.contains(&row.corner.as_str()) {
+            corners.push(&row.corner);
+        }
+    }
     let mut runs = Vec::new();
     for corner in corners {
-        let mut points: Vec<(f64, bool)> = rows
-            .iter()
-            .filter(|row| row.corner == corner)
-            .map(|row| (row.lo_hz, switched::s11_db(row.zin, source_ohm) > s11_max_db))
-            .collect();
+        let mut points: Vec<(f64, bool)> =
+            figures.iter().filter(|(row, _)| row.corner == corner).map(|(row, s11)| (row.lo_hz, *s11 > s11_max_db)).collect();
         points.sort_by(|a, b| a.0.total_cmp(&b.0));
         let mut start: Option<f64> = None;
-        for (i, &(lo_hz, misses)) in points.iter().enumerate() {
-            if misses && start.is_none() {
+        for (i, &(lo_hz, missed)) in points.iter().enumerate() {
+            if missed && start.is_none() {
                 start = Some(lo_hz);
             }
-            let run_ends = misses && points.get(i + 1).map_or(true, |next| !next.1);
+            let run_ends = missed && points.get(i + 1).map_or(true, |next| !next.1);
             if let (true, Some(low)) = (run_ends, start) {
                 let span = if low == lo_hz { spec::quantity(low, "Hz") } else { spec::range(low, lo_hz, "Hz") };
                 runs.push(format!("{corner} {span}"));
@@ -208,8 +203,9 @@ pub fn check_s11(rows: &[ZinPrediction], source_ohm: f64, s11_max_db: f64) -> Re
         }
     }
     Err(format!(
-        "match: the predicted S11 misses the limit of {} dB at {missed} of {} points ({}), worst {:.2} dB at {} {}",
+        "match: the predicted S11 misses the limit of {} dB at {} of {} points ({}), worst {:.2} dB at {} {}",
         plain(s11_max_db),
+        misses.len(),
         rows.len(),
         runs.join(", "),
         worst_db,
@@ -823,6 +819,8 @@ zin_im,ss flo=100000000.0,-20,ohm,schematic
         let reversed: Vec<ZinPrediction> = rows.iter().rev().cloned().collect();
         let error = check_s11(&reversed, 50.0, -10.0).unwrap_err();
         assert!(error.contains("(ss 125 MHz, tt 100 to 125 MHz, tt 175 MHz), worst -5.00 dB at ss 125 MHz"), "{error}");
+        let equal = [at_s11("tt", 100e6, -8.0), at_s11("ff", 200e6, -8.0)];
+        assert!(check_s11(&equal, 50.0, -10.0).unwrap_err().ends_with("worst -8.00 dB at tt 100 MHz"));
     }
 
     #[test]
