@@ -7,7 +7,7 @@ SPEC        ?= specs/rx_i.toml
 LIMITS      ?= signoff/baseband.limits.toml
 BUILD       ?= build
 PYTHON      ?= python3
-CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array
+CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array rx_i
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -49,6 +49,10 @@ pub struct Layer {
 }
 
 // GDS numbers from Section 2, names as in the kit's LEF
+pub const ACTIV:       Layer = Layer { name: "Activ",       layer: 1,   datatype: 0 };
+pub const CONT:        Layer = Layer { name: "Cont",        layer: 6,   datatype: 0 };
+pub const PSD:         Layer = Layer { name: "pSD",         layer: 14,  datatype: 0 };
+pub const VIA1:        Layer = Layer { name: "Via1",        layer: 19,  datatype: 0 };
 pub const METAL1:      Layer = Layer { name: "Metal1",      layer: 8,   datatype: 0 };
 pub const METAL2:      Layer = Layer { name: "Metal2",      layer: 10,  datatype: 0 };
 pub const VIA2:        Layer = Layer { name: "Via2",        layer: 29,  datatype: 0 };
@@ -57,11 +61,16 @@ pub const METAL3_PIN:  Layer = Layer { name: "Metal3.pin",  layer: 30,  datatype
 pub const METAL3_TEXT: Layer = Layer { name: "Metal3.text", layer: 30,  datatype: 25 };
 pub const VIA3:        Layer = Layer { name: "Via3",        layer: 49,  datatype: 0 };
 pub const METAL4:      Layer = Layer { name: "Metal4",      layer: 50,  datatype: 0 };
+pub const METAL4_PIN:  Layer = Layer { name: "Metal4.pin",  layer: 50,  datatype: 2 };
+pub const METAL4_TEXT: Layer = Layer { name: "Metal4.text", layer: 50,  datatype: 25 };
 pub const VIA4:        Layer = Layer { name: "Via4",        layer: 66,  datatype: 0 };
 pub const METAL5:      Layer = Layer { name: "Metal5",      layer: 67,  datatype: 0 };
 pub const METAL5_PIN:  Layer = Layer { name: "Metal5.pin",  layer: 67,  datatype: 2 };
 pub const METAL5_TEXT: Layer = Layer { name: "Metal5.text", layer: 67,  datatype: 25 };
+pub const TOPVIA1:     Layer = Layer { name: "TopVia1",     layer: 125, datatype: 0 };
 pub const TOPMETAL1:   Layer = Layer { name: "TopMetal1",   layer: 126, datatype: 0 };
+pub const TOPMETAL1_PIN:  Layer = Layer { name: "TopMetal1.pin",  layer: 126, datatype: 2 };
+pub const TOPMETAL1_TEXT: Layer = Layer { name: "TopMetal1.text", layer: 126, datatype: 25 };
 
 /// Leaf metals above the straps, each under an OBS of the outline where a leaf draws it
 pub const LEAF_UPPER_METALS: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
@@ -80,6 +89,22 @@ pub const VIA3_UM:            f64 = 0.19;   // Section 5.20, V3.a
 pub const VIA3_END_ENCL_UM:   f64 = 0.05;   // Section 5.20, V3.c1; Section 5.17, M4.c1
 pub const VIA3_ENCL_UM:       f64 = 0.005;  // Section 5.20, V3.c; Section 5.17, M4.c
 pub const VIA4_UM:            f64 = 0.19;   // Section 5.20, Vn.a
+pub const VIA1_UM:            f64 = 0.19;   // V1.a
+pub const VIA_SPACE_UM:       f64 = 0.22;   // Vn.b
+pub const TOPVIA1_UM:         f64 = 0.42;   // TV1.a
+pub const TOPVIA1_SPACE_UM:   f64 = 0.42;   // TV1.b
+pub const TOPVIA1_ENCL_UM:    f64 = 0.10;   // TV1.c, by Metal5
+pub const TOPMETAL1_ENCL_UM:  f64 = 0.42;   // TV1.d
+pub const CONT_SPACE_UM:      f64 = 0.18;   // Cnt.b
+
+// --------------------------------------------------------------------------------------------------
+// Wiring resistance (the kit's Magic extraction rules, typical corner)
+// --------------------------------------------------------------------------------------------------
+
+pub const METAL_SHEET_OHM:     f64 = 0.088;  // Metal2 to Metal5, per square
+pub const TOPMETAL1_SHEET_OHM: f64 = 0.018;  // per square
+pub const VIA_OHM:             f64 = 9.0;    // Via1 to Via4, each
+pub const TOPVIA1_OHM:         f64 = 2.2;    // each
 
 /// Via from a Metal3 strap down or up to a leaf's port bar
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -6,7 +6,7 @@
 use std::fmt::Write;
 
 use crate::sitemap;
-use crate::sizer::plan::{CellPlan, PATHS};
+use crate::sizer::plan::{CellPlan, BIAS_CELL, PATHS};
 use crate::sizer::sizing::Sizing;
 
 /// Length in um as SPICE text (64u, 0.13u)
@@ -113,11 +113,13 @@ pub fn reference_device(sizing: &Sizing) -> Result<String, String> {
     Ok(format!("sg13_lv_pmos w={} l={} ng={ng} m=1", um(w_finger * ng as f64), um(l)))
 }
 
-/// rx_i: 8 paths, the Rp bank, bias resistors, the gm array and its bias reference
+/// rx_i with its bias cell: 8 paths, the Rp bank, bias resistors, the gm array and its bias reference
 pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
     let matching = &sizing.matching;
-    let reference = reference_device(sizing)?;
+    let bias = sizing.cells.get(BIAS_CELL).ok_or(format!("netlist: no cell plan {BIAS_CELL}"))?;
     let mut out = banner(RX_CELL);
+    out.push_str(&cell_subckt(BIAS_CELL, bias, sizing)?);
+    writeln!(out).unwrap();
     writeln!(out, "* I channel of the mixer-first receiver. vcm is {} V, so the bias resistors and the Rp bank", sizing.vcm_v).unwrap();
     writeln!(out, "* return to vss. Sizes from sizing.json ({})", sizing.generator).unwrap();
     writeln!(out, ".subckt {RX_CELL} {}", rx_ports(matching.bank.bits).join(" ")).unwrap();
@@ -128,17 +130,14 @@ pub fn rx_netlist(sizing: &Sizing) -> Result<String, String> {
         writeln!(out, "XPATH{k} rf bb{k} rpn lo{k} lob{k} lo{opposite} vdd vss mixer_path").unwrap();
     }
 
-    // Rp bank and bias resistors
+    // Rp bank, bias resistors and the reference of the gm tails
     let gates: Vec<String> = (0..matching.bank.bits).map(|k| format!("rp{k}")).collect();
     writeln!(out, "XBANK rpn {} vss rp_bank", gates.join(" ")).unwrap();
-    for k in 0..PATHS {
-        writeln!(out, "XBIAS{k} bb{k} vss vss rppd w={} l={} b=0 m=1", um(matching.bias_w_um), um(matching.bias_l_um)).unwrap();
-    }
+    writeln!(out, "XBIAS {} {BIAS_CELL}", bias.ports.join(" ")).unwrap();
 
-    // gm array, whose gate loads hold bb2 and bb6 too, and the reference that sets its tails
+    // gm array, whose gate loads hold bb2 and bb6 too
     let array_nets: Vec<&str> = sitemap::ARRAY_PORTS.iter().map(|&port| if port == "vb" { "ibias" } else { port }).collect();
     writeln!(out, "XARRAY {} {}", array_nets.join(" "), sitemap::ARRAY_CELL).unwrap();
-    writeln!(out, "XREF ibias ibias vdd vdd {reference}").unwrap();
     writeln!(out, ".ends {RX_CELL}").unwrap();
     Ok(out)
 }
@@ -189,18 +188,33 @@ mod tests {
     #[test]
     fn rx_i_joins_each_path_to_its_opposite_phase_and_calls_the_array() {
         let mut sizing: Sizing = serde_json::from_str(include_str!("../tests/cases/tile/sizing.json")).unwrap();
-        sizing.leaves.insert("gm_tail".into(), sizing.leaves["mos"].clone());
+        let mut ports: Vec<String> = (0..PATHS).map(|k| format!("bb{k}")).collect();
+        ports.extend(["ibias", "vdd", "vss"].map(String::from));
+        let reference = Placement {
+            leaf: "mos".into(),
+            instance: "MREF".into(),
+            nets: [("g", "ibias"), ("s", "vdd"), ("d", "ibias")].iter().map(|(port, net)| (port.to_string(), net.to_string())).collect(),
+            body: Some("vdd".into()),
+        };
+        let bias = CellPlan { about: "bias".into(), ports, stack: vec![reference], tracks: BTreeMap::new() };
+        sizing.cells.insert(BIAS_CELL.into(), bias);
         let text = rx_netlist(&sizing).unwrap();
         assert!(text.contains("\n.subckt rx_i rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 "), "{text}");
         assert!(text.contains(" rp3 ibias outp outn vdd vss\n"));
         assert!(text.contains("\nXPATH1 rf bb1 rpn lo1 lob1 lo5 vdd vss mixer_path\n"));
         assert!(text.contains("\nXPATH6 rf bb6 rpn lo6 lob6 lo2 vdd vss mixer_path\n"));
         assert!(text.contains("\nXARRAY bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 outp outn ibias vdd hr_gm_array\n"));
+        assert!(text.contains("\nXBIAS bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ibias vdd vss rx_bias\n"));
+
+        // The bias cell is defined ahead of rx_i, so that the file stands alone
+        let definition = text.find(".subckt rx_bias bb0 ").unwrap();
+        assert!(definition < text.find(".subckt rx_i ").unwrap());
+        assert!(text.contains("\nXMREF ibias ibias vdd vdd "));
         assert!(!text.contains("cap_cmim"));
         assert!(!text.contains(".subckt hr_gm_array"));
         assert!(text.ends_with("\n.ends rx_i\n"));
-        sizing.leaves.remove("gm_tail");
-        assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: no leaf gm_tail");
+        sizing.cells.remove(BIAS_CELL);
+        assert_eq!(rx_netlist(&sizing).unwrap_err(), "netlist: no cell plan rx_bias");
     }
 
     #[test]

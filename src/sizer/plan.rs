@@ -10,6 +10,9 @@ use serde::{Deserialize, Serialize};
 /// Paths whose switches meet at rf
 pub const PATHS: usize = 8;
 
+/// Bias resistors and gm reference of rx_i, a cell of its own in the layout
+pub const BIAS_CELL: &str = "rx_bias";
+
 // --------------------------------------------------------------------------------------------------
 // Leaves and cell plans
 // --------------------------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ use crate::sitemap::{self, SiteMap};
 use crate::sizer::bank::{self, Bank, Cmim, CodeRow, MatchDesign, RppdFit, BANK_LENGTH_UM, BANK_LSB_FINGERS, BIAS_WIDTH_UM, CMIM_WIDTH_UM};
 use crate::sizer::gmid;
 use crate::sizer::matching::{self, CornerElements, ZinPrediction};
-use crate::sizer::plan::{place, tracks, CellPlan, LeafSpec, Placement, PATHS};
+use crate::sizer::plan::{place, tracks, CellPlan, LeafSpec, Placement, BIAS_CELL, PATHS};
 use crate::sizer::predict::{self, Prediction};
 use crate::sizer::sizing::{sizing_path, Sizing};
 use crate::sizer::switch;
@@ -647,6 +647,37 @@ fn cells(spec: &DesignSpec, gm: &GmDesign, switch: (&MosSize, &MosSize), widths:
             ports: bank_ports,
             stack: bank_stack,
             tracks: bank_tracks.into_iter().collect(),
+        },
+    );
+
+    // Bias of rx_i: a bias resistor from each bb node to vss, then the reference that sets the gm tails.
+    // The reference is a copy of the tail leaf, so it sits between two well ties like a gm site.
+    leaves.insert("bias_tap_p".into(), tap_leaf("ptap", gm_width));
+    leaves.insert("bias_r".into(), passive_leaf("rppd", matching.bias_w_um, matching.bias_l_um, gm_width));
+    let mut bias_stack = vec![place("bias_tap_p", "TAPSUB", &[("b", "vss")], None)];
+    let mut bias_tracks: Vec<(String, Vec<u32>)> = vec![("vss".into(), vec![0])];
+    let mut bias_ports = Vec::new();
+    for k in 0..PATHS {
+        let node = format!("bb{k}");
+        bias_stack.push(place("bias_r", &format!("R{k}"), &[("a", &node), ("b", "vss")], Some("vss")));
+        bias_tracks.push((node.clone(), vec![1 + k as u32]));
+        bias_ports.push(node);
+    }
+    bias_stack.extend([
+        place("bias_tap_p", "TAPSUB2", &[("b", "vss")], None),
+        place("gm_tap_n", "TAPWELL", &[("b", "vdd")], None),
+        place("gm_tail", "MREF", &[("g", "ibias"), ("s", "vdd"), ("d", "ibias")], Some("vdd")),
+        place("gm_tap_n", "TAPWELLTOP", &[("b", "vdd")], None),
+    ]);
+    bias_tracks.extend([("ibias".into(), vec![1 + PATHS as u32]), ("vdd".into(), vec![2 + PATHS as u32])]);
+    bias_ports.extend(["ibias", "vdd", "vss"].map(String::from));
+    cells.insert(
+        BIAS_CELL.into(),
+        CellPlan {
+            about: "bias of rx_i: a bias resistor from each bb node to vss and the diode reference of the gm tails".into(),
+            ports: bias_ports,
+            stack: bias_stack,
+            tracks: bias_tracks.into_iter().collect(),
         },
     );
 

@@ -6,13 +6,16 @@
 pub mod array;
 pub mod gds;
 pub mod lef;
+pub mod rx;
 pub mod wiring;
 
 use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::files;
+use crate::netlist::RX_CELL;
 use crate::sitemap::{ARRAY_CELL, DUMMY_CELL, LOAD_CELL, UNIT_CELL};
+use crate::sizer::plan::BIAS_CELL;
 use crate::sizer::sizing::Sizing;
 use crate::tiler::wiring::{wire, Leaf};
 
@@ -44,11 +47,25 @@ pub fn tile_all(sizing: &Sizing, leaf_folder: &Path, out: &Path) -> Result<Vec<S
     let library = array::array_library(&layout, &cells, &leaves)?;
     views.push((ARRAY_CELL.to_string(), gds_bytes(ARRAY_CELL, &library)?, array::array_lef(&layout)?));
 
+    // rx_i around the paths, the bank, the bias cell and the array, where the sizing plans a channel
+    let mut notes = None;
+    if sizing.cells.contains_key(rx::PATH_CELL) {
+        let placed = |cell: &str| wirings.get(cell).ok_or(format!("tile {RX_CELL}: the sizing has no cell {cell}"));
+        let parts = rx::RxCells { path: placed(rx::PATH_CELL)?, bank: placed(rx::BANK_CELL)?, bias: placed(BIAS_CELL)?, array: &layout };
+        let drawn = rx::draw(&parts)?;
+        let library = rx::rx_library(&drawn, &parts, &cells, &leaves)?;
+        views.push((RX_CELL.to_string(), gds_bytes(RX_CELL, &library)?, rx::rx_lef(&drawn)?));
+        notes = Some(rx::wiring_csv(&drawn));
+    }
+
     let mut made = Vec::new();
     for (cell, gds_bytes, lef_text) in views {
         files::write(&out.join("gds").join(format!("{cell}.gds")), &gds_bytes)?;
         files::write(&out.join("lef").join(format!("{cell}.lef")), lef_text.as_bytes())?;
         made.push(cell);
+    }
+    if let Some(text) = notes {
+        files::write(&out.join("gds").join(format!("{RX_CELL}_wiring.csv")), text.as_bytes())?;
     }
     Ok(made)
 }
