@@ -53,7 +53,7 @@ class CheckFailure(Exception):
 
 
 class Site:
-    """One reference to gm_unit, gm_load or gm_dummy in the top cell, with the site box it fills."""
+    """One reference to gm_unit, gm_load or gm_dummy in the array cell, with the site box it fills."""
 
     def __init__(self, cell_name, trans, box):
         self.cell_name = cell_name
@@ -209,23 +209,36 @@ def pair_text(pair):
 # Sites and grid
 # --------------------------------------------------------------------------------------------------
 
-def site_cell(layout, top, name):
+def site_cell(layout, array, name):
     cell = layout.cell(name)
     if cell is None:
         return None
     if cell.bbox().empty():
         raise CheckFailure(f"{name} is empty")
     for parent in cell.each_parent_cell():
-        if parent != top.cell_index():
-            raise CheckFailure(f"{name} is placed in {layout.cell(parent).name}, not in {top.name}")
+        if parent != array.cell_index():
+            raise CheckFailure(f"{name} is placed in {layout.cell(parent).name}, not in {array.name}")
     return cell
 
 
-def find_sites(layout, top, reasons):
+def array_cell(layout, top, name):
+    """The array cell, placed exactly once under the top. The array is judged in its own coordinates."""
+    if name is None:
+        return top
+    array = named_cell(layout, name)
+    count = len(placements(layout, top, array))
+    if count == 0:
+        raise CheckFailure(f"{top.name} holds no {name}")
+    if count > 1:
+        raise CheckFailure(f"{name} is placed {count} times under {top.name}, not once")
+    return array
+
+
+def find_sites(layout, array, reasons):
     # Site cells
     site_cells = {}
     for name in (UNIT_CELL, DUMMY_CELL):
-        cell = site_cell(layout, top, name)
+        cell = site_cell(layout, array, name)
         if cell is not None:
             site_cells[cell.cell_index()] = cell
     sizes = {(cell.bbox().width(), cell.bbox().height()) for cell in site_cells.values()}
@@ -237,16 +250,16 @@ def find_sites(layout, top, reasons):
     # A load may be shorter than a site and is drawn from the site's origin. Every reference is taken as the
     # box of a whole site, so that the grid and centroids see sites, not the load's own extent.
     site_box = next(iter(site_cells.values())).bbox() if site_cells else None
-    load = site_cell(layout, top, LOAD_CELL)
+    load = site_cell(layout, array, LOAD_CELL)
     if load is not None and site_box is not None:
         if not load.bbox().inside(site_box):
             raise CheckFailure(f"{LOAD_CELL} spans {load.dbbox()} um, outside the site box "
                                f"{site_box.to_dtype(layout.dbu)} um")
         site_cells[load.cell_index()] = load
 
-    # References in the top
+    # References in the array
     sites = []
-    for instance in top.each_inst():
+    for instance in array.each_inst():
         cell = site_cells.get(instance.cell_index)
         if cell is None:
             continue
@@ -258,7 +271,7 @@ def find_sites(layout, top, reasons):
                                "is rotated, mirrored or scaled")
             sites.append(site)
     if not any(not site.is_load for site in sites):
-        raise CheckFailure(f"{top.name} holds no site ({UNIT_CELL} or {DUMMY_CELL} reference)")
+        raise CheckFailure(f"{array.name} holds no site ({UNIT_CELL} or {DUMMY_CELL} reference)")
     return sites
 
 
@@ -317,7 +330,7 @@ def place_on_grid(layout, sites, reasons):
 
 def gate_pins(netlist, cell_name):
     """Pin of each gate port of a site cell. A label inside the cell names the cell's own net, so
-    the net that the site joins is read on the other side of the pin, in the top."""
+    the net that the site joins is read on the other side of the pin, in the array."""
     circuit = netlist.circuit_by_name(cell_name)
     pins = {}
     for port in GATE_PORTS:
@@ -329,9 +342,9 @@ def gate_pins(netlist, cell_name):
     return pins
 
 
-def read_groups(layout, top, sites, reasons):
-    """Each unit's group and each load's pair, from the top-level nets that their inp and inn straps reach."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+def read_groups(layout, array, sites, reasons):
+    """Each unit's group and each load's pair, from the array-level nets that their inp and inn straps reach."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, array, []))
     l2n.include_floating_subcircuits = True
     metals = [l2n.make_polygon_layer(layer_index(layout, metal), f"metal{index}")
               for index, (metal, _) in enumerate(METALS)]
@@ -346,10 +359,10 @@ def read_groups(layout, top, sites, reasons):
     gated = [site for site in sites if site.is_unit or site.is_load]
     pins = {name: gate_pins(netlist, name) for name in sorted({site.cell_name for site in gated})}
 
-    # Unit and load references in the top circuit
-    top_circuit = netlist.circuit_by_name(top.name)
+    # Unit and load references in the array circuit
+    array_circuit = netlist.circuit_by_name(array.name)
     placed = {}
-    for subcircuit in top_circuit.each_subcircuit() if top_circuit else []:
+    for subcircuit in array_circuit.each_subcircuit() if array_circuit else []:
         name = subcircuit.circuit_ref().name
         if name in pins:
             trans = subcircuit.trans
@@ -616,10 +629,12 @@ def check(options):
         raise CheckFailure(f"{options.gds} has no cell {options.top}")
     counts = read_site_map(options.sizing)
 
+    # The sites, groups and loads are judged in the array cell's own coordinates, the ring in the top's.
+    array = array_cell(layout, top, options.array)
     reasons = []
-    sites = find_sites(layout, top, reasons)
+    sites = find_sites(layout, array, reasons)
     at = place_on_grid(layout, sites, reasons)
-    read_groups(layout, top, sites, reasons)
+    read_groups(layout, array, sites, reasons)
 
     # Loads are judged first, so that the verdict names a misplaced load ahead of the centroid it moves.
     load_lines = judge_loads(sites, counts, reasons)
@@ -639,22 +654,30 @@ def single_line(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Common-centroid check of the gm array cell, with an optional guard-ring check.",
-        usage="%(prog)s --gds GDS --top CELL --sizing JSON [--ring CELL [--ring-around CELL ...]]",
+        usage="%(prog)s --gds GDS --top CELL [--array CELL] --sizing JSON "
+              "[--ring CELL [--ring-around CELL ...]]",
         epilog="Example: python3 checks/centroid.py --gds build/gds/hr_gm_array.gds --top hr_gm_array "
-               "--sizing build/size/sizing.json. The sites are the gm_unit, gm_load and gm_dummy references "
-               "in the top cell. A unit's group comes from the top-level nets on its inp and inn straps: "
-               "A (bb1, bb5), B (bb0, bb4), C (bb7, bb3). A load's pair is read the same way, and a load "
-               "counts in no group. The check fails when a group's centroid or "
+               "--sizing build/size/sizing.json, or for the array inside the channel: --gds build/gds/rx_i.gds "
+               "--top rx_i --array hr_gm_array --sizing build/size/sizing.json --ring guard_ring "
+               "--ring-around mixer_path. The sites are the gm_unit, gm_load and gm_dummy references in the "
+               "array cell: the --array cell, which must be placed exactly once anywhere under the top, or the "
+               "top itself without --array. The array is judged in its own coordinates, so that where it sits "
+               "in the top moves nothing. A unit's group comes from the array cell's nets on its inp and inn "
+               "straps: A (bb1, bb5), B (bb0, bb4), C (bb7, bb3). A load's pair is read the same way, and a "
+               "load counts in no group. The check fails when a group's centroid or "
                f"the centroid of all sites lies more than {LIMIT_NM} nm from the centre of the units' and "
                "dummies' bounding box, when a unit has no site on one of its four sides, when a load is not on a "
                "load site of its own pair in the site map or a load site holds no load, or when the counts "
-               "differ from the site map. With --ring, every placement of that cell must hold one "
-               "closed loop of Activ inside pSD on net vss, and every placement of each --ring-around "
-               "cell must lie inside the loop's hole. It prints each group's count and centroid offset "
-               "and the loads on each pair, then 'centroid CELL = pass' or 'centroid CELL = FAIL (reason)'. "
-               "It exits with 1 on a failure and with 2 on a usage error.")
-    parser.add_argument("--gds", required=True, help="GDS file holding the array")
-    parser.add_argument("--top", required=True, metavar="CELL", help="array cell, whose references are the sites")
+               "differ from the site map. With --ring, every placement of that cell under the top must hold "
+               "one closed loop of Activ inside pSD on net vss, and every placement of each --ring-around "
+               "cell under the top must lie inside the loop's hole. It prints each group's count and centroid "
+               "offset and the loads on each pair, then 'centroid TOP = pass' or 'centroid TOP = FAIL (reason)', "
+               "naming the --top cell. It exits with 1 on a failure and with 2 on a usage error.")
+    parser.add_argument("--gds", required=True, help="GDS file holding the top cell")
+    parser.add_argument("--top", required=True, metavar="CELL",
+                        help="top cell, holding the ring; the array cell too without --array")
+    parser.add_argument("--array", metavar="CELL",
+                        help="array cell, whose references are the sites, placed once anywhere under the top")
     parser.add_argument("--sizing", required=True, metavar="JSON",
                         help="sizing.json with a gm_array object, or a site map file of its own")
     parser.add_argument("--ring", metavar="CELL", help="cell holding the p+ substrate-tap ring")

@@ -19,6 +19,8 @@ SMALL_MAP       = os.path.join(SITE_MAPS, "small.json")
 ARRAY_CELL      = "hr_gm_array"
 RING_TOP        = "ring_case"
 RING_OPTIONS    = ("--ring", "switch_ring", "--ring-around", "mixer_switch")
+NESTED_TOP      = "nested_case"
+NESTED_OPTIONS  = ("--array", ARRAY_CELL, "--ring", "guard_ring", "--ring-around", "mixer_path")
 CHECKER_LIMIT_S = 60
 
 CASES = ("clean", "group_a_moved", "group_b_moved", "group_c_moved", "edge_dummy_removed",
@@ -27,7 +29,9 @@ CASES = ("clean", "group_a_moved", "group_b_moved", "group_c_moved", "edge_dummy
          "loads_far", "load_on_dummy_site", "load_on_unit_site", "load_missing", "load_wrong_pair",
          "load_reversed_pair", "load_off_grid_1500nm", "load_off_grid_1501nm", "load_full_height",
          "load_1nm_taller", "load_unlabelled",
-         "ring_closed", "ring_gap", "ring_other_net", "ring_cell_outside", "garbled")
+         "ring_closed", "ring_gap", "ring_other_net", "ring_cell_outside",
+         "nested_clean", "nested_ring_gap", "nested_group_a_moved", "nested_array_unplaced", "nested_array_twice",
+         "garbled")
 
 CLEAN_LINES = [
     "group A: 2 units, centroid offset dx = 0.0 nm, dy = 0.0 nm",
@@ -317,6 +321,46 @@ class CentroidTest(unittest.TestCase):
         result = self.check("ring_closed", "--ring-around", "mixer_switch", top=RING_TOP)
         self.assertEqual(result.returncode, 2)
         self.assertIn("--ring-around needs --ring", result.stderr)
+
+    # ----------------------------------------------------------------------------------------------
+    # Array one level down, as in rx_i
+    # ----------------------------------------------------------------------------------------------
+
+    def test_nested_array_at_an_offset_with_its_ring_passes(self):
+        result = self.check("nested_clean", *NESTED_OPTIONS, top=NESTED_TOP)
+        self.assertPasses(result, top=NESTED_TOP)
+        self.assertEqual(result.stdout.splitlines(), CLEAN_LINES + [
+            "ring guard_ring: 1 placed, 1 piece with 1 hole, net vss",
+            "around mixer_path: 2 of 2 inside the ring",
+            "centroid nested_case = pass"])
+
+    def test_nested_array_without_the_array_option_fails(self):
+        self.assertFails(self.check("nested_clean", top=NESTED_TOP),
+                         "gm_unit is placed in hr_gm_array, not in nested_case", top=NESTED_TOP)
+
+    def test_array_option_naming_the_top_is_the_array_as_without_it(self):
+        result = self.check("clean", "--array", ARRAY_CELL)
+        self.assertEqual(result.stdout.splitlines(), CLEAN_LINES + ["centroid hr_gm_array = pass"])
+
+    def test_nested_ring_with_a_gap_fails(self):
+        self.assertFails(self.check("nested_ring_gap", *NESTED_OPTIONS, top=NESTED_TOP),
+                         "the p+ tap of guard_ring is not one closed loop: 1 piece with 0 holes", top=NESTED_TOP)
+
+    def test_group_moved_by_one_site_in_the_nested_array_fails_on_its_centroid(self):
+        result = self.check("nested_group_a_moved", *NESTED_OPTIONS, top=NESTED_TOP)
+        self.assertFails(result, "centroid more than 5 nm from the array centre: worst group A at 6000.0 nm",
+                         top=NESTED_TOP)
+        self.assertIn("worst offset: group A, 6000.0 nm", result.stdout)
+
+    def test_array_cell_not_under_the_top_fails(self):
+        self.assertFails(self.check("nested_array_unplaced", *NESTED_OPTIONS, top=NESTED_TOP),
+                         "nested_case holds no hr_gm_array", top=NESTED_TOP)
+        self.assertFails(self.check("nested_clean", "--array", "rx_q", top=NESTED_TOP),
+                         "the layout has no cell rx_q", top=NESTED_TOP)
+
+    def test_array_cell_placed_twice_fails(self):
+        self.assertFails(self.check("nested_array_twice", *NESTED_OPTIONS, top=NESTED_TOP),
+                         "hr_gm_array is placed 2 times under nested_case, not once", top=NESTED_TOP)
 
     # ----------------------------------------------------------------------------------------------
     # Inputs that cannot be judged

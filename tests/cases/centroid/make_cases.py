@@ -28,6 +28,7 @@ METAL3_PIN   = (30, 2)
 METAL3_LABEL = (30, 25)
 VIA3         = (49, 0)
 METAL4       = (50, 0)
+METAL4_LABEL = (50, 25)
 VIA4         = (66, 0)
 METAL5       = (67, 0)
 METAL5_PIN   = (67, 2)
@@ -41,6 +42,9 @@ ARRAY_CELL  = "hr_gm_array"
 RING_TOP    = "ring_case"
 RING_CELL   = "switch_ring"
 SWITCH_CELL = "mixer_switch"
+NESTED_TOP  = "nested_case"
+GUARD_CELL  = "guard_ring"
+PATH_CELL   = "mixer_path"
 UNIT_PORTS  = ("inp", "inn", "outp", "outn", "tail", "vb", "vdd")
 LOAD_PORTS  = ("inp", "inn", "vdd")
 TAIL_NETS   = ("tail_a", "tail_b", "tail_c")
@@ -77,6 +81,10 @@ PAD_SIDE     = 700
 SWITCH_SIDE  = 4000
 SWITCH_AT    = 6000
 RING_SPACE   = 6000
+PATHS_AT     = (2000, 10000)
+
+# Offset of the array in the nested case, in nm, off any round figure of the site grid
+NESTED_AT    = (37300, 411900)
 
 
 def fail(message):
@@ -334,9 +342,9 @@ LOAD_CELL_CASES = {
 # Ring
 # --------------------------------------------------------------------------------------------------
 
-def draw_ring_cell(layout, with_gap):
+def draw_ring_cell(layout, with_gap, name=RING_CELL):
     """A square p+ tap ring: Activ in pSD, contacts and a Metal1 loop."""
-    ring = layout.create_cell(RING_CELL)
+    ring = layout.create_cell(name)
     outer, inner = RING_SIDE, RING_SIDE - RING_WIDTH
     bands = [(0, 0, outer, RING_WIDTH), (0, inner, outer, outer),
              (0, 0, RING_WIDTH, outer), (inner, 0, outer, outer)]
@@ -363,8 +371,8 @@ def draw_ring_cell(layout, with_gap):
     return ring
 
 
-def draw_switch_cell(layout):
-    switch = layout.create_cell(SWITCH_CELL)
+def draw_switch_cell(layout, name=SWITCH_CELL):
+    switch = layout.create_cell(name)
     for layer in (METAL1, METAL1_PIN):
         box(switch, layer, 0, 0, SWITCH_SIDE, SWITCH_SIDE)
     label(switch, METAL1_LABEL, "rf", SWITCH_SIDE // 2, SWITCH_SIDE // 2)
@@ -396,6 +404,39 @@ def draw_ring_case(path, columns, rows, plan, net="vss", with_gap=False, switch_
     layout.write(path)
 
 
+def draw_nested_case(path, columns, rows, plan, with_gap=False, array_places=(NESTED_AT,)):
+    """The array one level down, as in rx_i: the array cell placed at ARRAY_PLACES in the top, and beside it a
+    guard ring cell around two stand-in paths, its Metal1 joined through Via1, Metal2 and Via2 to a Metal3
+    strap that runs down to a Metal4 bus labelled vss in the top. The array's labels stay in the array cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(NESTED_TOP)
+    array = layout.create_cell(ARRAY_CELL)
+    array_right = draw_array(layout, array, columns, rows, plan)
+    for x, y in array_places:
+        top.insert(db.CellInstArray(array.cell_index(), db.Trans(x, y)))
+
+    # Ring and paths
+    ring_x, ring_y = NESTED_AT[0] + array_right + RING_SPACE, NESTED_AT[1]
+    ring = draw_ring_cell(layout, with_gap, GUARD_CELL)
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans(ring_x, ring_y)))
+    path_cell = draw_switch_cell(layout, PATH_CELL)
+    for path_x in PATHS_AT:
+        top.insert(db.CellInstArray(path_cell.cell_index(), db.Trans(ring_x + path_x, ring_y + SWITCH_AT)))
+
+    # Via1 and Via2 on the ring's left band, a Metal3 strap down past the ring, Via3 onto the vss bus
+    x, y = ring_x + RING_WIDTH // 2, ring_y + RING_SIDE // 2
+    bus_y = ring_y - RING_SPACE // 2
+    for via in (VIA1, VIA2):
+        square(top, via, x, y, VIA_SIDE)
+    square(top, METAL2, x, y, PAD_SIDE)
+    box(top, METAL3, x - PAD_SIDE // 2, bus_y - PAD_SIDE // 2, x + PAD_SIDE // 2, y + PAD_SIDE // 2)
+    square(top, VIA3, x, bus_y, VIA_SIDE)
+    box(top, METAL4, ring_x, bus_y - PAD_SIDE // 2, ring_x + RING_SIDE, bus_y + PAD_SIDE // 2)
+    label(top, METAL4_LABEL, "vss", ring_x + RING_SIDE // 2, bus_y)
+    layout.write(path)
+
+
 # --------------------------------------------------------------------------------------------------
 # Files
 # --------------------------------------------------------------------------------------------------
@@ -413,7 +454,9 @@ def main():
         description="Write the centroid check's GDS cases, drawn from the small site map, into FOLDER.",
         epilog="Each array case holds the top cell hr_gm_array under a file name of its own (clean.gds, "
                "group_a_moved.gds, ...). Each ring case holds the top cell ring_case, the clean array "
-               "beside a tap ring (ring_closed.gds, ...). garbled.gds is clean.gds cut in half.")
+               "beside a tap ring (ring_closed.gds, ...). Each nested case holds the top cell nested_case, "
+               "hr_gm_array placed one level down beside a guard_ring cell around two mixer_path cells "
+               "(nested_clean.gds, ...). garbled.gds is clean.gds cut in half.")
     parser.add_argument("folder", metavar="FOLDER", help="output folder outside the repository")
     folder = os.path.abspath(parser.parse_args().folder)
 
@@ -435,6 +478,15 @@ def main():
     draw_ring_case(os.path.join(folder, "ring_gap.gds"), columns, rows, plan, with_gap=True)
     draw_ring_case(os.path.join(folder, "ring_other_net.gds"), columns, rows, plan, net="vdd")
     draw_ring_case(os.path.join(folder, "ring_cell_outside.gds"), columns, rows, plan, switch_inside=False)
+
+    # Nested cases: the array at an offset in the top, and the array cell unplaced or placed twice
+    draw_nested_case(os.path.join(folder, "nested_clean.gds"), columns, rows, plan)
+    draw_nested_case(os.path.join(folder, "nested_ring_gap.gds"), columns, rows, plan, with_gap=True)
+    draw_nested_case(os.path.join(folder, "nested_group_a_moved.gds"), columns, rows, shifted_group(plan, "A"))
+    draw_nested_case(os.path.join(folder, "nested_array_unplaced.gds"), columns, rows, plan, array_places=())
+    above = (NESTED_AT[0], NESTED_AT[1] + rows * SITE_HEIGHT + RING_SPACE)
+    draw_nested_case(os.path.join(folder, "nested_array_twice.gds"), columns, rows, plan,
+                     array_places=(NESTED_AT, above))
 
     # Garbled file
     with open(os.path.join(folder, "clean.gds"), "rb") as handle:
