@@ -57,9 +57,9 @@ check-tests:
 lvs: all
 	$(PYTHON) checks/klayout_lvs.py --gds $(BUILD)/gds --netlist $(BUILD)/netlist --run-dir $(BUILD)/check/lvs $(CELLS)
 
-# Reads the built array only, so that the dummy_removed fault runs it on its own build.
+# Reads the built rx_i only, so that the dummy_removed fault runs it on its own build.
 centroid:
-	$(PYTHON) checks/centroid.py --gds $(BUILD)/gds/hr_gm_array.gds --top hr_gm_array --sizing $(BUILD)/size/sizing.json
+	$(PYTHON) checks/centroid.py --gds $(BUILD)/gds/rx_i.gds --top rx_i --array hr_gm_array --sizing $(BUILD)/size/sizing.json --ring guard_ring --ring-around mixer_path
 
 predictions: netlist
 	$(MAKO) check --limits $(LIMITS) --out $(BUILD)
