@@ -174,7 +174,7 @@ fn pad_stack(shapes: &mut Vec<(Layer, Rect)>, strap_list: &[Rect], band: (i32, i
     let x1 = strap_list.iter().map(|strap| strap.x1).max().unwrap_or(x0);
     let rect = Rect { x0: x0 - over, y0: band.0, x1: x1 + over, y1: band.1 };
     let column = Rect { y1: reach, ..rect };
-    let via_pitch = dbu(kit::VIA3_UM + kit::VIA_SPACE_UM);
+    let via_pitch = dbu(kit::VIA3_UM + kit::VIA_ARRAY_SPACE_UM);
     let mut via3 = 0;
     let mut length = 0;
     let mut width = column.x1 - column.x0;
@@ -199,7 +199,7 @@ fn pad_stack(shapes: &mut Vec<(Layer, Rect)>, strap_list: &[Rect], band: (i32, i
 
 /// Metal5 over RECT with Via4 from the Metal4 below it and TopVia1 up to TopMetal1, and their counts
 fn upper_vias(shapes: &mut Vec<(Layer, Rect)>, rect: &Rect) -> Result<(usize, usize), String> {
-    let via_pitch = dbu(kit::VIA4_UM + kit::VIA_SPACE_UM);
+    let via_pitch = dbu(kit::VIA4_UM + kit::VIA_ARRAY_SPACE_UM);
     let via4 = via_grid(rect, dbu(kit::VIA4_UM), via_pitch, dbu(VIA_MARGIN_UM));
     let topvia1 = via_grid(rect, dbu(kit::TOPVIA1_UM), dbu(kit::TOPVIA1_UM + kit::TOPVIA1_SPACE_UM), dbu(kit::TOPVIA1_ENCL_UM));
     if via4.is_empty() || topvia1.is_empty() {
@@ -348,7 +348,7 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
         x1: bank_x0 + dbu(BANK_PAD_W_UM),
         y1: bank_at.1 + bank.size.1 - dbu(1.0),
     };
-    let via_pitch = dbu(kit::VIA3_UM + kit::VIA_SPACE_UM);
+    let via_pitch = dbu(kit::VIA3_UM + kit::VIA_ARRAY_SPACE_UM);
     let mut bank_via3 = 0;
     for strap in &bank_straps {
         let along = Rect { x0: strap.x0, y0: bank_pad_rect.y0, x1: strap.x1, y1: bank_pad_rect.y1 };
@@ -628,4 +628,210 @@ pub fn wiring_csv(layout: &RxLayout) -> String {
     }
     writeln!(text, "size,rx_i,{:.3} x {:.3},um", f64::from(layout.size.0) / 1000.0, f64::from(layout.size.1) / 1000.0).unwrap();
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PATH_W: i32 = 72000;
+    const PATH_H: i32 = 337130;
+
+    fn strap(track: i32, height: i32) -> Rect {
+        Rect { x0: 300 + 600 * track, y0: 0, x1: 600 + 600 * track, y1: height }
+    }
+
+    fn cell(size: (i32, i32), tracks: &[(&str, &[i32])]) -> Wiring {
+        let mut wiring = Wiring { size, ..Default::default() };
+        for (net, numbers) in tracks {
+            wiring.straps.insert(net.to_string(), numbers.iter().map(|track| strap(*track, size.1)).collect());
+        }
+        wiring
+    }
+
+    fn path() -> Wiring {
+        let rf: Vec<i32> = (24..32).collect();
+        let bb: Vec<i32> = (16..24).collect();
+        cell(
+            (PATH_W, PATH_H),
+            &[("vss", &[0, 1]), ("lo", &[2]), ("lo_discharge", &[3]), ("rpn", &[4, 5, 6, 7]), ("bb", &bb), ("rf", &rf), ("lob", &[32]), ("vdd", &[33, 34])],
+        )
+    }
+
+    fn bank() -> Wiring {
+        cell((17400, 77120), &[("vss", &[0]), ("rpn", &[1, 2]), ("n0", &[3]), ("rp0", &[7]), ("rp1", &[8]), ("rp2", &[9]), ("rp3", &[10])])
+    }
+
+    fn bias() -> Wiring {
+        let mut tracks: Vec<(String, Vec<i32>)> = vec![("vss".into(), vec![0])];
+        tracks.extend((0..PATHS as i32).map(|k| (format!("bb{k}"), vec![1 + k])));
+        tracks.extend([("ibias".to_string(), vec![9]), ("vdd".to_string(), vec![10])]);
+        let borrowed: Vec<(&str, &[i32])> = tracks.iter().map(|(net, numbers)| (net.as_str(), numbers.as_slice())).collect();
+        cell((8400, 343930), &borrowed)
+    }
+
+    fn array() -> ArrayLayout {
+        let mut layout = ArrayLayout { size: (92400, 267970), ..Default::default() };
+        for (k, net) in array::LEFT_SPINES.iter().enumerate() {
+            let x0 = 350 + 1000 * k as i32;
+            layout.spines.push((net.to_string(), Rect { x0, y0: 0, x1: x0 + 500, y1: 267970 }));
+        }
+        for (k, net) in array::RIGHT_SPINES.iter().enumerate() {
+            let x0 = 84000 + 350 + 1000 * k as i32;
+            layout.spines.push((net.to_string(), Rect { x0, y0: 0, x1: x0 + 500, y1: 267970 }));
+        }
+        layout
+    }
+
+    fn drawn() -> RxLayout {
+        let (path, bank, bias, array) = (path(), bank(), bias(), array());
+        draw(&RxCells { path: &path, bank: &bank, bias: &bias, array: &array }).unwrap()
+    }
+
+    fn place_of<'a>(layout: &'a RxLayout, cell: &str) -> Vec<&'a (String, i32, i32)> {
+        layout.places.iter().filter(|(name, _, _)| name == cell).collect()
+    }
+
+    // Helpers
+
+    #[test]
+    fn a_via_grid_is_centred_and_keeps_its_margin() {
+        // 2.0 um less 0.1 um each side holds 4 vias at a 0.48 um pitch, and 0.39 um one
+        let vias = via_grid(&Rect { x0: 0, y0: 0, x1: 2000, y1: 390 }, 190, 480, 100);
+        assert_eq!(vias.len(), 4);
+        let spread = (vias[0].x0, vias[3].x1);
+        assert_eq!(spread.0 - 0, 2000 - spread.1);
+        assert!(spread.0 >= 100);
+        assert!(via_grid(&Rect { x0: 0, y0: 0, x1: 389, y1: 1000 }, 190, 480, 100).is_empty());
+        assert_eq!(via_grid(&Rect { x0: 0, y0: 0, x1: 390, y1: 390 }, 190, 480, 100).len(), 1);
+    }
+
+    #[test]
+    fn a_strap_runs_on_below_or_above_and_not_where_the_band_lies_on_it() {
+        let strap = Rect { x0: 0, y0: 0, x1: 300, y1: 10000 };
+        assert_eq!(extension(&strap, (-5000, -4000)), Some(Rect { x0: 0, y0: -5000, x1: 300, y1: 300 }));
+        assert_eq!(extension(&strap, (12000, 13000)), Some(Rect { x0: 0, y0: 9700, x1: 300, y1: 13000 }));
+        assert_eq!(extension(&strap, (2000, 3000)), None);
+    }
+
+    #[test]
+    fn the_cover_fills_the_outline_less_the_pins() {
+        let outline = Rect { x0: 0, y0: 0, x1: 1000, y1: 1000 };
+        let holes = [Rect { x0: 100, y0: 100, x1: 300, y1: 200 }, Rect { x0: 200, y0: 500, x1: 400, y1: 900 }];
+        let cover = cover_around(&outline, &holes);
+        let area = |rect: &Rect| i64::from(rect.x1 - rect.x0) * i64::from(rect.y1 - rect.y0);
+        assert_eq!(cover.iter().map(area).sum::<i64>(), area(&outline) - holes.iter().map(area).sum::<i64>());
+        let overlaps = |a: &Rect, b: &Rect| a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
+        assert!(cover.iter().all(|piece| holes.iter().all(|hole| !overlaps(piece, hole))));
+    }
+
+    // Floorplan
+
+    #[test]
+    fn eight_paths_sit_inside_the_ring_and_the_others_outside() {
+        let layout = drawn();
+        let paths = place_of(&layout, PATH_CELL);
+        assert_eq!(paths.len(), 8);
+        let tap: Vec<&Rect> = layout.ring.iter().filter(|(layer, _)| *layer == kit::ACTIV).map(|(_, rect)| rect).collect();
+        let (x0, y0) = (tap.iter().map(|r| r.x0).min().unwrap(), tap.iter().map(|r| r.y0).min().unwrap());
+        let (x1, y1) = (tap.iter().map(|r| r.x1).max().unwrap(), tap.iter().map(|r| r.y1).max().unwrap());
+        let (ox, oy) = layout.ring_origin;
+        let hole = Rect { x0: x0 + ox + 1000, y0: y0 + oy + 1000, x1: x1 + ox - 1000, y1: y1 + oy - 1000 };
+        for (_, x, y) in paths {
+            assert!(hole.contains(&Rect { x0: *x, y0: *y, x1: x + PATH_W, y1: y + PATH_H }));
+        }
+        for other in [BANK_CELL, BIAS_CELL, ARRAY_CELL] {
+            let (_, x, y) = place_of(&layout, other)[0];
+            assert!(!hole.contains(&Rect { x0: *x, y0: *y, x1: x + 1, y1: y + 1 }), "{other}");
+        }
+    }
+
+    #[test]
+    fn the_array_sits_centred_over_the_paths() {
+        let layout = drawn();
+        let first = place_of(&layout, PATH_CELL)[0];
+        let (_, x, y) = place_of(&layout, ARRAY_CELL)[0];
+        assert_eq!(2 * (x - first.1) + 92400, 8 * PATH_W);
+        assert!(*y > first.2 + PATH_H);
+    }
+
+    #[test]
+    fn every_port_has_one_pin_on_its_metal() {
+        let layout = drawn();
+        let mut names: Vec<&str> = layout.pins.iter().map(|(net, ..)| net.as_str()).collect();
+        names.sort_unstable();
+        let mut want: Vec<String> = crate::netlist::rx_ports(4);
+        want.sort_unstable();
+        assert_eq!(names, want);
+        for (net, _, _, metal, _) in &layout.pins {
+            let expected = match net.as_str() {
+                "rf" => "TopMetal1",
+                "outp" | "outn" => "Metal5",
+                gate if gate.starts_with("rp") => "Metal3",
+                _ => "Metal4",
+            };
+            assert_eq!(*metal, expected, "{net}");
+        }
+    }
+
+    #[test]
+    fn opposite_paths_see_equal_feeds_and_the_middle_ones_the_least() {
+        let layout = drawn();
+        for k in 0..PATHS {
+            assert!((layout.rf_ohm[k] - layout.rf_ohm[PATHS - 1 - k]).abs() < 1e-9, "rf {k}");
+            assert!((layout.rpn_ohm[k] - layout.rpn_ohm[PATHS - 1 - k]).abs() < 0.01, "rpn {k}");
+        }
+        assert!(layout.rf_ohm[3] < layout.rf_ohm[0] && layout.rpn_ohm[3] < layout.rpn_ohm[0]);
+    }
+
+    #[test]
+    fn the_lo_buses_run_to_one_end_from_the_pins() {
+        let layout = drawn();
+        let buses: Vec<&Rect> = layout
+            .pins
+            .iter()
+            .filter(|(net, ..)| net.starts_with("lo"))
+            .map(|(_, _, _, _, pin)| layout.shapes.iter().find(|(layer, rect)| *layer == kit::METAL4 && rect.contains(pin)).map(|(_, rect)| rect).unwrap())
+            .collect();
+        assert_eq!(buses.len(), 16);
+        assert!(buses.iter().all(|bus| bus.x0 == buses[0].x0 && bus.x1 == buses[0].x1));
+        assert_eq!(layout.lo_um.len(), 16);
+    }
+
+    #[test]
+    fn no_two_metal4_buses_touch() {
+        let layout = drawn();
+        let buses: Vec<&Rect> = layout.shapes.iter().filter(|(layer, rect)| *layer == kit::METAL4 && rect.y1 - rect.y0 == dbu(BUS_W_UM)).map(|(_, rect)| rect).collect();
+        assert_eq!(buses.len(), bottom_nets().len() + top_nets().len());
+        for (i, a) in buses.iter().enumerate() {
+            for b in &buses[i + 1..] {
+                let apart = a.y1 < b.y0 || b.y1 < a.y0 || a.x1 < b.x0 || b.x1 < a.x0;
+                assert!(apart, "{a:?} {b:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_cell_without_a_strap_it_needs_fails() {
+        let (mut path, bank, bias, array) = (path(), bank(), bias(), array());
+        path.straps.remove("lo_discharge");
+        let error = draw(&RxCells { path: &path, bank: &bank, bias: &bias, array: &array }).unwrap_err();
+        assert_eq!(error, "tile rx_i: mixer_path has no strap on lo_discharge");
+        let (path, mut bank) = (self::path(), self::bank());
+        bank.straps.remove("rpn");
+        let error = draw(&RxCells { path: &path, bank: &bank, bias: &bias, array: &array }).unwrap_err();
+        assert_eq!(error, "tile rx_i: rp_bank has no strap on rpn");
+    }
+
+    #[test]
+    fn the_lef_puts_rf_on_topmetal1_and_covers_the_rest() {
+        let text = rx_lef(&drawn()).unwrap();
+        let obs_at = text.find("OBS").unwrap();
+        assert!(text[..obs_at].contains("PIN rf"));
+        assert_eq!(text[..obs_at].matches("LAYER TopMetal1 ;").count(), 1);
+        assert_eq!(text[..obs_at].matches("LAYER Metal4 ;").count(), 19);
+        for metal in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"] {
+            assert!(text[obs_at..].contains(&format!("LAYER {metal} ;")), "{metal}");
+        }
+    }
 }
