@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array rx_i
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid predictions method hrr loads reduction study step-study cost-study picture signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid mim-area predictions method hrr loads reduction study step-study cost-study picture signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -61,6 +61,11 @@ lvs: all
 centroid:
 	$(PYTHON) checks/centroid.py --gds $(BUILD)/gds/rx_i.gds --top rx_i --array hr_gm_array --sizing $(BUILD)/size/sizing.json --ring guard_ring --ring-around mixer_path
 
+# signoff's drc judges every cell side by side in one layout, where the per-chip total of MIM.gR counts
+# mixer_path beside rx_i's eight copies, so rx_i's own total is judged here.
+mim-area:
+	$(PYTHON) checks/mim_area.py --gds $(BUILD)/gds/rx_i.gds --top rx_i
+
 predictions: netlist
 	$(MAKO) check --limits $(LIMITS) --out $(BUILD)
 
@@ -102,11 +107,12 @@ step-study: all
 cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
 
-check: check-tests lvs centroid predictions method hrr reduction study
+check: check-tests lvs centroid mim-area predictions method hrr reduction study
 
-# The datasheet's picture of the array, committed with this rule as its generator
+# The datasheets' pictures of the array and of rx_i, committed with this rule as their generator
 picture: tile
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/array_picture.py -rd gds=$(BUILD)/gds/hr_gm_array.gds -rd sizing=$(BUILD)/size/sizing.json -rd out=doc/array.png
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/rx_picture.py -rd gds=$(BUILD)/gds/rx_i.gds -rd out=doc/rx_i.png
 
 # --------------------------------------------------------------------------------------------------
 # Sign-off, what is read from its run, and the project test

@@ -1,6 +1,6 @@
 # ==================================================================================================
 # mim_area.py
-# Total MIM area of one top cell against the kit's recommended MIM area per chip (MIM.gR)
+# MIM area of one cell against the kit's MIM.gR
 # ==================================================================================================
 
 import argparse
