@@ -79,16 +79,104 @@ def logical_lines(text):
     return lines, result
 
 
-def deck_form(text, cell):
-    """The netlist in the form the deck reads, and the count of rewritten lines."""
-    lines, statements = logical_lines(text)
-
-    # Subcircuits
+def defined_subcircuits(statements):
+    """Names, in lower case, of the subcircuits the statements define."""
     defined = set()
     for _, statement in statements:
         words = statement.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             defined.add(words[1].lower())
+    return defined
+
+
+def called_subcircuit(statement):
+    """The subcircuit an X call names, its last positional word as written, or None."""
+    words = statement.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    positional = [word for word in words if "=" not in word]
+    if len(positional) < 2:
+        return None
+    return positional[-1]
+
+
+def subcircuit_calls(statements, file_cell):
+    """(calling subcircuit, called subcircuit as written) of each X call, in order. A call outside
+    any .subckt is named after the file's cell."""
+    calls = []
+    caller = file_cell
+    for _, statement in statements:
+        words = statement.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            caller = words[1]
+        elif keyword == ".ends":
+            caller = file_cell
+        else:
+            called = called_subcircuit(statement)
+            if called is not None:
+                calls.append((caller, called))
+    return calls
+
+
+def read_netlist(path):
+    with open(path, encoding="utf-8", errors="surrogateescape") as handle:
+        return handle.read()
+
+
+def with_called_netlists(text, cell, folder):
+    """The cell's netlist text with the netlists of the subcircuits it calls ahead of it, and the
+    names of the files added.
+
+    An X call to a subcircuit that no text read so far defines, and that is not a kit device the
+    deck form rewrites, is resolved from NAME.spice in the folder, the other cells' files, and so
+    on for what that file calls in turn. Each file is added once, after the files it needs. The
+    deck reads a call to an undefined subcircuit as an empty cell, so a subcircuit defined nowhere
+    fails here, as does a file that does not define the subcircuit it is named after or defines one
+    that is already defined."""
+    defined = defined_subcircuits(logical_lines(text)[1])
+    if cell.lower() not in defined:
+        raise CheckFailure(f"netlist defines no .subckt {cell}")
+
+    added = []  # (file name, text) in the order they go ahead of the cell's text
+
+    def resolve(file_text, file_cell):
+        for caller, called in subcircuit_calls(logical_lines(file_text)[1], file_cell):
+            name = called.lower()
+            if name in defined or name in DEVICE_LETTERS:
+                continue
+            # The file named as the call is written, else in lower case, as names are
+            # case-insensitive in SPICE.
+            files = [stem + ".spice" for stem in dict.fromkeys((called, name))
+                     if CELL_NAME.match(stem) and os.path.isfile(os.path.join(folder, stem + ".spice"))]
+            if not files:
+                raise CheckFailure(f"{caller} calls {called}, which no netlist defines")
+            called_text = read_netlist(os.path.join(folder, files[0]))
+            called_defined = defined_subcircuits(logical_lines(called_text)[1])
+            if name not in called_defined:
+                raise CheckFailure(f"{caller} calls {called}, and {files[0]} defines no .subckt {called}")
+            again = sorted(called_defined & defined)
+            if again:
+                raise CheckFailure(f"{files[0]}, called by {caller}, defines {', '.join(again)} again")
+            defined.update(called_defined)
+            resolve(called_text, called)
+            added.append((files[0], called_text))
+
+    resolve(text, cell)
+    if not added:
+        return text, []
+    parts = [added_text if added_text.endswith("\n") else added_text + "\n" for _, added_text in added]
+    return "".join(parts) + text, [file_name for file_name, _ in added]
+
+
+def deck_form(text, cell):
+    """The netlist in the form the deck reads, and the count of rewritten lines."""
+    lines, statements = logical_lines(text)
+
+    # Subcircuits
+    defined = defined_subcircuits(statements)
     if cell.lower() not in defined:
         raise CheckFailure(f"netlist defines no .subckt {cell}")
 
@@ -96,13 +184,10 @@ def deck_form(text, cell):
     # undefined, empty subcircuit, and simplify purges it together with the emptied cell.
     rewritten = 0
     for first, statement in statements:
-        words = statement.split()
-        if not words or words[0][0] not in "Xx":
+        called = called_subcircuit(statement)
+        if called is None:
             continue
-        positional = [word for word in words if "=" not in word]
-        if len(positional) < 2:
-            continue
-        model = positional[-1].lower()
+        model = called.lower()
         if model in DEVICE_LETTERS and model not in defined:
             # Prefix the letter to the instance name, as the kit's xschem lvs_format does, so that
             # XMN keeps its name in the deck's reports.
@@ -365,12 +450,11 @@ def check_cell(cell, options):
         except FileNotFoundError:
             pass
 
-    # Netlist in the deck's form
-    with open(netlist, encoding="utf-8", errors="surrogateescape") as handle:
-        text = handle.read()
+    # Netlist in the deck's form, with the other cells' netlists it calls
+    text, added = with_called_netlists(read_netlist(netlist), cell, options.netlist)
     form, rewritten = deck_form(text, cell)
     deck_netlist = netlist
-    if rewritten:
+    if rewritten or added:
         deck_netlist = os.path.join(run_dir, cell + ".lvs.spice")
         with open(deck_netlist, "w", encoding="utf-8", errors="surrogateescape") as handle:
             handle.write(form)

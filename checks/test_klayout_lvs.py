@@ -109,6 +109,45 @@ class KitDeckTest(unittest.TestCase):
 
 
 # --------------------------------------------------------------------------------------------------
+# Built rx_i
+# --------------------------------------------------------------------------------------------------
+
+BUILD_GDS     = os.path.join(REPO, "build", "gds")
+BUILD_NETLIST = os.path.join(REPO, "build", "netlist")
+RX_I_FILES    = [os.path.join(BUILD_GDS, "rx_i.gds")] + [
+    os.path.join(BUILD_NETLIST, cell + ".spice") for cell in ("rx_i", "mixer_path", "rp_bank", "hr_gm_array")]
+
+
+@unittest.skipUnless(all(os.path.isfile(path) for path in RX_I_FILES),
+                     "needs the built rx_i views (make all) in build/gds and build/netlist")
+class BuiltRxTest(unittest.TestCase):
+    """The kit deck on the built rx_i, whose netlist calls mixer_path, rp_bank and hr_gm_array from
+    their own files. The run takes about 15 s."""
+
+    @classmethod
+    def setUpClass(cls):
+        missing = [name for name in ("PDK_ROOT", "PYTHON_EXE") if not os.environ.get(name)]
+        if shutil.which("klayout") is None:
+            missing.append("klayout on PATH")
+        if missing:
+            raise RuntimeError("the built rx_i test needs " + ", ".join(missing))
+
+    def setUp(self):
+        self.work = tempfile.mkdtemp(prefix="lvs_test_")
+        self.addCleanup(shutil.rmtree, self.work, True)
+
+    def test_rx_i_matches_with_the_called_cells_netlists(self):
+        result = run_checker(BUILD_GDS, BUILD_NETLIST, self.work, ["rx_i"])
+        self.assertEqual(result.stdout, "lvs rx_i = match\n", result.stderr)
+        self.assertEqual(result.returncode, 0)
+        with open(os.path.join(self.work, "rx_i", "rx_i.lvs.spice")) as handle:
+            form = handle.read()
+        for cell in ("mixer_path", "rp_bank", "hr_gm_array", "rx_bias"):
+            self.assertEqual(form.lower().count(f".subckt {cell} "), 1, cell)
+        self.assertLess(form.index(".subckt hr_gm_array "), form.index(".subckt rx_i "))
+
+
+# --------------------------------------------------------------------------------------------------
 # Missing inputs
 # --------------------------------------------------------------------------------------------------
 
@@ -234,6 +273,35 @@ class StubDeckTest(unittest.TestCase):
             "--run_dir=" + run_dir,
         ])
 
+    def write_netlists(self, **texts):
+        folder = os.path.join(self.work, "netlist")
+        os.makedirs(folder, exist_ok=True)
+        for cell, text in texts.items():
+            with open(os.path.join(folder, cell + ".spice"), "w") as handle:
+                handle.write(text)
+        return folder
+
+    def test_called_netlist_goes_ahead_into_the_run_folder(self):
+        # unit.spice holds no kit call to rewrite, so the file is written for the added text alone.
+        folder = self.write_netlists(lvs_nmos=".subckt lvs_nmos d g s\nX1 d g s unit\n.ends\n",
+                                     unit=".subckt unit a b c\nR1 a b 1k\nR2 b c 1k\n.ends\n")
+        result = run_checker(self.gds, folder, self.run_dir, ["lvs_nmos"],
+                             env=dict(self.env, STUB_DECK_MODE="match"))
+        self.assertEqual(result.stdout, "lvs lvs_nmos = match\n", result.stderr)
+        run_dir = os.path.join(os.path.abspath(self.run_dir), "lvs_nmos")
+        with open(os.path.join(run_dir, "argv.txt")) as handle:
+            self.assertIn("--netlist=" + os.path.join(run_dir, "lvs_nmos.lvs.spice"), handle.read().splitlines())
+        with open(os.path.join(run_dir, "lvs_nmos.lvs.spice")) as handle:
+            self.assertEqual(handle.read(), ".subckt unit a b c\nR1 a b 1k\nR2 b c 1k\n.ends\n"
+                                            ".subckt lvs_nmos d g s\nX1 d g s unit\n.ends\n")
+
+    def test_subcircuit_defined_nowhere_fails_before_the_deck_runs(self):
+        folder = self.write_netlists(lvs_nmos=".subckt lvs_nmos d g s\nX1 d g s mixer_path\n.ends\n")
+        result = run_checker(self.gds, folder, self.run_dir, ["lvs_nmos"],
+                             env=dict(self.env, STUB_DECK_MODE="match"))
+        self.assertFails(result, "(lvs_nmos calls mixer_path, which no netlist defines)")
+        self.assertFalse(os.path.exists(os.path.join(self.run_dir, "lvs_nmos", "argv.txt")))
+
     def test_stale_result_is_not_reused(self):
         self.assertEqual(self.check("match").returncode, 0)
         self.assertFails(self.check("silent"), "deck wrote no log")
@@ -325,6 +393,113 @@ class DeckFormTest(unittest.TestCase):
     def test_netlist_without_the_cell_fails(self):
         with self.assertRaisesRegex(klayout_lvs.CheckFailure, "no .subckt top"):
             klayout_lvs.deck_form(".subckt other a\n.ends\n", "top")
+
+
+class CalledNetlistTest(unittest.TestCase):
+    """Netlists of called subcircuits, read from the other cells' files beside the cell's."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="lvs_test_")
+        self.addCleanup(shutil.rmtree, self.folder, True)
+
+    def write(self, cell, text):
+        with open(os.path.join(self.folder, cell + ".spice"), "w") as handle:
+            handle.write(textwrap.dedent(text))
+
+    def resolve(self, cell):
+        with open(os.path.join(self.folder, cell + ".spice")) as handle:
+            text = handle.read()
+        return klayout_lvs.with_called_netlists(text, cell, self.folder)
+
+    def test_stand_alone_netlist_is_kept_as_it_is(self):
+        text = ".subckt unit a b\nXMN a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n" \
+               ".subckt top a b\nX1 a b unit\n.ends\n"
+        self.assertEqual(klayout_lvs.with_called_netlists(text, "top", self.folder), (text, []))
+
+    def test_call_resolved_from_the_sibling_file_ahead_of_the_cell(self):
+        self.write("path", """\
+            .subckt path a b
+            XMN a b a b sg13_lv_nmos w=1u l=0.13u
+            .ends path""")
+        self.write("top", """\
+            .subckt top a b
+            X1 a b
+            + path
+            .ends top
+            """)
+        form, added = self.resolve("top")
+        self.assertEqual(added, ["path.spice"])
+        self.assertEqual(form, ".subckt path a b\nXMN a b a b sg13_lv_nmos w=1u l=0.13u\n.ends path\n"
+                               ".subckt top a b\nX1 a b\n+ path\n.ends top\n")
+
+    def test_two_level_chain_puts_each_file_after_the_files_it_calls(self):
+        self.write("leaf", ".subckt leaf a\nXR a a a rppd w=1u l=1u\n.ends\n")
+        self.write("mid", ".subckt mid a\nX1 a leaf\n.ends\n")
+        self.write("top", ".subckt top a\nX1 a mid\n.ends\n")
+        form, added = self.resolve("top")
+        self.assertEqual(added, ["leaf.spice", "mid.spice"])
+        self.assertEqual(form, ".subckt leaf a\nXR a a a rppd w=1u l=1u\n.ends\n"
+                               ".subckt mid a\nX1 a leaf\n.ends\n"
+                               ".subckt top a\nX1 a mid\n.ends\n")
+
+    def test_subcircuit_called_twice_is_added_once(self):
+        # leaf is called twice by top, once as LEAF, and once more by mid; helper, defined in
+        # mid.spice, is not read from its own file.
+        self.write("leaf", ".subckt leaf a\n.ends\n")
+        self.write("helper", ".subckt helper a\n.ends\n")
+        self.write("mid", ".subckt helper a\n.ends\n.subckt mid a\nX1 a leaf\nX2 a helper\n.ends\n")
+        self.write("top", ".subckt top a\nX1 a LEAF\nX2 a mid\nX3 a leaf\nX4 a helper\n.ends\n")
+        form, added = self.resolve("top")
+        self.assertEqual(added, ["leaf.spice", "mid.spice"])
+        self.assertEqual(form.count(".subckt leaf"), 1)
+        self.assertEqual(form.count(".subckt helper"), 1)
+
+    def test_subcircuit_defined_nowhere_fails(self):
+        self.write("top", ".subckt top a\nXPATH0 a b mixer_path\n.ends\n")
+        with self.assertRaisesRegex(klayout_lvs.CheckFailure,
+                                    r"^top calls mixer_path, which no netlist defines$"):
+            self.resolve("top")
+
+    def test_subcircuit_defined_nowhere_below_the_cell_fails_naming_its_caller(self):
+        self.write("mid", ".subckt mid a\nX1 a gone\n.ends\n")
+        self.write("top", ".subckt top a\nX1 a mid\n.ends\n")
+        with self.assertRaisesRegex(klayout_lvs.CheckFailure, r"^mid calls gone, which no netlist defines$"):
+            self.resolve("top")
+
+    def test_sibling_file_without_its_subcircuit_fails(self):
+        self.write("path", ".subckt path_old a\n.ends\n")
+        self.write("top", ".subckt top a\nX1 a path\n.ends\n")
+        with self.assertRaisesRegex(klayout_lvs.CheckFailure,
+                                    r"^top calls path, and path\.spice defines no \.subckt path$"):
+            self.resolve("top")
+
+    def test_sibling_file_redefining_a_subcircuit_fails(self):
+        # The deck stops on a circuit defined twice.
+        self.write("path", ".subckt unit a\n.ends\n.subckt path a\nX1 a unit\n.ends\n")
+        self.write("top", ".subckt unit a\n.ends\n.subckt top a\nX1 a path\n.ends\n")
+        with self.assertRaisesRegex(klayout_lvs.CheckFailure, r"^path\.spice, called by top, defines unit again$"):
+            self.resolve("top")
+
+    def test_kit_device_call_is_not_resolved(self):
+        # Files named after kit devices stay unread, as the deck form rewrites those calls.
+        for model in ("sg13_lv_nmos", "cap_cmim", "rppd"):
+            self.write(model, f".subckt {model} a b c d\n.ends\n")
+        self.write("top", textwrap.dedent("""\
+            .subckt top a b
+            XMN a b a b sg13_lv_nmos w=1u l=0.13u
+            XC a b cap_cmim w=3u l=3u
+            XR a b b rppd w=0.5u l=0.5u
+            .ends
+            """))
+        with open(os.path.join(self.folder, "top.spice")) as handle:
+            text = handle.read()
+        self.assertEqual(self.resolve("top"), (text, []))
+
+    def test_cell_not_in_its_own_file_fails(self):
+        self.write("other", ".subckt top a\n.ends\n")
+        self.write("top", ".subckt other_top a\nX1 a other\n.ends\n")
+        with self.assertRaisesRegex(klayout_lvs.CheckFailure, "no .subckt top"):
+            self.resolve("top")
 
 
 class LvsdbReaderTest(unittest.TestCase):
