@@ -13,7 +13,7 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the gm array's centroid check, the sizer's predictions, the second simulation of the reduction, the method checks, the hrr bench on rx_i's schematic and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the gm array's centroid check and rx_i's guard ring, rx_i's MIM area, the sizer's predictions, the second simulation of the reduction, the method checks, the hrr bench on rx_i's schematic and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
@@ -22,7 +22,7 @@ Two commands cover the daily work.
 | `mako size` | build/size/sizing.json, predictions.csv, the Rp code table and Zin predictions (match.csv) and the studies, from gm/ID, switch and rppd tables swept with ngspice in build/size/run. A band past 3.125 GHz is refused at reading, and a predicted S11 over the limit leaves the tables but no sizing.json |
 | leaf/leaves.py in KLayout | build/leaf/LEAF.gds and LEAF.ports.json, tiles of SG13_dev PCells |
 | `mako netlist` | build/netlist/CELL.spice |
-| `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef |
+| `mako tile` | build/gds/CELL.gds and build/lef/CELL.lef, rx_i among them, and build/gds/rx_i_wiring.csv (each path's rf and rpn series resistance and each LO line's length) |
 | `mako bench` | build/bench/match.sp, the match bench that signoff runs on rx_i, and the hrr bench in its short and in-channel forms (hrr.sp, hrr_in_channel.sp), not declared yet |
 | `signoff extract` | build/extracted/CELL.spice, Magic's netlist of each drawn cell, one device a finger |
 | `mako reduce` | build/reduced/CELL.spice, Magic's netlist with its fingers merged and tied-off dummies dropped, which signoff simulates |
@@ -33,7 +33,8 @@ Two commands cover the daily work.
 |---|---|
 | leaf, LVS-gate and centroid-check tests | nothing kept |
 | checks/klayout_lvs.py | build/check/lvs |
-| checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the drawn hr_gm_array, four neighbours of every unit, each gate load on its site and pair, and the counts against the site map; fails on a miss |
+| checks/centroid.py (`make centroid`) | nothing kept; each group's centroid in the hr_gm_array drawn inside rx_i, four neighbours of every unit, each gate load on its site and pair, the counts against the site map, and the closed vss tap ring around rx_i's eight paths; fails on a miss |
+| checks/mim_area.py (`make mim-area`) | nothing kept; rx_i's MIM area against the kit's recommended total a chip (MIM.gR), which signoff's combined layout cannot judge for rx_i alone; fails on a miss |
 | `mako check` | build/check/predictions/compare.csv, each prediction against its own ngspice run; fails on a miss |
 | `mako method` | build/check/method, the match bench on 50 ohm, 100 ohm and a series RC against their hand figures |
 | `mako hrr-method`, `mako hrr-schematic` (`make hrr`) | build/check/hrr, both forms of the hrr bench on an ideal mixer against the hand HRR of three weightings (S4), then on rx_i's schematic at tt and 300 MHz; fails on a miss of the method check, and prints a listed miss when the short form reads a higher HRR than the in-channel form |
@@ -84,9 +85,9 @@ The repository is laid out as follows.
 |---|---|
 | src/ | the Rust tool: spec, limits, kit, ngspice runner, match bench, site map, netlist, reducer and studies |
 | src/sizer/ | the sizer (`mako size`): gm/ID and switch tables, Rp bank and capacitors, switched network, match model, predictions and sizing.json, with no loop of imports among its modules |
-| src/tiler/ | the tiler (`mako tile`): leaf wiring, GDS and LEF writers and the gm array drawn from the site map |
+| src/tiler/ | the tiler (`mako tile`): leaf wiring, GDS and LEF writers, the gm array drawn from the site map and rx_i drawn around its cells |
 | leaf/ | KLayout leaf tiles and their tests |
-| checks/ | own checks (KLayout LVS, the centroid and guard-ring check) and their tests |
+| checks/ | own checks (KLayout LVS, the centroid and guard-ring check, the MIM area) and their tests |
 | study/ | study decks and their make rules |
 | specs/ | design specs |
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
