@@ -11,7 +11,7 @@ CELLS       := gm_unit mixer_switch mixer_path rp_bank hr_gm_array rx_i
 MAKO        := target/release/mako
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid mim-area predictions method hrr loads reduction study step-study cost-study picture signoff after test clean
+.PHONY: all size leaves netlist tile bench extract reduce check check-tests lvs centroid mim-area predictions method hrr loads reduction study step-study cost-study bus-study picture signoff after test clean
 
 all: tile netlist bench reduce
 
@@ -106,6 +106,9 @@ step-study: all
 
 cost-study: all
 	$(MAKO) cost-study --limits $(LIMITS) --out $(BUILD) --jobs $(STUDY_JOBS)
+
+bus-study: all
+	$(MAKO) bus-study --limits $(LIMITS) --out $(BUILD) --jobs 2
 
 check: check-tests lvs centroid mim-area predictions method hrr reduction study
 

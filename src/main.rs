@@ -4,6 +4,7 @@
 // ==================================================================================================
 
 mod bench;
+mod bus;
 mod cost;
 mod files;
 mod hrr;
@@ -29,7 +30,7 @@ use sizer::{matching, predict, size};
 const USAGE: &str = "\
 usage: mako COMMAND [--spec FILE] [--limits FILE] [--out FOLDER] [--values FILE]
        mako reduce CELL... [--out FOLDER]
-       mako step-study|cost-study|hrr-schematic [--limits FILE] [--out FOLDER] [--jobs N]
+       mako step-study|cost-study|bus-study|hrr-schematic [--limits FILE] [--out FOLDER] [--jobs N]
        mako load-check LOG...
        mako load-schematic [--corners LIST] [--lo MHZ] [--limits FILE] [--out FOLDER] [--jobs N]
 
@@ -81,13 +82,18 @@ commands:
             reference and the chosen settings and at 300 MHz with the chosen, and the hrr bench at
             T/800 and 500 MHz on the reduced and the merged stand-ins, in one batch; writes
             FOLDER/study/cost/cost.csv
+  bus-study
+            copy the reduced rx_i with each path's switches behind the drawn rf and rpn series
+            resistance of FOLDER/gds/rx_i_wiring.csv, run the match bench at tt and 100 MHz on the
+            reduced netlist and on the copy in one batch and write their Zin, |Gamma| and S11 and
+            the difference to FOLDER/study/bus/bus.csv
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)
   --limits FILE   locked limits with the corners and rows (default signoff/baseband.limits.toml)
   --out FOLDER    build folder (default build)
   --values FILE   signoff's spec/values.csv of a match run (match-check only)
-  --jobs N        ngspice runs at once, one thread each (studies, hrr-schematic, load-schematic and
+  --jobs N        ngspice runs at once, one thread each (studies, bus-study, hrr-schematic, load-schematic and
                   the array runs of reduction-check, default 1)
   --corners LIST  corners of the limits, comma-separated (load-schematic, default tt,ss,ff)
   --lo MHZ        LO frequency of the runs (load-schematic, default 300)
@@ -107,7 +113,7 @@ struct Arguments {
     jobs: usize,
 }
 
-const COMMANDS: [&str; 15] = [
+const COMMANDS: [&str; 16] = [
     "size",
     "netlist",
     "tile",
@@ -123,6 +129,7 @@ const COMMANDS: [&str; 15] = [
     "reduction-check",
     "step-study",
     "cost-study",
+    "bus-study",
 ];
 
 fn parse_arguments() -> Result<Arguments, String> {
@@ -526,6 +533,23 @@ fn run(arguments: &Arguments) -> Result<(), String> {
             let rows = cost::cost_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
             print!("{}", cost::cost_csv(&rows));
             println!("batch of {} runs, {} at once, in {:.1} min", rows.len(), arguments.jobs, started.elapsed().as_secs_f64() / 60.0);
+            Ok(())
+        }
+        "bus-study" => {
+            let sizing = Sizing::load(&sizing_path(&arguments.out))?;
+            let limits = limits::Limits::load(&arguments.limits)?;
+            let load = bench::Load::Channel { design: &sizing.matching, bias_a: sizing.unit_current_a, source_ohm: sizing.source_ohm };
+            let folder = arguments.out.join("study").join("bus");
+            let started = std::time::Instant::now();
+            let study = bus::bus_study(&load, limits.corner("tt")?, &arguments.out, &folder, arguments.jobs)?;
+            println!("path  rf_ohm  rpn_ohm  devices moved");
+            for path in 0..sizer::plan::PATHS {
+                let devices: Vec<&str> = study.moved.iter().filter(|one| one.path == path).map(|one| one.device.as_str()).collect();
+                println!("{path:>4} {:>7.4} {:>8.4}  {}", study.series.of(bus::Bus::Rf, path), study.series.of(bus::Bus::Rpn, path), devices.join(" "));
+            }
+            println!("copy: {}", study.netlist.display());
+            print!("{}", bus::bus_csv(&study.rows[0], &study.rows[1], bus::BUS_LO_HZ));
+            println!("batch of {} runs on {} jobs: {:.0} s", study.rows.len(), arguments.jobs, started.elapsed().as_secs_f64());
             Ok(())
         }
         "tile" => {

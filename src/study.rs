@@ -406,7 +406,7 @@ pub struct StandIn {
 }
 
 /// SPICE lines with continuations joined
-fn joined_lines(text: &str) -> Vec<String> {
+pub fn joined_lines(text: &str) -> Vec<String> {
     let mut lines: Vec<String> = Vec::new();
     for line in text.lines() {
         match (line.strip_prefix('+'), lines.last_mut()) {
