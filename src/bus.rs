@@ -5,7 +5,7 @@
 
 use std::collections::BTreeSet;
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::bench::{self, Load};
 use crate::files;
@@ -124,8 +124,8 @@ pub fn read_wiring(text: &str, place: &str) -> Result<Series, String> {
 
     let mut series = Series { ohm: [[0.0; PATHS]; 2] };
     for bus in Bus::ALL {
-        for path in 0..PATHS {
-            series.ohm[bus as usize][path] = found[bus as usize][path].ok_or(format!("{place}: no {} row for path {path}", bus.item()))?;
+        for (path, slot) in series.ohm[bus as usize].iter_mut().enumerate() {
+            *slot = found[bus as usize][path].ok_or(format!("{place}: no {} row for path {path}", bus.item()))?;
         }
     }
     Ok(series)
@@ -352,7 +352,7 @@ pub struct BusStudy {
     pub series: Series,
     pub moved: Vec<Moved>,
     pub rows: [BusRow; 2],
-    pub netlist: std::path::PathBuf,
+    pub netlist: PathBuf,
 }
 
 /// The match bench at tt and BUS_LO_HZ on the reduced rx_i and on its copy with the drawn series resistance,
@@ -388,7 +388,6 @@ pub fn bus_study(load: &Load, corner: &Corner, build: &Path, folder: &Path, jobs
 mod tests {
     use super::*;
     use crate::study::Window;
-    use std::path::PathBuf;
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bus").join(name)
