@@ -700,3 +700,99 @@ The figures above come from the runs below, made on this machine (8 cores, one n
        ``make reduction``
      - build/reduced and build/check/reduction (compare.csv, admittance.csv); the offset runs took 37.7 s on
        Magic's netlist and 9.7 s reduced, every other run under 0.3 s
+
+5. rx_i bus resistance
+======================
+
+rx_i is extracted for capacitance only, so the reduced netlist that signoff simulates carries none of the
+resistance of the drawn rf and rpn wiring. ``mako tile`` writes that resistance for each path to
+build/gds/rx_i_wiring.csv, counted from the drawn squares and vias at the kit's typical sheet resistance. The rf
+figure runs from the rf pin to the path's mixer switches, and the rpn figure from the Rp bank to the path's
+discharge switch. The table below gives both for the eight paths (run B-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Path
+     - rf (ohm)
+     - rpn (ohm)
+   * - 0
+     - 0.6043
+     - 1.7340
+   * - 1
+     - 0.5233
+     - 1.6530
+   * - 2
+     - 0.4423
+     - 1.5720
+   * - 3
+     - 0.3613
+     - 1.4910
+   * - 4
+     - 0.3613
+     - 1.4871
+   * - 5
+     - 0.4423
+     - 1.5681
+   * - 6
+     - 0.5233
+     - 1.6491
+   * - 7
+     - 0.6043
+     - 1.7301
+
+``mako bus-study`` copies the reduced rx_i and puts these resistors in. Each path's switches that touch rf move
+to a node rf_p{k}, joined to rf by the path's rf resistance, and its discharge switch moves to rpn_p{k}, joined to
+rpn by its rpn resistance. A switch belongs to path k by its gate, which is lo{k} for the mixer nmos, lob{k} for
+the mixer pmos and lo{(k+4) mod 8} for the discharge switch. The wiring capacitors stay on rf and rpn. The
+command fails when a path lacks one of its three switches, when a MOS on rf or rpn belongs to no path, and when
+the wiring file lacks a path or cannot be read. It then runs the match bench at tt and 100 MHz with the
+signed-off settings on the reduced netlist and on the copy side by side, and writes build/study/bus/bus.csv.
+
+The table below gives the figures of run B-1. With the bus resistance in, Zin moves by 1.08 ohm, which is 2.0 %
+of its magnitude, and S11 rises by 0.15 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Reduced
+     - With bus resistance
+     - Difference
+   * - Re(Zin) (ohm)
+     - 48.7606
+     - 49.6474
+     - +0.8868
+   * - Im(Zin) (ohm)
+     - -20.7584
+     - -21.3718
+     - -0.6134
+   * - Magnitude of Gamma
+     - 0.20606
+     - 0.20973
+     - +0.00367
+   * - S11 (dB)
+     - -13.7201
+     - -13.5666
+     - +0.1535
+
+5.1 Runs
+--------
+
+The figures above come from the run below, made on this machine (8 cores, one ngspice thread a run) on
+2026-12-20 beside other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Run
+     - Command
+     - Output and time
+   * - B-1
+     - ``make all`` at commit 5978d6f (3.5 min), then ``target/release/mako bus-study --limits
+       signoff/baseband.limits.toml --out build --jobs 2`` at commit 7f4035c, which changes no view
+     - build/gds/rx_i_wiring.csv, build/study/bus/bus.csv and the copy in build/study/bus/netlists; 16.2 s of
+       analysis on the reduced netlist and 19.8 s on the copy, 20 s for the batch

@@ -50,6 +50,11 @@ Two commands cover the daily work.
 `mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
 match and cost datasheets with their runs.
 
+`make bus-study` runs the match bench at tt and 100 MHz on the reduced rx_i and on a copy with each path's
+drawn rf and rpn series resistance from build/gds/rx_i_wiring.csv (`mako bus-study`), and writes both Zin and
+their difference to build/study/bus/bus.csv. It is a side run that no test makes, and its figures stand in the
+layout datasheet with their run.
+
 `make loads` runs the load-equality check on rx_i's schematic (`mako load-schematic`): the hrr bench at T/800 at
 tt, ss and ff and 300 MHz, each bb net's phase at the fifth's bin held within 0.1 degree of the mean progression
 (`mako load-check` on any hrr log). It takes about 10 min a corner on 3 cores, so no test runs it, and its
