@@ -50,7 +50,8 @@ reduce: extract
 # Own checks
 # --------------------------------------------------------------------------------------------------
 
-check-tests:
+# The LVS gate's tests run the kit's deck on the built rx_i as well.
+check-tests: all
 	$(PYTHON) -m unittest discover -s leaf -p 'test_*.py' -v
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py' -v
 
@@ -124,11 +125,13 @@ picture: tile
 signoff: all
 	signoff run signoff/baseband.toml
 
-# signoff writes its values under the project's own build folder, whatever BUILD is.
-RUN_VALUES := build/signoff/baseband/spec/values.csv
+# rx_i is judged on its extraction, so the schematic's match runs that S3 is held to come from a run of
+# their own, which signoff writes under the project's own build folder, whatever BUILD is.
+SCHEMATIC_VALUES := build/signoff/baseband.sim.match/spec/values.csv
 
 after:
-	$(MAKO) match-check --limits $(LIMITS) --out $(BUILD) --values $(RUN_VALUES)
+	signoff sim signoff/baseband.toml match --schematic
+	$(MAKO) match-check --limits $(LIMITS) --out $(BUILD) --values $(SCHEMATIC_VALUES)
 
 test:
 	cargo test --release --locked

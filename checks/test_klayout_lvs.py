@@ -118,8 +118,6 @@ RX_I_FILES    = [os.path.join(BUILD_GDS, "rx_i.gds")] + [
     os.path.join(BUILD_NETLIST, cell + ".spice") for cell in ("rx_i", "mixer_path", "rp_bank", "hr_gm_array")]
 
 
-@unittest.skipUnless(all(os.path.isfile(path) for path in RX_I_FILES),
-                     "needs the built rx_i views (make all) in build/gds and build/netlist")
 class BuiltRxTest(unittest.TestCase):
     """The kit deck on the built rx_i, whose netlist calls mixer_path, rp_bank and hr_gm_array from
     their own files. The run takes about 15 s."""
@@ -129,8 +127,9 @@ class BuiltRxTest(unittest.TestCase):
         missing = [name for name in ("PDK_ROOT", "PYTHON_EXE") if not os.environ.get(name)]
         if shutil.which("klayout") is None:
             missing.append("klayout on PATH")
+        missing += [path for path in RX_I_FILES if not os.path.isfile(path)]
         if missing:
-            raise RuntimeError("the built rx_i test needs " + ", ".join(missing))
+            raise RuntimeError("the built rx_i test needs " + ", ".join(missing) + " (make all)")
 
     def setUp(self):
         self.work = tempfile.mkdtemp(prefix="lvs_test_")
