@@ -505,6 +505,13 @@ net of the rppd is its third node.
 The deck takes W as w times m and L as l, and it ignores ng. Parallel fingers in the layout are combined into
 one device by simplify.
 
+A cell's netlist may call subcircuits that other cells' files define, as rx_i calls mixer_path, rp_bank and
+hr_gm_array. The gate adds each such file from the netlist folder ahead of the cell's own text, once, and
+likewise for what it calls, and the deck reads the joined copy in RUN_DIR/CELL/CELL.lvs.spice. A called
+subcircuit that neither the text nor a file of its name defines fails the cell before the deck runs, since the
+deck would read it as an empty cell. So does a file that does not define the subcircuit it is named after, or
+one that defines a subcircuit again.
+
 The deck extracts a ptap1 or ntap1 device only where the PCell text marks it. A ptap1 needs the Substrate
 layer over p-well touching a ``sub!`` text, and an ntap1 needs NWell touching a ``well`` text. Such a device
 must appear in the netlist in the kit's xschem form as an R element (``RTAP s sub ptap1 A=0.6084p P=3.12u``).
@@ -701,14 +708,126 @@ The figures above come from the runs below, made on this machine (8 cores, one n
      - build/reduced and build/check/reduction (compare.csv, admittance.csv); the offset runs took 37.7 s on
        Magic's netlist and 9.7 s reduced, every other run under 0.3 s
 
-5. rx_i bus resistance
+5. The I channel, rx_i
 ======================
 
+rx_i is drawn whole by the tiler around its cells, as the picture below shows (doc/rx_i.png, written by
+``make picture`` with doc/rx_picture.py). The eight mixer_path cells stand side by side, path 0 on the left, with
+their switches at the bottom, inside one closed substrate-tap ring. Below the ring run the rf and rpn feeds on
+TopMetal1 and a channel of Metal4 buses, with rp_bank under them. Above the ring a second channel of Metal4
+buses carries bb0 to bb7, ibias and vdd to hr_gm_array, which is centred over the paths. The bias cell rx_bias
+stands left of the ring. The outline is 596.8 by 802.42 um (478,884 um2, signoff's rx_i.area_um2), and the
+figures of this section come from runs L-1 and L-2 (Section 5.7).
+
+.. image:: rx_i.png
+   :width: 60 %
+
+The colours are mixer_path (blue), rp_bank (orange), rx_bias (green), hr_gm_array (violet), the ring's tap
+(black), the Metal4 buses (grey) and the TopMetal1 feeds (red hatching). Only the top cell's own shapes are
+drawn over the cells' outlines.
+
+5.1 Cells
+---------
+
+rx_i places the cells in the table below. rx_bias is a stack of leaf tiles like the array cells, 8.4 um wide
+so that it shares the gm leaves. From the bottom it holds a substrate tie, the eight bias resistors (rppd
+0.5 by 38.65 um, each from bb0 to bb7 to vss), a second substrate tie, a well tie, the diode-connected
+reference of the gm tails (a copy of the tail leaf, on ibias) and a second well tie. rx_i's netlist defines
+rx_bias ahead of rx_i, so that the file stands with the other cells' files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 28 40
+
+   * - Cell
+     - Copies
+     - Size (um)
+     - Place
+   * - mixer_path
+     - 8
+     - 72 by 337.13
+     - In a row inside the ring, abutting
+   * - rp_bank
+     - 1
+     - 17.4 by 77.12
+     - 5 um under the last bus, its rpn straps under the middle of the rpn pads
+   * - rx_bias
+     - 1
+     - 8.4 by 343.93
+     - 3 um left of the ring's pSD, its foot level with the paths'
+   * - hr_gm_array
+     - 1
+     - 92.4 by 267.97
+     - 4 um above the top channel, centred over the row on the 5 nm grid
+
+5.2 Guard ring
+--------------
+
+The ring is a cell of its own, guard_ring, so that the centroid check finds it by name. Its p+ tap is a loop
+of Activ 1.0 um wide, 2.0 um outside the paths' boxes, inside a pSD loop 0.2 um wider on each side, with a row
+of 0.16 um contacts at a 0.5 um pitch along its centre line and Metal1 over the whole loop. The hole is 580 by
+341.13 um. Where each path's two vss straps cross the ring's foot on their way to the vss bus, a Metal2 pad
+joins them to the ring's Metal1 with a Via1 and a Via2 on each strap, so the ring is tied to vss at 16 points.
+``make centroid`` runs checks/centroid.py on rx_i with ``--array hr_gm_array --ring guard_ring --ring-around
+mixer_path``. It found one closed loop on vss with all eight paths inside, and every group's centroid 0.0 nm
+from the array's centre (run L-2).
+
+5.3 Feeds, buses and pins
+-------------------------
+
+rf and rpn run on TopMetal1, 16 um wide, the rf feed 6 um under the paths' foot and the rpn feed 4 um under
+the rf feed. At each path the rf straps (eight) and the rpn straps (four) run on down in Metal3 to a pad inside
+their feed, 4 um in from its edges. A Metal4 column over the straps runs from 1.3 um under the path's foot to
+the pad, with a Via3 on each strap every 0.48 um, so that the column carries the current beside the straps. A
+Metal5 pad over the feed joins the column with Via4 at a 0.48 um pitch and the feed with TopVia1 at 0.84 um.
+The arrays keep Vn.b1 (0.29 um between vias in arrays of more than three by three). Over the Rp bank a Metal4
+pad on its rpn straps, its Metal5 and TopVia1 reach a TopMetal1 column that crosses the Metal4 buses up to
+the rpn feed. The rf pin sits on the rf feed at the mean of the eight pads' centres, and the bank's column at
+the mean of the rpn pads', so paths k and 7 - k see the same feed.
+
+The channel under the feeds holds 18 Metal4 buses, 1 um wide at a 2 um pitch: vss, vdd, then lo0, lob0 to lo7,
+lob7. Each lo line joins path k's lo strap and path k + 4's discharge strap (mod 8). Every lo and lob bus runs
+from its pin at the left end to one right end, so the lines differ only in the Metal3 that runs on from the
+paths to their rows. Counted from the pin, the lo lines are 644.85 to 700.85 um long (two straps each) and the
+lob lines 595.55 to 623.55 um, from build/gds/rx_i_wiring.csv. The top channel holds vdd, ibias and bb0 to
+bb7, 4 um above the ring. The array's Metal5 spines run on down to their buses with a Via4 each.
+
+Every port is labelled on metal in the top cell, as the table below gives. The LEF (lef21) holds each pin on
+its own shape and OBS over the rest of the outline on Metal1 to TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Ports
+     - Layer
+     - Place
+   * - rf
+     - TopMetal1
+     - On the rf feed, 4 by 8 um
+   * - lo0 to lo7, lob0 to lob7, vss, vdd
+     - Metal4
+     - Left end of each bottom bus, 2 um long
+   * - ibias
+     - Metal4
+     - Left end of its top bus
+   * - rp0 to rp3
+     - Metal3
+     - 2 um of strap under the Rp bank
+   * - outp, outn
+     - Metal5
+     - 2 um of the array's spines above it
+
+5.4 Bus resistance
+------------------
+
 rx_i is extracted for capacitance only, so the reduced netlist that signoff simulates carries none of the
-resistance of the drawn rf and rpn wiring. ``mako tile`` writes that resistance for each path to
-build/gds/rx_i_wiring.csv, counted from the drawn squares and vias at the kit's typical sheet resistance. The rf
-figure runs from the rf pin to the path's mixer switches, and the rpn figure from the Rp bank to the path's
-discharge switch. The table below gives both for the eight paths (run B-1).
+resistance of the drawn rf and rpn wiring. ``mako tile`` writes it for each path to build/gds/rx_i_wiring.csv,
+from the drawn squares and vias at the kit's typical values (0.088 ohm a square on Metal2 to Metal5, 0.018 ohm
+on TopMetal1, 9 ohm a Via1 to Via4 and 2.2 ohm a TopVia1). The rf figure runs from the rf pin along the feed and
+down the pad stack to the path's foot, and the rpn figure likewise from the Rp bank's column. It counts the
+strap run-on and the Metal4 column in parallel and every via of a level as sharing the current, which holds
+only roughly along the column. The table below gives both for the eight paths.
 
 .. list-table::
    :header-rows: 1
@@ -778,10 +897,56 @@ of its magnitude, and S11 rises by 0.15 dB.
      - -13.5666
      - +0.1535
 
-5.1 Runs
+5.5 Wiring capacitance
+----------------------
+
+The reduced extraction of rx_i holds 14,112.8 fF of wiring capacitance. Counting every wiring capacitor on a
+net, rf carries 1,585.7 fF, of which the eight paths' own straps bring 1,425.8 fF (178.2 fF a path) and the feed
+and pads about 160 fF. rpn carries 1,326.8 fF, most of it on the paths' rpn straps over their capacitors. The
+lo lines carry 339 to 347 fF, the lob lines 179 to 192 fF, ibias 1,261 fF, outp 694 fF and outn 884 fF. The
+table below gives each bb node, whose spread of 83 fF is about 0.8 % of its Cs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Node
+     - Wiring (fF)
+   * - bb0
+     - 869.2
+   * - bb1
+     - 911.4
+   * - bb2
+     - 842.7
+   * - bb3
+     - 910.0
+   * - bb4
+     - 897.3
+   * - bb5
+     - 925.9
+   * - bb6
+     - 856.0
+   * - bb7
+     - 905.3
+
+5.6 Sign-off and reduction
+--------------------------
+
+``signoff run`` passed lvs, pex and lef on rx_i with its reduced netlist as the extraction (run L-2). drc found
+nothing on rx_i but MIM.gR, the kit's recommended limit of 174,800 um2 of MIM a chip. signoff runs the deck once
+on every library cell side by side, so the total counts the standalone mixer_path beside rx_i's eight
+(179,997.3 um2). rx_i alone holds 159,997.6 um2, which ``make mim-area`` (checks/mim_area.py) holds to the
+kit's value, and the item stands in signoff/pending with a reason that starts with 'tool:'. The KLayout LVS
+gate matched rx_i too (287 devices and 26 pins on both sides). The gate reads the cells that rx_i calls from
+their own netlists beside it and fails before the deck when a called subcircuit is defined nowhere.
+
+``mako reduce`` merged Magic's 1,758 MOS lines of rx_i into 52 and dropped 288 tied-off dummy fingers, with the
+capacitance (14,112.805 fF) unchanged.
+
+5.7 Runs
 --------
 
-The figures above come from the run below, made on this machine (8 cores, one ngspice thread a run) on
+The figures above come from the runs below, made on this machine (8 cores, one ngspice thread a run) on
 2026-12-20 beside other work.
 
 .. list-table::
@@ -791,6 +956,14 @@ The figures above come from the run below, made on this machine (8 cores, one ng
    * - Run
      - Command
      - Output and time
+   * - L-1
+     - ``make all`` and ``signoff run signoff/baseband.toml --only drc,lvs,pex,lef`` on the tree of commit
+       ea7beaf
+     - build/gds, build/lef, build/reduced; 2 min 36 s in all, drc 97 s
+   * - L-2
+     - ``signoff run signoff/baseband.toml`` at commit 5978d6f (same views), then ``make centroid``,
+       ``make mim-area`` and ``checks/klayout_lvs.py`` on rx_i
+     - build/signoff/baseband; 4 min 29 s for the sign-off run, 12 s for the KLayout LVS of rx_i
    * - B-1
      - ``make all`` at commit 5978d6f (3.5 min), then ``target/release/mako bus-study --limits
        signoff/baseband.limits.toml --out build --jobs 2`` at commit 7f4035c, which changes no view
