@@ -8,7 +8,8 @@ Design review
 The plan was reviewed before any design work (R1 to R13), again after the match probe (R14 to R18), once
 more by reading the plan and the specification (C1 and C2), after the cost change that brought the reduced
 extraction and the breakpoint-free LO sources (R19 to R23), while the gm array was drawn (R24 and R25), and
-after the hrr change that brought equal loads, the shared tails and the converged hrr bench (R26 to R31).
+after the hrr change that brought equal loads, the shared tails and the converged hrr bench (R26 to R31), and
+while rx_i was drawn whole (R32).
 Each finding is a case that fails in the plan as it stood. The table below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where the cover is "not built
 yet", the step of the order of work that builds it is named.
@@ -189,7 +190,10 @@ yet", the step of the order of work that builds it is named.
      - medium
      - Parasitics stay "c"; rx_i's layout gives each path's rf and rpn resistance from its squares and a side
        run of the match bench with those resistors added.
-     - Not built yet (the rx_i layout step).
+     - ``mako tile`` writes each path's resistance (0.36 to 0.60 ohm on rf, 1.49 to 1.73 ohm on rpn, equal
+       for paths k and 7 - k), and ``mako bus-study`` puts it into the reduced rx_i. At tt and 100 MHz Zin moved
+       by 1.08 ohm (2.0 %) and S11 by 0.15 dB (run B-1), so no rc mode of the reducer is built (datasheet
+       "Layout of the array tiles", Section 5.4).
    * - R23
      - The kit's lv models divide the gate's outer fringe by ng, so Magic's one-finger lines put more
        capacitance on rf than the merged lines, and DC and gm comparisons cannot see it.
@@ -268,6 +272,16 @@ yet", the step of the order of work that builds it is named.
        or above the per-unit one, with the ratio within 15 % of the hand ratio from the kit's parameters.
      - The group case of ``make reduction`` on 400 fixed-seed samples of the array (datasheet "mako-tiles gm
        array", Section 6.5), with cases either side of each limit in cargo test.
+   * - R32
+     - The kit recommends at most 174,800 um2 of MIM a chip (MIM.gR). The drawn rx_i holds 159,997.6 um2, so
+       the Q channel of the next release would bring a chip to about 320,000 um2, and the plan's MIM budget of
+       0.25 mm2 lies over the kit's figure too.
+     - medium
+     - None in this release, where rx_i alone meets the figure. Cs and Cp, which S1 and S3 pick against the
+       match and the ripple, must come down, or the two channels share them, before the Q channel is drawn.
+     - ``make mim-area`` holds rx_i's own total to the kit's figure. signoff's drc, which counts every library
+       cell side by side, reports 179,997.3 um2 and stands as a 'tool:' row (datasheet "Layout of the array
+       tiles", Section 5.6).
 
 2. Hand figures
 ===============

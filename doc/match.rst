@@ -390,6 +390,76 @@ It shares its switch leaves with mixer_switch, which is now 72 um wide as well. 
 branch. ``signoff run`` passed drc, lvs, pex and lef on gm_unit, mixer_switch, mixer_path and rp_bank, with
 the reduced netlists as their extraction, and the KLayout LVS gate matched all four (run M-4).
 
+7.1 The match after extraction
+------------------------------
+
+rx_i is drawn whole (datasheet "Layout of the array tiles", Section 5), so ``signoff run`` judges s11 on its
+reduced extraction at all nine points (run M-7), and ``make after`` runs the same bench on the schematic with
+``signoff sim --schematic`` (run M-8) for S3's comparison in Section 4, which passed with the worst Zin error
+at 6.00 % (tt, 500 MHz). The table below puts both side by side. Every extracted point meets the limit of
+-10 dB, the worst by 0.53 dB at ss and 500 MHz, so the s11 row has left signoff/pending. The extraction
+lowers Re(Zin) and makes it more capacitive at every point, most at 500 MHz, where it costs 3.8 to 5.0 dB. The
+rf net carries 1,585.7 fF of wiring, 1,425.8 fF of it on the eight paths' own straps, against S3's rf allowance
+of 0.1 pF, so the drawn rf wiring, not rx_i's feed, sets most of the loss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24 16 24
+
+   * - Corner and LO
+     - Schematic S11 (dB)
+     - Schematic Zin (ohm)
+     - Extracted S11 (dB)
+     - Extracted Zin (ohm)
+   * - tt, 100 MHz
+     - -14.93
+     - 51.2 - j18.4
+     - -13.72
+     - 48.8 - j20.8
+   * - tt, 300 MHz
+     - -16.93
+     - 44.1 - j12.2
+     - -13.25
+     - 39.0 - j16.3
+   * - tt, 500 MHz
+     - -16.42
+     - 43.1 - j12.4
+     - -11.45
+     - 35.4 - j18.2
+   * - ss, 100 MHz
+     - -14.34
+     - 56.1 - j19.8
+     - -13.37
+     - 53.2 - j22.4
+   * - ss, 300 MHz
+     - -15.75
+     - 52.2 - j16.8
+     - -12.65
+     - 45.4 - j22.4
+   * - ss, 500 MHz
+     - -14.58
+     - 51.9 - j19.3
+     - -10.53
+     - 39.9 - j26.0
+   * - ff, 100 MHz
+     - -14.48
+     - 50.9 - j19.4
+     - -13.29
+     - 48.3 - j21.7
+   * - ff, 300 MHz
+     - -15.68
+     - 39.0 - j9.7
+     - -12.77
+     - 35.4 - j13.6
+   * - ff, 500 MHz
+     - -14.95
+     - 37.7 - j9.9
+     - -11.09
+     - 32.0 - j14.6
+
+The bus resistance that "c" extraction leaves out moves Zin at tt and 100 MHz by 1.08 ohm and S11 by 0.15 dB
+(datasheet "Layout of the array tiles", Section 5.4, run B-1).
+
 8. Step limit, settling and tolerances
 ======================================
 
@@ -520,6 +590,13 @@ The figures above come from the runs below, made on this machine (8 cores) on 20
    * - M-5
      - ``mako step-study --out build --jobs 6`` at commit b95a65f, beside one ngspice probe of another folder
      - build/study/step/step.csv
+   * - M-7
+     - ``signoff run signoff/baseband.toml`` at commit 5978d6f, rx_i on its reduced extraction
+     - build/signoff/baseband/spec/values.csv; 4 min 29 s for the whole run, 219 s for the nine match runs
+   * - M-8
+     - ``signoff sim signoff/baseband.toml match --schematic`` and ``mako match-check`` on its values, on the
+       views of M-7, beside two other jobs
+     - build/signoff/baseband.sim.match/spec/values.csv; 10 min 16 s
    * - M-6
      - ngspice on decks of an earlier step study (commit fdc3e70, before the gate-fringe allowance moved the
        code table), with the step limit set to T/1000: the smooth LO at 100 and 500 MHz, the smooth LO with a
