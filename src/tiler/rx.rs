@@ -616,7 +616,7 @@ pub fn rx_lef(layout: &RxLayout) -> Result<String, String> {
 /// Wiring notes of rx_i: each path's rf and rpn resistance and each lo line's length
 pub fn wiring_csv(layout: &RxLayout) -> String {
     let mut text = String::from("# rx_i wiring written by mako tile: drawn squares and vias at the kit's typical sheet resistance\n");
-    text.push_str("item,path_or_line,value,unit\n");
+    writeln!(text, "{}", crate::bus::WIRING_HEADER).unwrap();
     for (k, ohm) in layout.rf_ohm.iter().enumerate() {
         writeln!(text, "rf_series,{k},{ohm:.4},ohm").unwrap();
     }

@@ -13,7 +13,7 @@ Two commands cover the daily work.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the default design spec (specs/rx_i.toml) under build/ |
-| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the gm array's centroid check and rx_i's guard ring, rx_i's MIM area, the sizer's predictions, the second simulation of the reduction, the method checks, the hrr bench on rx_i's schematic and the studies), `signoff run`, `make after` (S3 against that run's match values) and prints the open items |
+| `make test` | runs cargo test, `make`, `make check` (own checks, the kit's KLayout LVS, the gm array's centroid check and rx_i's guard ring, rx_i's MIM area, the sizer's predictions, the second simulation of the reduction, the method checks, the hrr bench on rx_i's schematic and the studies), `signoff run`, which judges rx_i on its reduced extraction, `make after` (the match bench on rx_i's schematic through `signoff sim --schematic`, and S3 against its values) and prints the open items |
 
 `make` runs the steps below in order. Nothing that it builds is committed.
 
@@ -45,7 +45,7 @@ Two commands cover the daily work.
 
 | step | writes |
 |---|---|
-| `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match values of `signoff run` (build/signoff/baseband/spec/values.csv) at every corner and LO point |
+| `mako match-check` | build/check/match/compare.csv, the predicted Zin against the schematic's match values of `signoff sim --schematic` (build/signoff/baseband.sim.match/spec/values.csv) at every corner and LO point |
 
 `make step-study` and `make cost-study` run the match bench's step, settling and cost studies (`mako step-study`,
 `mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
