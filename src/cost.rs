@@ -1,8 +1,9 @@
 // ==================================================================================================
 // cost.rs
-// Cost of an LO cycle on rx_i's stand-ins
+// Cost of an LO cycle on rx_i's netlists
 // ==================================================================================================
 
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
@@ -12,7 +13,7 @@ use crate::hrr::{self, Figures};
 use crate::loads;
 use crate::ngspice::{self, Corner};
 use crate::spec::plain;
-use crate::study::{self, megahertz, step_text, Measured, Run, Window, SOURCES};
+use crate::study::{self, megahertz, step_text, Measured, Run, StandIn, Window, SOURCES};
 
 // --------------------------------------------------------------------------------------------------
 // Batch
@@ -22,11 +23,10 @@ use crate::study::{self, megahertz, step_text, Measured, Run, Window, SOURCES};
 pub const COST_LO_HZ: f64 = 500e6;
 pub const S11_LO_HZ:  f64 = 300e6;
 
-/// Index of each netlist in study::SOURCES
+/// Index of each netlist of the batch in study::SOURCES
 pub const SCHEMATIC: usize = 0;
-pub const MAGIC:     usize = 1;
-pub const REDUCED:   usize = 2;
-pub const MERGED:    usize = 3;
+pub const DRAWN:     usize = 1;
+pub const MERGED:    usize = 4;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Bench {
@@ -56,25 +56,31 @@ const fn planned(source: usize, bench: Bench, settings: Settings, lo_hz: f64) ->
     Planned { source, bench, settings, lo_hz }
 }
 
-/// The batch, longest runs first so that it ends soon after them: by run C-1's times, with an hrr run at
-/// T/800 counted at four times the chosen match settings a cycle and the merged array at a third of the
-/// reduced one
-pub const PLAN: [Planned; 14] = [
-    planned(MAGIC,     Bench::Match, bench::REFERENCE, COST_LO_HZ),
-    planned(MAGIC,     Bench::Match, bench::CHOSEN,    COST_LO_HZ),
-    planned(MAGIC,     Bench::Match, bench::CHOSEN,    S11_LO_HZ),
-    planned(REDUCED,   Bench::Hrr,   loads::SETTINGS,  COST_LO_HZ),
+/// The batch, longest runs first so that it ends soon after them. The order follows run C-4's times, with
+/// the schematic's hrr run counted at the reduced stand-in's 5.4 times its chosen match run, and the drawn
+/// rx_i, which holds the merged array's 52 MOS, at twice the merged stand-in for its wiring capacitors.
+pub const PLAN: [Planned; 12] = [
+    planned(SCHEMATIC, Bench::Hrr,   loads::SETTINGS,  COST_LO_HZ),
     planned(SCHEMATIC, Bench::Match, bench::REFERENCE, COST_LO_HZ),
-    planned(REDUCED,   Bench::Match, bench::REFERENCE, COST_LO_HZ),
+    planned(DRAWN,     Bench::Hrr,   loads::SETTINGS,  COST_LO_HZ),
     planned(MERGED,    Bench::Hrr,   loads::SETTINGS,  COST_LO_HZ),
     planned(SCHEMATIC, Bench::Match, bench::CHOSEN,    COST_LO_HZ),
-    planned(REDUCED,   Bench::Match, bench::CHOSEN,    COST_LO_HZ),
+    planned(DRAWN,     Bench::Match, bench::REFERENCE, COST_LO_HZ),
     planned(SCHEMATIC, Bench::Match, bench::CHOSEN,    S11_LO_HZ),
-    planned(REDUCED,   Bench::Match, bench::CHOSEN,    S11_LO_HZ),
+    planned(DRAWN,     Bench::Match, bench::CHOSEN,    COST_LO_HZ),
     planned(MERGED,    Bench::Match, bench::REFERENCE, COST_LO_HZ),
+    planned(DRAWN,     Bench::Match, bench::CHOSEN,    S11_LO_HZ),
     planned(MERGED,    Bench::Match, bench::CHOSEN,    COST_LO_HZ),
     planned(MERGED,    Bench::Match, bench::CHOSEN,    S11_LO_HZ),
 ];
+
+/// Netlists that PLAN runs, each once, in the order of study::SOURCES
+pub fn planned_sources() -> Vec<usize> {
+    let mut sources: Vec<usize> = PLAN.iter().map(|run| run.source).collect();
+    sources.sort();
+    sources.dedup();
+    sources
+}
 
 impl Planned {
     pub fn name(&self) -> String {
@@ -120,8 +126,10 @@ pub struct CostRow {
     pub mos_devices: usize,
     pub measured:    Measured,
     pub reading:     Reading,
-    /// Seconds a cycle over the schematic's match reference at the cost LO
+    /// Seconds a cycle over the schematic's chosen match run at the cost LO
     pub ratio:       Option<f64>,
+    /// Seconds a cycle over the schematic's run of the same bench, settings and LO
+    pub same_ratio:  Option<f64>,
 }
 
 /// Time, points and the hrr figures of an hrr run of one window
@@ -151,17 +159,30 @@ pub fn read_run(folder: &Path, bench: Bench, run: &Run) -> Result<(Measured, Rea
     }
 }
 
-/// Ratios of every run's seconds a cycle to the schematic's match reference at the cost LO
-pub fn add_ratios(rows: &mut [CostRow]) -> Result<(), String> {
-    let base = rows
-        .iter()
-        .find(|row| {
-            row.netlist == SOURCES[SCHEMATIC].name && row.reading.bench() == Bench::Match && row.lo_hz == COST_LO_HZ && row.settings == bench::REFERENCE
-        })
+/// Seconds a cycle of the schematic's run of BENCH, SETTINGS and LO_HZ
+fn schematic_cost(rows: &[CostRow], bench: Bench, settings: &Settings, lo_hz: f64) -> Option<f64> {
+    rows.iter()
+        .find(|row| row.netlist == SOURCES[SCHEMATIC].name && row.reading.bench() == bench && row.settings == *settings && row.lo_hz == lo_hz)
         .map(|row| row.measured.seconds_per_cycle())
-        .ok_or("no match reference run of the schematic at the cost LO")?;
-    for row in rows.iter_mut() {
+}
+
+/// Ratios of every run's seconds a cycle to the schematic's chosen match run at the cost LO, and to the
+/// schematic's run of the same bench, settings and LO
+pub fn add_ratios(rows: &mut [CostRow]) -> Result<(), String> {
+    let base = schematic_cost(rows, Bench::Match, &bench::CHOSEN, COST_LO_HZ).ok_or("no chosen match run of the schematic at the cost LO")?;
+    let mut same = Vec::new();
+    for row in rows.iter() {
+        let schematic = schematic_cost(rows, row.reading.bench(), &row.settings, row.lo_hz).ok_or(format!(
+            "no {} run of the schematic at {} MHz with {}",
+            row.reading.bench().name(),
+            megahertz(row.lo_hz),
+            study::describe(&row.settings)
+        ))?;
+        same.push(schematic);
+    }
+    for (row, schematic) in rows.iter_mut().zip(same) {
         row.ratio = Some(row.measured.seconds_per_cycle() / base);
+        row.same_ratio = Some(row.measured.seconds_per_cycle() / schematic);
     }
     Ok(())
 }
@@ -169,7 +190,7 @@ pub fn add_ratios(rows: &mut [CostRow]) -> Result<(), String> {
 pub fn cost_csv(rows: &[CostRow]) -> String {
     let mut out = String::from(
         "netlist,bench,lo_mhz,lo,step,settle_ns,options,mos_devices,analysis_s,lo_cycles,seconds_per_cycle,points_per_cycle,ratio,\
-         s11_db,zin_re_ohm,zin_im_ohm,gconv_ms,hrr3_db,hrr5_db\n",
+         same_ratio,s11_db,zin_re_ohm,zin_im_ohm,gconv_ms,hrr3_db,hrr5_db\n",
     );
     for row in rows {
         let figures = match row.reading {
@@ -178,7 +199,7 @@ pub fn cost_csv(rows: &[CostRow]) -> String {
         };
         writeln!(
             out,
-            "{},{},{},{},{},{},{},{},{:.1},{:.0},{:.3},{:.1},{},{figures}",
+            "{},{},{},{},{},{},{},{},{:.1},{:.0},{:.3},{:.1},{},{},{figures}",
             row.netlist,
             row.reading.bench().name(),
             megahertz(row.lo_hz),
@@ -191,7 +212,8 @@ pub fn cost_csv(rows: &[CostRow]) -> String {
             row.measured.lo_cycles,
             row.measured.seconds_per_cycle(),
             row.measured.points_per_cycle,
-            row.ratio.map_or(String::new(), |ratio| format!("{ratio:.3}"))
+            row.ratio.map_or(String::new(), |ratio| format!("{ratio:.3}")),
+            row.same_ratio.map_or(String::new(), |ratio| format!("{ratio:.3}"))
         )
         .unwrap();
     }
@@ -212,33 +234,45 @@ pub fn sort_rows(rows: &mut [(usize, CostRow)]) {
 // Cost study
 // --------------------------------------------------------------------------------------------------
 
+/// The netlist of every source that PLAN runs, read and checked before anything is written or run
+pub fn planned_netlists(build: &Path) -> Result<Vec<(usize, StandIn)>, String> {
+    let netlists = build.join("netlist");
+    let mut read = Vec::new();
+    for source in planned_sources() {
+        read.push((source, study::stand_in(&netlists, &build.join(SOURCES[source].folder), &SOURCES[source])?));
+    }
+    Ok(read)
+}
+
 /// Every run of PLAN at tt in one batch, JOBS at a time; writes FOLDER/cost.csv
 pub fn cost_study(load: &Load, corner: &Corner, build: &Path, folder: &Path, jobs: usize) -> Result<Vec<CostRow>, String> {
     if !hrr::SHORT.coherent(COST_LO_HZ) {
         return Err(format!("the hrr tones at {} MHz are not coherent in its window", megahertz(COST_LO_HZ)));
     }
 
-    // Stand-ins
-    let netlists = build.join("netlist");
-    let mut stand_ins = Vec::new();
-    for source in &SOURCES {
-        let stand_in = study::stand_in(&netlists, &build.join(source.folder), source)?;
-        let path = folder.join("netlists").join(format!("rx_i_{}.spice", source.name));
+    // Netlists
+    let mut netlists = BTreeMap::new();
+    for (source, stand_in) in planned_netlists(build)? {
+        let source_name = SOURCES[source].name;
+        let path = folder.join("netlists").join(format!("rx_i_{source_name}.spice"));
         files::write(&path, stand_in.text.as_bytes())?;
-        let array = if source.whole_array() {
-            format!("the array from {}", build.join(source.folder).join("hr_gm_array.spice").display())
+        let cells = build.join(SOURCES[source].folder);
+        let note = if SOURCES[source].whole_channel() {
+            format!("rx_i from {}", cells.join("rx_i.spice").display())
+        } else if SOURCES[source].whole_array() {
+            format!("the array from {}", cells.join("hr_gm_array.spice").display())
         } else {
             format!("{} dummy sites left out", stand_in.dummies_dropped)
         };
-        println!("{}: {} MOS after flattening, {array}", path.display(), stand_in.mos_devices);
-        stand_ins.push((stand_in.mos_devices, study::include_lines(&[path])?));
+        println!("{}: {} MOS after flattening, {note}", path.display(), stand_in.mos_devices);
+        netlists.insert(source, (stand_in.mos_devices, study::include_lines(&[path])?));
     }
 
     // Decks
     let mut decks = Vec::new();
     for planned in &PLAN {
         let run = planned.run();
-        let includes = &stand_ins[planned.source].1;
+        let includes = &netlists[&planned.source].1;
         let deck = match planned.bench {
             Bench::Match => study::channel_deck(load, corner, &run, includes),
             Bench::Hrr => {
@@ -260,10 +294,11 @@ pub fn cost_study(load: &Load, corner: &Corner, build: &Path, folder: &Path, job
                     netlist: SOURCES[planned.source].name.into(),
                     lo_hz: planned.lo_hz,
                     settings: planned.settings.clone(),
-                    mos_devices: stand_ins[planned.source].0,
+                    mos_devices: netlists[&planned.source].0,
                     measured,
                     reading,
                     ratio: None,
+                    same_ratio: None,
                 };
                 rows.push((planned.source, row));
             }
@@ -297,32 +332,38 @@ mod tests {
 
     fn matched(netlist: &str, lo_hz: f64, settings: Settings, figures: Measured) -> CostRow {
         let window = Window { settle_s: settings.settle_s, zin: Complex::new(50.0, -10.0), s11_db: -20.0 };
-        CostRow { netlist: netlist.into(), lo_hz, settings, mos_devices: 0, measured: figures, reading: Reading::Match(window), ratio: None }
+        CostRow { netlist: netlist.into(), lo_hz, settings, mos_devices: 0, measured: figures, reading: Reading::Match(window), ratio: None, same_ratio: None }
     }
 
     fn harmonic(netlist: &str, figures: Measured) -> CostRow {
         let reading = Reading::Hrr(Figures { gconv_ms: 46.1, hrr3_db: 47.8, hrr5_db: 51.0 });
-        CostRow { netlist: netlist.into(), lo_hz: COST_LO_HZ, settings: loads::SETTINGS, mos_devices: 0, measured: figures, reading, ratio: None }
+        CostRow { netlist: netlist.into(), lo_hz: COST_LO_HZ, settings: loads::SETTINGS, mos_devices: 0, measured: figures, reading, ratio: None, same_ratio: None }
     }
 
     #[test]
-    fn the_batch_holds_every_run_once() {
+    fn the_batch_holds_every_run_once_and_names_the_drawn_rx_i() {
         let names: Vec<String> = PLAN.iter().map(Planned::name).collect();
         let mut unique = names.clone();
         unique.sort();
         unique.dedup();
         assert_eq!(unique.len(), PLAN.len(), "{names:?}");
-        assert_eq!(names[0], "magic_reference_500mhz");
-        assert!(names.contains(&"merged_hrr_t800_500mhz".to_string()) && names.contains(&"reduced_hrr_t800_500mhz".to_string()));
-        for source in [SCHEMATIC, MAGIC, REDUCED, MERGED] {
+        assert_eq!(names[0], "schematic_hrr_t800_500mhz");
+        for name in ["drawn_reference_500mhz", "drawn_chosen_500mhz", "drawn_chosen_300mhz", "drawn_hrr_t800_500mhz", "merged_hrr_t800_500mhz"] {
+            assert!(names.contains(&name.to_string()), "{name} is not in {names:?}");
+        }
+        assert!(!names.iter().any(|name| name.starts_with("magic_") || name.starts_with("reduced_")), "{names:?}");
+        assert_eq!(planned_sources(), [SCHEMATIC, DRAWN, MERGED]);
+        assert_eq!((SOURCES[DRAWN].name, SOURCES[DRAWN].folder, SOURCES[DRAWN].header), ("drawn", "reduced", Some(crate::reduce::REDUCED_HEADER)));
+        assert!(SOURCES[DRAWN].whole_channel() && !SOURCES[SCHEMATIC].whole_channel() && !SOURCES[MERGED].whole_channel());
+        assert_eq!(SOURCES[MERGED].name, "merged");
+        for source in [SCHEMATIC, DRAWN, MERGED] {
             let runs = |bench: Bench, settings: &Settings, lo_hz: f64| {
                 PLAN.iter().filter(|run| run.source == source && run.bench == bench && run.settings == *settings && run.lo_hz == lo_hz).count()
             };
             assert_eq!(runs(Bench::Match, &bench::REFERENCE, COST_LO_HZ), 1, "{source}");
             assert_eq!(runs(Bench::Match, &bench::CHOSEN, COST_LO_HZ), 1, "{source}");
             assert_eq!(runs(Bench::Match, &bench::CHOSEN, S11_LO_HZ), 1, "{source}");
-            let hrr = usize::from(source == REDUCED || source == MERGED);
-            assert_eq!(runs(Bench::Hrr, &loads::SETTINGS, COST_LO_HZ), hrr, "{source}");
+            assert_eq!(runs(Bench::Hrr, &loads::SETTINGS, COST_LO_HZ), 1, "{source}");
         }
         let hrr = PLAN.iter().find(|run| run.bench == Bench::Hrr).unwrap().run();
         assert_eq!((hrr.settings.steps_per_cycle, hrr.settings.options, hrr.settles_s), (800, ".options reltol=3e-3", vec![150e-9]));
@@ -330,27 +371,74 @@ mod tests {
     }
 
     #[test]
-    fn every_run_is_a_ratio_to_the_schematic_match_reference() {
-        // 468 s over 200 cycles is 2.34 s a cycle; 234 s over 200 is half of it, 60 s over 120 cycles is 0.5 s
-        let mut rows = vec![
-            matched("merged", COST_LO_HZ, bench::CHOSEN, measured(234.0, 200.0)),
-            matched("schematic", COST_LO_HZ, bench::REFERENCE, measured(468.0, 200.0)),
-            matched("merged", S11_LO_HZ, bench::CHOSEN, measured(60.0, 120.0)),
-            harmonic("merged", measured(702.0, 200.0)),
-        ];
-        add_ratios(&mut rows).unwrap();
-        assert!((rows[1].measured.seconds_per_cycle() - 2.34).abs() < 1e-12);
-        let ratios: Vec<f64> = rows.iter().map(|row| row.ratio.unwrap()).collect();
-        assert!((ratios[0] - 0.5).abs() < 1e-12 && (ratios[1] - 1.0).abs() < 1e-12, "{ratios:?}");
-        assert!((ratios[2] - 0.5 / 2.34).abs() < 1e-12 && (ratios[3] - 1.5).abs() < 1e-12, "{ratios:?}");
+    fn a_missing_drawn_netlist_fails_before_any_run() {
+        // The case build holds the schematic and the merged stand-in's cells but no reduced rx_i
+        let folder = std::env::temp_dir().join(format!("mako_cost_missing_{}", std::process::id()));
+        let load = Load::Known { circuit: String::new(), lo_hz: COST_LO_HZ, vdd_v: 1.2 };
+        let corner = Corner::new("tt", "tt", 1.2, 27.0);
+        let error = cost_study(&load, &corner, &case(""), &folder, 1).unwrap_err();
+        assert!(error.ends_with("reduced/rx_i.spice: no such file"), "{error}");
+        assert!(!folder.exists(), "{} was written", folder.display());
+        assert_eq!(planned_netlists(&case("")).unwrap_err(), error);
+    }
 
-        // Neither an hrr run of the schematic nor a match reference at 300 MHz is the base
-        let mut others = vec![
-            CostRow { settings: bench::REFERENCE, ..harmonic("schematic", measured(468.0, 200.0)) },
-            matched("schematic", S11_LO_HZ, bench::REFERENCE, measured(100.0, 120.0)),
-            matched("merged", COST_LO_HZ, bench::REFERENCE, measured(100.0, 200.0)),
+    #[test]
+    fn every_run_is_a_ratio_to_the_schematic_chosen_run_and_to_its_own_schematic_run() {
+        // 234 s over 150 cycles is 1.56 s a cycle, the base; the drawn hrr run at 3.51 s a cycle is 1.5 times
+        // the schematic's at 2.34
+        let rows = vec![
+            matched("drawn", COST_LO_HZ, bench::CHOSEN, measured(117.0, 150.0)),
+            matched("schematic", COST_LO_HZ, bench::REFERENCE, measured(468.0, 200.0)),
+            matched("schematic", COST_LO_HZ, bench::CHOSEN, measured(234.0, 150.0)),
+            matched("schematic", S11_LO_HZ, bench::CHOSEN, measured(120.0, 90.0)),
+            matched("drawn", S11_LO_HZ, bench::CHOSEN, measured(60.0, 90.0)),
+            harmonic("schematic", measured(468.0, 200.0)),
+            harmonic("drawn", measured(702.0, 200.0)),
         ];
-        assert_eq!(add_ratios(&mut others).unwrap_err(), "no match reference run of the schematic at the cost LO");
+        for reversed in [false, true] {
+            let mut rows = rows.clone();
+            if reversed {
+                rows.reverse();
+            }
+            add_ratios(&mut rows).unwrap();
+            let ratios = |netlist: &str, bench: Bench, settings: &Settings, lo_hz: f64| {
+                let row = rows
+                    .iter()
+                    .find(|row| row.netlist == netlist && row.reading.bench() == bench && row.settings == *settings && row.lo_hz == lo_hz)
+                    .unwrap();
+                (row.ratio.unwrap(), row.same_ratio.unwrap())
+            };
+            let close = |(ratio, same): (f64, f64), expected: (f64, f64)| (ratio - expected.0).abs() < 1e-12 && (same - expected.1).abs() < 1e-12;
+            assert!(close(ratios("schematic", Bench::Match, &bench::CHOSEN, COST_LO_HZ), (1.0, 1.0)));
+            assert!(close(ratios("drawn", Bench::Match, &bench::CHOSEN, COST_LO_HZ), (0.5, 0.5)));
+            assert!(close(ratios("schematic", Bench::Match, &bench::REFERENCE, COST_LO_HZ), (2.34 / 1.56, 1.0)));
+            assert!(close(ratios("drawn", Bench::Match, &bench::CHOSEN, S11_LO_HZ), ((2.0 / 3.0) / 1.56, 0.5)));
+            assert!(close(ratios("schematic", Bench::Hrr, &loads::SETTINGS, COST_LO_HZ), (2.34 / 1.56, 1.0)));
+            assert!(close(ratios("drawn", Bench::Hrr, &loads::SETTINGS, COST_LO_HZ), (3.51 / 1.56, 1.5)));
+        }
+    }
+
+    #[test]
+    fn neither_the_reference_nor_another_lo_bench_or_netlist_is_the_base() {
+        let mut others = vec![
+            matched("schematic", COST_LO_HZ, bench::REFERENCE, measured(468.0, 200.0)),
+            CostRow { settings: bench::CHOSEN, ..harmonic("schematic", measured(468.0, 200.0)) },
+            matched("schematic", S11_LO_HZ, bench::CHOSEN, measured(100.0, 90.0)),
+            matched("drawn", COST_LO_HZ, bench::CHOSEN, measured(100.0, 150.0)),
+        ];
+        assert_eq!(add_ratios(&mut others).unwrap_err(), "no chosen match run of the schematic at the cost LO");
+        assert!(others.iter().all(|row| row.ratio.is_none() && row.same_ratio.is_none()));
+    }
+
+    #[test]
+    fn a_run_without_its_schematic_run_fails() {
+        let mut rows = vec![
+            matched("schematic", COST_LO_HZ, bench::CHOSEN, measured(234.0, 150.0)),
+            harmonic("drawn", measured(702.0, 200.0)),
+        ];
+        let error = add_ratios(&mut rows).unwrap_err();
+        assert_eq!(error, "no hrr run of the schematic at 500 MHz with pulse LO, step T/800, 150 ns settling, .options reltol=3e-3");
+        assert!(rows.iter().all(|row| row.ratio.is_none()));
     }
 
     #[test]
@@ -360,14 +448,15 @@ mod tests {
             (MERGED, matched("merged", S11_LO_HZ, bench::CHOSEN, measured(2.0, 1.0))),
             (MERGED, matched("merged", COST_LO_HZ, bench::CHOSEN, measured(3.0, 1.0))),
             (MERGED, matched("merged", COST_LO_HZ, bench::REFERENCE, measured(4.0, 1.0))),
+            (DRAWN, harmonic("drawn", measured(6.0, 1.0))),
             (SCHEMATIC, matched("schematic", COST_LO_HZ, bench::CHOSEN, measured(5.0, 1.0))),
         ];
         let order = |rows: &[(usize, CostRow)]| rows.iter().map(|(_, row)| row.measured.seconds).collect::<Vec<f64>>();
         sort_rows(&mut rows);
-        assert_eq!(order(&rows), [5.0, 4.0, 3.0, 2.0, 1.0]);
+        assert_eq!(order(&rows), [5.0, 6.0, 4.0, 3.0, 2.0, 1.0]);
         rows.reverse();
         sort_rows(&mut rows);
-        assert_eq!(order(&rows), [5.0, 4.0, 3.0, 2.0, 1.0]);
+        assert_eq!(order(&rows), [5.0, 6.0, 4.0, 3.0, 2.0, 1.0]);
     }
 
     #[test]
@@ -393,15 +482,16 @@ mod tests {
     #[test]
     fn the_table_has_a_column_for_the_bench_and_the_hrr_figures() {
         let mut rows = vec![
-            matched("schematic", COST_LO_HZ, bench::REFERENCE, measured(468.0, 200.0)),
-            harmonic("merged", measured(702.0, 200.0)),
+            matched("schematic", COST_LO_HZ, bench::CHOSEN, measured(351.0, 150.0)),
+            harmonic("schematic", measured(468.0, 200.0)),
+            harmonic("drawn", measured(702.0, 200.0)),
         ];
         add_ratios(&mut rows).unwrap();
         let table = cost_csv(&rows);
         let lines: Vec<&str> = table.lines().collect();
-        assert!(lines[0].starts_with("netlist,bench,lo_mhz,") && lines[0].ends_with(",s11_db,zin_re_ohm,zin_im_ohm,gconv_ms,hrr3_db,hrr5_db"), "{table}");
-        assert_eq!(lines[1], "schematic,match,500,pulse,T/200,150,,0,468.0,200,2.340,100.0,1.000,-20.000,50.000,-10.000,,,");
-        assert_eq!(lines[2], "merged,hrr,500,pulse,T/800,150,.options reltol=3e-3,0,702.0,200,3.510,100.0,1.500,,,,46.1000,47.80,51.00");
+        assert!(lines[0].starts_with("netlist,bench,lo_mhz,") && lines[0].ends_with(",ratio,same_ratio,s11_db,zin_re_ohm,zin_im_ohm,gconv_ms,hrr3_db,hrr5_db"), "{table}");
+        assert_eq!(lines[1], "schematic,match,500,pulse,T/50,50,.options reltol=3e-3,0,351.0,150,2.340,100.0,1.000,1.000,-20.000,50.000,-10.000,,,");
+        assert_eq!(lines[3], "drawn,hrr,500,pulse,T/800,150,.options reltol=3e-3,0,702.0,200,3.510,100.0,1.500,1.500,,,,46.1000,47.80,51.00");
         let columns = lines[0].split(',').count();
         assert!(lines.iter().all(|line| line.split(',').count() == columns), "{table}");
     }

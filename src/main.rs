@@ -76,11 +76,11 @@ commands:
             options at the largest step that holds; writes FOLDER/study/step/step.csv and prints
             the choice against the pulse LO at T/200 after 150 ns
   cost-study
-            run the match bench at tt on rx_i's schematic and on stand-ins from Magic's and the
-            reduced cell netlists and with the reduced array merged a group, at 500 MHz with the
-            reference and the chosen settings and at 300 MHz with the chosen, and the hrr bench at
-            T/800 and 500 MHz on the reduced and the merged stand-ins, in one batch; writes
-            FOLDER/study/cost/cost.csv
+            run the match bench at tt on rx_i's schematic, on the drawn rx_i reduced whole
+            (FOLDER/reduced/rx_i.spice) and on the merged stand-in, at 500 MHz with the reference
+            and the chosen settings and at 300 MHz with the chosen, and the hrr bench at T/800 and
+            500 MHz on all three, in one batch; writes FOLDER/study/cost/cost.csv, each run's cost
+            a cycle over the schematic's chosen run at 500 MHz and over its own schematic run
 
 options:
   --spec FILE     design spec (default specs/rx_i.toml)

@@ -1,6 +1,6 @@
 // ==================================================================================================
 // study.rs
-// Step and settling studies, and rx_i's stand-ins
+// Step and settling studies, and rx_i's netlists
 // ==================================================================================================
 
 use std::collections::BTreeMap;
@@ -45,6 +45,8 @@ pub const S11_TOLERANCE_DB:  f64 = 0.1;
 pub const STAND_IN_CELLS:    [&str; 3] = ["gm_unit", "mixer_path", "rp_bank"];
 /// Cells of the merged stand-in, whose array is the reduced one with every group merged
 pub const MERGED_CELLS:      [&str; 3] = ["mixer_path", "rp_bank", "hr_gm_array"];
+/// The drawn channel, reduced whole
+pub const DRAWN_CELLS:       [&str; 1] = [netlist::RX_CELL];
 /// Kit devices that are not MOS
 pub const KIT_PASSIVES:      [&str; 4] = ["rppd", "rsil", "rhigh", "cap_cmim"];
 
@@ -368,7 +370,7 @@ fn decks(load: &Load, corner: &Corner, runs: &[Run], includes: &str) -> Vec<(Run
 }
 
 // --------------------------------------------------------------------------------------------------
-// Stand-ins
+// Netlists
 // --------------------------------------------------------------------------------------------------
 
 /// A netlist of the cost study: where its cells come from and whether its dummies stay
@@ -388,16 +390,22 @@ impl Source {
     pub fn whole_array(&self) -> bool {
         self.cells.contains(&sitemap::ARRAY_CELL)
     }
+
+    /// rx_i itself comes from the folder, so nothing of the schematic is kept but its ports
+    pub fn whole_channel(&self) -> bool {
+        self.cells.contains(&netlist::RX_CELL)
+    }
 }
 
-pub const SOURCES: [Source; 4] = [
+pub const SOURCES: [Source; 5] = [
     Source { name: "schematic", folder: "netlist",   header: None,                          drop_dummies: false, cells: &STAND_IN_CELLS },
+    Source { name: "drawn",     folder: "reduced",   header: Some(reduce::REDUCED_HEADER), drop_dummies: false, cells: &DRAWN_CELLS },
     Source { name: "magic",     folder: "extracted", header: Some(reduce::MAGIC_HEADER),   drop_dummies: true,  cells: &STAND_IN_CELLS },
     Source { name: "reduced",   folder: "reduced",   header: Some(reduce::REDUCED_HEADER), drop_dummies: true,  cells: &STAND_IN_CELLS },
     Source { name: "merged",    folder: "reduced",   header: Some(reduce::REDUCED_HEADER), drop_dummies: true,  cells: &MERGED_CELLS },
 ];
 
-/// rx_i with its cells from one source, as one file
+/// rx_i from one source, as one file
 #[derive(Debug, Clone)]
 pub struct StandIn {
     pub text: String,
@@ -439,8 +447,11 @@ fn dummy_site(line: &str) -> bool {
 /// rx_i's schematic and, unless the source has its own, the array's from NETLISTS, with the source's cells
 /// taken from CELLS
 pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandIn, String> {
-    let mut schematic = files::read_text(&netlists.join(format!("{}.spice", netlist::RX_CELL)))?;
-    if !source.whole_array() {
+    let mut schematic = String::new();
+    if !source.whole_channel() {
+        schematic += &files::read_text(&netlists.join(format!("{}.spice", netlist::RX_CELL)))?;
+    }
+    if !source.whole_array() && !source.whole_channel() {
         schematic += &files::read_text(&netlists.join(format!("{}.spice", sitemap::ARRAY_CELL)))?;
     }
     let mut text = String::new();
@@ -481,10 +492,14 @@ pub fn stand_in(netlists: &Path, cells: &Path, source: &Source) -> Result<StandI
         writeln!(text, "\n{}", cell_text.trim_end()).unwrap();
     }
 
-    let mos_devices = count_mos(&text, netlist::RX_CELL)?;
+    let mos_devices = count_mos(&text, netlist::RX_CELL).map_err(|error| format!("rx_i_{} from {}: {error}", source.name, cells.display()))?;
     let rule = "=".repeat(98);
-    let contents = if source.whole_array() { "cells and array" } else { "cells" };
-    let banner = format!("* {rule}\n* rx_i_{}.spice\n* rx_i with its {contents} from {}\n* {rule}\n", source.name, source.folder);
+    let contents = match (source.whole_channel(), source.whole_array()) {
+        (true, _) => format!("rx_i as drawn, from {}", source.folder),
+        (false, true) => format!("rx_i with its cells and array from {}", source.folder),
+        (false, false) => format!("rx_i with its cells from {}", source.folder),
+    };
+    let banner = format!("* {rule}\n* rx_i_{}.spice\n* {contents}\n* {rule}\n", source.name);
     Ok(StandIn { text: banner + &text, dummies_dropped, mos_devices })
 }
 
@@ -611,7 +626,7 @@ mod tests {
         // The case array holds a unit, a load and a dummy site of three devices each
         let schematic = stand_in(&case("netlist"), &case("netlist"), &SOURCES[0]).unwrap();
         assert_eq!((schematic.mos_devices, schematic.dummies_dropped), (13, 0));
-        let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[1]).unwrap();
+        let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[2]).unwrap();
         assert_eq!((magic.mos_devices, magic.dummies_dropped), (15, 1));
         assert!(magic.text.contains("X4 tail vb vdd vdd sg13_lv_pmos w=9.49u l=1u\n"));
         assert!(!magic.text.contains("XMT tail") && !magic.text.contains("XSITE_0_0") && !magic.text.contains("gm_dummy"));
@@ -622,17 +637,17 @@ mod tests {
 
     #[test]
     fn a_missing_cell_or_other_ports_or_header_fail() {
-        let missing = stand_in(&case("netlist"), &case("missing"), &SOURCES[1]).unwrap_err();
+        let missing = stand_in(&case("netlist"), &case("missing"), &SOURCES[2]).unwrap_err();
         assert!(missing.ends_with("missing/rp_bank.spice: no such file"), "{missing}");
-        let swapped = stand_in(&case("netlist"), &case("swapped"), &SOURCES[1]).unwrap_err();
+        let swapped = stand_in(&case("netlist"), &case("swapped"), &SOURCES[2]).unwrap_err();
         assert!(swapped.contains("ports inn inp outp outn vb vdd differ from the schematic's inp inn"), "{swapped}");
-        let header = stand_in(&case("netlist"), &case("extracted"), &SOURCES[2]).unwrap_err();
+        let header = stand_in(&case("netlist"), &case("extracted"), &SOURCES[3]).unwrap_err();
         assert!(header.contains("line 1 is not '* gm_unit, reduced by mako reduce"), "{header}");
     }
 
     #[test]
     fn the_merged_stand_in_takes_the_array_whole_from_the_reduced_folder() {
-        let merged = stand_in(&case("netlist"), &case("reduced"), &SOURCES[3]).unwrap();
+        let merged = stand_in(&case("netlist"), &case("reduced"), &SOURCES[4]).unwrap();
         assert_eq!((merged.mos_devices, merged.dummies_dropped), (8, 0));
         assert!(merged.text.contains("\n* hr_gm_array, reduced by mako reduce from Magic's extraction\n"));
         assert!(merged.text.contains("\nX4 vdd bb0 vdd vdd sg13_lv_pmos w=59.64u"), "the merged load device");
@@ -643,7 +658,7 @@ mod tests {
         assert!(!merged.text.contains("XSITE") && merged.text.contains("* rx_i with its cells and array from reduced\n"));
 
         // The unmerged stand-in from the same folder keeps the schematic's array with the reduced gm_unit
-        let reduced = stand_in(&case("netlist"), &case("reduced"), &SOURCES[2]).unwrap();
+        let reduced = stand_in(&case("netlist"), &case("reduced"), &SOURCES[3]).unwrap();
         assert_eq!((reduced.mos_devices, reduced.dummies_dropped), (10, 1));
         assert!(reduced.text.contains("XSITE_1_0 bb0 bb4 outp outn vb vdd gm_unit\n") && reduced.text.contains("\n.subckt gm_load inp inn vdd\n"));
         assert!(!reduced.text.contains("X4 vdd bb0 vdd vdd"));
@@ -651,13 +666,37 @@ mod tests {
 
     #[test]
     fn a_merged_array_with_other_ports_or_without_the_reduced_header_or_missing_fails() {
-        let ports = stand_in(&case("netlist"), &case("merged_ports"), &SOURCES[3]).unwrap_err();
+        let ports = stand_in(&case("netlist"), &case("merged_ports"), &SOURCES[4]).unwrap_err();
         assert!(ports.contains("merged_ports/hr_gm_array.spice: ports bb4 bb0 outp outn vb vdd differ from the schematic's bb0 bb4"), "{ports}");
-        let header = stand_in(&case("netlist"), &case("merged_header"), &SOURCES[3]).unwrap_err();
+        let header = stand_in(&case("netlist"), &case("merged_header"), &SOURCES[4]).unwrap_err();
         assert!(header.ends_with("merged_header/hr_gm_array.spice: line 1 is not '* hr_gm_array, reduced by mako reduce from Magic's extraction'"), "{header}");
-        let missing = stand_in(&case("netlist"), &case("merged_missing"), &SOURCES[3]).unwrap_err();
+        let missing = stand_in(&case("netlist"), &case("merged_missing"), &SOURCES[4]).unwrap_err();
         assert!(missing.ends_with("merged_missing/hr_gm_array.spice: no such file"), "{missing}");
-        let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[3]).unwrap_err();
+        let magic = stand_in(&case("netlist"), &case("extracted"), &SOURCES[4]).unwrap_err();
         assert!(magic.contains("line 1 is not '* mixer_path, reduced by mako reduce"), "{magic}");
+    }
+
+    #[test]
+    fn the_drawn_netlist_is_the_reduced_rx_i_alone() {
+        let drawn = stand_in(&case("netlist"), &case("drawn"), &SOURCES[1]).unwrap();
+        assert_eq!((drawn.mos_devices, drawn.dummies_dropped), (6, 0));
+        assert!(drawn.text.starts_with(&format!("* {}\n* rx_i_drawn.spice\n* rx_i as drawn, from reduced\n", "=".repeat(98))), "{}", drawn.text);
+        assert!(drawn.text.contains("\n* rx_i, reduced by mako reduce from Magic's extraction\n") && drawn.text.contains("\nCw1 outp outn 3.1e-15\n"));
+        assert_eq!(drawn.text.matches(".subckt ").count(), 1);
+        for cell in ["XPATH0", "mixer_path", "rp_bank", "hr_gm_array", "gm_unit"] {
+            assert!(!drawn.text.contains(cell), "{cell} is left in");
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_drawn_netlist_or_other_ports_or_header_fail() {
+        let missing = stand_in(&case("netlist"), &case("missing"), &SOURCES[1]).unwrap_err();
+        assert!(missing.ends_with("missing/rx_i.spice: no such file"), "{missing}");
+        let ports = stand_in(&case("netlist"), &case("drawn_ports"), &SOURCES[1]).unwrap_err();
+        assert!(ports.contains("drawn_ports/rx_i.spice: ports rf lob lo ibias outp outn vdd vss differ from the schematic's rf lo lob"), "{ports}");
+        let magic = stand_in(&case("netlist"), &case("drawn_magic"), &SOURCES[1]).unwrap_err();
+        assert!(magic.ends_with("drawn_magic/rx_i.spice: line 1 is not '* rx_i, reduced by mako reduce from Magic's extraction'"), "{magic}");
+        let garbled = stand_in(&case("netlist"), &case("drawn_garbled"), &SOURCES[1]).unwrap_err();
+        assert!(garbled.ends_with("drawn_garbled: rx_i calls hr_gm_array, which is neither defined nor a kit device"), "{garbled}");
     }
 }
