@@ -98,7 +98,8 @@ include study/study.mk
 study: netlist
 	$(MAKE) charge_study headroom_study array_study supply_study
 
-# The match bench's step and cost studies take about an hour on 5 cores, so neither check nor test runs them.
+# The match bench's step study takes about an hour on 5 cores and its cost study about 25 min on 3, so neither
+# check nor test runs them.
 STUDY_JOBS ?= 5
 
 step-study: all

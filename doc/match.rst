@@ -489,8 +489,8 @@ well as in the step that they need. The smooth sources stay in the deck writer (
 cargo test the_smooth_lo_phases_hold_width_gap_edge_and_complement), and the pulse sources remain the bench's.
 The study covers tt only.
 
-The cost of an LO cycle with these settings, on the schematic and on the extracted stand-ins, is in the
-datasheet "mako-tiles cost of an LO cycle".
+The cost of an LO cycle with these settings, on the schematic, on the extracted stand-ins and on the drawn
+rx_i, is in the datasheet "mako-tiles cost of an LO cycle".
 
 9. Runs
 =======

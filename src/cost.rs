@@ -58,7 +58,7 @@ const fn planned(source: usize, bench: Bench, settings: Settings, lo_hz: f64) ->
 
 /// The batch, longest runs first so that it ends soon after them. The order follows run C-4's times, with
 /// the schematic's hrr run counted at the reduced stand-in's 5.4 times its chosen match run, and the drawn
-/// rx_i, which holds the merged array's 52 MOS, at twice the merged stand-in for its wiring capacitors.
+/// rx_i, with the merged stand-in's 52 MOS, at twice the merged stand-in for its wiring capacitors.
 pub const PLAN: [Planned; 12] = [
     planned(SCHEMATIC, Bench::Hrr,   loads::SETTINGS,  COST_LO_HZ),
     planned(SCHEMATIC, Bench::Match, bench::REFERENCE, COST_LO_HZ),

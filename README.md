@@ -47,8 +47,9 @@ Two commands cover the daily work.
 | `mako match-check` | build/check/match/compare.csv, the predicted Zin against the match values of `signoff run` (build/signoff/baseband/spec/values.csv) at every corner and LO point |
 
 `make step-study` and `make cost-study` run the match bench's step, settling and cost studies (`mako step-study`,
-`mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
-match and cost datasheets with their runs.
+`mako cost-study`). The cost study times the match and hrr benches on rx_i's schematic, on the drawn rx_i reduced
+whole and on the merged stand-in. The step study takes about an hour on 5 cores and the cost study about 25 min
+on 3, so no test runs them, and their figures stand in the match and cost datasheets with their runs.
 
 `make loads` runs the load-equality check on rx_i's schematic (`mako load-schematic`): the hrr bench at T/800 at
 tt, ss and ff and 300 MHz, each bb net's phase at the fifth's bin held within 0.1 degree of the mean progression
