@@ -48,8 +48,9 @@ Two commands cover the daily work.
 | `mako match-check` | build/check/match/compare.csv, the predicted Zin against the schematic's match values of `signoff sim --schematic` (build/signoff/baseband.sim.match/spec/values.csv) at every corner and LO point |
 
 `make step-study` and `make cost-study` run the match bench's step, settling and cost studies (`mako step-study`,
-`mako cost-study`). They take about an hour on 5 cores, so no test runs them, and their figures stand in the
-match and cost datasheets with their runs.
+`mako cost-study`). The cost study times the match and hrr benches on rx_i's schematic, on the drawn rx_i reduced
+whole and on the merged stand-in. The step study takes about an hour on 5 cores and the cost study about 25 min
+on 3, so no test runs them, and their figures stand in the match and cost datasheets with their runs.
 
 `make bus-study` runs the match bench at tt and 100 MHz on the reduced rx_i and on a copy with each path's
 drawn rf and rpn series resistance from build/gds/rx_i_wiring.csv (`mako bus-study`), and writes both Zin and
