@@ -16,7 +16,7 @@ MIM        = (36, 0)
 TOPMETAL1  = (126, 0)
 METAL5     = (67, 0)
 
-# Cells. In hierarchy.gds, mim_case holds by hand:
+# Cells. In hierarchy.gds, mim_case holds the MIM area summed below from its drawn boxes:
 #   mim_mid twice (once turned by 90 degrees), each two mim_leaf (2 x 100) and a 5 x 4 um box  2 x 220 um2
 #   mim_leaf as a 3 x 2 array of references                                                    6 x 100 um2
 #   a 2 x 3 um box of its own                                                                          6 um2
