@@ -149,11 +149,11 @@ fn straps(cell: &str, wiring: &Wiring, net: &str, at: (i32, i32)) -> Result<Vec<
     Ok(list.iter().map(|strap| strap.shift(at.0, at.1)).collect())
 }
 
-/// Joins on a Metal4 bus: the x of each via and the layer it comes from
+/// A Metal4 bus: its band and the x of each via on it
 #[derive(Default)]
 struct Bus {
     band: (i32, i32),
-    joins: Vec<(i32, Layer)>,
+    joins: Vec<i32>,
 }
 
 /// A pad stack from Metal3 straps to a TopMetal1 feed in BAND: the straps run on to the band, and a
@@ -252,9 +252,8 @@ fn ring_shapes(inner: &Rect) -> Vec<(Layer, Rect)> {
     let contact = dbu(kit::CONT_UM);
     let pitch = dbu(RING_CONT_PITCH_UM);
     let half = width / 2;
-    let end = half;
     for y in [outer.y0 + half, inner.y1 + half] {
-        let row = Rect { x0: outer.x0 + end - contact / 2, y0: y - contact / 2, x1: outer.x1 - end + contact / 2, y1: y + contact / 2 };
+        let row = Rect { x0: outer.x0 + half - contact / 2, y0: y - contact / 2, x1: outer.x1 - half + contact / 2, y1: y + contact / 2 };
         shapes.extend(via_grid(&row, contact, pitch, 0).into_iter().map(|cont| (kit::CONT, cont)));
     }
     let gap = dbu(kit::CONT_SPACE_UM) + contact;
@@ -318,7 +317,7 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
     };
     places.push((ARRAY_CELL.into(), array_at.0, array_at.1));
 
-    // rf pads, one a path
+    // rf and rpn pads of each path
     let mut rf_pads = Vec::new();
     let mut rpn_pads = Vec::new();
     for k in 0..PATHS as i32 {
@@ -328,13 +327,13 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
     }
     let mean = |pads: &[Pad]| pads.iter().map(|pad| i64::from(centre_x(&pad.rect))).sum::<i64>() / pads.len() as i64;
     let rf_feed = mean(&rf_pads) as i32;
-    let rpn_feed = mean(&rpn_pads) as i32;
+    let rpn_middle = mean(&rpn_pads) as i32;
 
     // Rp bank with its rpn straps under the middle of the rpn pads
     let bank_rpn = bank.straps.get("rpn").ok_or(format!("tile {RX_CELL}: {BANK_CELL} has no strap on rpn"))?;
     let bank_rpn_x = (bank_rpn.iter().map(|s| s.x0).min().unwrap_or(0) + bank_rpn.iter().map(|s| s.x1).max().unwrap_or(0)) / 2;
     let bank_at = {
-        let x = rpn_feed - bank_rpn_x;
+        let x = rpn_middle - bank_rpn_x;
         (x - x.rem_euclid(5), bottom_last - dbu(BANK_GAP_UM) - bank.size.1)
     };
     places.push((BANK_CELL.into(), bank_at.0, bank_at.1));
@@ -420,7 +419,7 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
             shapes.push((kit::METAL3, end));
         }
         shapes.push((kit::VIA3, square(centre_x(strap), (bus.band.0 + bus.band.1) / 2, via3)));
-        bus.joins.push((centre_x(strap), kit::METAL3));
+        bus.joins.push(centre_x(strap));
     }
 
     // Ring tie: a Via1 and a Via2 where each path's vss straps cross the ring's foot
@@ -451,7 +450,7 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
             let bus = buses.get_mut(&(true, target.clone())).ok_or(format!("tile {RX_CELL}: net {target} has no bus"))?;
             shapes.push((kit::METAL5, Rect { x0: spine.x0, y0: bus.band.0, x1: spine.x1, y1: spine.y0 + dbu(STRAP_OVERLAP_UM) }));
             shapes.push((kit::VIA4, square(centre_x(&spine), (bus.band.0 + bus.band.1) / 2, via4)));
-            bus.joins.push((centre_x(&spine), kit::METAL5));
+            bus.joins.push(centre_x(&spine));
         } else if net == "outp" || net == "outn" {
             let end = Rect { x0: spine.x0, y0: spine.y1 - dbu(STRAP_OVERLAP_UM), x1: spine.x1, y1: spine.y1 + dbu(PIN_UM) };
             shapes.push((kit::METAL5, end));
@@ -463,7 +462,7 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
     let lo_right = buses
         .iter()
         .filter(|((upper, net), _)| !upper && net.starts_with("lo"))
-        .flat_map(|(_, bus)| bus.joins.iter().map(|(x, _)| *x))
+        .flat_map(|(_, bus)| bus.joins.iter().copied())
         .max()
         .ok_or(format!("tile {RX_CELL}: no lo line joins a path"))?
         + dbu(1.0);
@@ -474,8 +473,8 @@ pub fn draw(cells: &RxCells) -> Result<RxLayout, String> {
             return Err(format!("tile {RX_CELL}: the {net} bus joins nothing"));
         }
         let lo_line = !*upper && net.starts_with("lo");
-        let x0 = if lo_line || pinned.contains(&(*upper, net.as_str())) { left } else { bus.joins.iter().map(|(x, _)| *x).min().unwrap_or(0) - dbu(1.0) };
-        let x1 = if lo_line { lo_right } else { bus.joins.iter().map(|(x, _)| *x).max().unwrap_or(0) + dbu(1.0) };
+        let x0 = if lo_line || pinned.contains(&(*upper, net.as_str())) { left } else { bus.joins.iter().copied().min().unwrap_or(0) - dbu(1.0) };
+        let x1 = if lo_line { lo_right } else { bus.joins.iter().copied().max().unwrap_or(0) + dbu(1.0) };
         let rect = Rect { x0, y0: bus.band.0, x1, y1: bus.band.1 };
         shapes.push((kit::METAL4, rect));
         if lo_line || pinned.contains(&(*upper, net.as_str())) {
