@@ -398,7 +398,7 @@ reduced extraction at all nine points (run M-7), and ``make after`` runs the sam
 ``signoff sim --schematic`` (run M-8) for S3's comparison in Section 4, which passed with the worst Zin error
 at 6.00 % (tt, 500 MHz). The table below puts both side by side. Every extracted point meets the limit of
 -10 dB, the worst by 0.53 dB at ss and 500 MHz, so the s11 row has left signoff/pending. The extraction
-lowers Re(Zin) and makes it more capacitive at every point, most at 500 MHz, where it costs 3.8 to 5.0 dB. The
+lowers Re(Zin) and makes it more capacitive at every point, most at 500 MHz, where it costs 3.9 to 5.0 dB. The
 rf net carries 1,585.7 fF of wiring, 1,425.8 fF of it on the eight paths' own straps, against S3's rf allowance
 of 0.1 pF, so the drawn rf wiring, not rx_i's feed, sets most of the loss.
 
