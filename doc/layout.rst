@@ -733,7 +733,7 @@ rx_i places the cells in the table below. rx_bias is a stack of leaf tiles like 
 so that it shares the gm leaves. From the bottom it holds a substrate tie, the eight bias resistors (rppd
 0.5 by 38.65 um, each from bb0 to bb7 to vss), a second substrate tie, a well tie, the diode-connected
 reference of the gm tails (a copy of the tail leaf, on ibias) and a second well tie. rx_i's netlist defines
-rx_bias ahead of rx_i, so that the file stands with the other cells' files.
+rx_bias ahead of rx_i, so rx_bias needs no netlist file of its own among the signed-off cells.
 
 .. list-table::
    :header-rows: 1
@@ -782,8 +782,8 @@ the pad, with a Via3 on each strap every 0.48 um, so that the column carries the
 Metal5 pad over the feed joins the column with Via4 at a 0.48 um pitch and the feed with TopVia1 at 0.84 um.
 The arrays keep Vn.b1 (0.29 um between vias in arrays of more than three by three). Over the Rp bank a Metal4
 pad on its rpn straps, its Metal5 and TopVia1 reach a TopMetal1 column that crosses the Metal4 buses up to
-the rpn feed. The rf pin sits on the rf feed at the mean of the eight pads' centres, and the bank's column at
-the mean of the rpn pads', so paths k and 7 - k see the same feed.
+the rpn feed. The rf pin sits on the rf feed at the mean of the eight pads' centres, and the bank's column near
+the mean of the rpn pads', so paths k and 7 - k see the same rf resistance and rpn resistances within 4 mohm.
 
 The channel under the feeds holds 18 Metal4 buses, 1 um wide at a 2 um pitch: vss, vdd, then lo0, lob0 to lo7,
 lob7. Each lo line joins path k's lo strap and path k + 4's discharge strap (mod 8). Every lo and lob bus runs
