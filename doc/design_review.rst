@@ -190,7 +190,7 @@ yet", the step of the order of work that builds it is named.
      - medium
      - Parasitics stay "c"; rx_i's layout gives each path's rf and rpn resistance from its squares and a side
        run of the match bench with those resistors added.
-     - ``mako tile`` writes each path's resistance (0.36 to 0.60 ohm on rf, 1.49 to 1.73 ohm on rpn, equal
+     - ``mako tile`` writes each path's resistance (0.36 to 0.60 ohm on rf, 1.49 to 1.73 ohm on rpn, within 4 mohm
        for paths k and 7 - k), and ``mako bus-study`` puts it into the reduced rx_i. At tt and 100 MHz Zin moved
        by 1.08 ohm (2.0 %) and S11 by 0.15 dB (run B-1), so no rc mode of the reducer is built (datasheet
        "Layout of the array tiles", Section 5.4).
