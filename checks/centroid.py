@@ -12,6 +12,8 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from gds_file import CheckFailure, read_gds
+
 UNIT_CELL   = "gm_unit"
 LOAD_CELL   = "gm_load"
 DUMMY_CELL  = "gm_dummy"
@@ -23,9 +25,6 @@ RING_NET    = "vss"
 LIMIT_NM    = 5
 MAP_KEYS    = ("columns", "rows", "units_outer", "units_centre")
 MAP_ROLES   = {"unit": "a unit", "load": "a load", "inner_dummy": "an inner dummy", "edge_dummy": "an edge dummy"}
-
-# A GDS file opens with its HEADER record: length 6, record type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # GDS layer and datatype
 ACTIV = (1, 0)
@@ -46,10 +45,6 @@ REASONS_SHOWN    = 4
 REASON_MAX_CHARS = 600
 
 SIDES = (("on its left", -1, 0), ("on its right", 1, 0), ("below it", 0, -1), ("above it", 0, 1))
-
-
-class CheckFailure(Exception):
-    """An input that cannot be judged, with the reason as its text."""
 
 
 class Site:
@@ -89,22 +84,6 @@ class Site:
 # --------------------------------------------------------------------------------------------------
 # Inputs
 # --------------------------------------------------------------------------------------------------
-
-def read_gds(path):
-    if not os.path.isfile(path):
-        raise CheckFailure(f"no GDS file {path}")
-    with open(path, "rb") as handle:
-        head = handle.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CheckFailure(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        detail = str(error).split(", in file:")[0].split(" in Layout.read")[0]
-        raise CheckFailure(f"cannot read {path}: {detail}")
-    return layout
-
 
 def read_site_map(path):
     """Columns, rows, unit counts and sites of the gm array, from sizing.json or a bare site map."""
